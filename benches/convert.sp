@@ -1,0 +1,69 @@
+lector-rail conversion at the shunt current shunt_amps
+* Runs one conversion (two halves of 128 cycles) of the whole analog core, with the
+* conversion control co-simulated in Icarus behind a bridge wrapper.
+
+.param shunt_amps=36
+.param t_reset=40u
+.param t_stop=1090u
+
+* supply through its package resistance
+Vsupply supply 0 pwl(0 0 5u {vdd})
+Rsupply supply vdd 0.5
+
+* shunt in the ground return with its Kelvin taps
+Iload 0 shunt_hi {shunt_amps}
+Rshunt shunt_hi 0 260u tc1=3.9e-3
+Rtap_p shunt_hi tap_p 50m
+Ltap_p tap_p sense_p 1n
+Rtap_n 0 tap_n 50m
+Ltap_n tap_n sense_n 1n
+
+* 500 kHz clock and reset from the board
+Vclock clock_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
+Rclock clock_src clock 50
+Vreset reset_src 0 pwl(0 0 {t_reset} 0 {t_reset+10n} {vdd})
+Rreset reset_src reset_n 50
+Vlength length 0 0
+
+* conversion control
+Ain [clock reset_n length cmp_i cmp_t] [d_clock d_reset d_length d_cmp_i d_cmp_t] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
+Acontrol [d_clock d_reset d_length d_cmp_i d_cmp_t]
++ [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_dhi d_sel_dlo d_sel_be d_sel_gnd
++  d_t4_hi d_t4_lo d_t5_be d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8 d_dem_swap
++  d_bs_i d_bs_t d_chop d_valid] control
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lr_control.vvp"]
+
+* logic outputs onto the analog core's buffers
+Aout [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_dhi d_sel_dlo d_sel_be d_sel_gnd
++  d_t4_hi d_t4_lo d_t5_be d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8 d_dem_swap]
++ [phi1 phi2 int_reset sum_reset sum_v2 cmp_clk sel_p sel_n sel_dhi sel_dlo sel_be sel_gnd
++  t4_hi t4_lo t5_be t5_gnd to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 dem_swap] to_core
+.model to_core dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
+* bitstreams for the record
+Aseen [d_phi1 d_bs_i d_bs_t d_chop] [seen_phi1 seen_bs_i seen_bs_t seen_chop] to_record
+.model to_record dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
+* analog core
+.include spice/lr_backend.spice
+.include spice/lr_adc_i.spice
+.include spice/lr_adc_t.spice
+.include spice/lr_drivers.spice
+.include spice/lr_top.spice
+Xtop vdd 0 sense_p sense_n phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
++ sel_p sel_n sel_dhi sel_dlo sel_be sel_gnd t4_hi t4_lo t5_be t5_gnd
++ to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 dem_swap cmp_i cmp_t vbe_lo vbe_hi vmid int1_i int2_i int1_t int2_t lr_top
+
+* XSPICE bridges would otherwise cut trtol to 1 and triple the time points
+.options method=gear xtrtol=7
+.control
+save v(seen_phi1) v(seen_bs_i) v(seen_bs_t) v(seen_chop) v(vbe_lo) v(vbe_hi) v(vmid) v(int1_i) v(int2_i) v(int1_t) v(int2_t) i(vsupply)
+tran 0.1u 1090u 0 1u uic
+meas tran supply_avg avg i(vsupply) from=100u to=1060u
+let supply_ua = -1e6 * supply_avg
+print supply_ua
+linearize v(seen_phi1) v(seen_bs_i) v(seen_bs_t) v(seen_chop) v(vbe_lo) v(vbe_hi) v(vmid) v(int1_i) v(int2_i) v(int1_t) v(int2_t)
+wrdata convert.txt v(seen_phi1) v(seen_bs_i) v(seen_bs_t) v(seen_chop) v(vbe_lo) v(vbe_hi) v(vmid) v(int1_i) v(int2_i) v(int1_t) v(int2_t)
+.endc
+.end

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who had only the specification and the plan.
+Each finding below was shown with a failing case, and the plan was changed before the circuits were drawn.
+Later findings from a second reading of the plan are added at the end. The state column says what has been
+run on the circuits so far, and nothing more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 27 20 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - Chopping by swapping the input and inverting the reference flips the whole packet into int1. With the
+       same comparator sense the second half is positive feedback, and at u = 0.5 with 1 mV of int1 offset the
+       conversion reads 0.755.
+     - serious
+     - In the chopped half every packet into int1 is negated and the logic inverts the comparator decision
+       before it steers the reference and enters the sums. The halves are added without negation.
+     - ``tests/test_modulator.py`` (1 mV of offset on the ideal loop: the halves differ by the offset, the sum
+       is within 1e-3). The convert bench prints each half's mean.
+     - Model test passes. Transistor halves are printed by convert.
+   * - R2
+     - With npn13G2 near V_BE = 0.71 V, V_Ref drifts −3 to −4 % at −40 °C and +4 to +6 % at 125 °C.
+     - serious
+     - Diodes of 40 parallel npn13G2 (Nx = 10) so that V_BE(27 °C) is about 0.50 V at 0.8 µA. V_Ref is about
+       105 mV. Sense switches are transmission gates.
+     - vref bench at all three corners and at ss, 1.14 V, 125 °C, printing the lowest V_BE.
+     - Met on the schematic (see the notes).
+   * - R3
+     - DEM stepping every cycle locks to the bitstreams (mu_T near 4/9, and the f_s/2 line of bs_I).
+     - serious
+     - DEM advances only after a cycle in which the temperature modulator integrated dV_BE (bs_t = 0), swap bit
+       fastest, and the pointer runs on across halves.
+     - dvbe bench on transistors, 20 seeds. Model run through mu_T = 4/9 and 1/2.
+     - dvbe met. The model run is not built yet.
+   * - R4
+     - The temperature modulator has no input to swap, so its int1 offset was not cancelled (1 mV reads 3 K high).
+     - serious
+     - Covered by R1: both packets of the temperature modulator and its decision are inverted in the second half.
+     - Temperature modulator at 27 °C with ±1 mV planted in int1.
+     - Logic built. The planted run is not built yet.
+   * - R5
+     - With both input gates on one node the amplifier leaves saturation within about ±0.1 V of its trip point at
+       fast_hot, and at slow_cold the stack leaves the tails no headroom.
+     - serious
+     - Split-gate CDS in lr_amp, output range set by the tails, C_int1 = 6 pF. Swing budgets ±0.2 V (int1) and
+       ±0.25 V (int2).
+     - lr_amp .dc of gain against output at fast_hot, tail V_DS at slow_cold, convert printing peak swings.
+     - See the notes for the recorded runs.
+   * - R6
+     - A triangular window over 128 cycles errs by up to 7.8e-4 at the +5 A calibration point, 1.1 % of gain.
+     - serious
+     - Ramp weights of a cascade of integrators (weight M − n). The control takes the half length (128 or 1024).
+     - ``tests/test_modulator.py``: DC sweep of the ideal loop, worst error 9.3e-4 at 128 cycles and 1.1e-5 at
+       1024 cycles.
+     - Met for the weighting. The calibration bench is not built yet.
+   * - R7
+     - Summing-node transmission gates starve at slow_cold, so the 24 pF node cannot auto-zero in 1 µs.
+     - moderate
+     - Covered by R5: the summing node sits at vsum and is switched by NMOS devices.
+     - int1 auto-zero transient at slow_cold and at ss, 1.14 V, 125 °C.
+     - See the notes.
+   * - R8
+     - int1 settling closes only at the weak-inversion limit of its pair.
+     - moderate
+     - int1 current up to 8 µA, β about 0.2.
+     - lr_integrator step transient at slow_cold with its load.
+     - See the notes.
+   * - R9
+     - An open-loop offset bench rails within 64 cycles and reads near zero whatever the offset.
+     - moderate
+     - Offset is taken in closed loop in lr_adc_i as int1's net charge per chop state.
+     - Known-answer run with 50 µV that flips with the chop state.
+     - Not built yet (listed as pending).
+   * - R10
+     - The CPU budget counted one run, not the 6 convert runs and the rest.
+     - moderate
+     - A slow_cold convert run is timed first and sets the bench's ``minutes``.
+     - CPU time of each bench from the sign-off log.
+     - Open: one convert run takes far more than the 5 CPU-minute goal (see the notes).
+   * - R11
+     - npn13G2 is used below its stated V_BE range of 0.65 to 0.96 V.
+     - moderate
+     - Accepted and stated. V_BE stays above 0.3 V at every corner.
+     - vref bench prints the lowest V_BE.
+     - Lowest V_BE 0.306 V (fast_hot at 1.14 V, 125 °C), schematic.
+   * - R12
+     - No block supplied the centre level that the integrator outputs need. A reset across C_int1 leaves the
+       output at vsum, which is too low for the amplifier's output range.
+     - serious
+     - lr_bias generates vmid (about 0.55 V). Integrators reset their output plate to vmid, int2 samples against
+       vmid and the comparators compare the adder against vmid.
+     - bias bench prints vmid at each corner. Convert prints the integrator swings about vmid.
+     - Fixed in the plan and the circuits. vmid at the crossing corners is not run yet.

@@ -1,0 +1,182 @@
+// lector-rail conversion control
+
+`timescale 1ns/1ps
+
+module lr_control (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        length,
+    input  logic        cmp_i,
+    input  logic        cmp_t,
+    output logic        phi1,
+    output logic        phi2,
+    output logic        int_reset,
+    output logic        sum_reset,
+    output logic        sum_v2,
+    output logic        cmp_clk,
+    output logic        sel_p,
+    output logic        sel_n,
+    output logic        sel_dhi,
+    output logic        sel_dlo,
+    output logic        sel_be,
+    output logic        sel_gnd,
+    output logic        t4_hi,
+    output logic        t4_lo,
+    output logic        t5_be,
+    output logic        t5_gnd,
+    output logic [8:0]  dem_to_a,
+    output logic        dem_swap,
+    output logic        bs_i,
+    output logic        bs_t,
+    output logic        chop,
+    output logic signed [23:0] mu_i,
+    output logic [23:0] mu_t,
+    output logic        valid
+);
+
+    // reset synchroniser
+    logic [1:0] reset_sync;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    wire run = reset_sync[1];
+
+    // slots from both edges
+    // rise_toggle flips on every rising edge and fall_copy follows it on the falling edge, so the
+    // two differ exactly while clk is high. Only one of them moves at any edge, so the decodes
+    // below cannot glitch.
+    logic rise_toggle, fall_copy;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) rise_toggle <= 1'b0;
+        else        rise_toggle <= ~rise_toggle;
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) fall_copy <= 1'b0;
+        else        fall_copy <= rise_toggle;
+
+    wire high_half = rise_toggle ^ fall_copy;
+    wire slot0 = run &  rise_toggle &  high_half;
+    wire slot1 = run &  rise_toggle & ~high_half;
+    wire slot2 = run & ~rise_toggle &  high_half;
+    wire slot3 = run & ~rise_toggle & ~high_half;
+
+    // cycle and half counters
+    logic [9:0]  cycle;
+    logic        half;
+    logic [10:0] weight;
+    wire  [9:0]  last_cycle = length ? 10'd1023 : 10'd127;
+    logic        begun;
+    wire         cycle_end = slot3 & begun;
+
+    // first cycle after reset
+    // Release can fall in any slot, so cycles count only once a whole slot 0 has passed.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)     begun <= 1'b0;
+        else if (slot0) begun <= 1'b1;
+
+    // applied decisions
+    // A decision taken at the end of slot 3 steers the next cycle's packets; in the chopped half the
+    // comparator's sense is inverted before it is applied, so the bitstreams keep their meaning.
+    logic bit_i, bit_t;
+
+    // DEM pointer, swap bit fastest
+    logic [4:0] dem_state;
+
+    // ramp-weighted sums
+    logic signed [23:0] sum_i;
+    logic        [23:0] sum_t;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cycle  <= '0;
+            half   <= 1'b0;
+            bit_i  <= 1'b0;
+            bit_t  <= 1'b0;
+            sum_i  <= '0;
+            sum_t  <= '0;
+            mu_i   <= '0;
+            mu_t   <= '0;
+            valid  <= 1'b0;
+        end else if (cycle_end) begin
+            bit_i <= cmp_i ^ half;
+            bit_t <= cmp_t ^ half;
+
+            // weigh the decision applied in this cycle
+            if (cycle == last_cycle && half) begin
+                mu_i  <= sum_i + (bit_i ? $signed({13'd0, weight}) : -$signed({13'd0, weight}));
+                mu_t  <= sum_t + (bit_t ? {13'd0, weight} : 24'd0);
+                valid <= 1'b1;
+                sum_i <= '0;
+                sum_t <= '0;
+            end else begin
+                sum_i <= sum_i + (bit_i ? $signed({13'd0, weight}) : -$signed({13'd0, weight}));
+                sum_t <= sum_t + (bit_t ? {13'd0, weight} : 24'd0);
+                valid <= 1'b0;
+            end
+
+            // step the cycle, then the half
+            if (cycle == last_cycle) begin
+                cycle <= '0;
+                half  <= ~half;
+            end else begin
+                cycle <= cycle + 10'd1;
+            end
+        end else begin
+            valid <= 1'b0;
+        end
+    end
+
+    // cycle n of a half of M cycles weighs M - n
+    assign weight = {1'b0, last_cycle} + 11'd1 - {1'b0, cycle};
+
+    // step DEM after a cycle that integrated dV_BE
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            dem_state <= '0;
+        else if (slot2 && !bit_t)
+            dem_state <= (dem_state == 5'd17) ? 5'd0 : dem_state + 5'd1;
+
+    // unit select
+    // The single unit feeds diode A, and the other eight feed diode B, unless the roles are swapped.
+    wire [3:0] dem_index = dem_state[4:1];
+    logic [8:0] single;
+    always_comb begin
+        single = '0;
+        single[dem_index] = 1'b1;
+    end
+    assign dem_swap = dem_state[0];
+    assign dem_to_a = dem_swap ? ~single : single;
+
+    // shared phases
+    assign phi1      = slot0;
+    assign phi2      = slot2;
+    assign int_reset = slot0 & (cycle == 10'd0);
+    assign sum_reset = slot0 | slot1;
+    assign sum_v2    = slot1;
+    assign cmp_clk   = slot3;
+
+    // current modulator packets
+    // pos_ref set means the reference packet lowers int1 by C_S2 dV_BE + C_S3 V_BE.
+    wire pos_ref = bit_i ^ half;
+    assign sel_p   = (phi1 & ~half) | (phi2 &  half);
+    assign sel_n   = (phi2 & ~half) | (phi1 &  half);
+    assign sel_dlo = (phi1 &  pos_ref) | (phi2 & ~pos_ref);
+    assign sel_dhi = (phi2 &  pos_ref) | (phi1 & ~pos_ref);
+    assign sel_gnd = (phi1 &  pos_ref) | (phi2 & ~pos_ref);
+    assign sel_be  = (phi2 &  pos_ref) | (phi1 & ~pos_ref);
+
+    // temperature modulator packets
+    // bit_t clear integrates dV_BE on C_S4 and leaves C_S5 at ground; bit_t set integrates
+    // -V_BE on C_S5 and parks C_S4 at vbe_lo. Both packets change sign in the chopped half.
+    wire any_phase = phi1 | phi2;
+    wire first_hi  = (phi1 & ~half) | (phi2 &  half);
+    wire second_hi = (phi2 & ~half) | (phi1 &  half);
+    assign t4_hi  = ~bit_t & first_hi;
+    assign t4_lo  = ( bit_t & any_phase) | (~bit_t & second_hi);
+    assign t5_gnd = (~bit_t & any_phase) | ( bit_t & first_hi);
+    assign t5_be  =   bit_t & second_hi;
+
+    assign bs_i = bit_i;
+    assign bs_t = bit_t;
+    assign chop = half;
+
+endmodule

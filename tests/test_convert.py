@@ -1,0 +1,137 @@
+"""Figures of the convert bench from synthetic waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from lector_rail import convert
+from lector_rail.modulator import weighted_mean
+
+VDD = 1.2
+CYCLES = 8
+
+
+def record(bits_i, bits_t, vbe=0.52, dvbe=0.0538, int1=None, step=0.05e-6, start=10.013e-6):
+    """Waveforms as the deck writes them: bits change at the start of slot 0."""
+    cycles = len(bits_i)
+    time = np.arange(0, start + 4e-6 * (cycles + 2), step)
+    slot = np.floor((time - start) / 1e-6).astype(int)
+    cycle = np.where(slot >= 0, slot // 4, -1)
+    inside = (cycle >= 0) & (cycle < cycles)
+    phi1 = np.where(inside & (slot % 4 == 0), VDD, 0.0)
+
+    def stream(bits):
+        values = np.zeros_like(time)
+        values[inside] = np.asarray(bits)[cycle[inside]] * VDD
+        return values
+
+    chop = np.where(inside & (cycle >= cycles // 2), VDD, 0.0)
+    vmid = np.full_like(time, 0.55)
+    swing = np.zeros_like(time) if int1 is None else int1(time)
+    columns = [phi1, stream(bits_i), stream(bits_t), chop, np.full_like(time, vbe), np.full_like(time, vbe + dvbe),
+               vmid, vmid + swing, vmid - 0.5 * swing, vmid, vmid]
+    table = np.empty((time.size, 2 * len(columns)))
+    for index, column in enumerate(columns):
+        table[:, 2 * index] = time
+        table[:, 2 * index + 1] = column
+    return table
+
+
+def write(tmp_path, table):
+    path = tmp_path / "convert.txt"
+    np.savetxt(path, table)
+    return str(path)
+
+
+def test_ideal_mu_known_answer():
+    # 9.36 mV against dV_BE 53.8 mV and V_BE 0.52 V: 56 x 9.36 / (538 + 520) = 0.49543
+    assert convert.ideal_mu_i(9.36e-3, 0.52, 0.0538) == pytest.approx(0.495425, rel=1e-5)
+    assert convert.ideal_mu_i(-9.36e-3, 0.52, 0.0538) == pytest.approx(-0.495425, rel=1e-5)
+    assert convert.ideal_mu_t(0.52, 0.0538) == pytest.approx(0.538 / 1.058, rel=1e-6)
+
+
+def test_shunt_voltage_follows_copper():
+    assert convert.shunt_voltage(36, 27) == pytest.approx(9.36e-3)
+    assert convert.shunt_voltage(36, 125) == pytest.approx(9.36e-3 * (1 + 3.9e-3 * 98))
+    assert convert.shunt_voltage(-36, -40) == pytest.approx(-9.36e-3 * (1 - 3.9e-3 * 67))
+
+
+def test_bits_are_read_in_their_own_cycle(tmp_path):
+    bits_i = [1, 1, 0, 1, 1, 0, 1, 1, 1, 0, 1, 1, 1, 1, 0, 1]
+    bits_t = [0, 1, 0, 0, 1, 0, 0, 0, 1, 0, 0, 1, 0, 0, 0, 1]
+    time, signals = convert.read_samples(write(tmp_path, record(bits_i, bits_t)))
+    figures = convert.analyse(time, signals, VDD, 36, 27, CYCLES)
+    assert figures["mu_i"] == pytest.approx(weighted_mean(bits_i, CYCLES))
+    assert figures["mu_t"] == pytest.approx(weighted_mean(bits_t, CYCLES, bipolar=False))
+    # a stream read one cycle late would differ
+    late = [1] + bits_i[:-1]
+    assert weighted_mean(late, CYCLES) != pytest.approx(figures["mu_i"])
+    assert figures["half1_mean_i"] == pytest.approx(np.mean(2 * np.array(bits_i[:8]) - 1))
+    assert figures["half2_mean_i"] == pytest.approx(np.mean(2 * np.array(bits_i[8:]) - 1))
+
+
+def test_error_is_against_this_runs_reference(tmp_path):
+    bits = [1, 1, 0, 1, 1, 0, 1, 1] * 2
+    figures = convert.analyse(*convert.read_samples(write(tmp_path, record(bits, bits, vbe=0.5, dvbe=0.05))),
+                              VDD, 36, 27, CYCLES)
+    assert figures["vbe_v"] == pytest.approx(0.5)
+    assert figures["dvbe_mv"] == pytest.approx(50.0)
+    assert figures["vref_mv"] == pytest.approx(100.0)
+    expected = 56 * 9.36e-3 / (10 * 0.05 + 0.5)
+    assert figures["mu_i_ideal"] == pytest.approx(expected)
+    assert figures["mu_i_error"] == pytest.approx(abs(figures["mu_i"] - expected))
+
+
+def test_negative_current_error_keeps_sign(tmp_path):
+    bits = [0, 0, 1, 0, 0, 1, 0, 0] * 2
+    figures = convert.analyse(*convert.read_samples(write(tmp_path, record(bits, bits))), VDD, -36, 27, CYCLES)
+    assert figures["mu_i"] < 0 and figures["mu_i_ideal"] < 0
+    assert figures["mu_i_signed_error"] == pytest.approx(figures["mu_i"] - figures["mu_i_ideal"])
+
+
+def test_swing_is_the_larger_side(tmp_path):
+    # int1 peaks at +0.12 V once and -0.08 V once, checked in both orders
+    for first, second in ((0.12, -0.08), (-0.08, 0.12)):
+        def int1(time):
+            return np.where((time > 10e-6 + 3e-6) & (time < 10e-6 + 4e-6), first,
+                            np.where((time > 10e-6 + 31e-6) & (time < 10e-6 + 32e-6), second, 0.0))
+        table = record([1, 0] * 8, [0, 1] * 8, int1=int1)
+        figures = convert.analyse(*convert.read_samples(write(tmp_path, table)), VDD, 36, 27, CYCLES)
+        assert figures["int1_swing_v"] == pytest.approx(0.12)
+        assert figures["int2_swing_v"] == pytest.approx(0.06)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        convert.read_samples(str(tmp_path / "absent.txt"))
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "convert.txt"
+    path.write_text("0 1 2\nnot numbers here\n")
+    with pytest.raises(ValueError):
+        convert.read_samples(str(path))
+
+
+def test_wrong_columns_fail(tmp_path):
+    table = record([1, 0] * 8, [0, 1] * 8)[:, :-2]
+    with pytest.raises(ValueError):
+        convert.read_samples(write(tmp_path, table))
+
+
+def test_short_run_fails(tmp_path):
+    table = record([1, 0] * 4, [0, 1] * 4)
+    with pytest.raises(ValueError, match="conversion needs"):
+        convert.analyse(*convert.read_samples(write(tmp_path, table)), VDD, 36, 27, CYCLES)
+
+
+def test_unparsed_parameter_fails(tmp_path):
+    path = write(tmp_path, record([1, 0] * 8, [0, 1] * 8))
+    with pytest.raises(ValueError):
+        convert.main([path, "--vdd", "1.2", "--amps", "thirty", "--temp", "27", "--cycles", "8"])
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    path = write(tmp_path, record([1, 0] * 8, [0, 1] * 8))
+    assert convert.main([path, "--vdd", "1.2", "--amps", "36", "--temp", "27", "--cycles", "8"]) == 0
+    printed = capsys.readouterr().out
+    assert "mu_i_error = " in printed and "mu_t_error = " in printed

@@ -1,0 +1,93 @@
+# lector-rail
+
+lector-rail is a current-to-digital converter IP on IHP SG13G2 for per-rail power telemetry in a processor
+package. It reads a 260 µΩ lead-frame shunt in the ground return over ±36 A (±9.36 mV at 27 °C) with a
+second-order switched-capacitor feed-forward delta-sigma modulator whose reference is made from charge,
+V_Ref = dV_BE + V_BE/10, by a bipolar core with dynamic element matching. A twin modulator digitizes dV_BE
+against the same reference, so that the shunt's temperature can be removed in calibration. The design follows
+"A ±36-A Integrated Current-Sensing System with a 0.3% Gain Error and a 400-µA Offset From −55 °C to +85 °C"
+(IEEE Journal of Solid-State Circuits, 2017), Sections III and IV.
+
+```
+ sense_p ─┐  lr_frontend                                                   lr_control (SystemVerilog)
+ sense_n ─┴─ hv switches ─ C_S1 ─┐                                         clk 500 kHz, rst_n, length
+                  vbe_lo ─ C_S2 ─┼─ int1 ─ lr_backend: int2 ─ adder ─ lr_comparator ─ bs_i ─┐
+                  vbe_hi ─ C_S3 ─┘                                                           ├─ ramp-weighted sums
+ lr_bias ─ vbp vbn vsum vmid ─ lr_core (2 x 40 npn13G2, 9 PMOS units, DEM) ─ vbe_lo, vbe_hi │
+                  vbe_lo/hi ─ C_S4, C_S5 ─ int1 ─ lr_backend: int2 ─ adder ─ comparator ─ bs_t ┘
+          phases, DEM selects, chop, reset ◄── lr_control ── lr_drivers (kit buffers) to every switch gate
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet). The run that made it is named in the table.
+
+| Row of the specification | Limit | Figure | Run |
+|---|---|---|---|
+| function_typical, mu_I error at ±36 A, typical | ≤ 0.015 | see the verification section | `signoff run`, convert |
+| V_Ref drift, −40 to 125 °C | ≤ ±0.75 % | 0.33 % typical, 0.39 % slow_cold, 0.24 % fast_hot | vref |
+| DEM-averaged dV_BE error, worst of 20 seeds | ≤ 0.1 % | 0.0025 % | dvbe, typical |
+| Bias start-up after 1 µs and 1 ms ramps | ≤ 100 µs | 6.1 µs (slow_cold, 1 µs ramp) | startup |
+| Integrator phase margin | ≥ 60° | 80.5° (slow_cold) | stability |
+
+The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending` with their best
+figure and cause.
+
+## Using the IP
+
+The analog core is `lr_top` (`spice/lr_top.spice`), driven by the conversion control `lr_control`
+(`rtl/lr_control.sv`).
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V. vss is tied to the shunt's low side by the package |
+| sense_p, sense_n | analog input | Kelvin taps of the shunt, each within ±15 mV of vss |
+| clk | input | 500 kHz master clock |
+| rst_n | input | asynchronous reset, synchronously released |
+| length | input | cycles per half conversion: 128 (0) or 1024 (1, for calibration) |
+| bs_i, bs_t | output | bitstreams, one bit per modulator cycle |
+| mu_i, mu_t, valid | output | ramp-weighted sums of the last conversion and their strobe |
+
+A modulator cycle is four slots of 1 µs, one per clock edge. The first integrators sample and auto-zero in
+slot 0, integrate in slot 2, and hold in the gaps. The second integrators integrate the first one's output in
+slot 2, and the adder compares 2 (v1 − vmid) − (v2 − vmid) against vmid at the start of slot 3. A conversion
+is two halves of `length` cycles, and the integrators are reset at the start of each half. In the second half
+every packet into int1 is negated and the decision is inverted before it is applied, so the halves add and
+int1's residual offset cancels.
+
+mu_i is the sum over both halves of (2 bs_i − 1) weighted by M − n in cycle n of a half of M cycles, and mu_t
+the same sum of bs_t. Divide by M (M + 1) to get the bitstream means:
+
+    mu_I = 56 V_shunt / (10 dV_BE + V_BE)        mu_T = 10 dV_BE / (10 dV_BE + V_BE)
+
+The reference sits near 105 mV with V_BE near 0.50 V at 27 °C, where the npn13G2 card cancels V_Ref's first
+order drift. V_BE falls to 0.31 V at 125 °C, below the card's stated range of 0.65 to 0.96 V, so every figure
+that rests on V_BE relies on the model outside its stated range.
+
+The block interfaces are the subcircuits in `spice/`. `lr_bias` makes vbp and vbn (0.8 µA per unit at 27 °C),
+vsum (about 0.3 V, the summing-node level) and vmid (about 0.55 V, the integrator output centre).
+
+## Building and testing
+
+You need the tools of the machine image: ngspice 45 with d_cosim, Icarus Verilog, Python 3 and the IHP SG13G2
+kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command of this workplace, which judges
+every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make test` | the product tests (pytest), then `signoff run signoff/lector_rail.toml`. This is the main job |
+| `make tran` | one conversion at the typical corner at +36 A, and `doc/convert_typical.png` |
+| `signoff sim signoff/lector_rail.toml BENCH --corner typical` | one bench at one corner while you work |
+| `bash .ci/run` | what CI runs: installs the Python packages and calls `make test` |
+
+## Verification
+
+The benches are plain ngspice decks in `benches/`, listed in `signoff/lector_rail.toml`. The convert bench runs
+the whole circuit, every analog block as transistors, with `lr_control` co-simulated in Icarus through d_cosim
+behind a wrapper with one input and one output vector. Its post script (`lector_rail/convert.py`) reads the
+sampled waveforms and prints the ramp-weighted mu_I and mu_T against their ideal values from the run's own
+settled V_BE and dV_BE and the drawn capacitor units, each half's mean, and the peak swings of the integrators.
+
+Not built yet, and listed as pending: the real-number model, the calibration, the logic's self-checking bench
+and reset test, the OpenROAD flow, the drawn front end and its extraction.
