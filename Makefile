@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/lector_rail.toml
 COSIM := build/cosim/lr_control.vvp
 
-.PHONY: all cosim test pytest signoff tran clean
+.PHONY: all cosim test pytest signoff tran logic logic-reset logic-bench clean
 
 all: cosim
 
@@ -14,6 +14,19 @@ cosim: $(COSIM)
 $(COSIM): rtl/lr_control.sv benches/cosim/lr_control_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ benches/cosim/lr_control_cosim.sv rtl/lr_control.sv
+
+# control logic in Icarus: reset test, then the self-checking bench around the model
+logic: logic-reset logic-bench
+
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/reset_tb.vvp benches/logic/reset_tb.sv rtl/lr_control.sv
+	vvp -n build/logic/reset_tb.vvp
+
+logic-bench:
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/control_tb.vvp benches/logic/control_tb.sv model/lr_model.sv rtl/lr_control.sv
+	vvp -n build/logic/control_tb.vvp
 
 # product tests, then the whole sign-off
 test: pytest signoff

@@ -63,7 +63,8 @@ run
 * The drifts are scaled to 1 us of az and 3 us of integration per cycle, and all three are
 * added as magnitudes and referred to the input through C_S1.
 * What it does not measure: charge injection, settling, leakage that depends on switching or on
-* other input levels, and the reference path's leakage (a gain term on V_Ref).
+* other input levels, and the reference path's leakage (a gain term on V_Ref). Chopping is not
+* applied either, so a drift that does not change with the input counts in full.
 let cs1 = 56 * 300e-15
 let cint = 6e-12
 let fullscale = 9.36e-3

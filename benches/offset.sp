@@ -39,7 +39,7 @@ Aout [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d
 +  d_t4_hi d_t4_lo d_t5_be d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8 d_dem_swap]
 + [phi1 phi2 int_reset sum_reset sum_v2 cmp_clk sel_p sel_n sel_dhi sel_dlo sel_be sel_gnd
 +  t4_hi t4_lo t5_be t5_gnd to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 dem_swap] to_core
-.model to_core dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model to_core dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
 
 * bitstream for the record
 Aseen [d_phi1 d_bs_i d_chop] [seen_phi1 seen_bs_i seen_chop] to_record

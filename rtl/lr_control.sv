@@ -42,22 +42,20 @@ module lr_control (
     wire run = reset_sync[1];
 
     // slots from both edges
-    // rise_toggle flips on every rising edge and fall_copy follows it on the falling edge, so the
-    // two differ exactly while clk is high. Only one of them moves at any edge, so the decodes
-    // below cannot glitch.
-    logic rise_toggle, fall_copy;
+    // A two-bit Gray count, one bit on each clock edge, so that every slot decode sees exactly one
+    // input change at each edge and cannot glitch.
+    logic rise_bit, fall_bit;
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) rise_toggle <= 1'b0;
-        else        rise_toggle <= ~rise_toggle;
+        if (!rst_n) rise_bit <= 1'b0;
+        else        rise_bit <= ~rise_bit;
     always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) fall_copy <= 1'b0;
-        else        fall_copy <= rise_toggle;
+        if (!rst_n) fall_bit <= 1'b0;
+        else        fall_bit <= ~fall_bit;
 
-    wire high_half = rise_toggle ^ fall_copy;
-    wire slot0 = run &  rise_toggle &  high_half;
-    wire slot1 = run &  rise_toggle & ~high_half;
-    wire slot2 = run & ~rise_toggle &  high_half;
-    wire slot3 = run & ~rise_toggle & ~high_half;
+    wire slot0 = run & ~fall_bit &  rise_bit;
+    wire slot1 = run &  fall_bit &  rise_bit;
+    wire slot2 = run &  fall_bit & ~rise_bit;
+    wire slot3 = run & ~fall_bit & ~rise_bit;
 
     // cycle and half counters
     logic [9:0]  cycle;
