@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/lector_rail.toml
 COSIM := build/cosim/lr_control.vvp
 
-.PHONY: all cosim test pytest signoff tran logic logic-reset logic-bench clean
+.PHONY: all cosim test pytest signoff tran offset logic logic-reset logic-bench clean
 
 all: cosim
 
@@ -41,6 +41,10 @@ signoff: cosim
 tran: cosim
 	signoff sim $(CONFIG) convert --corner typical --at shunt_amps=36
 	$(PYTHON) -m lector_rail.plot build/signoff/lector_rail.sim.convert/spec/convert/typical_shunt_amps_36.0/convert.txt doc/convert_typical.png
+
+# closed-loop offset of the current modulator at the typical corner, one seed
+offset: cosim
+	signoff sim $(CONFIG) offset_closed_loop --corner typical --samples 2
 
 clean:
 	rm -rf build

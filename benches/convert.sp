@@ -39,7 +39,7 @@ Aout [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d
 +  d_t4_hi d_t4_lo d_t5_be d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8 d_dem_swap]
 + [phi1 phi2 int_reset sum_reset sum_v2 cmp_clk sel_p sel_n sel_dhi sel_dlo sel_be sel_gnd
 +  t4_hi t4_lo t5_be t5_gnd to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 dem_swap] to_core
-.model to_core dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
+.model to_core dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * bitstreams for the record
 Aseen [d_phi1 d_bs_i d_bs_t d_chop] [seen_phi1 seen_bs_i seen_bs_t seen_chop] to_record
@@ -55,8 +55,11 @@ Xtop vdd 0 sense_p sense_n phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
 + sel_p sel_n sel_dhi sel_dlo sel_be sel_gnd t4_hi t4_lo t5_be t5_gnd
 + to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 dem_swap cmp_i cmp_t vbe_lo vbe_hi vmid int1_i int2_i int1_t int2_t lr_top
 
-* XSPICE bridges would otherwise cut trtol to 1 and triple the time points
-.options method=gear xtrtol=7
+* XSPICE bridges would otherwise cut trtol to 1 and triple the time points.
+* Each npn13G2 carries a 1.3 kOhm, 8 fF substrate network. At picosecond steps after a DEM step its
+* 0.1 uV of solver noise makes currents above the default abstol, and the run stalled with a timestep
+* too small, so abstol is 100 pA (1e-4 of the smallest bias current).
+.options method=gear xtrtol=7 abstol=1e-10
 .control
 save v(seen_phi1) v(seen_bs_i) v(seen_bs_t) v(seen_chop) v(vbe_lo) v(vbe_hi) v(vmid) v(int1_i) v(int2_i) v(int1_t) v(int2_t) i(vsupply)
 tran 0.1u 1090u 0 1u uic

@@ -23,9 +23,10 @@ run on the circuits so far, and nothing more.
      - serious
      - In the chopped half every packet into int1 is negated and the logic inverts the comparator decision
        before it steers the reference and enters the sums. The halves are added without negation.
-     - ``tests/test_modulator.py`` (1 mV of offset on the ideal loop: the halves differ by the offset, the sum
-       is within 1e-3). The convert bench prints each half's mean.
-     - Model test passes. Transistor halves are printed by convert.
+     - ``tests/test_modulator.py`` (1 mV of offset on the ideal loop). The logic bench around the real-number
+       model plants 1 mV in int1: the halves differ by the offset and the sum is within 1e-3. The convert
+       bench prints each half's mean.
+     - Met in the model test and the logic bench. Transistor halves are printed by convert.
    * - R2
      - With npn13G2 near V_BE = 0.71 V, V_Ref drifts −3 to −4 % at −40 °C and +4 to +6 % at 125 °C.
      - serious
@@ -38,14 +39,16 @@ run on the circuits so far, and nothing more.
      - serious
      - DEM advances only after a cycle in which the temperature modulator integrated dV_BE (bs_t = 0), swap bit
        fastest, and the pointer runs on across halves.
-     - dvbe bench on transistors, 20 seeds. Model run through mu_T = 4/9 and 1/2.
-     - dvbe met. The model run is not built yet.
+     - dvbe bench on transistors, 20 seeds. The logic bench checks that the pointer steps only after bs_t = 0,
+       toggles the swap bit first and visits all 18 states. Model run through mu_T = 4/9 and 1/2.
+     - dvbe met, logic bench met. The model run with per-state values is not built yet.
    * - R4
      - The temperature modulator has no input to swap, so its int1 offset was not cancelled (1 mV reads 3 K high).
      - serious
      - Covered by R1: both packets of the temperature modulator and its decision are inverted in the second half.
-     - Temperature modulator at 27 °C with ±1 mV planted in int1.
-     - Logic built. The planted run is not built yet.
+     - Temperature modulator with ±1 mV planted in int1: the logic bench around the model checks that mu_T
+       moves less than 1.5e-4 over 1024-cycle halves.
+     - Met in the logic bench (model). Not run on transistors.
    * - R5
      - With both input gates on one node the amplifier leaves saturation within about ±0.1 V of its trip point at
        fast_hot, and at slow_cold the stack leaves the tails no headroom.
@@ -77,8 +80,9 @@ run on the circuits so far, and nothing more.
      - An open-loop offset bench rails within 64 cycles and reads near zero whatever the offset.
      - moderate
      - Offset is taken in closed loop in lr_adc_i as int1's net charge per chop state.
-     - Known-answer run with 50 µV that flips with the chop state.
-     - Not built yet (listed as pending).
+     - ``tests/test_offset.py``: a 50 µV source that int1 sees with one sign in both chop states reads 50 µV,
+       and int1's own offset reads ±200 µV per state and cancels. The offset bench runs closed loop.
+     - Bench built and run by hand on the schematic. The row waits for the drawn front end.
    * - R10
      - The CPU budget counted one run, not the 6 convert runs and the rest.
      - moderate

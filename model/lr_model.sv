@@ -54,7 +54,8 @@ module lr_model #(
     // diode voltages from the steered unit currents
     // V_BE = V_BE(one unit) + V_T ln(I / I_unit) - V_T ln(area), for each array
     real current_a, current_b, v_a, v_b;
-    always @* begin
+    // Mismatch is set once at the start, so the DEM inputs alone trigger the sum.
+    always @(dem_to_a or dem_swap) begin
         current_a = 0.0;
         current_b = 0.0;
         for (int unit = 0; unit < 9; unit++)

@@ -135,3 +135,19 @@ def test_main_prints_figures(tmp_path, capsys):
     assert convert.main([path, "--vdd", "1.2", "--amps", "36", "--temp", "27", "--cycles", "8"]) == 0
     printed = capsys.readouterr().out
     assert "mu_i_error = " in printed and "mu_t_error = " in printed
+
+
+def test_plot_writes_picture(tmp_path):
+    from lector_rail import plot
+    path = write(tmp_path, record([1, 0] * 8, [0, 1] * 8))
+    picture = tmp_path / "convert.png"
+    assert plot.main([path, str(picture)]) == 0
+    assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_refuses_garbled_record(tmp_path):
+    from lector_rail import plot
+    path = tmp_path / "convert.txt"
+    path.write_text("1 2 3\n")
+    with pytest.raises(ValueError):
+        plot.main([str(path), str(tmp_path / "convert.png")])

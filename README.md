@@ -20,15 +20,21 @@ against the same reference, so that the shunt's temperature can be removed in ca
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The run that made it is named in the table.
+Every figure below is from the schematic, because no block is drawn yet. Each names the bench that made it,
+run with `signoff sim signoff/lector_rail.toml BENCH` or within `signoff run`.
 
-| Row of the specification | Limit | Figure | Run |
-|---|---|---|---|
-| function_typical, mu_I error at ±36 A, typical | ≤ 0.015 | see the verification section | `signoff run`, convert |
-| V_Ref drift, −40 to 125 °C | ≤ ±0.75 % | 0.33 % typical, 0.39 % slow_cold, 0.24 % fast_hot | vref |
-| DEM-averaged dV_BE error, worst of 20 seeds | ≤ 0.1 % | 0.0025 % | dvbe, typical |
-| Bias start-up after 1 µs and 1 ms ramps | ≤ 100 µs | 6.1 µs (slow_cold, 1 µs ramp) | startup |
-| Integrator phase margin | ≥ 60° | 80.5° (slow_cold) | stability |
+| Row of the specification | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| V_Ref drift, −40 to 125 °C | ±0.75 % | 0.33 % | 0.39 % | 0.24 % | vref |
+| DEM-averaged dV_BE error, worst of 20 seeds | 0.1 % | 0.0025 % | | | dvbe |
+| Bias settling after a 1 µs supply ramp | 100 µs | 3.8 µs | 6.1 µs | 1.9 µs | startup |
+| Integrator phase margin, worst loop | ≥ 60° | 85.0° | 80.5° | 85.4° | stability |
+| Leakage error at −36 A | 0.05 % | | | 2.40 % (missed) | leakage |
+| Residual offset after chopping, no mismatch | 25 µV | 23.7 µV | | | offset_closed_loop |
+| Control logic: unknown outputs after reset, bench failures | 0 | 0, 0 | | | logic |
+| mu_I and mu_T against their ideal, supply current | see below | | | | convert |
+
+CONVERT_RESULTS
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending` with their best
 figure and cause.

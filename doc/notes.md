@@ -79,12 +79,35 @@ lower impedance at the hot crossing.
 
 ## Whole circuit
 
+**Residual offset (design review R9).** One closed-loop run of the offset bench at the typical corner without
+mismatch (`signoff sim signoff/lector_rail.toml offset_closed_loop --corner typical --samples 0`, schematic,
+31 CPU-minutes) read 23.7 µV after chopping. Each chop state
+alone reads about ±1.9 mV, mostly the auto-zero switches' charge injection, which chopping cancels. int1 stayed
+within 0.134 V of vmid. The row asks for the worst of 10 seeds at three corners on the extracted front end,
+which is not run yet.
+
 **Phase order of the co-simulated control.** d_cosim lists vector bits from the most significant down, so the
 first runs drove every switch from the wrong bit. The bench wrapper now orders its vectors to match the nets
 listed in the deck.
 
+**Slot decode glitched.** The first slot counter toggled one register on the rising edge and copied it on the
+falling edge, and each slot was decoded from the toggle and the XOR of both. At a rising edge both inputs of a
+decode changed, so phi2 pulsed for zero time at the start of slot 0. The self-checking bench around the model
+found it, because the model integrated on that pulse and every conversion missed by up to 0.08. The slots now
+come from a two-bit Gray count with one bit on each edge, so every decode sees one input change at a time.
+
 **First cycle counted before it began.** Reset can be released in any slot, and the cycle counter stepped on the
 first slot-3 decode, so the first conversion had no integrator reset. The counter now waits for a whole slot 0.
+
+**Whole-circuit runs stopped with a timestep too small.** Conversions stopped a few nanoseconds after a
+DEM step, at a random cycle between 52 µs and 570 µs, with ngspice naming the first npn13G2 of a diode array.
+The diode nodes were steady there. Freezing the DEM state or feeding the supply from 1 mΩ instead of 0.5 Ω
+moved the failure away, so two things met: the drivers' edge currents stepped the undecoupled supply, and
+every npn13G2 carries a 1.3 kΩ, 8 fF substrate network whose 0.1 µV of solver noise becomes a current above
+ngspice's default abstol of 1 pA at picosecond steps. lr_top now holds 20 pF of MIM supply decoupling, and
+the whole-circuit decks set abstol to 100 pA, 1e-4 of the smallest bias current. Slower bridge edges (10 ns)
+and trapezoidal integration were tried first and failed earlier. Gear with reltol = 1e-4 passed but took four
+times as many time points.
 
 **Convert CPU time (R10, open).** The XSPICE bridges cut ngspice's trtol to 1. Setting `xtrtol=7` halved the
 time points. About 110 time points fall on every slot edge, and each iteration loads about 700 PSP devices
