@@ -88,7 +88,8 @@ run on the circuits so far, and nothing more.
      - moderate
      - A slow_cold convert run is timed first and sets the bench's ``minutes``.
      - CPU time of each bench from the sign-off log.
-     - Open: one convert run takes far more than the 5 CPU-minute goal (see the notes).
+     - Open: a whole-circuit conversion is estimated at 35 CPU-minutes against the 5 CPU-minute goal, and no
+       slow_cold conversion has finished to time it (see the notes).
    * - R11
      - npn13G2 is used below its stated V_BE range of 0.65 to 0.96 V.
      - moderate

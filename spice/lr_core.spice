@@ -178,12 +178,6 @@ XTHA1 diode_a vbe_hi swap swap_b vdd vss lr_tgate
 XTHA2 diode_a vbe_hi swap swap_b vdd vss lr_tgate
 XTHA3 diode_a vbe_hi swap swap_b vdd vss lr_tgate
 
-* diode hold capacitors
-* 2 pF on each array spreads the charge kicks of sampling and of DEM steps over about 60 ns, so that the
-* 40 parallel npn13G2 never see a nanosecond step (the whole-circuit transient stalled there)
-XCHA diode_a vss cap_cmim w=36.5u l=36.5u
-XCHB diode_b vss cap_cmim w=36.5u l=36.5u
-
 * wire loads
 XWA diode_a vss cparasitic c=10f
 XWB diode_b vss cparasitic c=10f

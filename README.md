@@ -34,7 +34,11 @@ run with `signoff sim signoff/lector_rail.toml BENCH` or within `signoff run`.
 | Control logic: unknown outputs after reset, bench failures | 0 | 0, 0 | | | logic |
 | mu_I and mu_T against their ideal, supply current | see below | | | | convert |
 
-CONVERT_RESULTS
+The whole-circuit conversion (convert bench: lr_top at ±36 A with the control co-simulated) does not finish
+yet. Every run so far stopped with a timestep too small between 52 µs and 570 µs of the 1.09 ms run, so
+function_typical, mu_i, mu_t and supply_current have no figure and stand in `signoff/pending`. The attempts
+are recorded in `doc/notes.md`. The current modulator alone finished one whole conversion in the offset
+bench, so the loop, the logic and the post-processing run end to end on transistors there.
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending` with their best
 figure and cause.

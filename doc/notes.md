@@ -99,16 +99,34 @@ come from a two-bit Gray count with one bit on each edge, so every decode sees o
 **First cycle counted before it began.** Reset can be released in any slot, and the cycle counter stepped on the
 first slot-3 decode, so the first conversion had no integrator reset. The counter now waits for a whole slot 0.
 
-**Whole-circuit runs stopped with a timestep too small.** Conversions stopped a few nanoseconds after a
-DEM step, at a random cycle between 52 µs and 570 µs, with ngspice naming the first npn13G2 of a diode array.
-The diode nodes were steady there. Freezing the DEM state or feeding the supply from 1 mΩ instead of 0.5 Ω
-moved the failure away, so two things met: the drivers' edge currents stepped the undecoupled supply, and
-every npn13G2 carries a 1.3 kΩ, 8 fF substrate network whose 0.1 µV of solver noise becomes a current above
-ngspice's default abstol of 1 pA at picosecond steps. lr_top now holds 20 pF of MIM supply decoupling, and
-the whole-circuit decks set abstol to 100 pA, 1e-4 of the smallest bias current. Slower bridge edges (10 ns)
-and trapezoidal integration were tried first and failed earlier. Gear with reltol = 1e-4 passed but took four
-times as many time points.
+**Whole-circuit runs stop with a timestep too small (open).** Every conversion of lr_top run so far stopped at some cycle
+between 52 µs and 570 µs, a few nanoseconds after a clock edge, with ngspice naming an npn13G2 of a diode array.
+At those edges the DEM state steps or sampling starts, both comparators regenerate and every driver switches.
+The diode nodes themselves are steady there. The convert rows therefore have no figure yet. The attempts,
+each one run of the convert bench at +36 A unless stated:
+
+| Attempt | Where the run stopped |
+|---|---|
+| trapezoidal integration, xtrtol = 7 | 244 µs |
+| Gear integration, xtrtol = 7 | 569 µs |
+| bridge edges of 10 ns instead of 1 ns, Gear or trapezoidal | 52 µs, 80 µs |
+| 20 pF supply decoupling in lr_top and abstol = 100 pA (kept) | 60 µs (−36 A: 232 µs) |
+| the same with KLU | 76 µs |
+| HBT self-heating on (selft = 1) | 213 µs, now naming a replica transistor |
+| without the leakage replica array | 248 µs |
+| xtrtol = 3, slow_cold | 93 µs |
+| 2 pF hold capacitor on each diode array, slow_cold | 77 µs (removed again) |
+| no xtrtol (trtol cut to 1 by the bridges) | still running after 28 CPU-minutes, stopped |
+| Gear with reltol = 1e-4 | passed a 110 µs test with four times the time points, not run to the end |
+
+The decoupling and the abstol setting stay, because they moved the failure of the offset deck (the current
+modulator alone) from 96 µs to a whole conversion. The cause is not found yet. The next steps are a core
+bench that repeats only the DEM and sampling events for 1 ms, and a look at the npn13G2 substrate network
+in the stopped Newton iterations.
 
 **Convert CPU time (R10, open).** The XSPICE bridges cut ngspice's trtol to 1. Setting `xtrtol=7` halved the
 time points. About 110 time points fall on every slot edge, and each iteration loads about 700 PSP devices
-through OSDI, so one conversion still takes far more than the 5 CPU-minute goal.
+through OSDI, so a conversion runs at about 2 CPU-minutes per 60 µs. The offset deck's whole conversion (the
+current modulator alone) took 31 CPU-minutes, and a whole lr_top conversion is estimated at 35 CPU-minutes at
+typical, against the goal of 5. No slow_cold conversion has finished, so the bench's `minutes` (90) is an
+estimate and not a timed figure.
