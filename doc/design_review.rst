@@ -26,7 +26,8 @@ run on the circuits so far, and nothing more.
      - ``tests/test_modulator.py`` (1 mV of offset on the ideal loop). The logic bench around the real-number
        model plants 1 mV in int1: the halves differ by the offset and the sum is within 1e-3. The convert
        bench prints each half's mean.
-     - Met in the model test and the logic bench. Transistor halves are printed by convert.
+     - Met in the model test and the logic bench. On transistors at fast_hot the halves differ by 0.19 and the
+       sum is within 0.009 of its ideal at +36 A.
    * - R2
      - With npn13G2 near V_BE = 0.71 V, V_Ref drifts −3 to −4 % at −40 °C and +4 to +6 % at 125 °C.
      - serious
@@ -88,8 +89,8 @@ run on the circuits so far, and nothing more.
      - moderate
      - A slow_cold convert run is timed first and sets the bench's ``minutes``.
      - CPU time of each bench from the sign-off log.
-     - Open: a whole-circuit conversion is estimated at 35 CPU-minutes against the 5 CPU-minute goal, and no
-       slow_cold conversion has finished to time it (see the notes).
+     - Open: a whole-circuit conversion took about 40 CPU-minutes at fast_hot against the 5 CPU-minute goal, and
+       no slow_cold conversion has finished to time it (see the notes).
    * - R11
      - npn13G2 is used below its stated V_BE range of 0.65 to 0.96 V.
      - moderate

@@ -34,11 +34,22 @@ run with `signoff sim signoff/lector_rail.toml BENCH` or within `signoff run`.
 | Control logic: unknown outputs after reset, bench failures | 0 | 0, 0 | | | logic |
 | mu_I and mu_T against their ideal, supply current | see below | | | | convert |
 
-The whole-circuit conversion (convert bench: lr_top at ±36 A with the control co-simulated) does not finish
-yet. Every run so far stopped with a timestep too small between 52 µs and 570 µs of the 1.09 ms run, so
-function_typical, mu_i, mu_t and supply_current have no figure and stand in `signoff/pending`. The attempts
-are recorded in `doc/notes.md`. The current modulator alone finished one whole conversion in the offset
-bench, so the loop, the logic and the post-processing run end to end on transistors there.
+The whole-circuit conversion (convert bench: lr_top at ±36 A with the control co-simulated) finished at the
+fast_hot corner in the project's `signoff run`, and stopped with a timestep too small at typical (60 µs and
+232 µs of the 1.09 ms run) and at slow_cold (48 µs and 60 µs). So function_typical, supply_current and the
+typical and slow_cold points of mu_i and mu_t have no figure and stand in `signoff/pending`. The attempts are
+recorded in `doc/notes.md`.
+
+| convert at fast_hot (schematic, `signoff run`) | +36 A | −36 A | Limit |
+|---|---|---|---|
+| mu_I (ramp-weighted) against its ideal | 0.6822 against 0.6909, error 0.0088 | −0.6778 against −0.6909, error 0.0131 | 0.015 |
+| mu_T against its ideal | 0.7161 against 0.7068, error 0.0094 | 0.7221 against 0.7068, error 0.0153 | 0.015 |
+| mu_I of the first and second half | 0.875, 0.500 | −0.484, −0.875 | |
+| peak int1 and int2 swing about vmid | 0.138 V, 0.133 V | 0.120 V, 0.137 V | 0.2 V, 0.25 V |
+| supply current | 41.4 µA | 41.4 µA | (judged at typical) |
+
+The halves differ by about 0.19 in mu_I, which is int1's offset at 125 °C, and chopping removes it from the
+sum. `doc/convert_fast_hot.png` shows the bitstreams and integrator outputs of the +36 A run.
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending` with their best
 figure and cause.
@@ -87,7 +98,7 @@ that everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make test` | the product tests (pytest), then `signoff run signoff/lector_rail.toml`. This is the main job |
-| `make tran` | one conversion at the typical corner at +36 A, and `doc/convert_typical.png` |
+| `make tran` | one conversion at the typical corner at +36 A, and `doc/convert_typical.png` (this run stops at 60 µs, see the notes) |
 | `signoff sim signoff/lector_rail.toml BENCH --corner typical` | one bench at one corner while you work |
 | `bash .ci/run` | what CI runs: installs the Python packages and calls `make test` |
 
@@ -98,6 +109,10 @@ the whole circuit, every analog block as transistors, with `lr_control` co-simul
 behind a wrapper with one input and one output vector. Its post script (`lector_rail/convert.py`) reads the
 sampled waveforms and prints the ramp-weighted mu_I and mu_T against their ideal values from the run's own
 settled V_BE and dV_BE and the drawn capacitor units, each half's mean, and the peak swings of the integrators.
+
+One whole-circuit conversion took about 40 CPU-minutes at fast_hot (the `signoff run` of this project, 42
+minutes of wall time on 8 cores for the whole run), against the goal of 5 CPU-minutes. No slow_cold
+conversion has finished, so the bench's `minutes` of 90 is not yet set from a timed slow_cold run.
 
 Not built yet, and listed as pending: the real-number model, the calibration, the logic's self-checking bench
 and reset test, the OpenROAD flow, the drawn front end and its extraction.

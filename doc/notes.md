@@ -99,10 +99,11 @@ come from a two-bit Gray count with one bit on each edge, so every decode sees o
 **First cycle counted before it began.** Reset can be released in any slot, and the cycle counter stepped on the
 first slot-3 decode, so the first conversion had no integrator reset. The counter now waits for a whole slot 0.
 
-**Whole-circuit runs stop with a timestep too small (open).** Every conversion of lr_top run so far stopped at some cycle
-between 52 µs and 570 µs, a few nanoseconds after a clock edge, with ngspice naming an npn13G2 of a diode array.
+**Whole-circuit runs stop with a timestep too small (open).** Every conversion of lr_top at typical and slow_cold
+stopped at some cycle between 48 µs and 570 µs, a few nanoseconds after a clock edge, with ngspice naming an
+npn13G2 of a diode array. The two fast_hot conversions of the project's `signoff run` finished.
 At those edges the DEM state steps or sampling starts, both comparators regenerate and every driver switches.
-The diode nodes themselves are steady there. The convert rows therefore have no figure yet. The attempts,
+The diode nodes themselves are steady there. The convert rows therefore have no figure at typical and slow_cold yet. The attempts,
 each one run of the convert bench at +36 A unless stated:
 
 | Attempt | Where the run stopped |
@@ -124,9 +125,15 @@ modulator alone) from 96 µs to a whole conversion. The cause is not found yet. 
 bench that repeats only the DEM and sampling events for 1 ms, and a look at the npn13G2 substrate network
 in the stopped Newton iterations.
 
+**First whole conversions.** In the project's `signoff run` both fast_hot conversions finished: mu_I erred by
+0.0088 (+36 A) and 0.0131 (−36 A), and mu_T by 0.0094 and 0.0153, the last just over the 0.015 limit. The
+halves of mu_I differ by about 0.19, which is int1's offset of about 3.5 mV referred to the input at 125 °C,
+and chopping removes it from the sum as design review R1 intends. The typical and slow_cold runs stopped as
+above.
+
 **Convert CPU time (R10, open).** The XSPICE bridges cut ngspice's trtol to 1. Setting `xtrtol=7` halved the
 time points. About 110 time points fall on every slot edge, and each iteration loads about 700 PSP devices
 through OSDI, so a conversion runs at about 2 CPU-minutes per 60 µs. The offset deck's whole conversion (the
-current modulator alone) took 31 CPU-minutes, and a whole lr_top conversion is estimated at 35 CPU-minutes at
-typical, against the goal of 5. No slow_cold conversion has finished, so the bench's `minutes` (90) is an
+current modulator alone) took 31 CPU-minutes, and a whole lr_top conversion at fast_hot about 40
+CPU-minutes, against the goal of 5. No slow_cold conversion has finished, so the bench's `minutes` (90) is an
 estimate and not a timed figure.
