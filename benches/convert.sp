@@ -56,9 +56,9 @@ Xtop vdd 0 sense_p sense_n phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
 + to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 dem_swap cmp_i cmp_t vbe_lo vbe_hi vmid int1_i int2_i int1_t int2_t lr_top
 
 * XSPICE bridges would otherwise cut trtol to 1 and triple the time points.
-* Each npn13G2 carries a 1.3 kOhm, 8 fF substrate network. At picosecond steps after a DEM step its
-* 0.1 uV of solver noise makes currents above the default abstol, and the run stalled with a timestep
-* too small, so abstol is 100 pA (1e-4 of the smallest bias current).
+* abstol is 100 pA (1e-4 of the smallest bias current), because the npn13G2 substrate networks
+* (1.3 kOhm, 8 fF) were suspected in runs that stopped with a timestep too small after DEM steps. It let
+* the offset deck finish, but whole-circuit runs at typical and slow_cold still stop (see the design notes).
 .options method=gear xtrtol=7 abstol=1e-10
 .control
 save v(seen_phi1) v(seen_bs_i) v(seen_bs_t) v(seen_chop) v(vbe_lo) v(vbe_hi) v(vmid) v(int1_i) v(int2_i) v(int1_t) v(int2_t) i(vsupply)

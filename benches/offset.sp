@@ -60,9 +60,9 @@ Xadci vdd 0 vbp vbn vsum vmid sense_p sense_n vbe_lo vbe_hi sel_p_d sel_n_d sel_
 + phi1_d phi2_d int_reset_d sum_reset_d sum_v2_d cmp_clk_d cmp_i int1_i int2_i lr_adc_i
 
 * XSPICE bridges would otherwise cut trtol to 1 and triple the time points.
-* Each npn13G2 carries a 1.3 kOhm, 8 fF substrate network. At picosecond steps after a DEM step its
-* 0.1 uV of solver noise makes currents above the default abstol, and the run stalled with a timestep
-* too small, so abstol is 100 pA (1e-4 of the smallest bias current).
+* abstol is 100 pA (1e-4 of the smallest bias current), because the npn13G2 substrate networks
+* (1.3 kOhm, 8 fF) were suspected in runs that stopped with a timestep too small after DEM steps. It let
+* the offset deck finish, but whole-circuit runs at typical and slow_cold still stop (see the design notes).
 .options method=gear xtrtol=7 abstol=1e-10
 .control
 save v(seen_phi1) v(seen_bs_i) v(seen_chop) v(vbe_lo) v(vbe_hi) v(vmid) v(int1_i)
