@@ -11,11 +11,12 @@ vphi phi 0 pulse(0 {vdd} 0.2u 2n 2n 0.998u 4u)
 vrst rstin 0 pwl(0 {vdd} 1.2u {vdd} 1.202u 0)
 xiaz azb phi vdd 0 sg13g2_inv_1
 xiazb az azb vdd 0 sg13g2_inv_1
+xphases vdd 0 az hold holdb closed open lr_phases
 xirst rstb rstin vdd 0 sg13g2_inv_1
 xirstb rst rstb vdd 0 sg13g2_inv_1
 
 * int1 with its output load
-xint vdd 0 vbp vbn vsum vmid sum out az azb rst rstb lr_integrator cint=6p nb=8
+xint vdd 0 vbp vbn vsum vmid sum out hold holdb closed open rst rstb lr_integrator cint=6p nb=8
 cnext out 0 1p
 cadd out 0 0.2p
 

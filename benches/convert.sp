@@ -3,8 +3,8 @@ lector-rail conversion at the shunt current shunt_amps
 * conversion control co-simulated in Icarus behind a bridge wrapper.
 
 .param shunt_amps=36
-.param t_reset=40u
-.param t_stop=1090u
+.param t_reset=20u
+.param t_stop=1070u
 
 * supply through its package resistance
 Vsupply supply 0 pwl(0 0 5u {vdd})
@@ -29,20 +29,20 @@ Vlength length 0 0
 Ain [clock reset_n length cmp_i cmp_t] [d_clock d_reset d_length d_cmp_i d_cmp_t] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
 Acontrol [d_clock d_reset d_length d_cmp_i d_cmp_t]
-+ [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_dhi d_sel_dlo d_sel_be d_sel_gnd
-+  d_t4_hi d_t4_lo d_t5_be d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8 d_dem_swap
++ [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
++  d_t4_a d_t4_b d_t5_a d_t5_b d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8 d_dem_swap
 +  d_bs_i d_bs_t d_chop d_valid] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lr_control.vvp"]
 
-* logic outputs onto the analog core's buffers
-Aout [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_dhi d_sel_dlo d_sel_be d_sel_gnd
-+  d_t4_hi d_t4_lo d_t5_be d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8 d_dem_swap]
-+ [phi1 phi2 int_reset sum_reset sum_v2 cmp_clk sel_p sel_n sel_dhi sel_dlo sel_be sel_gnd
-+  t4_hi t4_lo t5_be t5_gnd to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 dem_swap] to_core
+* logic outputs onto the analog core's drivers
+Aout [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
++  d_t4_a d_t4_b d_t5_a d_t5_b d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8]
++ [phi1 phi2 int_reset sum_reset sum_v2 cmp_clk sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd
++  t4_a t4_b t5_a t5_b t5_gnd to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8] to_core
 .model to_core dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
-* bitstreams for the record
-Aseen [d_phi1 d_bs_i d_bs_t d_chop] [seen_phi1 seen_bs_i seen_bs_t seen_chop] to_record
+* bitstreams and DEM swap for the record
+Aseen [d_phi1 d_bs_i d_bs_t d_chop d_dem_swap] [seen_phi1 seen_bs_i seen_bs_t seen_chop seen_swap] to_record
 .model to_record dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * analog core
@@ -52,21 +52,21 @@ Aseen [d_phi1 d_bs_i d_bs_t d_chop] [seen_phi1 seen_bs_i seen_bs_t seen_chop] to
 .include spice/lr_drivers.spice
 .include spice/lr_top.spice
 Xtop vdd 0 sense_p sense_n phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
-+ sel_p sel_n sel_dhi sel_dlo sel_be sel_gnd t4_hi t4_lo t5_be t5_gnd
-+ to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 dem_swap cmp_i cmp_t vbe_lo vbe_hi vmid int1_i int2_i int1_t int2_t lr_top
++ sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd t4_a t4_b t5_a t5_b t5_gnd
++ to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 cmp_i cmp_t diode_a diode_b vmid int1_i int2_i int1_t int2_t lr_top
 
-* XSPICE bridges would otherwise cut trtol to 1 and triple the time points.
-* abstol is 100 pA (1e-4 of the smallest bias current), because the npn13G2 substrate networks
-* (1.3 kOhm, 8 fF) were suspected in runs that stopped with a timestep too small after DEM steps. It let
-* the offset deck finish, but whole-circuit runs at typical and slow_cold still stop (see the design notes).
-.options method=gear xtrtol=7 abstol=1e-10
+* The XSPICE bridges would otherwise cut trtol to 1 and triple the time points. chgtol is 1e-16 C because
+* at its default of 10 fC the truncation error test cannot see the few-fC charges of the comparator latches
+* and kit cells, so the step grew through their switching to hundreds of ps and the Newton iteration failed
+* there (timestep too small a few ns after a clock edge, see the design notes).
+.options method=gear xtrtol=7 abstol=1e-10 chgtol=1e-16
 .control
-save v(seen_phi1) v(seen_bs_i) v(seen_bs_t) v(seen_chop) v(vbe_lo) v(vbe_hi) v(vmid) v(int1_i) v(int2_i) v(int1_t) v(int2_t) i(vsupply)
-tran 0.1u 1090u 0 1u uic
-meas tran supply_avg avg i(vsupply) from=100u to=1060u
+save v(seen_phi1) v(seen_bs_i) v(seen_bs_t) v(seen_chop) v(seen_swap) v(diode_a) v(diode_b) v(vmid) v(int1_i) v(int2_i) v(int1_t) v(int2_t) i(vsupply)
+tran 50n 1070u 0 1u uic
+meas tran supply_avg avg i(vsupply) from=60u to=1050u
 let supply_ua = -1e6 * supply_avg
 print supply_ua
-linearize v(seen_phi1) v(seen_bs_i) v(seen_bs_t) v(seen_chop) v(vbe_lo) v(vbe_hi) v(vmid) v(int1_i) v(int2_i) v(int1_t) v(int2_t)
-wrdata convert.txt v(seen_phi1) v(seen_bs_i) v(seen_bs_t) v(seen_chop) v(vbe_lo) v(vbe_hi) v(vmid) v(int1_i) v(int2_i) v(int1_t) v(int2_t)
+linearize v(seen_phi1) v(seen_bs_i) v(seen_bs_t) v(seen_chop) v(seen_swap) v(diode_a) v(diode_b) v(vmid) v(int1_i) v(int2_i) v(int1_t) v(int2_t)
+wrdata convert.txt v(seen_phi1) v(seen_bs_i) v(seen_bs_t) v(seen_chop) v(seen_swap) v(diode_a) v(diode_b) v(vmid) v(int1_i) v(int2_i) v(int1_t) v(int2_t)
 .endc
 .end

@@ -15,9 +15,8 @@ DVBE_RANGE = (0.040, 0.070)
 CIRCUIT = """
 vsupply vdd 0 {{vdd}}
 xbias vdd 0 vbp vbn vsum vmid lr_bias
-xcore vdd 0 vbp {dem_nodes} dem_swap vbe_lo vbe_hi lr_core
+xcore vdd 0 vbp {dem_nodes} diode_a diode_b lr_core
 {dem_sources}
-vswap dem_swap 0 dc 0
 """
 
 
@@ -63,9 +62,10 @@ def deck(title, header_path, netlist_path, vdd):
         # the single unit feeds array A unless the roles are swapped
         for other in range(dvbe.UNITS):
             lines.append(f"alter vdem{other} dc = {vdd if (other == unit) != bool(swap) else 0}")
-        lines.append(f"alter vswap dc = {vdd if swap else 0}")
         lines.append("op")
-        lines.append(f"let {dvbe.state_name(unit, swap)} = v(vbe_hi) - v(vbe_lo)")
+        # the low diode is A, unless the roles are swapped
+        high, low = ("diode_a", "diode_b") if swap else ("diode_b", "diode_a")
+        lines.append(f"let {dvbe.state_name(unit, swap)} = v({high}) - v({low})")
         lines.append(f"print {dvbe.state_name(unit, swap)}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -20,30 +20,37 @@ Ltap_n tap_n sense_n 1n
 
 * bias and core, one DEM state
 Xbias vdd_bias 0 vbp vbn vsum vmid lr_bias
-Xcore vdd_core 0 vbp vdd_core 0 0 0 0 0 0 0 0 0 vbe_lo vbe_hi lr_core
+Xcore vdd_core 0 vbp vdd_core 0 0 0 0 0 0 0 0 vbe_lo vbe_hi lr_core
 
 * phase drivers through kit inverters
-* Hold phi1 (sel_p, sel_dhi, sel_be, az) to 10 us with rst released at 3 us, then phi2 (sel_n, sel_dlo, sel_gnd) to 30 us.
+* Hold phi1 (sel_p, C_S2 on the high diode B, C_S3 on the low diode A, auto-zero) to 10 us with rst released
+* at 3 us, then phi2 (sel_n, C_S2 on diode A, C_S3 to vss) to 30 us.
 Vaz az_src 0 PWL(0 0 10u 0 10.002u {vdd})
 Vrst rst_src 0 PWL(0 0 3u 0 3.002u {vdd})
 Vphi1 phi1_src 0 PWL(0 0 10.05u 0 10.052u {vdd})
 Vphi2 phi2_src 0 PWL(0 {vdd} 10.1u {vdd} 10.102u 0)
 Xdaz az az_src vdd_drv 0 sg13g2_inv_1
-Xdazb azb az vdd_drv 0 sg13g2_inv_1
+Xphases vdd_drv 0 az hold holdb closed open lr_phases
 Xdrst rst rst_src vdd_drv 0 sg13g2_inv_1
 Xdrstb rstb rst vdd_drv 0 sg13g2_inv_1
 Xdp sel_p phi1_src vdd_drv 0 sg13g2_inv_1
-Xddhi sel_dhi phi1_src vdd_drv 0 sg13g2_inv_1
-Xdbe sel_be phi1_src vdd_drv 0 sg13g2_inv_1
+Xddb sel_db phi1_src vdd_drv 0 sg13g2_inv_1
+Xddbb sel_dbb sel_db vdd_drv 0 sg13g2_inv_1
+Xdea sel_ea phi1_src vdd_drv 0 sg13g2_inv_1
+Xdeab sel_eab sel_ea vdd_drv 0 sg13g2_inv_1
 Xdn sel_n phi2_src vdd_drv 0 sg13g2_inv_1
-Xddlo sel_dlo phi2_src vdd_drv 0 sg13g2_inv_1
+Xdda sel_da phi2_src vdd_drv 0 sg13g2_inv_1
+Xddab sel_dab sel_da vdd_drv 0 sg13g2_inv_1
 Xdgnd sel_gnd phi2_src vdd_drv 0 sg13g2_inv_1
+Xdeb sel_eb vdd_drv vdd_drv 0 sg13g2_inv_1
+Xdebb sel_ebb sel_eb vdd_drv 0 sg13g2_inv_1
 
 * device under test
 .include spice/lr_integrator.spice
 .include spice/lr_frontend.spice
-Xfe vdd_front 0 vbp vbn vsum vmid sense_p sense_n vbe_lo vbe_hi sel_p sel_n sel_dhi sel_dlo sel_be sel_gnd
-+ az azb rst rstb int1 lr_frontend
+Xfe vdd_front 0 vbp vbn vsum vmid sense_p sense_n vbe_lo vbe_hi
++ sel_p sel_n sel_da sel_dab sel_db sel_dbb sel_ea sel_eab sel_eb sel_ebb sel_gnd hold holdb closed open rst rstb int1
++ lr_frontend
 
 * next stage, int2's sampling capacitor
 Xload int1 0 cap_cmim w=14.14u l=14.14u

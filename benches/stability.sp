@@ -14,23 +14,12 @@ xirstb rst rstb vdd 0 sg13g2_inv_1
 
 * lr_integrator, rebuilt from the same parts so that the loop can be opened at the amplifier input
 .subckt loop vdd vss vbp vbn vsum vmid az rst rstb sum ain out mid cs=1p cl=300f cint=1p nb=2
-XDELAY az_late az vdd vss sg13g2_dlygate4sd3_1
-XNAND hold_b az az_late vdd vss sg13g2_nand2_1
-XHOLD hold hold_b vdd vss sg13g2_inv_1
-XNOR closed az az_late vdd vss sg13g2_nor2_1
-XOPEN open closed vdd vss sg13g2_inv_1
-XAMP vdd vss vbp vbn vsum ain out hold hold_b lr_amp nb={nb}
+XPHASES vdd vss az hold holdb closed open lr_phases
+XAMP vdd vss vbp vbn vsum ain out hold holdb lr_amp nb={nb}
 XCINT sum plate cap_cmim w={sqrt(cint/1.5e-15)*1u} l={sqrt(cint/1.5e-15)*1u}
 XWPLATE plate vss cparasitic c=2f
-XSOUT1 plate out closed open vdd vss lr_tgate
-XSOUT2 plate out closed open vdd vss lr_tgate
-XSOUT3 plate out closed open vdd vss lr_tgate
-XSOUT4 plate out closed open vdd vss lr_tgate
-XSOUT5 plate out closed open vdd vss lr_tgate
-XSOUT6 plate out closed open vdd vss lr_tgate
-XSOUT7 plate out closed open vdd vss lr_tgate
-XSOUT8 plate out closed open vdd vss lr_tgate
-XSHOLD plate reset hold hold_b vdd vss lr_tgate
+XSOUT plate out closed open vdd vss lr_tgate mult=8
+XSHOLD plate reset hold holdb vdd vss lr_tgate
 XSRESET reset vmid rst rstb vdd vss lr_tgate
 * sampling capacitors with their bottom plates on a driver, and the next stage
 csample sum bottom {cs}

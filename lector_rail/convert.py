@@ -17,7 +17,8 @@ SHUNT_OHM = 260e-6
 COPPER_TC = 3.9e-3
 
 SLOT = 1e-6
-COLUMNS = ("phi1", "bs_i", "bs_t", "chop", "vbe_lo", "vbe_hi", "vmid", "int1_i", "int2_i", "int1_t", "int2_t")
+COLUMNS = ("phi1", "bs_i", "bs_t", "chop", "swap", "diode_a", "diode_b", "vmid", "int1_i", "int2_i", "int1_t",
+           "int2_t")
 
 
 def shunt_voltage(amps, temp):
@@ -87,10 +88,22 @@ def analyse(time, signals, vdd, amps, temp, cycles):
     if np.any(chop[:cycles]) or not np.all(chop[cycles:]):
         raise ValueError("the chop state does not follow the halves of the conversion")
 
-    # reference of each cycle's DEM state, settled late in slot 1
-    quiet = starts + 1.8 * SLOT
-    vbe = float(at("vbe_lo", quiet).mean())
-    dvbe = float((at("vbe_hi", quiet) - at("vbe_lo", quiet)).mean())
+    # reference of each cycle's DEM state, settled late in slot 1 with no capacitor on either diode
+    # The single unit feeds diode A, which is the low diode unless the roles are swapped.
+    quiet = starts + 1.9 * SLOT
+    swapped = at("swap", quiet) > vdd / 2
+    settled_a, settled_b = at("diode_a", quiet), at("diode_b", quiet)
+    low = np.where(swapped, settled_b, settled_a)
+    high = np.where(swapped, settled_a, settled_b)
+    vbe = float(low.mean())
+    dvbe = float((high - low).mean())
+
+    # diode settling at the end of each sampling phase, against the settled value of the same DEM state
+    settling = {}
+    for phase, offset in (("phi1", 0.97), ("phi2", 2.97)):
+        for diode, settled in (("a", settled_a), ("b", settled_b)):
+            error = at(f"diode_{diode}", starts + offset * SLOT) - settled
+            settling[f"diode_{diode}_{phase}_uv"] = 1e6 * float(np.max(np.abs(error)))
 
     # held integrator outputs in slot 3
     holds = starts + 3.5 * SLOT
@@ -125,6 +138,7 @@ def analyse(time, signals, vdd, amps, temp, cycles):
         "int2_swing_v": swings["int2_i"],
         "int1_t_swing_v": swings["int1_t"],
         "int2_t_swing_v": swings["int2_t"],
+        **settling,
     }
 
 

@@ -20,13 +20,15 @@ module lr_model #(
     input  logic       cmp_clk,
     input  logic       sel_p,
     input  logic       sel_n,
-    input  logic       sel_dhi,
-    input  logic       sel_dlo,
-    input  logic       sel_be,
+    input  logic       sel_da,
+    input  logic       sel_db,
+    input  logic       sel_ea,
+    input  logic       sel_eb,
     input  logic       sel_gnd,
-    input  logic       t4_hi,
-    input  logic       t4_lo,
-    input  logic       t5_be,
+    input  logic       t4_a,
+    input  logic       t4_b,
+    input  logic       t5_a,
+    input  logic       t5_b,
     input  logic       t5_gnd,
     input  logic [8:0] dem_to_a,
     input  logic       dem_swap,
@@ -70,10 +72,10 @@ module lr_model #(
     // bottom plates follow whichever switch is closed
     real plate1, plate2, plate3, plate4, plate5;
     always @* if (sel_p) plate1 = v_shunt; else if (sel_n) plate1 = 0.0;
-    always @* if (sel_dhi) plate2 = vbe_hi; else if (sel_dlo) plate2 = vbe_lo;
-    always @* if (sel_be) plate3 = vbe_lo; else if (sel_gnd) plate3 = 0.0;
-    always @* if (t4_hi) plate4 = vbe_hi; else if (t4_lo) plate4 = vbe_lo;
-    always @* if (t5_be) plate5 = vbe_lo; else if (t5_gnd) plate5 = 0.0;
+    always @* if (sel_da) plate2 = v_a; else if (sel_db) plate2 = v_b;
+    always @* if (sel_ea) plate3 = v_a; else if (sel_eb) plate3 = v_b; else if (sel_gnd) plate3 = 0.0;
+    always @* if (t4_a) plate4 = v_a; else if (t4_b) plate4 = v_b;
+    always @* if (t5_a) plate5 = v_a; else if (t5_b) plate5 = v_b; else if (t5_gnd) plate5 = 0.0;
 
     // charges sampled at the end of phi1
     real sampled1, sampled2, sampled3, sampled4, sampled5;

@@ -16,13 +16,15 @@ module lr_control (
     output logic        cmp_clk,
     output logic        sel_p,
     output logic        sel_n,
-    output logic        sel_dhi,
-    output logic        sel_dlo,
-    output logic        sel_be,
+    output logic        sel_da,
+    output logic        sel_db,
+    output logic        sel_ea,
+    output logic        sel_eb,
     output logic        sel_gnd,
-    output logic        t4_hi,
-    output logic        t4_lo,
-    output logic        t5_be,
+    output logic        t4_a,
+    output logic        t4_b,
+    output logic        t5_a,
+    output logic        t5_b,
     output logic        t5_gnd,
     output logic [8:0]  dem_to_a,
     output logic        dem_swap,
@@ -152,26 +154,38 @@ module lr_control (
     assign sum_v2    = slot1;
     assign cmp_clk   = slot3;
 
+    // diode roles
+    // The reference switches sample the diodes directly, so the swap is folded into their selects. The single
+    // unit feeds diode A, which is then the low diode.
+    wire low_is_a = ~dem_swap;
+
     // current modulator packets
     // pos_ref set means the reference packet lowers int1 by C_S2 dV_BE + C_S3 V_BE.
-    wire pos_ref = bit_i ^ half;
+    wire pos_ref  = bit_i ^ half;
+    wire c2_low   = (phi1 &  pos_ref) | (phi2 & ~pos_ref);
+    wire c2_high  = (phi2 &  pos_ref) | (phi1 & ~pos_ref);
     assign sel_p   = (phi1 & ~half) | (phi2 &  half);
     assign sel_n   = (phi2 & ~half) | (phi1 &  half);
-    assign sel_dlo = (phi1 &  pos_ref) | (phi2 & ~pos_ref);
-    assign sel_dhi = (phi2 &  pos_ref) | (phi1 & ~pos_ref);
-    assign sel_gnd = (phi1 &  pos_ref) | (phi2 & ~pos_ref);
-    assign sel_be  = (phi2 &  pos_ref) | (phi1 & ~pos_ref);
+    assign sel_da  = low_is_a ? c2_low : c2_high;
+    assign sel_db  = low_is_a ? c2_high : c2_low;
+    assign sel_ea  = c2_high & low_is_a;
+    assign sel_eb  = c2_high & ~low_is_a;
+    assign sel_gnd = c2_low;
 
     // temperature modulator packets
     // bit_t clear integrates dV_BE on C_S4 and leaves C_S5 at ground; bit_t set integrates
-    // -V_BE on C_S5 and parks C_S4 at vbe_lo. Both packets change sign in the chopped half.
+    // -V_BE on C_S5 and parks C_S4 on the low diode. Both packets change sign in the chopped half.
     wire any_phase = phi1 | phi2;
     wire first_hi  = (phi1 & ~half) | (phi2 &  half);
     wire second_hi = (phi2 & ~half) | (phi1 &  half);
-    assign t4_hi  = ~bit_t & first_hi;
-    assign t4_lo  = ( bit_t & any_phase) | (~bit_t & second_hi);
-    assign t5_gnd = (~bit_t & any_phase) | ( bit_t & first_hi);
-    assign t5_be  =   bit_t & second_hi;
+    wire c4_high   = ~bit_t & first_hi;
+    wire c4_low    = ( bit_t & any_phase) | (~bit_t & second_hi);
+    wire c5_low    =   bit_t & second_hi;
+    assign t4_a   = low_is_a ? c4_low : c4_high;
+    assign t4_b   = low_is_a ? c4_high : c4_low;
+    assign t5_a   = c5_low & low_is_a;
+    assign t5_b   = c5_low & ~low_is_a;
+    assign t5_gnd = (~bit_t & any_phase) | (bit_t & first_hi);
 
     assign bs_i = bit_i;
     assign bs_t = bit_t;

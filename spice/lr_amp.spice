@@ -4,32 +4,45 @@
 * NMOS input, current set by sampling the replica gate nref
 * W/L = 4 per I_u for weak inversion, nb copies of the replica
 XMN nsource ngate vss vss sg13_lv_nmos w=4u l=1u ng=1 m={nb} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* same density as its replica XMNB1, so the input device keeps V_DS = V_GS
-XMNC out ncasc nsource vss sg13_lv_nmos w=4u l=1u ng=1 m={nb} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* L = 3u for output resistance, W/L = 4 per I_u; at L = 4u int1 settled to only 2.5e-3 at fast_hot
+XMNC out ncasc nsource vss sg13_lv_nmos w=12u l=3u ng=1 m={nb} as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * PMOS input, gate found by the auto-zero loop
-* W/L = 2 per unit keeps it near weak inversion, L = 2u for output resistance
-XMP out pgate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m={nb} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* W/L = 8 per I_u near weak inversion, L = 1u keeps its gate small against XCP
+XMP psource pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m={nb} as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* short, because a longer PMOS cascode cost the small integrators their phase margin
+XMPC out pcasc psource vdd sg13_lv_pmos w=4u l=1u ng=1 m={nb} as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* replica branch at I_u
+* input replica at I_u
 * one PMOS reference unit
-XMPB ncasc vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* cascode replica
-XMNB1 ncasc ncasc nref vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* input replica, its V_GS is sampled onto the input gate
-XMNB2 nref nref vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPB nref vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* same device as XMN, its V_GS is sampled onto the input gate
+XMNB nref nref vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* NMOS cascode bias at I_u / 2
+* The input's V_DS is the V_GS difference between a dense diode and the cascode, which grows with
+* temperature as the input's saturation voltage does. A V_GS replica gave 300 mV at slow_cold.
+* half the vbp unit, so that ncasc recovers from output steps within the settling time
+XMPBN ncasc vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* W/L = 1/6 at I_u / 2, twelve times the current density of XMNC
+XMNBC ncasc ncasc vss vss sg13_lv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PMOS cascode bias at I_u / 4
+* a quarter of the vbn unit
+XMNBP pcasc vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* W/L = 1/6 at I_u / 4, six times the current density of XMPC
+XMPBC pcasc pcasc vdd vdd sg13_lv_pmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * split-gate coupling capacitors, bottom plates on the summing node
-* nb x 250 fF and nb x 100 fF, several times the gate each one drives
-XCP pgate in cap_cmim w={sqrt(nb*166.7)*1u} l={sqrt(nb*166.7)*1u}
-XCN ngate in cap_cmim w={sqrt(nb*66.7)*1u} l={sqrt(nb*66.7)*1u}
+* nb x 375 fF and nb x 150 fF, raised from 250 and 100 fF for int1's settling at fast_hot
+XCP pgate in cap_cmim w={sqrt(nb*250)*1u} l={sqrt(nb*250)*1u}
+XCN ngate in cap_cmim w={sqrt(nb*100)*1u} l={sqrt(nb*100)*1u}
 
 * auto-zero switches
 * summing node to vsum, sized for the 20 pF int1 node at slow_cold
 XSIN in az vsum vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * narrow, its injection lands on the input gate
 XSN ngate az nref vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* PMOS diode through two gates, because one starves near 0.6 V at slow_cold
-XSP1 pgate out az azb vdd vss lr_tgate
-XSP2 pgate out az azb vdd vss lr_tgate
+* PMOS diode through a double-width gate, because a single one starves near 0.6 V at slow_cold
+XSP pgate out az azb vdd vss lr_tgate mult=2
 .ends lr_amp

@@ -1,12 +1,6 @@
 * lr_backend second integrator, adder and comparator
-.subckt lr_backend vdd vss vbp vbn vsum vmid int1 phi1 phi2 int_reset sum_reset sum_v2 cmp_clk cmp int2
-
-* complements
-Xphi1 phi1b phi1 vdd vss sg13g2_inv_1
-Xphi2 phi2b phi2 vdd vss sg13g2_inv_1
-Xreset int_resetb int_reset vdd vss sg13g2_inv_1
-Xsum sum_resetb sum_reset vdd vss sg13g2_inv_1
-Xsumv2 sum_v2b sum_v2 vdd vss sg13g2_inv_1
+.subckt lr_backend vdd vss vbp vbn vsum vmid int1 phi1 phi1b phi2 phi2b hold holdb closed open rst rstb
++ sum_reset sum_resetb sum_v2 sum_v2b cmp_clk cmp int2
 
 * int2 sampling, 1 of 4 units so that int2 gains 0.25 a cycle
 XCin2 summing2 bottom2 cap_cmim w=8.165u l=8.165u
@@ -15,7 +9,7 @@ Xin2v1 bottom2 int1 phi2 phi2b vdd vss lr_tgate
 XCw2 summing2 vss cparasitic c=5f
 
 * int2
-Xint2 vdd vss vbp vbn vsum vmid summing2 int2 phi1 phi1b int_reset int_resetb lr_integrator cint=400f nb=2
+Xint2 vdd vss vbp vbn vsum vmid summing2 int2 hold holdb closed open rst rstb lr_integrator cint=400f nb=2
 
 * adder, int1 weighs twice int2
 XCa1 left_a adder cap_cmim w=8.165u l=8.165u

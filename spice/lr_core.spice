@@ -1,5 +1,5 @@
 * lr_core bipolar core with DEM
-.subckt lr_core vdd vss vbp to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 swap vbe_lo vbe_hi
+.subckt lr_core vdd vss vbp to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 diode_a diode_b
 
 * unit sources
 * same W/L as the vbp reference unit, L=4u for matching and rout
@@ -48,139 +48,41 @@ XSB8 diode_b to_a8 unit8 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=
 
 * diode arrays
 * 40 x Nx=10 per diode puts V_BE(27 C) near 0.50 V at one unit
+* Eight instances of five per array: each instance draws its own emitter area, so that the swap mismatch
+* that DEM cannot cancel in the current modulator's reference shrinks with the number of draws.
 * selft=0 because the thermal node stalls at zero current and self-heating
 * at a few microwatts is below 1 mK
-XQA00 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA01 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA02 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA03 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA04 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA05 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA06 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA07 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA08 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA09 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA10 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA11 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA12 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA13 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA14 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA15 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA16 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA17 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA18 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA19 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA20 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA21 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA22 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA23 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA24 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA25 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA26 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA27 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA28 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA29 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA30 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA31 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA32 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA33 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA34 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA35 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA36 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA37 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA38 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQA39 diode_a diode_a vss vss npn13G2 Nx=10 selft=0
-XQB00 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB01 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB02 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB03 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB04 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB05 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB06 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB07 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB08 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB09 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB10 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB11 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB12 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB13 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB14 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB15 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB16 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB17 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB18 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB19 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB20 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB21 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB22 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB23 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB24 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB25 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB26 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB27 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB28 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB29 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB30 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB31 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB32 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB33 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB34 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB35 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB36 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB37 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB38 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
-XQB39 diode_b diode_b vss vss npn13G2 Nx=10 selft=0
+XQA0 diode_a diode_a vss vss npn13G2 Nx=10 m=5 selft=0
+XQA1 diode_a diode_a vss vss npn13G2 Nx=10 m=5 selft=0
+XQA2 diode_a diode_a vss vss npn13G2 Nx=10 m=5 selft=0
+XQA3 diode_a diode_a vss vss npn13G2 Nx=10 m=5 selft=0
+XQA4 diode_a diode_a vss vss npn13G2 Nx=10 m=5 selft=0
+XQA5 diode_a diode_a vss vss npn13G2 Nx=10 m=5 selft=0
+XQA6 diode_a diode_a vss vss npn13G2 Nx=10 m=5 selft=0
+XQA7 diode_a diode_a vss vss npn13G2 Nx=10 m=5 selft=0
+XQB0 diode_b diode_b vss vss npn13G2 Nx=10 m=5 selft=0
+XQB1 diode_b diode_b vss vss npn13G2 Nx=10 m=5 selft=0
+XQB2 diode_b diode_b vss vss npn13G2 Nx=10 m=5 selft=0
+XQB3 diode_b diode_b vss vss npn13G2 Nx=10 m=5 selft=0
+XQB4 diode_b diode_b vss vss npn13G2 Nx=10 m=5 selft=0
+XQB5 diode_b diode_b vss vss npn13G2 Nx=10 m=5 selft=0
+XQB6 diode_b diode_b vss vss npn13G2 Nx=10 m=5 selft=0
+XQB7 diode_b diode_b vss vss npn13G2 Nx=10 m=5 selft=0
 
 * substrate leakage replica
 * The collector-substrate leakage of each array reaches 2% of a unit at 125 C
 * and bends V_Ref up, so a quarter-size replica is mirrored 1:4 into both
 * diodes. Base and emitter at vss keep the replica transistors off.
-XQD00 leak vss vss vss npn13G2 Nx=10 selft=0
-XQD01 leak vss vss vss npn13G2 Nx=10 selft=0
-XQD02 leak vss vss vss npn13G2 Nx=10 selft=0
-XQD03 leak vss vss vss npn13G2 Nx=10 selft=0
-XQD04 leak vss vss vss npn13G2 Nx=10 selft=0
-XQD05 leak vss vss vss npn13G2 Nx=10 selft=0
-XQD06 leak vss vss vss npn13G2 Nx=10 selft=0
-XQD07 leak vss vss vss npn13G2 Nx=10 selft=0
-XQD08 leak vss vss vss npn13G2 Nx=10 selft=0
-XQD09 leak vss vss vss npn13G2 Nx=10 selft=0
+XQD0 leak vss vss vss npn13G2 Nx=10 m=5 selft=0
+XQD1 leak vss vss vss npn13G2 Nx=10 m=5 selft=0
 * L=4u keeps DIBL between the replica and the outputs small
 XMC leak leak vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCA0 diode_a leak vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCA1 diode_a leak vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCA2 diode_a leak vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCA3 diode_a leak vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCB0 diode_b leak vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCB1 diode_b leak vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCB2 diode_b leak vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCB3 diode_b leak vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* sense switches
-XIS swap_b swap vdd vss sg13g2_inv_1
-* Four gates in parallel per path, because near 0.65 V at slow_cold both halves
-* of one gate are barely on and its resistance slows the settling of the
-* 4.8 pF of sampling capacitors on the low diode.
-XTLA0 diode_a vbe_lo swap_b swap vdd vss lr_tgate
-XTLA1 diode_a vbe_lo swap_b swap vdd vss lr_tgate
-XTLA2 diode_a vbe_lo swap_b swap vdd vss lr_tgate
-XTLA3 diode_a vbe_lo swap_b swap vdd vss lr_tgate
-XTLB0 diode_b vbe_lo swap swap_b vdd vss lr_tgate
-XTLB1 diode_b vbe_lo swap swap_b vdd vss lr_tgate
-XTLB2 diode_b vbe_lo swap swap_b vdd vss lr_tgate
-XTLB3 diode_b vbe_lo swap swap_b vdd vss lr_tgate
-XTHB0 diode_b vbe_hi swap_b swap vdd vss lr_tgate
-XTHB1 diode_b vbe_hi swap_b swap vdd vss lr_tgate
-XTHB2 diode_b vbe_hi swap_b swap vdd vss lr_tgate
-XTHB3 diode_b vbe_hi swap_b swap vdd vss lr_tgate
-XTHA0 diode_a vbe_hi swap swap_b vdd vss lr_tgate
-XTHA1 diode_a vbe_hi swap swap_b vdd vss lr_tgate
-XTHA2 diode_a vbe_hi swap swap_b vdd vss lr_tgate
-XTHA3 diode_a vbe_hi swap swap_b vdd vss lr_tgate
+* one device per diode at four times the width, since the mirror only cancels leakage
+XMCA diode_a leak vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMCB diode_b leak vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire loads
-XWA diode_a vss cparasitic c=10f
-XWB diode_b vss cparasitic c=10f
-XWL vbe_lo vss cparasitic c=5f
-XWH vbe_hi vss cparasitic c=5f
+* The diode nodes run to the reference switches of both modulators.
+XWA diode_a vss cparasitic c=30f
+XWB diode_b vss cparasitic c=30f
 .ends lr_core

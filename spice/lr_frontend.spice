@@ -1,6 +1,6 @@
 * lr_frontend current input and first integrator
-.subckt lr_frontend vdd vss vbp vbn vsum vmid sense_p sense_n vbe_lo vbe_hi sel_p sel_n sel_dhi sel_dlo sel_be sel_gnd
-+ az azb rst rstb out
+.subckt lr_frontend vdd vss vbp vbn vsum vmid sense_p sense_n diode_a diode_b
++ sel_p sel_n sel_da sel_dab sel_db sel_dbb sel_ea sel_eab sel_eb sel_ebb sel_gnd hold holdb closed open rst rstb out
 
 * input switches
 * Thick-oxide devices at minimum L, off with their gates at vss while the taps sit up to 15 mV below it.
@@ -81,29 +81,20 @@ XC2_10 sum cs2_bot cap_cmim w=14.14u l=14.14u
 * C_S3, 1 unit
 XC3_01 sum cs3_bot cap_cmim w=14.14u l=14.14u
 
-* switch complements
-Xinv_dhi sel_dhi_b sel_dhi vdd vss sg13g2_inv_1
-Xinv_dlo sel_dlo_b sel_dlo vdd vss sg13g2_inv_1
-Xinv_be sel_be_b sel_be vdd vss sg13g2_inv_1
+* C_S2 to either diode
+* The diodes are sampled directly, so these gates are the Kelvin taps and carry no DC current.
+* Four units wide, because one is about 80 kOhm near 0.6 V at slow_cold and C_S2 is 3 pF.
+XTda cs2_bot diode_a sel_da sel_dab vdd vss lr_tgate mult=4
+XTdb cs2_bot diode_b sel_db sel_dbb vdd vss lr_tgate mult=4
 
-* C_S2 to vbe_hi or vbe_lo
-* Four gates in parallel, because one is about 80 kOhm near 0.6 V at slow_cold and C_S2 is 3 pF.
-XTdhi1 cs2_bot vbe_hi sel_dhi sel_dhi_b vdd vss lr_tgate
-XTdhi2 cs2_bot vbe_hi sel_dhi sel_dhi_b vdd vss lr_tgate
-XTdhi3 cs2_bot vbe_hi sel_dhi sel_dhi_b vdd vss lr_tgate
-XTdhi4 cs2_bot vbe_hi sel_dhi sel_dhi_b vdd vss lr_tgate
-XTdlo1 cs2_bot vbe_lo sel_dlo sel_dlo_b vdd vss lr_tgate
-XTdlo2 cs2_bot vbe_lo sel_dlo sel_dlo_b vdd vss lr_tgate
-XTdlo3 cs2_bot vbe_lo sel_dlo sel_dlo_b vdd vss lr_tgate
-XTdlo4 cs2_bot vbe_lo sel_dlo sel_dlo_b vdd vss lr_tgate
-
-* C_S3 to vbe_lo or vss
-XTbe cs3_bot vbe_lo sel_be sel_be_b vdd vss lr_tgate
+* C_S3 to the low diode or vss
+XTea cs3_bot diode_a sel_ea sel_eab vdd vss lr_tgate
+XTeb cs3_bot diode_b sel_eb sel_ebb vdd vss lr_tgate
 * an NMOS alone passes vss with full drive, 300 fF settles in a few ns
 XSgnd cs3_bot sel_gnd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * first integrator
-Xint vdd vss vbp vbn vsum vmid sum out az azb rst rstb lr_integrator cint=6p nb=8
+Xint vdd vss vbp vbn vsum vmid sum out hold holdb closed open rst rstb lr_integrator cint=6p nb=8
 
 * wire loads
 XWsum sum vss cparasitic c=20f

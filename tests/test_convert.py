@@ -10,7 +10,7 @@ VDD = 1.2
 CYCLES = 8
 
 
-def record(bits_i, bits_t, vbe=0.52, dvbe=0.0538, int1=None, step=0.05e-6, start=10.013e-6):
+def record(bits_i, bits_t, vbe=0.52, dvbe=0.0538, int1=None, swaps=None, step=0.05e-6, start=10.013e-6):
     """Waveforms as the deck writes them: bits change at the start of slot 0."""
     cycles = len(bits_i)
     time = np.arange(0, start + 4e-6 * (cycles + 2), step)
@@ -25,9 +25,14 @@ def record(bits_i, bits_t, vbe=0.52, dvbe=0.0538, int1=None, step=0.05e-6, start
         return values
 
     chop = np.where(inside & (cycle >= cycles // 2), VDD, 0.0)
+    swap = np.zeros_like(time)
+    if swaps is not None:
+        swap[inside] = np.asarray(swaps)[cycle[inside]]
+    diode_a = np.where(swap > 0, vbe + dvbe, vbe)
+    diode_b = np.where(swap > 0, vbe, vbe + dvbe)
     vmid = np.full_like(time, 0.55)
     swing = np.zeros_like(time) if int1 is None else int1(time)
-    columns = [phi1, stream(bits_i), stream(bits_t), chop, np.full_like(time, vbe), np.full_like(time, vbe + dvbe),
+    columns = [phi1, stream(bits_i), stream(bits_t), chop, swap * VDD, diode_a, diode_b,
                vmid, vmid + swing, vmid - 0.5 * swing, vmid, vmid]
     table = np.empty((time.size, 2 * len(columns)))
     for index, column in enumerate(columns):
@@ -79,6 +84,31 @@ def test_error_is_against_this_runs_reference(tmp_path):
     expected = 56 * 9.36e-3 / (10 * 0.05 + 0.5)
     assert figures["mu_i_ideal"] == pytest.approx(expected)
     assert figures["mu_i_error"] == pytest.approx(abs(figures["mu_i"] - expected))
+
+
+def test_reference_follows_the_swap(tmp_path):
+    # the low diode is B in every other cycle; read from a fixed diode, dV_BE would average to zero
+    bits = [1, 1, 0, 1, 1, 0, 1, 1] * 2
+    table = record(bits, bits, vbe=0.5, dvbe=0.05, swaps=[0, 1] * 8)
+    figures = convert.analyse(*convert.read_samples(write(tmp_path, table)), VDD, 36, 27, CYCLES)
+    assert figures["vbe_v"] == pytest.approx(0.5)
+    assert figures["dvbe_mv"] == pytest.approx(50.0)
+
+
+def test_diode_settling_is_read_at_the_end_of_each_phase(tmp_path):
+    # diode B sits 40 uV high at the end of phi1 and diode A 25 uV low at the end of phi2
+    table = record([1, 0] * 8, [0, 1] * 8)
+    time = table[:, 0]
+    phase = np.mod(time - 10.013e-6, 4e-6)
+    inside = time > 10.013e-6
+    columns = {"diode_a": 5, "diode_b": 6}
+    table[:, 2 * columns["diode_b"] + 1] += np.where(inside & (phase > 0.9e-6) & (phase < 1.0e-6), 40e-6, 0.0)
+    table[:, 2 * columns["diode_a"] + 1] -= np.where(inside & (phase > 2.9e-6) & (phase < 3.0e-6), 25e-6, 0.0)
+    figures = convert.analyse(*convert.read_samples(write(tmp_path, table)), VDD, 36, 27, CYCLES)
+    assert figures["diode_b_phi1_uv"] == pytest.approx(40.0, rel=1e-3)
+    assert figures["diode_a_phi2_uv"] == pytest.approx(25.0, rel=1e-3)
+    assert figures["diode_a_phi1_uv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["diode_b_phi2_uv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_negative_current_error_keeps_sign(tmp_path):

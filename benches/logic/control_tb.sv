@@ -13,8 +13,8 @@ module control_tb;
     logic length = 1'b0;
 
     wire phi1, phi2, int_reset, sum_reset, sum_v2, cmp_clk;
-    wire sel_p, sel_n, sel_dhi, sel_dlo, sel_be, sel_gnd;
-    wire t4_hi, t4_lo, t5_be, t5_gnd, dem_swap, bs_i, bs_t, chop, valid;
+    wire sel_p, sel_n, sel_da, sel_db, sel_ea, sel_eb, sel_gnd;
+    wire t4_a, t4_b, t5_a, t5_b, t5_gnd, dem_swap, bs_i, bs_t, chop, valid;
     wire [8:0] dem_to_a;
     wire signed [23:0] mu_i;
     wire [23:0] mu_t;
@@ -28,8 +28,8 @@ module control_tb;
     lr_control dut (.*);
 
     lr_model #(.THERMAL_V(THERMAL_V), .VBE_UNIT(VBE)) model (
-        .phi1, .phi2, .int_reset, .sum_v2, .cmp_clk, .sel_p, .sel_n, .sel_dhi, .sel_dlo, .sel_be, .sel_gnd,
-        .t4_hi, .t4_lo, .t5_be, .t5_gnd, .dem_to_a, .dem_swap, .v_shunt, .int1_offset_i, .int1_offset_t,
+        .phi1, .phi2, .int_reset, .sum_v2, .cmp_clk, .sel_p, .sel_n, .sel_da, .sel_db, .sel_ea, .sel_eb,
+        .sel_gnd, .t4_a, .t4_b, .t5_a, .t5_b, .t5_gnd, .dem_to_a, .dem_swap, .v_shunt, .int1_offset_i, .int1_offset_t,
         .cmp_i, .cmp_t, .vbe_lo, .vbe_hi, .int1_i, .int1_t
     );
 

@@ -11,8 +11,8 @@ module reset_tb;
     logic cmp_t = 1'b0;
 
     wire phi1, phi2, int_reset, sum_reset, sum_v2, cmp_clk;
-    wire sel_p, sel_n, sel_dhi, sel_dlo, sel_be, sel_gnd;
-    wire t4_hi, t4_lo, t5_be, t5_gnd, dem_swap, bs_i, bs_t, chop, valid;
+    wire sel_p, sel_n, sel_da, sel_db, sel_ea, sel_eb, sel_gnd;
+    wire t4_a, t4_b, t5_a, t5_b, t5_gnd, dem_swap, bs_i, bs_t, chop, valid;
     wire [8:0] dem_to_a;
     wire signed [23:0] mu_i;
     wire [23:0] mu_t;
@@ -22,8 +22,8 @@ module reset_tb;
     // 500 kHz clock
     always #1000 clk = ~clk;
 
-    wire [75:0] outputs = {phi1, phi2, int_reset, sum_reset, sum_v2, cmp_clk, sel_p, sel_n, sel_dhi,
-                           sel_dlo, sel_be, sel_gnd, t4_hi, t4_lo, t5_be, t5_gnd, dem_to_a, dem_swap,
+    wire [77:0] outputs = {phi1, phi2, int_reset, sum_reset, sum_v2, cmp_clk, sel_p, sel_n, sel_da,
+                           sel_db, sel_ea, sel_eb, sel_gnd, t4_a, t4_b, t5_a, t5_b, t5_gnd, dem_to_a, dem_swap,
                            bs_i, bs_t, chop, valid, mu_i, mu_t};
 
     integer unknown_bits = 0;
