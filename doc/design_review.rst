@@ -3,8 +3,9 @@ Design review
 
 The architecture was reviewed before design work by reviewers who had only the specification and the plan.
 Each finding below was shown with a failing case, and the plan was changed before the circuits were drawn.
-Later findings from a second reading of the plan are added at the end. The state column says what has been
-run on the circuits so far, and nothing more.
+Later findings from a second reading of the plan are added at the end, then the findings of the review of the
+first whole circuit (R12 to R24). V1 is a case found on the first circuit before that review. The state column
+says what has been run on the circuits so far, and nothing more.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +27,8 @@ run on the circuits so far, and nothing more.
      - ``tests/test_modulator.py`` (1 mV of offset on the ideal loop). The logic bench around the real-number
        model plants 1 mV in int1: the halves differ by the offset and the sum is within 1e-3. The convert
        bench prints each half's mean.
-     - Met in the model test and the logic bench. On transistors at fast_hot the halves differ by 0.19 and the
-       sum is within 0.009 of its ideal at +36 A.
+     - Met in the model test and the logic bench. On transistors the halves of mu_I differ by 0.05 to 0.08 and
+       the sum is within 0.0127 of its ideal at every corner.
    * - R2
      - With npn13G2 near V_BE = 0.71 V, V_Ref drifts −3 to −4 % at −40 °C and +4 to +6 % at 125 °C.
      - serious
@@ -89,15 +90,15 @@ run on the circuits so far, and nothing more.
      - moderate
      - A slow_cold convert run is timed first and sets the bench's ``minutes``.
      - CPU time of each bench from the sign-off log.
-     - Open: a whole-circuit conversion took about 40 CPU-minutes at fast_hot against the 5 CPU-minute goal, and
-       no slow_cold conversion has finished to time it (see the notes).
+     - The slow_cold conversion is timed (about 82 CPU-minutes) and sets ``minutes``. The budget stays open
+       under R13.
    * - R11
      - npn13G2 is used below its stated V_BE range of 0.65 to 0.96 V.
      - moderate
      - Accepted and stated. V_BE stays above 0.3 V at every corner.
      - vref bench prints the lowest V_BE.
      - Lowest V_BE 0.306 V (fast_hot at 1.14 V, 125 °C), schematic.
-   * - R12
+   * - V1
      - No block supplied the centre level that the integrator outputs need. A reset across C_int1 leaves the
        output at vsum, which is too low for the amplifier's output range.
      - serious
@@ -105,3 +106,81 @@ run on the circuits so far, and nothing more.
        vmid and the comparators compare the adder against vmid.
      - bias bench prints vmid at each corner. Convert prints the integrator swings about vmid.
      - Fixed in the plan and the circuits. vmid at the crossing corners is not run yet.
+   * - R12
+     - The whole-circuit transient stops with a timestep too small a few ns after clock edges at typical and slow_cold.
+     - blocker
+     - The truncation error test could not see the few-fC charges of the latches and kit cells (chgtol 10 fC), so the step grew through their switching and the Newton iteration failed. The whole-circuit decks set chgtol = 1e-16 C. The investigation is in the design notes.
+     - All six convert runs finish in sign-off.
+     - Met: all six conversions finished in the .ci/run of commit 977606f (schematic). Cost: R13.
+   * - R13
+     - A conversion costs 42 CPU-min, so CI cannot land within 120 minutes on two cores.
+     - serious
+     - Wide single switches, one integrator phase block and one set of complements, arrays of eight instances: 416 MOS and 18 npn13G2 instead of 573 and 90.
+     - CPU minutes of every bench from the sign-off log in the README.
+     - Open: about 82 CPU-minutes a conversion at typical and slow_cold and 480 CPU-minutes for the whole CI on 8 cores (83.8 minutes of wall time).
+   * - R14
+     - Edges that must follow each other share one clock edge.
+     - serious
+     - The DEM selects pass through a kit delay cell, so the unit currents move after the reference switches open. The other pairs are not ordered yet.
+     - A bench that prints the margin of each ordered pair at slow_cold and fast_hot.
+     - Open: only the DEM pair is ordered, and the ordering bench is not built.
+   * - R15
+     - The summing node cannot settle in phi1 from a shared 91 kOhm level.
+     - serious
+     - Not built yet: a level of a few kOhm per integrator, or the amplifier driving its own summing node.
+     - autozero bench at every corner and crossing; offset bench per state.
+     - Open: autozero reads 54 mV of error and 1.8 mV of drift in the last 100 ns at typical.
+   * - R16
+     - An amplifier gain of 42 to 46 dB makes int1 leak 2.7 % a cycle.
+     - serious
+     - Cascodes on both sides of lr_amp. The gain bench reads each level at rest.
+     - amp_gain at every corner and crossing; a test of the ideal loop with leak.
+     - In part: int1 60.0 to 65.8 dB at typical and slow_cold, 55.9 to 58.6 dB at 125 C; int2 at least 51.8 dB. ``tests/test_modulator.py`` pins the leak's share of the error of the ideal loop: 7.3e-4 at mu = 0.69 for 60 dB, within 2e-3.
+   * - R17
+     - ADC_T reads differently with ADC_I's input through the shared vsum.
+     - serious
+     - R15's local levels.
+     - convert at fast_hot at 0 A and +-36 A.
+     - Open.
+   * - R18
+     - The reference does not settle through two switches in series at slow_cold.
+     - moderate
+     - The diodes are sampled directly, the swap is folded into the reference selects and the sense gates are gone.
+     - The convert bench prints each diode's worst settling error at the end of phi1 and phi2.
+     - Built. The diodes still sit 0.4 to 1.7 mV from their settled value 60 ns before each phase ends (R23).
+   * - R19
+     - The offset row has no bench in sign-off.
+     - serious
+     - Not built yet.
+     - offset bench on lr_frontend with its known-answer runs.
+     - Open.
+   * - R20
+     - The leakage bench counts what chopping removes.
+     - moderate
+     - Not built yet.
+     - leakage bench with the chop sequence and a planted-leak check.
+     - Open: 1.99 % at fast_hot.
+   * - R21
+     - The open-loop offset bench reads the leak as offset.
+     - serious
+     - Not built yet.
+     - Known-answer runs at two gains.
+     - Open.
+   * - R22
+     - One instance per diode array breaks the swap's cancellation.
+     - serious
+     - Each array is eight instances of five devices.
+     - A model check with a 2 sigma core.
+     - Built. The model check is not written.
+   * - R23
+     - The low diode cannot settle a coincident packet in one slot.
+     - moderate
+     - Not built yet.
+     - The convert bench's diode settling figure at slow_cold and fast_hot.
+     - Open: 0.4 to 1.7 mV at every corner in the .ci/run of commit 977606f, against 30 uV.
+   * - R24
+     - Chopping leaves a large offset in the whole loop.
+     - serious
+     - R14 and R15.
+     - The convert bench prints each half's mean and the sum against the ideal.
+     - In part: mu_I within 0.0127 at every corner, with halves 0.05 to 0.08 apart. mu_T misses at fast_hot, -36 A (0.0169).

@@ -98,11 +98,17 @@ def analyse(time, signals, vdd, amps, temp, cycles):
     vbe = float(low.mean())
     dvbe = float((high - low).mean())
 
-    # diode settling at the end of each sampling phase, against the settled value of the same DEM state
+    # diode settling late in each sampling phase, against the settled value of the same DEM state
+    # A 1 ns edge sampled every 50 ns places each cycle start up to a sample late, which would put a read near
+    # the end of phi2 past the DEM step. The reads use the regular slot grid that fits all starts instead, and
+    # fall 60 ns before each phase ends, which overstates the error a little.
+    index = np.arange(starts.size)
+    grid = starts[0] + np.median(starts - starts[0] - 4 * SLOT * index) + 4 * SLOT * index
+    settled_a, settled_b = at("diode_a", grid + 1.9 * SLOT), at("diode_b", grid + 1.9 * SLOT)
     settling = {}
-    for phase, offset in (("phi1", 0.97), ("phi2", 2.97)):
+    for phase, offset in (("phi1", 0.94), ("phi2", 2.94)):
         for diode, settled in (("a", settled_a), ("b", settled_b)):
-            error = at(f"diode_{diode}", starts + offset * SLOT) - settled
+            error = at(f"diode_{diode}", grid + offset * SLOT) - settled
             settling[f"diode_{diode}_{phase}_uv"] = 1e6 * float(np.max(np.abs(error)))
 
     # held integrator outputs in slot 3

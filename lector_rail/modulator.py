@@ -40,15 +40,18 @@ def half_means(bits, cycles, bipolar=True):
 
 
 def simulate(ratio, cycles=128, conversions=1, int1_gain=0.25, int2_gain=0.25, adder_ratio=2.0,
-             int1_offset=0.0, chop=True, first_bit=1):
+             int1_offset=0.0, chop=True, first_bit=1, leak=0.0):
     """Run the loop on a DC input of `ratio` (input over reference packet) and return its applied bits.
 
     The structure is the circuit's: int1 takes s (u - d) + offset in slot 2, int2 takes int1's new
     output in the same slot, the adder weighs int1 against int2's value of the cycle before, and the
     comparator's decision is applied one cycle later. In the chopped half s = -1 and the decision is
-    inverted before it is applied. Returns (bits, peak int1, peak int2) in units of one reference packet
-    times int1_gain.
+    inverted before it is applied. Each integrator keeps 1 - leak of its state from one cycle to the next,
+    which is about (1 + C_sum / C_int) / A for an amplifier gain A. Returns (bits, peak int1, peak int2) in
+    units of one reference packet times int1_gain.
     """
+    if not 0.0 <= leak < 1.0:
+        raise ValueError(f"an integrator leak is a share of its state from 0 to 1, not {leak!r}")
     bits, peak1, peak2 = [], 0.0, 0.0
     applied = 1 if first_bit else -1
     for _ in range(conversions):
@@ -57,9 +60,9 @@ def simulate(ratio, cycles=128, conversions=1, int1_gain=0.25, int2_gain=0.25, a
             int1 = int2 = 0.0
             for _ in range(cycles):
                 bits.append(1 if applied > 0 else 0)
-                int1 += sign * int1_gain * (ratio - applied) + int1_offset
+                int1 = (1.0 - leak) * int1 + sign * int1_gain * (ratio - applied) + int1_offset
                 previous = int2
-                int2 += int2_gain * int1
+                int2 = (1.0 - leak) * int2 + int2_gain * int1
                 decision = 1 if adder_ratio * int1 + previous > 0 else -1
                 applied = decision if sign > 0 else -decision
                 peak1, peak2 = max(peak1, abs(int1)), max(peak2, abs(int2))

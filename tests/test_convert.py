@@ -102,13 +102,33 @@ def test_diode_settling_is_read_at_the_end_of_each_phase(tmp_path):
     phase = np.mod(time - 10.013e-6, 4e-6)
     inside = time > 10.013e-6
     columns = {"diode_a": 5, "diode_b": 6}
-    table[:, 2 * columns["diode_b"] + 1] += np.where(inside & (phase > 0.9e-6) & (phase < 1.0e-6), 40e-6, 0.0)
-    table[:, 2 * columns["diode_a"] + 1] -= np.where(inside & (phase > 2.9e-6) & (phase < 3.0e-6), 25e-6, 0.0)
+    table[:, 2 * columns["diode_b"] + 1] += np.where(inside & (phase > 0.85e-6) & (phase < 1.0e-6), 40e-6, 0.0)
+    table[:, 2 * columns["diode_a"] + 1] -= np.where(inside & (phase > 2.85e-6) & (phase < 3.0e-6), 25e-6, 0.0)
     figures = convert.analyse(*convert.read_samples(write(tmp_path, table)), VDD, 36, 27, CYCLES)
     assert figures["diode_b_phi1_uv"] == pytest.approx(40.0, rel=1e-3)
     assert figures["diode_a_phi2_uv"] == pytest.approx(25.0, rel=1e-3)
     assert figures["diode_a_phi1_uv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["diode_b_phi2_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_diode_settling_ignores_a_late_cycle_start(tmp_path):
+    # the diodes swap at the end of phi2, as the DEM steps, and phi1 of one cycle is recorded 50 ns late, as a
+    # sampled 1 ns edge can be: the swap must not be read as a settling error
+    bits = [1, 1, 0, 1, 1, 0, 1, 1] * 2
+    table = record(bits, bits)
+    time = table[:, 0]
+    start = 10.013e-6
+    steps = np.floor((time - start - 3e-6) / 4e-6) + 1
+    swapped = (time > start + 3e-6) & (np.mod(steps, 2) == 1)
+    table[:, 2 * 5 + 1] = np.where(swapped, 0.52 + 0.0538, 0.52)
+    table[:, 2 * 6 + 1] = np.where(swapped, 0.52, 0.52 + 0.0538)
+    table[:, 2 * 4 + 1] = np.where(swapped, VDD, 0.0)
+    late = (time >= start + 4e-6 * 5) & (time < start + 4e-6 * 5 + 50e-9)
+    table[late, 1] = 0.0
+    figures = convert.analyse(*convert.read_samples(write(tmp_path, table)), VDD, 36, 27, CYCLES)
+    for name in ("diode_a_phi1_uv", "diode_a_phi2_uv", "diode_b_phi1_uv", "diode_b_phi2_uv"):
+        assert figures[name] == pytest.approx(0.0, abs=1e-6)
+    assert figures["dvbe_mv"] == pytest.approx(53.8)
 
 
 def test_negative_current_error_keeps_sign(tmp_path):

@@ -73,3 +73,29 @@ def test_swings_fit_budget():
         _, peak1, peak2 = simulate(ratio)
         assert peak1 < 2 * 0.25 * 1.0 + 1e-9
         assert peak2 < 2.5 * 0.25 * 1.0 + 1e-9
+
+
+def leak_error(ratio, leak):
+    bits, _, _ = simulate(ratio, leak=leak)
+    return weighted_mean(bits, 128) - ratio
+
+
+def test_leak_pulls_the_reading_toward_zero():
+    # 2.7 % a cycle in both integrators (about 44 dB) reads 0.0071 low at mu = 0.69, with either sign of input
+    assert -0.0080 < leak_error(0.69, 0.027) < -0.0062
+    assert 0.0062 < leak_error(-0.69, 0.027) < 0.0080
+
+
+def test_leak_share_at_60_db_fits_its_budget():
+    # at 60 dB the leak is about 4.3e-3 a cycle, and its share of the error must stay within 2e-3 up to |mu| = 0.69
+    for ratio in (0.69, 0.5, 0.37, -0.37, -0.5, -0.69):
+        share = leak_error(ratio, 4.3e-3) - leak_error(ratio, 0.0)
+        assert abs(share) < 2e-3
+    # and it is not zero: the loop does see the leak
+    assert abs(leak_error(0.69, 4.3e-3) - leak_error(0.69, 0.0)) > 2e-4
+
+
+@pytest.mark.parametrize("leak", [-0.01, 1.0, 1.5])
+def test_leak_outside_its_range_is_refused(leak):
+    with pytest.raises(ValueError):
+        simulate(0.5, leak=leak)

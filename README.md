@@ -11,45 +11,51 @@ against the same reference, so that the shunt's temperature can be removed in ca
 ```
  sense_p ─┐  lr_frontend                                                   lr_control (SystemVerilog)
  sense_n ─┴─ hv switches ─ C_S1 ─┐                                         clk 500 kHz, rst_n, length
-                  vbe_lo ─ C_S2 ─┼─ int1 ─ lr_backend: int2 ─ adder ─ lr_comparator ─ bs_i ─┐
-                  vbe_hi ─ C_S3 ─┘                                                           ├─ ramp-weighted sums
- lr_bias ─ vbp vbn vsum vmid ─ lr_core (2 x 40 npn13G2, 9 PMOS units, DEM) ─ vbe_lo, vbe_hi │
-                  vbe_lo/hi ─ C_S4, C_S5 ─ int1 ─ lr_backend: int2 ─ adder ─ comparator ─ bs_t ┘
-          phases, DEM selects, chop, reset ◄── lr_control ── lr_drivers (kit buffers) to every switch gate
+           diode A or B ─ C_S2 ─┼─ int1 ─ lr_backend: int2 ─ adder ─ lr_comparator ─ bs_i ─┐
+       diode A, B or vss ─ C_S3 ─┘                                                          ├─ ramp-weighted sums
+ lr_bias ─ vbp vbn vsum vmid ─ lr_core (2 x 8 x 5 npn13G2, 9 PMOS units, DEM) ─ diode_a, diode_b │
+           diode A or B ─ C_S4, C_S5 ─ int1 ─ lr_backend: int2 ─ adder ─ comparator ─ bs_t ─┘
+     phases, DEM and swap in the selects, chop, reset ◄── lr_control ── lr_drivers, lr_phases (kit cells)
 ```
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet. Each names the bench that made it,
-run with `signoff sim signoff/lector_rail.toml BENCH` or within `signoff run`.
+Every figure below is from the schematic, because no block is drawn yet. Each comes from one `signoff run` of
+`signoff/lector_rail.toml` on a clean clone (the run of `.ci/run` on commit 977606f), unless the row names another
+run.
 
 | Row of the specification | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| V_Ref drift, −40 to 125 °C | ±0.75 % | 0.33 % | 0.39 % | 0.24 % | vref |
-| DEM-averaged dV_BE error, worst of 20 seeds | 0.1 % | 0.0025 % | | | dvbe |
+| mu_I against its ideal, +36 A / −36 A | 0.015 | 0.0025 / 0.0070 | 0.0087 / 0.0127 | 0.0022 / 0.0071 | convert |
+| mu_T against its ideal, +36 A / −36 A | 0.015 | 0.0034 / 0.0073 | 0.0024 / 0.0071 | 0.0137 / 0.0169 (missed) | convert |
+| Supply current while converting at 1.2 V, 27 °C | 40 µA | 27.0 µA | | | convert |
+| V_Ref drift, −40 to 125 °C | ±0.75 % | 0.28 % | 0.39 % | 0.22 % | vref |
+| DEM-averaged dV_BE error, worst of 20 seeds | 0.1 % | 0.0027 % | | | dvbe |
 | Bias settling after a 1 µs supply ramp | 100 µs | 3.8 µs | 6.1 µs | 1.9 µs | startup |
-| Integrator phase margin, worst loop | ≥ 60° | 85.0° | 80.5° | 85.4° | stability |
-| Leakage error at −36 A | 0.05 % | | | 2.40 % (missed) | leakage |
-| Residual offset after chopping, no mismatch | 25 µV | 23.7 µV | | | offset_closed_loop |
+| Integrator phase margin, worst loop | ≥ 60° | 74.4° | 73.8° | 73.2° | stability |
+| Leakage error at −36 A | 0.05 % | | | 1.99 % (missed) | leakage |
 | Control logic: unknown outputs after reset, bench failures | 0 | 0, 0 | | | logic |
-| mu_I and mu_T against their ideal, supply current | see below | | | | convert |
 
-The whole-circuit conversion (convert bench: lr_top at ±36 A with the control co-simulated) finished at the
-fast_hot corner in the project's `signoff run`, and stopped with a timestep too small at typical (60 µs and
-232 µs of the 1.09 ms run) and at slow_cold (48 µs and 60 µs). So function_typical, supply_current and the
-typical and slow_cold points of mu_i and mu_t have no figure and stand in `signoff/pending`. The attempts are
-recorded in `doc/notes.md`.
+The row function_typical (mu_I at typical, ±36 A) is met. The residual offset has no figure in sign-off: one
+closed-loop run of the first circuit at typical without mismatch read 23.7 µV (`make offset`, see the design
+notes), and the row waits for the drawn front end.
 
-| convert at fast_hot (schematic, `signoff run`) | +36 A | −36 A | Limit |
-|---|---|---|---|
-| mu_I (ramp-weighted) against its ideal | 0.6822 against 0.6909, error 0.0088 | −0.6778 against −0.6909, error 0.0131 | 0.015 |
-| mu_T against its ideal | 0.7161 against 0.7068, error 0.0094 | 0.7221 against 0.7068, error 0.0153 | 0.015 |
-| mu_I of the first and second half | 0.875, 0.500 | −0.484, −0.875 | |
-| peak int1 and int2 swing about vmid | 0.138 V, 0.133 V | 0.120 V, 0.137 V | 0.2 V, 0.25 V |
-| supply current | 41.4 µA | 41.4 µA | (judged at typical) |
+| convert (schematic, same run) | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |
+|---|---|---|---|---|---|---|
+| mu_I, ideal | 0.4964, 0.4988 | −0.4919, −0.4988 | 0.3772, 0.3685 | −0.3557, −0.3685 | 0.6880, 0.6902 | −0.6973, −0.6902 |
+| mu_I of the first and second half | 0.516, 0.469 | −0.469, −0.516 | 0.391, 0.344 | −0.344, −0.391 | 0.734, 0.656 | −0.656, −0.734 |
+| mu_T, ideal | 0.5202, 0.5236 | 0.5309, 0.5236 | 0.4044, 0.4020 | 0.4090, 0.4020 | 0.7209, 0.7072 | 0.7241, 0.7072 |
+| V_BE (low diode), dV_BE, V_Ref | 0.501 V, 55.0 mV, 105.1 mV | same | 0.628 V, 42.2 mV, 105.1 mV | same | 0.307 V, 74.2 mV, 105.0 mV | same |
+| peak int1 and int2 swing about vmid | 0.132 V, 0.142 V | 0.160 V, 0.145 V | 0.152 V, 0.209 V | 0.146 V, 0.208 V | 0.117 V, 0.122 V | 0.127 V, 0.122 V |
+| worst diode error 60 ns before phi1 and phi2 end | 1.0 mV, 1.4 mV | 1.0 mV, 1.1 mV | 0.7 mV, 1.6 mV | 1.4 mV, 1.7 mV | 1.4 mV, 0.4 mV | 0.4 mV, 0.4 mV |
+| supply current | 27.0 µA | 27.0 µA | 17.4 µA | 17.4 µA | 46.4 µA | 46.4 µA |
 
-The halves differ by about 0.19 in mu_I, which is int1's offset at 125 °C, and chopping removes it from the
-sum. `doc/convert_fast_hot.png` shows the bitstreams and integrator outputs of the +36 A run.
+The halves of mu_I differ by 0.05 to 0.08, which is int1's offset in each chop state, and chopping removes most
+of it from the sum. The diode errors are far above the 30 µV budget of the design review, so the reference
+still moves within each sampling slot. The diode figures were read again from the run's records with the
+settling read of `lector_rail/convert.py` as committed after that run, because the first read fell past the DEM
+step in cycles whose start was sampled late. `doc/convert_typical.png` shows the bitstreams and integrator outputs
+of the typical +36 A run.
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending` with their best
 figure and cause.
@@ -86,7 +92,13 @@ order drift. V_BE falls to 0.31 V at 125 °C, below the card's stated range of 0
 that rests on V_BE relies on the model outside its stated range.
 
 The block interfaces are the subcircuits in `spice/`. `lr_bias` makes vbp and vbn (0.8 µA per unit at 27 °C),
-vsum (about 0.3 V, the summing-node level) and vmid (about 0.55 V, the integrator output centre).
+vsum (about 0.3 V, the summing-node level) and vmid (about 0.55 V, the integrator output centre). `lr_core`
+brings out the two diodes, and the reference switches of both modulators sample them directly, so they carry
+no DC current and act as the Kelvin taps. The single unit feeds diode A, which is then the low diode, and the
+control logic folds the DEM swap into the reference selects. `lr_drivers` buffers every logic output, makes
+each complement once, and delays the DEM selects with kit delay cells, so that the unit currents move only
+after the reference switches have opened. `lr_phases` makes the auto-zero and output-switch phases that all
+four integrators share.
 
 ## Building and testing
 
@@ -98,7 +110,7 @@ that everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make test` | the product tests (pytest), then `signoff run signoff/lector_rail.toml`. This is the main job |
-| `make tran` | one conversion at the typical corner at +36 A, and `doc/convert_typical.png` (this run stops at 60 µs, see the notes) |
+| `make tran` | one conversion at the typical corner at +36 A, and `doc/convert_typical.png` |
 | `signoff sim signoff/lector_rail.toml BENCH --corner typical` | one bench at one corner while you work |
 | `bash .ci/run` | what CI runs: installs the Python packages and calls `make test` |
 
@@ -110,9 +122,17 @@ behind a wrapper with one input and one output vector. Its post script (`lector_
 sampled waveforms and prints the ramp-weighted mu_I and mu_T against their ideal values from the run's own
 settled V_BE and dV_BE and the drawn capacitor units, each half's mean, and the peak swings of the integrators.
 
-One whole-circuit conversion took about 40 CPU-minutes at fast_hot (the `signoff run` of this project, 42
-minutes of wall time on 8 cores for the whole run), against the goal of 5 CPU-minutes. No slow_cold
-conversion has finished, so the bench's `minutes` of 90 is not yet set from a timed slow_cold run.
+The whole-circuit decks set ngspice's chgtol to 1e-16 C. At its default the truncation error test could not see
+the charges of the latches and kit cells, and every conversion at typical and slow_cold stopped with a timestep
+too small (see the design notes).
 
-Not built yet, and listed as pending: the real-number model, the calibration, the logic's self-checking bench
-and reset test, the OpenROAD flow, the drawn front end and its extraction.
+CPU time of the run above, on a machine with 8 cores: the whole `.ci/run` took 83.8 minutes of wall time and
+480 CPU-minutes. The six convert runs ran side by side, one core each, and took about 82 CPU-minutes each at
+typical and slow_cold and about 76 at fast_hot (read from the process times during the run; the spec check took
+83.5 minutes in all). The other benches took under 10 minutes together, and the planted faults 8 s. The bench's
+`minutes` is 125, one and a half times the slow_cold run. This is far above the design review's budget of
+12 CPU-minutes for one lr_top conversion and 200 CPU-minutes for the whole CI, so the CI does not fit a machine
+of 2 cores yet.
+
+Not built yet, and listed as pending: the real-number model's parameters from block simulations, the
+calibration, the OpenROAD flow, the drawn front end and its extraction.

@@ -99,14 +99,11 @@ come from a two-bit Gray count with one bit on each edge, so every decode sees o
 **First cycle counted before it began.** Reset can be released in any slot, and the cycle counter stepped on the
 first slot-3 decode, so the first conversion had no integrator reset. The counter now waits for a whole slot 0.
 
-**Whole-circuit runs stop with a timestep too small (open).** Every conversion of lr_top at typical and slow_cold
-stopped at some cycle between 48 µs and 570 µs, a few nanoseconds after a clock edge, with ngspice naming an
-npn13G2 of a diode array. The two fast_hot conversions of the project's `signoff run` finished.
-At those edges the DEM state steps or sampling starts, both comparators regenerate and every driver switches.
-The diode nodes themselves are steady there. The convert rows therefore have no figure at typical and slow_cold yet. The attempts,
-each one run of the convert bench at +36 A unless stated:
+**Whole-circuit runs stopped with a timestep too small (design review R12).** Every conversion of lr_top at
+typical and slow_cold stopped between 48 µs and 570 µs, a few nanoseconds after a clock edge, with ngspice naming
+an npn13G2 of a diode array. The first attempts, each one run of the convert bench at +36 A unless stated:
 
-| Attempt | Where the run stopped |
+| Attempt on the first circuit | Where the run stopped |
 |---|---|
 | trapezoidal integration, xtrtol = 7 | 244 µs |
 | Gear integration, xtrtol = 7 | 569 µs |
@@ -117,13 +114,82 @@ each one run of the convert bench at +36 A unless stated:
 | without the leakage replica array | 248 µs |
 | xtrtol = 3, slow_cold | 93 µs |
 | 2 pF hold capacitor on each diode array, slow_cold | 77 µs (removed again) |
-| no xtrtol (trtol cut to 1 by the bridges) | still running after 28 CPU-minutes, stopped |
-| Gear with reltol = 1e-4 | passed a 110 µs test with four times the time points, not run to the end |
+| cshunt = 1 fF or 10 fF on every node, or vntol = 0.1 µV | each passed 400 µs once |
+| reltol = 5e-4 | 344 µs |
 
-The decoupling and the abstol setting stay, because they moved the failure of the offset deck (the current
-modulator alone) from 96 µs to a whole conversion. The cause is not found yet. The next steps are a core
-bench that repeats only the DEM and sampling events for 1 ms, and a look at the npn13G2 substrate network
-in the stopped Newton iterations.
+The circuit with directly sampled diodes (below) stopped the same way. These runs were copies of its convert
+deck at typical and slow_cold, 300 to 400 µs long, schematic:
+
+| Variant of the new circuit | Result |
+|---|---|
+| as committed before (chgtol 10 fC, xtrtol 7, abstol 100 pA) | stopped at 140 µs and 200 µs (typical ±36 A), 136 µs (slow_cold) |
+| cshunt = 1 fF | typical passed 300 µs, slow_cold stopped at 96 µs |
+| 1 kΩ and 10 fF between each logic bridge and lr_top | five of six runs stopped, 157 µs to 356 µs |
+| logic bridge edges of 100 ps | four of six stopped, 72 µs to 348 µs |
+| the logic clocked from a digital source instead of the bench clock | three of three stopped by 57 µs |
+| diode arrays replaced by junction diodes, for diagnosis only | stopped at 64 µs to 165 µs, naming the diode |
+| the logic's recorded outputs replayed open loop, as PWL sources or through d_source and the bridges | passed 160 µs (one run each) |
+| chgtol = 1e-16 C | typical ±36 A and slow_cold +36 A passed 400 µs |
+
+The stops come from the time step, not from the diodes. In a stop saved node by node, the last accepted steps had
+grown to 205 ps while both comparators regenerated, and a latch node moved 0.42 V within that step. The
+truncation error test weighs each device charge against reltol × max(|q|, chgtol), and with chgtol at its default
+of 10 fC the 1 to 6 fC charges of the kit cells and the latch devices fall below it, so nothing limits the step
+over their switching. The next step, across the rest of the transition, fails the Newton iteration, and the cuts
+by 8 that follow fail too until the step is 1.25e-18 s. The junction that ngspice names is the last one that
+limited its voltage in those diverging iterations: with the arrays replaced by junction diodes, the runs stopped
+at the same kind of edge and named the diode. Why the cut steps do not recover was not shown. Below about
+1 ps the 20 pF decoupling (2e7 S at 1 fs) against the picosiemens of an off junction leaves the matrix close to
+the precision of a double. The whole-circuit decks now set chgtol = 1e-16 C, which keeps the step at a few
+picoseconds through every latch and driver transition, at 4.3 CPU-s per simulated µs instead of 1.25. In the
+`.ci/run` of commit 977606f all six conversions finished, and mu_I met its limit at every corner.
+
+**Diodes sampled directly (design review R18, R22).** The sense gates are gone. The reference switches of C_S2
+to C_S5 connect to diode A and diode B, and the control logic folds the DEM swap into their selects, so each
+packet settles through one switch. Each array is eight instances with m = 5, so that the swap mismatch that DEM
+cannot cancel in the current modulator's reference falls with the number of draws. The vref bench now reads
+0.283 % of drift at typical (0.326 % with 40 single instances), and the dvbe bench 0.0027 % for the worst of 20
+seeds. The vbe_settle bench, which loads one diode with both modulators' sampling capacitors in one DEM state,
+reads the low diode 150 µV from its settled value at the end of a phase at typical (design review R23, open).
+The convert bench prints each diode's worst error at the end of phi1 and phi2.
+
+**Device count and CPU time (design review R13).** Parallel switches became one wide gate, one lr_phases block
+makes the auto-zero and output-switch phases of all four integrators, and lr_drivers makes every complement once.
+lr_top went from 573 MOS and 90 npn13G2 instances to 416 MOS and 18 npn13G2 instances, and a typical conversion
+from 2.3 to 1.25 CPU-s per simulated µs before the charge tolerance above took it to 4.3.
+
+**DEM edge ordering (design review R14, in part).** The DEM selects pass through a kit delay cell
+(sg13g2_dlygate4sd3_1) in lr_drivers, so that the unit currents move after the reference switches that open on
+the same clock edge. The other ordered pairs of the review and the bench that prints their margins are not built.
+
+**Gain bench read settling, not gain (design review R16).** The ramp bench read vmid − 0.2 V only 0.25 µs after
+the 1.7 µA ramp reversed, while the loop still settled, and read every level with the ramp current through the
+output switch, whose resistance changes with level. Read at rest, the first amplifier gives 44.5, 44.4 and 43.9 dB
+at typical, so the 25 to 29 dB at the low end came from the bench. amp_gain now steps each output to its six
+levels with charge from a MIM sampling capacitor and reads after 3 µs at rest. It removes the input drift from
+leakage onto the auto-zeroed gates (up to 30 µV/µs at 125 °C) and covers int2 at vmid ± 0.25 V.
+
+**Cascodes on both sides of lr_amp (gain open at 125 °C).** The stacked replica held the NMOS input at
+V_DS = V_GS, 301 mV at slow_cold, which left its cascode 82 mV. A dense diode at I_u/2 now sets the cascode gate,
+so the input's V_DS follows its saturation voltage from 114 mV at slow_cold to 185 mV at 125 °C, and the PMOS
+side has a cascode biased the same way. Cascodes of L = 4 µm cut the small loops to 53° of phase margin and left
+int1 2.5e-3 off at 1 µs, because the cascode bias recovered slowly from output steps, so the NMOS cascode is
+3 µm and the PMOS cascode 1 µm, and the coupling capacitors are 1.5 times larger. The NMOS device gain falls
+below 20 at 150 mV of V_DS at 125 °C, which leaves int1 2 to 4 dB short there. The nb = 2 amplifiers draw
+2.95 µA instead of 2.4 µA at typical.
+
+| Run (schematic, `signoff sim ... BENCH --corner C`) | typical | slow_cold | fast_hot | ss, 1.14 V, 125 °C | ff, 1.14 V, 125 °C |
+|---|---|---|---|---|---|
+| amp_gain, int1 low / mid / high (dB) | 59.97 / 61.40 / 62.47 | 63.36 / 64.88 / 65.81 | 56.15 / 57.68 / 58.61 | 56.93 / 58.18 / 57.90 | 55.90 / 57.39 / 57.67 |
+| amp_gain, int2 low / mid / high (dB) | 59.61 / 61.49 / 62.65 | 62.96 / 64.95 / 65.85 | 52.40 / 57.31 / 58.28 | 56.28 / 57.95 / 55.14 | 51.81 / 57.03 / 56.34 |
+| amp_gain, int1 input / cascode V_DS at vmid − 0.2 V (mV) | 140 / 231 | 114 / 271 | 185 / 175 | 182 / 234 | 183 / 171 |
+| stability, worst phase margin | 74.2° | 72.1° | 73.2° | 73.2° | 73.3° |
+| settling, int1 error at 1 µs | 4.0e-4 | 8.0e-4 | 8.5e-4 | 8.6e-4 | 8.9e-4 |
+| autozero, summing node kick / error / drift in the last 100 ns (mV) | 70.2 / 52.6 / 1.72 | 13.8 / 4.12 / 0.10 | 73.3 / 56.0 / 1.77 | 41.6 / 35.5 / 0.80 | 73.5 / 56.4 / 1.75 |
+
+These runs were made on the amplifier before the integrators shared their phase block. After that change the
+typical corner was run again: amp_gain 59.96 / 61.42 / 62.51 dB, stability 74.4°, settling 4.1e-4 and autozero
+72.3 / 54.1 / 1.78 mV. The summing node still does not settle in phi1 (design review R15, open).
 
 **First whole conversions.** In the project's `signoff run` both fast_hot conversions finished: mu_I erred by
 0.0088 (+36 A) and 0.0131 (−36 A), and mu_T by 0.0094 and 0.0153, the last just over the 0.015 limit. The
@@ -131,9 +197,8 @@ halves of mu_I differ by about 0.19, which is int1's offset of about 3.5 mV refe
 and chopping removes it from the sum as design review R1 intends. The typical and slow_cold runs stopped as
 above.
 
-**Convert CPU time (R10, open).** The XSPICE bridges cut ngspice's trtol to 1. Setting `xtrtol=7` halved the
-time points. About 110 time points fall on every slot edge, and each iteration loads about 700 PSP devices
-through OSDI, so a conversion runs at about 2 CPU-minutes per 60 µs. The offset deck's whole conversion (the
-current modulator alone) took 31 CPU-minutes, and a whole lr_top conversion at fast_hot about 40
-CPU-minutes, against the goal of 5. No slow_cold conversion has finished, so the bench's `minutes` (90) is an
-estimate and not a timed figure.
+**Convert CPU time (design review R10, R13, open).** The XSPICE bridges cut ngspice's trtol to 1, and
+`xtrtol=7` halves the time points again. With chgtol at 1e-16 C, a conversion of the new lr_top takes about
+82 CPU-minutes at typical and slow_cold and 76 at fast_hot (the `.ci/run` of commit 977606f, one core each), and
+the whole CI 480 CPU-minutes, against budgets of 12 and 200. The bench's `minutes` is 125, one and a half times
+the slow_cold run.
