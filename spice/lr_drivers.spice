@@ -10,6 +10,7 @@
 
 * shared phases with their complements
 * The complement comes one inverter earlier than the true phase, which every transmission gate tolerates.
+* inv_4 for each true phase and inv_2 for its complement, because each drives the switches of both modulators
 Xc_phi1 phi1b_d phi1 vdd vss sg13g2_inv_2
 Xd_phi1 phi1_d phi1b_d vdd vss sg13g2_inv_4
 Xc_phi2 phi2b_d phi2 vdd vss sg13g2_inv_2
@@ -26,7 +27,8 @@ Xd_cmp cmp_clk_d cmp_clk vdd vss sg13g2_buf_4
 Xphases vdd vss phi1_d hold_d holdb_d closed_d open_d lr_phases
 
 * current modulator packets
-* sel_p and sel_n drive the hv input switch gates
+* sel_p and sel_n drive the hv input switch gates, hence buf_4; each reference select drives one gate pair of
+* at most four units, hence inv_2 and an inv_1 for its complement
 Xd_sel_p sel_p_d sel_p vdd vss sg13g2_buf_4
 Xd_sel_n sel_n_d sel_n vdd vss sg13g2_buf_4
 Xc_sel_da sel_dab_d sel_da vdd vss sg13g2_inv_1
@@ -52,6 +54,7 @@ Xd_t5_gnd t5_gnd_d t5_gnd vdd vss sg13g2_buf_1
 
 * DEM selects
 * Delay cells, so that the unit currents move only after every reference switch has opened at the end of phi2.
+* Each drives one inverter in lr_core, so the cell's own output stage is enough.
 Xd_to_a0 to_a0_d to_a0 vdd vss sg13g2_dlygate4sd3_1
 Xd_to_a1 to_a1_d to_a1 vdd vss sg13g2_dlygate4sd3_1
 Xd_to_a2 to_a2_d to_a2 vdd vss sg13g2_dlygate4sd3_1

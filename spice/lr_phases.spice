@@ -5,12 +5,14 @@
 XDELAY az_late az vdd vss sg13g2_dlygate4sd3_1
 
 * amplifier auto-zero, closed while both copies are high
+* nand2_2 and inv_4, because hold reaches the auto-zero and reset gates of all four integrators
 * It opens on the leading copy's fall, before the output switch closes, so that the held plate never sees the
 * amplifier output at its auto-zero level.
 XNAND holdb az az_late vdd vss sg13g2_nand2_2
 XHOLD hold holdb vdd vss sg13g2_inv_4
 
 * output switch, closed while both copies are low
+* nor2_2 and inv_4 drive four output switches of eight units each
 XNOR closed az az_late vdd vss sg13g2_nor2_2
 XOPEN open closed vdd vss sg13g2_inv_4
 .ends lr_phases
