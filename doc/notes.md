@@ -150,13 +150,22 @@ packet settles through one switch. Each array is eight instances with m = 5, so 
 cannot cancel in the current modulator's reference falls with the number of draws. The vref bench now reads
 0.283 % of drift at typical (0.326 % with 40 single instances), and the dvbe bench 0.0027 % for the worst of 20
 seeds. The vbe_settle bench, which loads one diode with both modulators' sampling capacitors in one DEM state,
-reads the low diode 150 µV from its settled value at the end of a phase at typical (design review R23, open).
+reads the low diode 150 µV from its settled value at the end of a phase at typical (`signoff sim
+signoff/lector_rail.toml vbe_settle --corner typical`, design review R23, open).
 The convert bench prints each diode's worst error at the end of phi1 and phi2.
 
 **Device count and CPU time (design review R13).** Parallel switches became one wide gate, one lr_phases block
 makes the auto-zero and output-switch phases of all four integrators, and lr_drivers makes every complement once.
 lr_top went from 573 MOS and 90 npn13G2 instances to 416 MOS and 18 npn13G2 instances, and a typical conversion
-from 2.3 to 1.25 CPU-s per simulated µs before the charge tolerance above took it to 4.3.
+from 2.3 to 1.25 CPU-s per simulated µs before the charge tolerance above took it to 4.3. These three rates come
+from ngspice's own time report in 140 µs to 400 µs copies of the convert deck run outside sign-off, one thread
+each, and the figures of the whole conversions from the sign-off run named in the README.
+
+**Reference selects change with the swap (hazard for the flow).** sel_da to sel_eb and t4_a to t5_b are
+decoded from the phases and the DEM swap bit, and the swap changes on the same clock edge that ends phi2. In the
+co-simulation the change is simultaneous and d_cosim passes only the settled values, but a synthesised netlist
+can glitch a select high for a gate delay there. The flow and its gate-level run must check these outputs, or
+the selects must come from registers, before the logic is drawn.
 
 **DEM edge ordering (design review R14, in part).** The DEM selects pass through a kit delay cell
 (sg13g2_dlygate4sd3_1) in lr_drivers, so that the unit currents move after the reference switches that open on
