@@ -19,7 +19,7 @@ XC5u0 summing bottom5 cap_cmim w=8.165u l=8.165u
 
 * reference switches
 * the diodes are sampled directly, and the logic folds the DEM swap into the selects
-* one unit gate each, since C_S4 (1 pF) and C_S5 (100 fF) settle through it in a few ns
+* one unit gate each: C_S4 (1 pF) through about 80 kOhm at slow_cold still gets some 12 time constants in a slot
 X4swa bottom4 diode_a t4_a t4_ab vdd vss lr_tgate
 X4swb bottom4 diode_b t4_b t4_bb vdd vss lr_tgate
 X5swa bottom5 diode_a t5_a t5_ab vdd vss lr_tgate
