@@ -1,0 +1,70 @@
+lector-rail edge ordering of the switch drivers
+* Runs a few modulator cycles of the whole analog core under the co-simulated control and records the
+* driver outputs at every time point, so that the post can time each ordered pair of edges.
+
+.param shunt_amps=36
+.param t_reset=10u
+.param t_stop=40u
+
+* supply through its package resistance
+Vsupply supply 0 pwl(0 0 5u {vdd})
+Rsupply supply vdd 0.5
+
+* shunt in the ground return with its Kelvin taps
+Iload 0 shunt_hi {shunt_amps}
+Rshunt shunt_hi 0 260u tc1=3.9e-3
+Rtap_p shunt_hi tap_p 50m
+Ltap_p tap_p sense_p 1n
+Rtap_n 0 tap_n 50m
+Ltap_n tap_n sense_n 1n
+
+* 500 kHz clock and reset from the board
+Vclock clock_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
+Rclock clock_src clock 50
+Vreset reset_src 0 pwl(0 0 {t_reset} 0 {t_reset+10n} {vdd})
+Rreset reset_src reset_n 50
+Vlength length 0 0
+
+* conversion control
+Ain [clock reset_n length cmp_i cmp_t] [d_clock d_reset d_length d_cmp_i d_cmp_t] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
+Acontrol [d_clock d_reset d_length d_cmp_i d_cmp_t]
++ [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
++  d_t4_a d_t4_b d_t5_a d_t5_b d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8 d_dem_swap
++  d_bs_i d_bs_t d_chop d_valid] control
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lr_control.vvp"]
+
+* logic outputs onto the analog core's drivers
+Aout [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
++  d_t4_a d_t4_b d_t5_a d_t5_b d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8]
++ [phi1 phi2 int_reset sum_reset sum_v2 cmp_clk sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd
++  t4_a t4_b t5_a t5_b t5_gnd to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8] to_core
+.model to_core dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
+* analog core
+.include spice/lr_backend.spice
+.include spice/lr_adc_i.spice
+.include spice/lr_adc_t.spice
+.include spice/lr_drivers.spice
+.include spice/lr_top.spice
+Xtop vdd 0 sense_p sense_n phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
++ sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd t4_a t4_b t5_a t5_b t5_gnd
++ to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 cmp_i cmp_t diode_a diode_b vmid int1_i int2_i int1_t int2_t lr_top
+
+* same tolerances as the convert bench, see there
+.options method=gear xtrtol=7 abstol=1e-10 chgtol=1e-16
+.control
+save v(xtop.hold_d) v(xtop.phi1_d) v(xtop.phi2_d) v(xtop.closed_d) v(xtop.cmp_clk_d)
++ v(xtop.sel_p_d) v(xtop.sel_n_d) v(xtop.sel_da_d) v(xtop.sel_db_d) v(xtop.sel_ea_d) v(xtop.sel_eb_d) v(xtop.sel_gnd_d)
++ v(xtop.t4_a_d) v(xtop.t4_b_d) v(xtop.t5_a_d) v(xtop.t5_b_d) v(xtop.t5_gnd_d)
++ v(xtop.to_a0_d) v(xtop.to_a1_d) v(xtop.to_a2_d) v(xtop.to_a3_d) v(xtop.to_a4_d) v(xtop.to_a5_d) v(xtop.to_a6_d)
++ v(xtop.to_a7_d) v(xtop.to_a8_d)
+tran 50n 40u 0 1u uic
+* every time point, because the edges are tens of picoseconds apart
+wrdata ordering.txt v(xtop.hold_d) v(xtop.phi1_d) v(xtop.phi2_d) v(xtop.closed_d) v(xtop.cmp_clk_d)
++ v(xtop.sel_p_d) v(xtop.sel_n_d) v(xtop.sel_da_d) v(xtop.sel_db_d) v(xtop.sel_ea_d) v(xtop.sel_eb_d) v(xtop.sel_gnd_d)
++ v(xtop.t4_a_d) v(xtop.t4_b_d) v(xtop.t5_a_d) v(xtop.t5_b_d) v(xtop.t5_gnd_d)
++ v(xtop.to_a0_d) v(xtop.to_a1_d) v(xtop.to_a2_d) v(xtop.to_a3_d) v(xtop.to_a4_d) v(xtop.to_a5_d) v(xtop.to_a6_d)
++ v(xtop.to_a7_d) v(xtop.to_a8_d)
+.endc
+.end
