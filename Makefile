@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/lector_rail.toml
 COSIM := build/cosim/lr_control.vvp
 
-.PHONY: all cosim test pytest signoff tran offset logic logic-reset logic-bench clean
+.PHONY: all cosim layout test pytest signoff tran offset logic logic-reset logic-bench clean
 
 all: cosim
 
@@ -14,6 +14,18 @@ cosim: $(COSIM)
 $(COSIM): rtl/lr_control.sv benches/cosim/lr_control_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ benches/cosim/lr_control_cosim.sv rtl/lr_control.sv
+
+# drawn front end
+PYTHON_EXE ?= $(PYTHON)
+
+layout: build/gds/lr_frontend.gds doc/frontend_layout.png
+
+build/gds/lr_frontend.gds: layout/frontend.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/frontend.py $@
+
+doc/frontend_layout.png: build/gds/lr_frontend.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
 
 # control logic in Icarus: reset test, then the self-checking bench around the model
 logic: logic-reset logic-bench
