@@ -43,7 +43,7 @@ def centred(cell, name, x, y, width, height):
     box(cell, name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
-# vias
+# draw vias
 def stack(cell, x, y, low, high):
     """Single vias from metal low to metal high, with square landing pads."""
     for index in range(METALS.index(low), METALS.index(high)):
@@ -80,9 +80,9 @@ def pcell(name, **parameters):
     return cell
 
 
-# transistors
-# Every device sits with its active area's lower left corner at the origin: the gate is reached on Metal1
-# at its upper left, the source on Metal1 at its lower right and the drain on a Metal2 bar across its middle.
+# draw transistors
+# Every device sits with its active area's lower left corner at the origin. Its gate is reached on Metal1 at
+# its upper left, its source on Metal1 at its lower right and its drain on a Metal2 bar across its middle.
 class Device:
     def __init__(self, name, kind, drain, gate, source, w, l, ng=1):
         self.name, self.kind = name, kind
@@ -148,7 +148,7 @@ def tgate(name, a, b, enable, enable_bar, mult=1, fingers=1):
             Device(f"{name}_p", "p", a, enable_bar, b, 1.0 * mult, 0.13, fingers))
 
 
-# devices
+# list the devices
 INPUT_SWITCHES = [
     Device("XSP", "hv", "cs1_bot", "sel_p", "sense_p", 4, 0.45),
     Device("XSN", "hv", "cs1_bot", "sel_n", "sense_n", 4, 0.45),
@@ -162,7 +162,7 @@ REFERENCE_SWITCHES = [
     Device("XSgnd", "n", "cs3_bot", "sel_gnd", "vss", 0.5, 0.13),
 ]
 
-# lr_amp with nb = 8: a device with m = 8 is drawn as eight fingers
+# list lr_amp at nb = 8, with each device of m = 8 drawn as eight fingers
 AMPLIFIER = [
     Device("XMN", "n", "nsource", "ngate", "vss", 32, 1, 8),
     Device("XMNC", "n", "out", "ncasc", "nsource", 96, 3, 8),
@@ -179,14 +179,14 @@ AMPLIFIER = [
     *tgate("XSPG", "pgate", "out", "hold", "holdb", 2),
 ]
 
-# lr_integrator around it, cint = 6 pF
+# list lr_integrator's switches around it
 INTEGRATOR = [
     *tgate("XSOUT", "plate", "out", "closed", "open", 8, 2),
     *tgate("XSHOLD", "plate", "reset", "hold", "holdb"),
     *tgate("XSRESET", "reset", "vmid", "rst", "rstb"),
 ]
 
-# capacitors: name, top plate, bottom plate, side in um
+# list the amplifier's capacitors: name, top plate, bottom plate, side in um
 AMPLIFIER_CAPACITORS = [
     ("XCINT", "sum", "plate", math.sqrt(6e-12 / 1.5e-15)),
     ("XCP", "pgate", "sum", math.sqrt(8 * 250)),
@@ -199,10 +199,20 @@ PORTS = ["vdd", "vss", "vbp", "vbn", "vsum", "vmid", "sense_p", "sense_n", "diod
 INNER = ["cs1_bot", "cs2_bot", "cs3_bot", "sum", "plate", "reset",
          "nsource", "ngate", "psource", "pgate", "ncasc", "pcasc", "nref"]
 
-# channel of Metal4 tracks above the device row, one per net
+# assign a Metal4 track above the device row to each net
+# Switching lines run at the bottom. The summing node runs on top with vss below it, and the amplifier's
+# gates beside vdd and vss, because a track picks up charge from its neighbours over its whole length.
+CHANNEL_ORDER = [
+    "sel_p", "sel_n", "sel_da", "sel_dab", "sel_db", "sel_dbb", "sel_ea", "sel_eab", "sel_eb", "sel_ebb", "sel_gnd",
+    "hold", "holdb", "closed", "open", "rst", "rstb",
+    "sense_p", "sense_n", "diode_a", "diode_b", "cs1_bot", "cs2_bot", "cs3_bot",
+    "vmid", "reset", "plate", "out", "vsum", "vbp", "vbn", "nref", "ncasc", "pcasc", "nsource", "psource",
+    "vdd", "pgate", "ngate", "vss", "sum",
+]
+assert sorted(CHANNEL_ORDER) == sorted(PORTS + INNER)
 TRACK_PITCH = 0.8
 CHANNEL_BOTTOM = 15.0
-TRACKS = {net: CHANNEL_BOTTOM + 0.6 + index * TRACK_PITCH for index, net in enumerate(PORTS + INNER)}
+TRACKS = {net: CHANNEL_BOTTOM + 0.6 + index * TRACK_PITCH for index, net in enumerate(CHANNEL_ORDER)}
 CHANNEL_TOP = max(TRACKS.values()) + 0.8
 reach = {net: [] for net in TRACKS}
 
@@ -222,49 +232,51 @@ def to_track(net, x, y, layer_name="Metal3"):
     reach[net].append(x)
 
 
-# device row
-def tap_strip(x1, x2, kind):
-    box(top, "Activ", x1, -2.6, x2, -1.8)
+# place the device row
+def tap_strip(x1, x2, y, kind):
+    box(top, "Activ", x1, y - 2.6, x2, y - 1.8)
     if kind == "p":
-        box(top, "pSD", x1 - 0.1, -2.7, x2 + 0.1, -1.7)
-    box(top, "Metal1", x1, -2.6, x2, -1.8)
-    via_row(top, "Cont", x1 + 0.1, x2 - 0.1, -2.2, 0.4, 0.16)
+        box(top, "pSD", x1 - 0.1, y - 2.7, x2 + 0.1, y - 1.7)
+    box(top, "Metal1", x1, y - 2.6, x2, y - 1.8)
+    via_row(top, "Cont", x1 + 0.1, x2 - 0.1, y - 2.2, 0.4, 0.16)
 
 
-def place_group(devices, x, kind):
+def place_group(devices, x, kind, y=0.0):
     start = x
     x += 2.4
     for device in devices:
         cell = device.draw()
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), 0)))
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
         for terminal, (dx, dy) in (("g", device.gate), ("s", device.source), ("d", device.drain)):
-            to_track(device.nets[terminal], x + dx, dy)
+            to_track(device.nets[terminal], x + dx, y + dy)
         x += device.width + 2.0
     end = x - 0.8
 
-    # well ties, reached at the group's left end
-    tap_strip(start + 0.4, end, "n" if kind == "p" else "p")
-    box(top, "Metal1", start + 0.4, -2.6, start + 1.2, -1.8)
-    stack(top, start + 0.8, -2.2, "Metal1", "Metal3")
-    to_track("vdd" if kind == "p" else "vss", start + 0.8, -2.2)
+    # tie the well at the group's left end
+    tap_strip(start + 0.4, end, y, "n" if kind == "p" else "p")
+    box(top, "Metal1", start + 0.4, y - 2.6, start + 1.2, y - 1.8)
+    stack(top, start + 0.8, y - 2.2, "Metal1", "Metal3")
+    to_track("vdd" if kind == "p" else "vss", start + 0.8, y - 2.2)
     if kind == "p":
         tallest = max(device.height for device in devices)
-        box(top, "NWell", start, -3.1, end + 0.4, tallest + 0.3)
+        box(top, "NWell", start, y - 3.1, end + 0.4, y + tallest + 0.3)
     return end + 3.0
 
 
 NMOS = [d for d in REFERENCE_SWITCHES + AMPLIFIER + INTEGRATOR if d.kind == "n"]
 PMOS = [d for d in REFERENCE_SWITCHES + AMPLIFIER + INTEGRATOR if d.kind == "p"]
 
-row_x = 0.0
-row_x = place_group(INPUT_SWITCHES, row_x, "hv")
-row_x = place_group(NMOS, row_x, "n")
+# The input switches sit above the channel beside the array's lower left corner, next to C_S1's collector,
+# so the row below starts right of them to keep their Metal3 drops apart from the row's.
+place_group(INPUT_SWITCHES, 0.0, "hv", CHANNEL_TOP + 3.6)
+row_x = place_group(NMOS, 9.0, "n")
 row_x = place_group(PMOS, row_x, "p")
+print(f"frontend.py: placed {len(INPUT_SWITCHES) + len(NMOS) + len(PMOS)} transistors")
 
 
-# capacitor array
-# 9 x 9 places inside a ring of dummies; the fourteen places at the corners and at the middle of the left and
-# right columns are dummies too, which leaves 67 units. C_S3 sits at the centre, C_S2 around it.
+# assign the capacitor array
+# Of the 9 x 9 places inside the ring of dummies, the fourteen at the corners and at the middle of the left and
+# right columns are dummies too, which leaves 67 units. C_S3 sits at the centre and C_S2 around it.
 PITCH = 19.0
 UNIT = 14.14
 SIDE = 11
@@ -298,8 +310,9 @@ def corner(row, column):
     return ARRAY_X + column * PITCH, ARRAY_Y + row * PITCH
 
 
-# bottom plate tracks under each row, on Metal4
-ROW_TRACK = {"cs1_bot": 3.0, "cs2_bot": 7.07, "cs3_bot": 11.1}
+# join bottom plates by Metal4 tracks under each row
+# They stay clear of the band under the horizontal top plate joins, which would load C_S2 from the summing node.
+ROW_TRACK = {"cs1_bot": 3.0, "cs2_bot": 4.6, "cs3_bot": 11.1}
 LEFT_COLLECTOR = {"cs1_bot": ARRAY_X - 3.0}
 RIGHT_EDGE = ARRAY_X + (SIDE - 1) * PITCH + UNIT
 RIGHT_COLLECTOR = {"cs2_bot": RIGHT_EDGE + 2.5, "cs3_bot": RIGHT_EDGE + 4.5}
@@ -330,7 +343,7 @@ for role, x in COLLECTORS.items():
     reach[role].append(x)
 
 
-# plate joins: top plates of the units form the summing node, the dummies' plates are joined to vss
+# join top plates into the summing node, and the dummies' plates to each other
 def bridge(name, first, second, width):
     (x1, y1), (x2, y2) = corner(*first), corner(*second)
     middle = UNIT / 2
@@ -355,14 +368,31 @@ for (row, column), role in ROLES.items():
         else:
             bridge("TopMetal1", (row, column), other, 2.0)
 
-# summing node leaves between the two bottom dummies under the middle
+# A unit beside a dummy gets a short stub instead of a join on that side, so that every unit sees its summing
+# node cross its own bottom plate's rim on all four sides, as the inner units do.
+for (row, column), role in ROLES.items():
+    if role == "dummy":
+        continue
+    x, y = corner(row, column)
+    middle, reach_out = UNIT / 2, UNIT + 1.1
+    for d_row, d_column in ((0, 1), (0, -1), (1, 0), (-1, 0)):
+        if ROLES[row + d_row, column + d_column] != "dummy":
+            continue
+        if d_row == 0:
+            x1, x2 = (x + middle, x + reach_out) if d_column > 0 else (x - 1.1, x + middle)
+            box(top, "TopMetal1", x1, y + middle - 1.0, x2, y + middle + 1.0)
+        else:
+            y1, y2 = (y + middle, y + reach_out) if d_row > 0 else (y - 1.1, y + middle)
+            box(top, "TopMetal1", x + middle - 1.0, y1, x + middle + 1.0, y2)
+
+# take the summing node out between the two bottom dummies under the middle
 escape_x = corner(0, ESCAPE_COLUMN)[0] + UNIT + (PITCH - UNIT) / 2
 escape_top = corner(1, 0)[1] + UNIT / 2 + 1.0
 box(top, "TopMetal1", escape_x - 0.85, TRACKS["sum"], escape_x + 0.85, escape_top)
 stack(top, escape_x, TRACKS["sum"], "Metal4", "TopMetal1")
 reach["sum"].append(escape_x)
 
-# dummies: top plates to bottom plates at the lower left corner, bottom plates to vss
+# tie the dummies' top plates to their bottom plates and to vss
 tie_x = corner(0, 0)[0] + UNIT / 2
 box(top, "TopMetal1", tie_x - 1.0, ARRAY_Y - 3.2, tie_x + 1.0, ARRAY_Y + 1.0)
 box(top, "Metal5", tie_x - 1.5, TRACKS["vss"], tie_x + 1.5, ARRAY_Y)
@@ -371,7 +401,7 @@ stack(top, tie_x, TRACKS["vss"], "Metal4", "Metal5")
 reach["vss"].append(tie_x)
 
 
-# amplifier and integrating capacitors, right of the array
+# place int1's capacitors right of the array
 cap_x = RIGHT_EDGE + 9.0
 for name, top_net, bottom_net, side in AMPLIFIER_CAPACITORS:
     side = round(side, 2)
@@ -385,9 +415,10 @@ for name, top_net, bottom_net, side in AMPLIFIER_CAPACITORS:
     stack(top, top_x, TRACKS[top_net], "Metal4", "TopMetal1")
     reach[top_net].append(top_x)
     cap_x += side + 6.0
+print(f"frontend.py: placed {len(ROLES)} array units and {len(AMPLIFIER_CAPACITORS)} amplifier capacitors")
 
 
-# tracks and ports
+# draw the tracks and label the ports
 WEST = -4.0
 for net, y in TRACKS.items():
     xs = reach[net] + ([WEST] if net in PORTS else [])

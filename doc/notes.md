@@ -211,3 +211,55 @@ above.
 82 CPU-minutes at typical and slow_cold and 76 at fast_hot (the `.ci/run` of commit 977606f, one core each), and
 the whole CI 480 CPU-minutes, against budgets of 12 and 200. The bench's `minutes` is 125, one and a half times
 the slow_cold run.
+
+## Front-end layout (lr_frontend)
+
+`make layout` runs `layout/frontend.py` with KLayout's Python module (`$PYTHON_EXE`) and the kit's PCells, and
+writes `build/gds/lr_frontend.gds`. It also renders `doc/frontend_layout.png` with `layout/render.py`, so the
+picture is generated and must be remade whenever the script changes.
+
+![lr_frontend layout](frontend_layout.png)
+
+**Capacitor array.** The 67 units of 14.14 × 14.14 µm (C_S1 = 56, C_S2 = 10, C_S3 = 1) sit on a 19 µm pitch in an
+11 × 11 grid. The outer ring is dummies, and so are the corners and the middle of the left and right columns of
+the inner 9 × 9, which leaves exactly 67 places. C_S3 is the centre unit, C_S2 is the eight units around it
+plus one two places above and one two places below, and C_S1 fills the rest. Every group is symmetric about the
+centre in both axes, so each has its centroid there. The top plates are joined on TopMetal1 into the summing
+node, which leaves the array between the two bottom dummies under the middle. The bottom plates reach Metal4
+tracks under their rows, which C_S1 collects on the left and C_S2 and C_S3 on the right. Both plates of every
+dummy go to vss, so LVS drops them as shorted.
+
+**Switches and int1.** The two thick-oxide input switches sit beside the array's lower left corner, next to C_S1's
+collector. The reference switches, int1's amplifier and its switches stand in one row below a channel of Metal4
+tracks, NMOS on the left and PMOS in one well on the right, and C_int1, XCP and XCN stand right of the array.
+Each device of the schematic with m = 8 is one device of eight fingers. The amplifier and integrator are the
+`AMPLIFIER` and `INTEGRATOR` lists in the script, each device named with its drain, gate and source net, so a
+changed schematic needs only those lists edited. Every net gets its own channel track, and every port is labelled
+on Metal4 at the block's left edge.
+
+**Running DRC and LVS.** Both run in `signoff/lr_frontend.toml`:
+
+    make layout
+    signoff run signoff/lr_frontend.toml --only drc,lvs
+
+| Check | Result | Run |
+|---|---|---|
+| drc (kit deck with its extra rules, no density, no antenna) | clean | signoff/lr_frontend.toml |
+| lvs against spice/ as committed | fails: ideal wire loads in the schematic | signoff/lr_frontend.toml |
+| lvs with the wire loads removed | 101 devices and 28 ports match | copy of the schematics without `cparasitic` lines |
+| pex (capacitance only) | 1566 fF of wiring | same copy |
+
+The schematic still holds its estimated wire loads (XWsum, XWcs1, XWcs2, XWcs3, XWsp, XWsn in lr_frontend and
+XWPLATE in lr_integrator). These are ideal capacitors, which LVS refuses. To check the layout itself, the four
+schematics were copied to `build/lvs/` without their `cparasitic` lines and run through a copy of the
+configuration there. The layout matches that copy with no change of any device size. The wire loads must leave
+the drawn block before its LVS can pass, and the integrators of the temperature modulator, which are not drawn,
+then need theirs from the level above.
+
+**Summing-node coupling.** The extracted netlist of that run couples the summing node to each bottom plate by
+1.73 fF per C_S1 unit, 1.96 fF per C_S2 unit and 2.29 fF for C_S3 (0.58, 0.65 and 0.76 % of a unit). Most of it
+is the top-plate joins crossing the bottom plates' rims, and units beside a dummy get a stub on that side so
+that every unit has four such crossings. The rest comes from the row tracks where they pass between units, and
+it shifts C_S3/C_S2 by +0.11 % and C_S1/C_S2 by −0.08 %. The first cut ran the summing-node track beside C_S3's
+in the channel and gave C_S3 17.6 fF (5.9 %), so the summing node now runs as the channel's top track with vss
+below it.
