@@ -259,7 +259,7 @@ then need theirs from the level above.
 **Summing-node coupling.** The extracted netlist of that run couples the summing node to each bottom plate by
 1.73 fF per C_S1 unit, 1.96 fF per C_S2 unit and 2.29 fF for C_S3 (0.58, 0.65 and 0.76 % of a unit), which
 shifts C_S3/C_S2 by +0.11 % and C_S1/C_S2 by −0.08 %. From the geometry it comes where the top-plate joins
-cross the bottom plates' rims and where the row tracks pass between units; this split was not extracted
+cross the bottom plates' rims and where the row tracks pass between units, but this split was not extracted
 apart. Units beside a dummy get a stub on that side, so that every unit has four such crossings, which raised
 C_S1's figure from 1.66 fF toward the others. The first cut ran the summing-node track beside C_S3's
 in the channel and gave C_S3 17.6 fF (5.9 %), so the summing node now runs as the channel's top track with vss
