@@ -2,18 +2,27 @@
 
 PYTHON ?= python3
 CONFIG := signoff/lector_rail.toml
-COSIM := build/cosim/lr_control.vvp
+COSIM := build/cosim/lr_control.vvp build/cosim/lr_offset_sequence.vvp build/cosim/lr_leakage_sequence.vvp
 
-.PHONY: all cosim test pytest signoff tran offset logic logic-reset logic-bench clean
+.PHONY: all cosim test pytest signoff tran offset offset-known offset-closed-loop leakage logic logic-reset logic-bench clean
 
 all: cosim
 
 # control logic for the co-simulated benches
 cosim: $(COSIM)
 
-$(COSIM): rtl/lr_control.sv benches/cosim/lr_control_cosim.sv
+build/cosim/lr_control.vvp: rtl/lr_control.sv benches/cosim/lr_control_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ benches/cosim/lr_control_cosim.sv rtl/lr_control.sv
+
+build/cosim/lr_offset_sequence.vvp: benches/cosim/lr_offset_sequence.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+# second-order loop pattern at -36 A, fast_hot
+build/cosim/lr_leakage_sequence.vvp: benches/cosim/lr_offset_sequence.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Plr_offset_sequence.LOOP=1 -Plr_offset_sequence.RATIO=-0.6973 -o $@ $<
 
 # control logic in Icarus: reset test, then the self-checking bench around the model
 logic: logic-reset logic-bench
@@ -42,9 +51,24 @@ tran: cosim
 	signoff sim $(CONFIG) convert --corner typical --at shunt_amps=36
 	$(PYTHON) -m lector_rail.plot build/signoff/lector_rail.sim.convert/spec/convert/typical_shunt_amps_36.0/convert.txt doc/convert_typical.png
 
-# closed-loop offset of the current modulator at the typical corner, one seed
+# offset of the front end at the typical corner, two seeds
 offset: cosim
-	signoff sim $(CONFIG) offset_closed_loop --corner typical --samples 2
+	signoff sim $(CONFIG) offset --corner typical --samples 2 -j 2
+
+# known answers of the offset bench at the typical corner
+# OFFSET_CHOP_UV holds int1 in its range while the front end's own offset in each chop state is large.
+OFFSET_CHOP_UV ?= 0
+offset-known: cosim
+	OFFSET_CHOP_UV=$(OFFSET_CHOP_UV) $(PYTHON) -m pytest -v tests/bench_offset_known.py
+
+# closed-loop offset of the whole current modulator, one conversion at the typical corner without mismatch
+offset-closed-loop: cosim
+	printf 'include = "signoff/lector_rail.toml"\n\n[[bench]]\nname = "offset_closed_loop"\ndeck = "benches/offset_closed_loop.sp"\npost = "python3 -m lector_rail.offset --closed-loop --cycles 128 $$SIGNOFF_DIR/offset.txt"\nminutes = 90\n' > build/offset_closed_loop.toml
+	signoff sim build/offset_closed_loop.toml offset_closed_loop --corner typical --samples 0
+
+# switch leakage at -36 A, fast_hot
+leakage: cosim
+	signoff sim $(CONFIG) leakage --corner fast_hot
 
 clean:
 	rm -rf build

@@ -1,116 +1,85 @@
-* lr_frontend switch leakage at -36 A
+lector-rail switch leakage of the front end at -36 A
+* int1 integrates 64 cycles in each chop state from reset, with the reference packets of an ideal
+* second-order loop at -36 A and 125 C, so that int1 stays near its level as it does in a conversion.
 
-.param vdd=1.2
-.param ishunt=-36
+.param shunt_amps=-36
+.param t_reset=12u
 
-* supplies
-Vbias vdd_bias 0 {vdd}
-Vcore vdd_core 0 {vdd}
-Vfront vdd_front 0 {vdd}
-Vdrv vdd_drv 0 {vdd}
+* supply through its package resistance, with lr_top's decoupling
+Vsupply supply 0 pwl(0 0 5u {vdd})
+Rsupply supply vdd 0.5
+XCdecap vdd 0 cap_cmim w=115.5u l=115.5u
 
-* shunt in the ground return, Kelvin taps through bond wires
-* The load current leaves the shunt's high end, so sense_p sits below vss for a negative reading.
-Iload shunt_hi 0 {-ishunt}
+* shunt in the ground return with its Kelvin taps
+* The load current leaves the shunt's high end, so sense_p sits below vss at -36 A.
+Iload 0 shunt_hi {shunt_amps}
 Rshunt shunt_hi 0 260u tc1=3.9e-3
 Rtap_p shunt_hi tap_p 50m
 Ltap_p tap_p sense_p 1n
 Rtap_n 0 tap_n 50m
 Ltap_n tap_n sense_n 1n
 
-* bias and core, one DEM state
-Xbias vdd_bias 0 vbp vbn vsum vmid lr_bias
-Xcore vdd_core 0 vbp vdd_core 0 0 0 0 0 0 0 0 vbe_lo vbe_hi lr_core
+* 500 kHz clock and reset from the board
+Vclock clock_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
+Rclock clock_src clock 50
+Vreset reset_src 0 pwl(0 0 {t_reset} 0 {t_reset+10n} {vdd})
+Rreset reset_src reset_n 50
 
-* phase drivers through kit inverters
-* Hold phi1 (sel_p, C_S2 on the high diode B, C_S3 on the low diode A, auto-zero) to 10 us with rst released
-* at 3 us, then phi2 (sel_n, C_S2 on diode A, C_S3 to vss) to 30 us.
-Vaz az_src 0 PWL(0 0 10u 0 10.002u {vdd})
-Vrst rst_src 0 PWL(0 0 3u 0 3.002u {vdd})
-Vphi1 phi1_src 0 PWL(0 0 10.05u 0 10.052u {vdd})
-Vphi2 phi2_src 0 PWL(0 {vdd} 10.1u {vdd} 10.102u 0)
-Xdaz az az_src vdd_drv 0 sg13g2_inv_1
-Xphases vdd_drv 0 az hold holdb closed open lr_phases
-Xdrst rst rst_src vdd_drv 0 sg13g2_inv_1
-Xdrstb rstb rst vdd_drv 0 sg13g2_inv_1
-Xdp sel_p phi1_src vdd_drv 0 sg13g2_inv_1
-Xddb sel_db phi1_src vdd_drv 0 sg13g2_inv_1
-Xddbb sel_dbb sel_db vdd_drv 0 sg13g2_inv_1
-Xdea sel_ea phi1_src vdd_drv 0 sg13g2_inv_1
-Xdeab sel_eab sel_ea vdd_drv 0 sg13g2_inv_1
-Xdn sel_n phi2_src vdd_drv 0 sg13g2_inv_1
-Xdda sel_da phi2_src vdd_drv 0 sg13g2_inv_1
-Xddab sel_dab sel_da vdd_drv 0 sg13g2_inv_1
-Xdgnd sel_gnd phi2_src vdd_drv 0 sg13g2_inv_1
-Xdeb sel_eb vdd_drv vdd_drv 0 sg13g2_inv_1
-Xdebb sel_ebb sel_eb vdd_drv 0 sg13g2_inv_1
+* sequence of both chop states
+Ain [clock reset_n] [d_clock d_reset] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
+Asequence [d_clock d_reset]
++ [d_phi1 d_phi2 d_int_reset d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_gnd d_decision d_chop] sequence
+.model sequence d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lr_leakage_sequence.vvp"]
+Aout [d_phi1 d_phi2 d_int_reset d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_gnd]
++ [phi1 phi2 int_reset sel_p sel_n sel_da sel_db sel_ea sel_gnd] to_drivers
+.model to_drivers dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+Aseen [d_phi1 d_decision d_chop] [seen_phi1 seen_decision seen_chop] to_record
+.model to_record dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
-* device under test
-.include spice/lr_integrator.spice
+* drivers, the cells of lr_drivers that the front end and its load use
+Xc_phi1 phi1b_d phi1 vdd 0 sg13g2_inv_2
+Xd_phi1 phi1_d phi1b_d vdd 0 sg13g2_inv_4
+Xc_phi2 phi2b_d phi2 vdd 0 sg13g2_inv_2
+Xd_phi2 phi2_d phi2b_d vdd 0 sg13g2_inv_4
+Xc_rst rstb_d int_reset vdd 0 sg13g2_inv_2
+Xd_rst rst_d rstb_d vdd 0 sg13g2_inv_4
+Xphases vdd 0 phi1_d hold_d holdb_d closed_d open_d lr_phases
+Xd_sel_p sel_p_d sel_p vdd 0 sg13g2_buf_4
+Xd_sel_n sel_n_d sel_n vdd 0 sg13g2_buf_4
+Xc_sel_da sel_dab_d sel_da vdd 0 sg13g2_inv_1
+Xd_sel_da sel_da_d sel_dab_d vdd 0 sg13g2_inv_2
+Xc_sel_db sel_dbb_d sel_db vdd 0 sg13g2_inv_1
+Xd_sel_db sel_db_d sel_dbb_d vdd 0 sg13g2_inv_2
+Xc_sel_ea sel_eab_d sel_ea vdd 0 sg13g2_inv_1
+Xd_sel_ea sel_ea_d sel_eab_d vdd 0 sg13g2_inv_2
+Xd_sel_gnd sel_gnd_d sel_gnd vdd 0 sg13g2_buf_1
+
+* bias and core in DEM state 0: unit 0 feeds diode A, which stays the low diode
+Xbias vdd 0 vbp vbn vsum vmid lr_bias
+Xcore vdd 0 vbp vdd 0 0 0 0 0 0 0 0 diode_a diode_b lr_core
+
+* front end
+* C_S3 never reaches diode B in this DEM state, so its gate is held off at the rails.
 .include spice/lr_frontend.spice
-Xfe vdd_front 0 vbp vbn vsum vmid sense_p sense_n vbe_lo vbe_hi
-+ sel_p sel_n sel_da sel_dab sel_db sel_dbb sel_ea sel_eab sel_eb sel_ebb sel_gnd hold holdb closed open rst rstb int1
-+ lr_frontend
+Xfe vdd 0 vbp vbn vsum vmid sense_p sense_n diode_a diode_b
++ sel_p_d sel_n_d sel_da_d sel_dab_d sel_db_d sel_dbb_d sel_ea_d sel_eab_d 0 vdd sel_gnd_d
++ hold_d holdb_d closed_d open_d rst_d rstb_d int1 lr_frontend
 
-* next stage, int2's sampling capacitor
-Xload int1 0 cap_cmim w=14.14u l=14.14u
+* next stage, int2's sampling capacitor and its switches
+* Its far plate sits on vsum, where int2's auto-zero holds it in phi1 and near which its virtual ground
+* stays in phi2.
+XCin2 vsum bottom2 cap_cmim w=8.165u l=8.165u
+Xin2mid bottom2 vmid phi1_d phi1b_d vdd 0 lr_tgate
+Xin2v1 bottom2 int1 phi2_d phi2b_d vdd 0 lr_tgate
 
-* Tight tolerances are needed because the input-path error is microvolts on a 13 mV node.
-.option method=gear reltol=1e-5 abstol=1e-15 vntol=1e-10
-.tran 2n 30u
-.save v(sense_p) v(sense_n) v(xfe.cs1_bot) v(xfe.sum) v(xfe.xint.plate) v(int1)
-
+* Gear with reltol 1e-4, because int1 must keep its charge to a few microvolts over 64 cycles.
+* The XSPICE bridges would otherwise cut trtol to 1.
+.options method=gear reltol=1e-4 xtrtol=7
 .control
-run
-
-* What this measures: with the input held at -36 A and the switches static in each phase, the
-* offset of C_S1's bottom plate from its selected tap (off-switch leakage times on-resistance),
-* the drift of C_int's charge while its plate is held during az, and int1's drift while it
-* integrates, which holds the leakage of the summing node and of the amplifier's stored gates.
-* The drifts are scaled to 1 us of az and 3 us of integration per cycle, and all three are
-* added as magnitudes and referred to the input through C_S1.
-* What it does not measure: charge injection, settling, leakage that depends on switching or on
-* other input levels, and the reference path's leakage (a gain term on V_Ref). Chopping is not
-* applied either, so a drift that does not change with the input counts in full.
-let cs1 = 56 * 300e-15
-let cint = 6e-12
-let fullscale = 9.36e-3
-
-* input path, static offset of the bottom plate in each phase
-meas tran bot_p find v(xfe.cs1_bot) at=9.9u
-meas tran tap_p find v(sense_p) at=9.9u
-meas tran bot_n find v(xfe.cs1_bot) at=29.9u
-meas tran tap_n find v(sense_n) at=29.9u
-let input_v = (bot_p - tap_p) - (bot_n - tap_n)
-
-* held C_int plate during az
-let held = v(xfe.xint.plate) - v(xfe.sum)
-meas tran held_a find held at=5u
-meas tran held_b find held at=9.9u
-let hold_v = (held_b - held_a) / 4.9e-6 * 1e-6 * cint / cs1
-
-* int1 drift while integrating
-meas tran int_a find v(int1) at=14u
-meas tran int_b find v(int1) at=29.9u
-let integrate_v = (int_b - int_a) / 15.9e-6 * 3e-6 * cint / cs1
-
-let sense_p_mv = tap_p * 1e3
-let input_uv = input_v * 1e6
-let hold_uv = hold_v * 1e6
-let integrate_uv = integrate_v * 1e6
-let error_pct = (abs(input_v) + abs(hold_v) + abs(integrate_v)) / fullscale * 100
-echo "sense_p_mv = $&sense_p_mv"
-echo "input_uv = $&input_uv"
-echo "hold_uv = $&hold_uv"
-echo "integrate_uv = $&integrate_uv"
-echo "int1_start_v = $&int_a"
-echo "int1_end_v = $&int_b"
-
-* report the figure only while int1 stays in its linear range
-if (int_a > 0.3) & (int_a < 0.85) & (int_b > 0.3) & (int_b < 0.85)
-  echo "error_pct = $&error_pct"
-else
-  echo "int1 left its linear range, no leakage figure"
-end
+save v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n)
+tran 50n 529.5u 0 1u uic
+linearize v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n)
+wrdata leakage.txt v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n)
 .endc
 .end

@@ -1,16 +1,22 @@
-lector-rail residual input offset of the current modulator
-* The input is shorted at the shunt's low side and the current modulator converts in closed loop.
-* test_uv puts a source in the sense_p line as a known answer.
+lector-rail residual input offset of the front end
+* The input is shorted through the taps, and int1 integrates 64 cycles in each chop state from reset, with the
+* reference packets in the pattern + - - +. The parameters are for the known-answer runs only: test_uv puts a
+* source in the sense_p line, chop_uv one that takes -chop_uv in the first chop state and +chop_uv in the
+* second (it cancels after chopping and can hold int1 in its range), and load_squares hangs a kit resistor of
+* that many squares from int1 to vmid, which lowers the amplifier's gain.
 
 .param test_uv=0
-.param t_reset=40u
+.param chop_uv=0
+.param load_squares=0
+.param t_reset=12u
 
-* supply through its package resistance
+* supply through its package resistance, with lr_top's decoupling
 Vsupply supply 0 pwl(0 0 5u {vdd})
 Rsupply supply vdd 0.5
+XCdecap vdd 0 cap_cmim w=115.5u l=115.5u
 
 * shorted input through the Kelvin taps
-Vtest tap_p 0 {test_uv*1u}
+Btest tap_p 0 v={test_uv*1u} + {chop_uv*1u}*(2*v(seen_chop)/{vdd} - 1)
 Rtap_p tap_p tap_pl 50m
 Ltap_p tap_pl sense_p 1n
 Rtap_n 0 tap_n 50m
@@ -21,63 +27,68 @@ Vclock clock_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
 Rclock clock_src clock 50
 Vreset reset_src 0 pwl(0 0 {t_reset} 0 {t_reset+10n} {vdd})
 Rreset reset_src reset_n 50
-Vlength length 0 0
 
-* conversion control
-* With no temperature modulator here, its decision input follows the chop state, so that the DEM
-* pointer steps every cycle as it would at mu_T near 0.5 in both halves.
-Ain [clock reset_n length cmp_i] [d_clock d_reset d_length d_cmp_i] to_logic
+* sequence of both chop states
+Ain [clock reset_n] [d_clock d_reset] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
-Acontrol [d_clock d_reset d_length d_cmp_i d_chop]
-+ [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
-+  d_t4_a d_t4_b d_t5_a d_t5_b d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8 d_dem_swap
-+  d_bs_i d_bs_t d_chop d_valid] control
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lr_control.vvp"]
-
-* logic outputs onto the drivers
-Aout [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
-+  d_t4_a d_t4_b d_t5_a d_t5_b d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8]
-+ [phi1 phi2 int_reset sum_reset sum_v2 cmp_clk sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd
-+  t4_a t4_b t5_a t5_b t5_gnd to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8] to_core
-.model to_core dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-
-* bitstream and DEM swap for the record
-Aseen [d_phi1 d_bs_i d_chop d_dem_swap] [seen_phi1 seen_bs_i seen_chop seen_swap] to_record
+Asequence [d_clock d_reset]
++ [d_phi1 d_phi2 d_int_reset d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_gnd d_decision d_chop] sequence
+.model sequence d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lr_offset_sequence.vvp"]
+Aout [d_phi1 d_phi2 d_int_reset d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_gnd]
++ [phi1 phi2 int_reset sel_p sel_n sel_da sel_db sel_ea sel_gnd] to_drivers
+.model to_drivers dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+Aseen [d_phi1 d_decision d_chop] [seen_phi1 seen_decision seen_chop] to_record
 .model to_record dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
-* current modulator with its bias, reference and lr_top's supply decoupling
-.include spice/lr_backend.spice
-.include spice/lr_adc_i.spice
-.include spice/lr_drivers.spice
-XCdecap vdd 0 cap_cmim w=115.5u l=115.5u
-Xbias vdd 0 vbp vbn vsum vmid lr_bias
-Xcore vdd 0 vbp to_a0_d to_a1_d to_a2_d to_a3_d to_a4_d to_a5_d to_a6_d to_a7_d to_a8_d diode_a diode_b lr_core
-Xdrive vdd 0 phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
-+ sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd t4_a t4_b t5_a t5_b t5_gnd
-+ to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8
-+ phi1_d phi1b_d phi2_d phi2b_d hold_d holdb_d closed_d open_d rst_d rstb_d
-+ sum_reset_d sum_resetb_d sum_v2_d sum_v2b_d cmp_clk_d
-+ sel_p_d sel_n_d sel_da_d sel_dab_d sel_db_d sel_dbb_d sel_ea_d sel_eab_d sel_eb_d sel_ebb_d sel_gnd_d
-+ t4_a_d t4_ab_d t4_b_d t4_bb_d t5_a_d t5_ab_d t5_b_d t5_bb_d t5_gnd_d
-+ to_a0_d to_a1_d to_a2_d to_a3_d to_a4_d to_a5_d to_a6_d to_a7_d to_a8_d lr_drivers
-Xadci vdd 0 vbp vbn vsum vmid sense_p sense_n diode_a diode_b
-+ sel_p_d sel_n_d sel_da_d sel_dab_d sel_db_d sel_dbb_d sel_ea_d sel_eab_d sel_eb_d sel_ebb_d sel_gnd_d
-+ phi1_d phi1b_d phi2_d phi2b_d hold_d holdb_d closed_d open_d rst_d rstb_d
-+ sum_reset_d sum_resetb_d sum_v2_d sum_v2b_d cmp_clk_d cmp_i int1_i int2_i lr_adc_i
+* drivers, the cells of lr_drivers that the front end and its load use
+Xc_phi1 phi1b_d phi1 vdd 0 sg13g2_inv_2
+Xd_phi1 phi1_d phi1b_d vdd 0 sg13g2_inv_4
+Xc_phi2 phi2b_d phi2 vdd 0 sg13g2_inv_2
+Xd_phi2 phi2_d phi2b_d vdd 0 sg13g2_inv_4
+Xc_rst rstb_d int_reset vdd 0 sg13g2_inv_2
+Xd_rst rst_d rstb_d vdd 0 sg13g2_inv_4
+Xphases vdd 0 phi1_d hold_d holdb_d closed_d open_d lr_phases
+Xd_sel_p sel_p_d sel_p vdd 0 sg13g2_buf_4
+Xd_sel_n sel_n_d sel_n vdd 0 sg13g2_buf_4
+Xc_sel_da sel_dab_d sel_da vdd 0 sg13g2_inv_1
+Xd_sel_da sel_da_d sel_dab_d vdd 0 sg13g2_inv_2
+Xc_sel_db sel_dbb_d sel_db vdd 0 sg13g2_inv_1
+Xd_sel_db sel_db_d sel_dbb_d vdd 0 sg13g2_inv_2
+Xc_sel_ea sel_eab_d sel_ea vdd 0 sg13g2_inv_1
+Xd_sel_ea sel_ea_d sel_eab_d vdd 0 sg13g2_inv_2
+Xd_sel_gnd sel_gnd_d sel_gnd vdd 0 sg13g2_buf_1
 
-* The XSPICE bridges would otherwise cut trtol to 1 and triple the time points. chgtol is 1e-16 C because
-* at its default of 10 fC the truncation error test cannot see the few-fC charges of the comparator latches
-* and kit cells, so the step grew through their switching to hundreds of ps and the Newton iteration failed
-* there (timestep too small a few ns after a clock edge, see the design notes).
-.options method=gear xtrtol=7 abstol=1e-10 chgtol=1e-16
+* bias and core in DEM state 0: unit 0 feeds diode A, which stays the low diode
+Xbias vdd 0 vbp vbn vsum vmid lr_bias
+Xcore vdd 0 vbp vdd 0 0 0 0 0 0 0 0 diode_a diode_b lr_core
+
+* front end
+* C_S3 never reaches diode B in this DEM state, so its gate is held off at the rails.
+.include spice/lr_frontend.spice
+Xfe vdd 0 vbp vbn vsum vmid sense_p sense_n diode_a diode_b
++ sel_p_d sel_n_d sel_da_d sel_dab_d sel_db_d sel_dbb_d sel_ea_d sel_eab_d 0 vdd sel_gnd_d
++ hold_d holdb_d closed_d open_d rst_d rstb_d int1 lr_frontend
+
+* next stage, int2's sampling capacitor and its switches
+* Its far plate sits on vsum, where int2's auto-zero holds it in phi1 and near which its virtual ground
+* stays in phi2.
+XCin2 vsum bottom2 cap_cmim w=8.165u l=8.165u
+Xin2mid bottom2 vmid phi1_d phi1b_d vdd 0 lr_tgate
+Xin2v1 bottom2 int1 phi2_d phi2b_d vdd 0 lr_tgate
+
+* gain known-answer load
+.if (load_squares > 0)
+XRload int1 vmid 0 rhigh w=0.5u l={0.5u*load_squares}
+.endif
+
+* The XSPICE bridges would otherwise cut trtol to 1. chgtol is 0.1 pC because at its default the kit cells'
+* femtocoulombs held the step near each edge for about 50 points; this bench has no latch to resolve, and the
+* loop's charges are picocoulombs.
+.options method=gear xtrtol=7 chgtol=1e-13
 .control
-save v(seen_phi1) v(seen_bs_i) v(seen_chop) v(seen_swap) v(diode_a) v(diode_b) v(vmid) v(int1_i)
-tran 0.1u 1080u 0 1u uic
-linearize v(seen_phi1) v(seen_bs_i) v(seen_chop) v(seen_swap) v(diode_a) v(diode_b) v(vmid) v(int1_i)
-* the low diode is A unless the roles are swapped
-let swapped = v(seen_swap) gt 0.6
-let vbe_lo = v(diode_a) + swapped * (v(diode_b) - v(diode_a))
-let vbe_hi = v(diode_b) + swapped * (v(diode_a) - v(diode_b))
-wrdata offset.txt v(seen_phi1) v(seen_bs_i) v(seen_chop) vbe_lo vbe_hi v(vmid) v(int1_i)
+save v(seen_phi1) v(seen_decision) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
+tran 50n 529.5u 0 1u uic
+linearize v(seen_phi1) v(seen_decision) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
+wrdata offset.txt v(seen_phi1) v(seen_decision) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Residual input offset of the current modulator from int1's charge in each chop state."""
+"""Residual input offset of the current modulator's front end from int1's drift in each chop state."""
 
 import argparse
 import os
@@ -10,16 +10,135 @@ from lector_rail.convert import CS1_UNITS, CS2_UNITS, CS3_UNITS, SLOT, _number, 
 
 UNIT_F = 300e-15
 CINT1_F = 6e-12
+CSUM_F = (CS1_UNITS + CS2_UNITS + CS3_UNITS) * UNIT_F
 LINEAR_V = 0.2
-COLUMNS = ("phi1", "bs_i", "chop", "vbe_lo", "vbe_hi", "vmid", "int1_i")
+PATTERN = (1, 0, 0, 1)
+COLUMNS = ("phi1", "decision", "chop", "int1", "vmid", "sum")
+CLOSED_LOOP_COLUMNS = ("phi1", "bs_i", "chop", "vbe_lo", "vbe_hi", "vmid", "int1_i")
+
+# read points in each cycle: after phi1 with int1 on its output, and held after phi2
+BEFORE_SLOTS = 1.8
+AFTER_SLOTS = 3.5
+
+
+def leak_per_cycle(gain):
+    """int1's leak per cycle, (1 + C_sum / C_int1) / A."""
+    if not np.isfinite(gain) or gain <= 1:
+        raise ValueError(f"an amplifier gain of {gain!r} gives no usable leak")
+    return (1 + CSUM_F / CINT1_F) / gain
+
+
+def leak_sum(leak, cycles):
+    """Sum over k < cycles of (1 - leak)^k: the drift of one unit of charge per cycle with that leak."""
+    if not 0 <= leak < 1:
+        raise ValueError(f"a leak of {leak!r} per cycle is not a share of int1's state")
+    if leak == 0:
+        return float(cycles)
+    return (1 - (1 - leak) ** cycles) / leak
+
+
+def fit_gain(steps, sum_steps, states):
+    """Amplifier gain from the summing node's move against int1's move within each cycle.
+
+    The summing node moves by -dv1 / A while int1 takes its phi2 packet. Each chop state gets its own
+    intercept, which takes up the drift of the auto-zeroed gates.
+    """
+    steps = np.asarray(steps, dtype=float)
+    sum_steps = np.asarray(sum_steps, dtype=float)
+    states = np.asarray(states)
+    if steps.size < 4 or steps.shape != sum_steps.shape or steps.shape != states.shape:
+        raise ValueError("the gain fit needs int1 and summing-node moves of at least four cycles")
+    labels = np.unique(states)
+    design = np.column_stack([steps] + [(states == label).astype(float) for label in labels])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise ValueError("int1 moved by the same step in every cycle, so the gain cannot be fitted")
+    solution = np.linalg.lstsq(design, sum_steps, rcond=None)[0]
+    slope = solution[0]
+    if not slope < 0:
+        raise ValueError(f"the summing node follows int1 with slope {slope:.3g}; an amplifier gives a negative one")
+    return -1 / slope
+
+
+def pattern_drift(steps, decisions, leak):
+    """What the leak leaves of the reference packets at the end of a state, from int1's move in each cycle.
+
+    The pattern + - - + cancels to second order in the leak, which is still 2 uV at the input for a leak of
+    1.5% a cycle, so the packets' own leak-weighted sum is taken off the drift before it is divided.
+    """
+    steps = np.asarray(steps, dtype=float)
+    decisions = np.asarray(decisions)
+    plus, minus = steps[decisions == 1], steps[decisions == 0]
+    if plus.size == 0 or minus.size == 0:
+        raise ValueError("a state needs packets of both signs")
+    half_swing = (plus.mean() - minus.mean()) / 2
+    weights = (1 - leak) ** np.arange(steps.size - 1, -1, -1)
+    return float(np.dot(weights, np.where(decisions == 1, half_swing, -half_swing)))
+
+
+def state_offsets(drifts, gain, cycles):
+    """Input-referred offset of each chop state and what chopping leaves of them, in volts.
+
+    A positive input raises int1 in the first state and lowers it in the second.
+    """
+    first, second = drifts
+    scale = CINT1_F / (CS1_UNITS * UNIT_F * leak_sum(leak_per_cycle(gain), cycles))
+    states = (first * scale, -second * scale)
+    return states, (states[0] + states[1]) / 2
+
+
+def analyse(time, signals, vdd, cycles=64):
+    """Figures of the offset bench: two chop states of `cycles` each, int1 reset at the start of each."""
+    starts = cycle_starts(time, signals["phi1"], vdd)
+    if starts.size != 2 * cycles:
+        raise ValueError(f"the run holds {starts.size} phi1 pulses, the bench needs {2 * cycles}")
+    period = np.diff(starts)
+    if np.any(np.abs(period - 4 * SLOT) > 0.25 * SLOT):
+        raise ValueError("modulator cycles are not 4 us apart")
+
+    def at(name, offsets):
+        return np.interp(offsets, time, signals[name])
+
+    # chop state and pattern of every cycle
+    middle = starts + 0.5 * SLOT
+    chop = at("chop", middle) > vdd / 2
+    if np.any(chop[:cycles]) or not np.all(chop[cycles:]):
+        raise ValueError("the chop state does not change once, after the first half of the cycles")
+    decisions = (at("decision", middle) > vdd / 2).astype(int)
+    expected = np.resize(PATTERN, cycles)
+    for state in range(2):
+        if np.any(decisions[state * cycles:(state + 1) * cycles] != expected):
+            raise ValueError(f"the reference packets of chop state {state + 1} do not follow + - - +")
+
+    # linear range at every read
+    before, after = starts + BEFORE_SLOTS * SLOT, starts + AFTER_SLOTS * SLOT
+    v1_before, v1_after = at("int1", before), at("int1", after)
+    excursion = np.maximum(np.abs(v1_before - at("vmid", before)), np.abs(v1_after - at("vmid", after)))
+    state_excursion = [float(excursion[:cycles].max()), float(excursion[cycles:].max())]
+    worst = max(state_excursion)
+    if worst > LINEAR_V:
+        raise ValueError(f"int1 left its linear range: {worst:.3f} V from vmid")
+
+    # gain in place, then each state's drift through the leak
+    gain = fit_gain(v1_after - v1_before, at("sum", after) - at("sum", before), chop)
+    drifts = []
+    for state in range(2):
+        window = slice(state * cycles, (state + 1) * cycles)
+        packets = pattern_drift(v1_after[window] - v1_before[window], decisions[window], leak_per_cycle(gain))
+        drifts.append(v1_after[window][-1] - v1_before[window][0] - packets)
+    (state1, state2), left = state_offsets(drifts, gain, cycles)
+    return {
+        "residual_uv": abs(left) * 1e6,
+        "residual_signed_uv": left * 1e6,
+        "state1_uv": state1 * 1e6,
+        "state2_uv": state2 * 1e6,
+        "gain_db": 20 * np.log10(gain),
+        "leak": leak_per_cycle(gain),
+        "int1_excursion_v": worst,
+    }
 
 
 def state_charge(delta_v1, decisions, references, sign):
-    """Charge per cycle that int1 took besides the reference packets, in int1's own sense.
-
-    int1 gains sign (C_S1 u - d Q_ref) + q_offset each cycle, so C_int1 dv1 + sign sum(d Q_ref) over the
-    window leaves sign C_S1 u + q_offset for each cycle.
-    """
+    """Charge per cycle that int1 took besides the reference packets, in int1's own sense (closed loop)."""
     decisions = np.asarray(decisions, dtype=float)
     references = np.asarray(references, dtype=float)
     if decisions.size == 0 or decisions.size != references.size:
@@ -28,15 +147,15 @@ def state_charge(delta_v1, decisions, references, sign):
 
 
 def residual(charges):
-    """Input-referred offset of each chop state and what chopping leaves of it, in volts."""
+    """Input-referred offset of each chop state and what chopping leaves of it, in volts (closed loop)."""
     first, second = charges
     c_s1 = CS1_UNITS * UNIT_F
     states = (first / c_s1, -second / c_s1)
     return states, (states[0] + states[1]) / 2
 
 
-def analyse(time, signals, vdd, cycles, window):
-    """Figures of the first conversion in the record, over the last `window` cycles of each half."""
+def analyse_closed_loop(time, signals, vdd, cycles, window):
+    """Figures of the closed-loop deck over the last `window` cycles of each half of one conversion."""
     if not 0 < window <= cycles:
         raise ValueError(f"a window of {window} cycles does not fit a half of {cycles}")
     starts = cycle_starts(time, signals["phi1"], vdd)
@@ -80,13 +199,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("samples", help="wrdata file of the offset bench")
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--cycles", type=int, default=128)
-    parser.add_argument("--window", type=int, default=64)
+    parser.add_argument("--cycles", type=int, default=64, help="cycles in each chop state")
+    parser.add_argument("--closed-loop", action="store_true",
+                        help="read the closed-loop deck, whose halves are --cycles long, over its last 64 cycles")
     args = parser.parse_args(argv)
     vdd = _number("vdd", args.vdd)
     print(f"reading {args.samples}", file=sys.stderr)
-    time, signals = read_samples(args.samples, COLUMNS)
-    for name, value in analyse(time, signals, vdd, args.cycles, args.window).items():
+    try:
+        if args.closed_loop:
+            time, signals = read_samples(args.samples, CLOSED_LOOP_COLUMNS)
+            figures = analyse_closed_loop(time, signals, vdd, args.cycles, 64)
+        else:
+            time, signals = read_samples(args.samples, COLUMNS)
+            figures = analyse(time, signals, vdd, args.cycles)
+    except (OSError, ValueError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

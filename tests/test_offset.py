@@ -1,4 +1,4 @@
-"""Residual offset from int1's charge per chop state, on waveforms of an ideal loop with known offsets."""
+"""Residual offset of the front end from int1's drift, on waveforms of an integrator with known offsets."""
 
 import numpy as np
 import pytest
@@ -7,52 +7,53 @@ from lector_rail import offset
 
 VDD = 1.2
 VMID = 0.55
-CYCLES = 32
-WINDOW = 16
-VBE, DVBE = 0.52, 0.0538
+CYCLES = 64
 C_S1 = 56 * 300e-15
-Q_REF = 300e-15 * (10 * DVBE + VBE)
+Q_REF = 300e-15 * (10 * 0.0538 + 0.52)
+SLOT = 1e-6
 
 
-def loop_record(input_v=0.0, flipping_v=0.0, int1_offset_v=0.0, step=0.05e-6, start=5.013e-6):
-    """Waveforms of a first-order loop with the circuit's chopping and sign conventions.
+def bench_record(input_v=0.0, int1_offset_v=0.0, gain=1200.0, level=VMID + 1e-3, reset_step=1e-3, gate_drift=20e-6,
+                 pattern=offset.PATTERN, step=0.05e-6, start=17.013e-6):
+    """Waveforms of the offset bench for an integrator with leak, in the deck's column order.
 
-    input_v is a source on the input, flipping_v one that changes sign with the chop state at the input,
-    and int1_offset_v an offset of int1 referred to C_S1.
+    input_v is a source in the sense line, int1_offset_v an offset of int1 referred to C_S1, level the output
+    that the leak pulls int1 towards, and gate_drift the summing node's drift in each cycle. A level away from
+    int1's start adds the same leak to both states in int1's sense.
     """
+    leak = offset.leak_per_cycle(gain)
     cycles = 2 * CYCLES
-    time = np.arange(0, start + 4e-6 * (cycles + 2), step)
-    slot = np.floor((time - start) / 1e-6).astype(int)
+    time = np.arange(0, start + 4 * SLOT * (cycles + 1), step)
+    slot = np.floor((time - start) / SLOT).astype(int)
     cycle = np.where(slot >= 0, slot // 4, -1)
     inside = (cycle >= 0) & (cycle < cycles)
-    bits, held = [], []
-    v1, applied = VMID, 1
+
+    # int1 before and after each phi2
+    decisions = np.resize(pattern, cycles)
+    before, after = np.empty(cycles), np.empty(cycles)
+    v1 = VMID
     for index in range(cycles):
         sign = 1 if index < CYCLES else -1
         if index % CYCLES == 0:
-            v1 = VMID
-        source = input_v + sign * flipping_v
-        charge = sign * (C_S1 * source - applied * Q_REF) + C_S1 * int1_offset_v
-        bits.append(applied)
-        v1 += charge / offset.CINT1_F
-        held.append(v1)
-        compare = 1 if v1 > VMID else -1
-        applied = compare if sign > 0 else -compare
-    phi1 = np.where(inside & (slot % 4 == 0), VDD, 0.0)
-    bs = np.zeros_like(time)
-    bs[inside] = (np.array(bits)[cycle[inside]] > 0) * VDD
-    chop = np.where(inside & (cycle >= CYCLES), VDD, 0.0)
-    # int1 moves in slot 2 of each cycle and is reset in slot 0 of the first cycle of each half
+            v1 = VMID + reset_step
+        before[index] = v1
+        packet = sign * (C_S1 * input_v - (2 * decisions[index] - 1) * Q_REF) + C_S1 * int1_offset_v
+        v1 = level + (1 - leak) * (v1 - level) + packet / offset.CINT1_F
+        after[index] = v1
+
+    # slots 0 and 1 hold the value before phi2, slots 2 and 3 the value after
     int1 = np.full_like(time, VMID)
-    before = np.concatenate([[VMID], held[:-1]])
-    for index in range(cycles):
-        if index % CYCLES == 0:
-            before[index] = VMID
-    mask = inside & (slot % 4 >= 2)
-    int1[mask] = np.array(held)[cycle[mask]]
-    mask = inside & (slot % 4 < 2)
-    int1[mask] = before[cycle[mask]]
-    columns = [phi1, bs, chop, np.full_like(time, VBE), np.full_like(time, VBE + DVBE), np.full_like(time, VMID), int1]
+    late = inside & (slot % 4 >= 2)
+    early = inside & (slot % 4 < 2)
+    int1[late] = after[cycle[late]]
+    int1[early] = before[cycle[early]]
+    summing = 0.3 + (level - int1) / gain + np.where(late, gate_drift, 0.0)
+
+    phi1 = np.where(inside & (slot % 4 == 0), VDD, 0.0)
+    decision = np.zeros_like(time)
+    decision[inside] = decisions[cycle[inside]] * VDD
+    chop = np.where(inside & (cycle >= CYCLES), VDD, 0.0)
+    columns = [phi1, decision, chop, int1, np.full_like(time, VMID), summing]
     table = np.empty((time.size, 2 * len(columns)))
     for index, column in enumerate(columns):
         table[:, 2 * index] = time
@@ -63,60 +64,118 @@ def loop_record(input_v=0.0, flipping_v=0.0, int1_offset_v=0.0, step=0.05e-6, st
 def figures(tmp_path, table):
     path = tmp_path / "offset.txt"
     np.savetxt(path, table)
-    return offset.analyse(*offset.read_samples(str(path), offset.COLUMNS), VDD, CYCLES, WINDOW)
+    result = offset.analyse(*offset.read_samples(str(path), offset.COLUMNS), VDD, CYCLES)
+    print(result)
+    return result
 
 
 def test_input_source_reads_its_value(tmp_path):
-    result = figures(tmp_path, loop_record(input_v=50e-6))
-    print(result)
+    result = figures(tmp_path, bench_record(input_v=50e-6))
     assert result["residual_signed_uv"] == pytest.approx(50.0, abs=0.5)
     assert result["state1_uv"] == pytest.approx(50.0, abs=0.5)
     assert result["state2_uv"] == pytest.approx(50.0, abs=0.5)
 
 
-def test_negative_input_source_keeps_its_sign(tmp_path):
-    result = figures(tmp_path, loop_record(input_v=-50e-6))
+def test_negative_source_keeps_its_sign(tmp_path):
+    result = figures(tmp_path, bench_record(input_v=-50e-6))
     assert result["residual_signed_uv"] == pytest.approx(-50.0, abs=0.5)
     assert result["residual_uv"] == pytest.approx(50.0, abs=0.5)
 
 
 def test_int1_offset_cancels_by_chopping(tmp_path):
-    result = figures(tmp_path, loop_record(int1_offset_v=200e-6))
-    assert result["state1_uv"] == pytest.approx(200.0, abs=0.5)
-    assert result["state2_uv"] == pytest.approx(-200.0, abs=0.5)
+    result = figures(tmp_path, bench_record(int1_offset_v=200e-6))
+    assert result["state1_uv"] == pytest.approx(200.0, abs=1.0)
+    assert result["state2_uv"] == pytest.approx(-200.0, abs=1.0)
     assert result["residual_uv"] == pytest.approx(0.0, abs=0.5)
 
 
-def test_source_flipping_with_chop_reads_per_state(tmp_path):
-    result = figures(tmp_path, loop_record(flipping_v=50e-6))
-    assert result["state1_uv"] == pytest.approx(50.0, abs=0.5)
-    assert result["state2_uv"] == pytest.approx(-50.0, abs=0.5)
-    assert result["residual_uv"] == pytest.approx(0.0, abs=0.5)
+def test_gain_is_read_in_place(tmp_path):
+    result = figures(tmp_path, bench_record(gain=1000.0))
+    assert result["gain_db"] == pytest.approx(60.0, abs=0.05)
+    assert result["leak"] == pytest.approx(offset.leak_per_cycle(1000.0), rel=1e-3)
 
 
-def test_twice_the_offset_reads_twice(tmp_path):
-    single = figures(tmp_path, loop_record(input_v=20e-6))["residual_signed_uv"]
-    double = figures(tmp_path, loop_record(input_v=40e-6))["residual_signed_uv"]
+@pytest.mark.parametrize("gain", [300.0, 3000.0])
+def test_leak_is_divided_out_at_two_gains(tmp_path, gain):
+    # Dividing by 64 instead of the leak's sum would read 33 uV at a gain of 300.
+    result = figures(tmp_path, bench_record(input_v=50e-6, int1_offset_v=100e-6, gain=gain))
+    assert result["residual_signed_uv"] == pytest.approx(50.0, abs=1.0)
+    assert result["state1_uv"] == pytest.approx(150.0, abs=2.0)
+
+
+def test_no_source_reads_no_offset_at_two_gains(tmp_path):
+    low = figures(tmp_path, bench_record(gain=300.0, level=0.6))
+    high = figures(tmp_path, bench_record(gain=3000.0, level=0.6))
+    assert abs(low["residual_signed_uv"]) < 0.5
+    assert abs(high["residual_signed_uv"]) < 0.5
+    assert low["state1_uv"] == pytest.approx(-low["state2_uv"], abs=0.5)
+
+
+def test_twice_the_source_reads_twice(tmp_path):
+    single = figures(tmp_path, bench_record(input_v=20e-6))["residual_signed_uv"]
+    double = figures(tmp_path, bench_record(input_v=40e-6))["residual_signed_uv"]
     assert double == pytest.approx(2 * single, rel=0.02)
 
 
-def test_rails_fail(tmp_path):
-    table = loop_record()
-    table[:, 13] = VMID + 0.3
+def test_excursion_is_the_worse_state_in_both_orders(tmp_path):
+    # An input and an int1 offset that add in one state and cancel in the other.
+    first = figures(tmp_path, bench_record(input_v=300e-6, int1_offset_v=300e-6))
+    second = figures(tmp_path, bench_record(input_v=300e-6, int1_offset_v=-300e-6))
+    assert first["int1_excursion_v"] == pytest.approx(second["int1_excursion_v"], rel=0.05)
+    assert first["int1_excursion_v"] > 0.09
+
+
+def test_leaving_the_linear_range_fails(tmp_path):
     with pytest.raises(ValueError, match="linear range"):
-        figures(tmp_path, table)
+        figures(tmp_path, bench_record(int1_offset_v=2e-3))
 
 
-def test_window_must_fit():
-    with pytest.raises(ValueError):
-        offset.analyse(np.arange(10.0), {}, VDD, CYCLES, CYCLES + 1)
+def test_wrong_pattern_fails(tmp_path):
+    with pytest.raises(ValueError, match="follow"):
+        figures(tmp_path, bench_record(pattern=(1, 0, 1, 0)))
 
 
-def test_decisions_and_references_must_pair():
-    with pytest.raises(ValueError):
-        offset.state_charge(0.0, [1, -1], [1e-15], 1)
+def test_missing_cycles_fail(tmp_path):
+    table = bench_record()
+    with pytest.raises(ValueError, match="phi1 pulses"):
+        figures(tmp_path, table[: table.shape[0] // 2])
+
+
+def test_gain_with_the_wrong_sign_fails():
+    with pytest.raises(ValueError, match="negative"):
+        offset.fit_gain([0.05, -0.05, 0.05, -0.05], [1e-5, -1e-5, 1e-5, -1e-5], [0, 0, 1, 1])
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         offset.read_samples(str(tmp_path / "none.txt"), offset.COLUMNS)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "offset.txt"
+    path.write_text("0 1 2\nnot numbers\n")
+    with pytest.raises(ValueError):
+        offset.read_samples(str(path), offset.COLUMNS)
+
+
+def test_main_fails_on_a_missing_file(tmp_path):
+    assert offset.main([str(tmp_path / "none.txt"), "--vdd", "1.2"]) == 1
+
+
+def test_main_prints_the_figures(tmp_path, capsys):
+    path = tmp_path / "offset.txt"
+    np.savetxt(path, bench_record(input_v=10e-6))
+    assert offset.main([str(path), "--vdd", "1.2"]) == 0
+    printed = capsys.readouterr().out
+    assert "residual_uv = " in printed
+    assert "state1_uv = " in printed
+
+
+def test_closed_loop_window_must_fit():
+    with pytest.raises(ValueError):
+        offset.analyse_closed_loop(np.arange(10.0), {}, VDD, 32, 33)
+
+
+def test_closed_loop_decisions_and_references_must_pair():
+    with pytest.raises(ValueError):
+        offset.state_charge(0.0, [1, -1], [1e-15], 1)

@@ -1,0 +1,106 @@
+// lector-rail offset and leakage bench sequence
+
+`timescale 1ns/1ps
+
+module lr_offset_sequence #(
+    parameter int  STATE_CYCLES = 64,
+    parameter bit  LOOP = 1'b0,
+    parameter real RATIO = 0.0
+) (
+    input  wire [1:0]  in_bits,
+    output wire [10:0] out_bits
+);
+
+    wire clk   = in_bits[1];
+    wire rst_n = in_bits[0];
+
+    // reset synchroniser
+    logic [1:0] reset_sync;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    wire run = reset_sync[1];
+
+    // slots from both edges, the Gray count of lr_control
+    logic rise_bit, fall_bit;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) rise_bit <= 1'b0;
+        else        rise_bit <= ~rise_bit;
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) fall_bit <= 1'b0;
+        else        fall_bit <= ~fall_bit;
+
+    wire slot0 = run & ~fall_bit &  rise_bit;
+    wire slot2 = run &  fall_bit & ~rise_bit;
+    wire slot3 = run & ~fall_bit & ~rise_bit;
+
+    // count cycles once a whole slot 0 has passed, as lr_control does
+    logic begun;
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)     begun <= 1'b0;
+        else if (slot0) begun <= 1'b1;
+
+    // cycle, chop state and end of the run
+    logic [9:0] cycle;
+    logic       half, done;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            cycle <= '0;
+            half  <= 1'b0;
+            done  <= 1'b0;
+        end else if (slot3 && begun && !done) begin
+            if (cycle == STATE_CYCLES - 1) begin
+                cycle <= '0;
+                half  <= ~half;
+                done  <= half;
+            end else begin
+                cycle <= cycle + 10'd1;
+            end
+        end
+
+    // decisions of an ideal second-order loop at RATIO
+    // The structure of lector_rail.modulator: int1 takes u - d, int2 takes int1's new value, the adder weighs
+    // int1 twice against int2's value of the cycle before, and each chop state starts from reset. The loop
+    // is logical, so the chop state leaves it alone, as it leaves the bitstream.
+    real  loop1, loop2, loop2_before;
+    logic loop_bit;
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            loop1 = 0.0;
+            loop2 = 0.0;
+            loop_bit <= 1'b1;
+        end else if (slot3 && begun && !done) begin
+            if (cycle == '0) begin
+                loop1 = 0.0;
+                loop2 = 0.0;
+            end
+            loop1 = loop1 + 0.25 * (RATIO - (loop_bit ? 1.0 : -1.0));
+            loop2_before = loop2;
+            loop2 = loop2 + 0.25 * loop1;
+            loop_bit <= (2.0 * loop1 + loop2_before > 0.0);
+        end
+
+    // logical decision of each cycle
+    // Without LOOP the pattern is + - - + in every group of four cycles.
+    wire decision = LOOP ? loop_bit : ~(cycle[1] ^ cycle[0]);
+
+    // phases
+    wire phi1      = slot0 & ~done;
+    wire phi2      = slot2 & ~done;
+    wire int_reset = phi1 & (cycle == '0);
+
+    // current modulator packets, one DEM state with diode A low, decoded as in lr_control
+    wire pos_ref = decision ^ half;
+    wire c2_low  = (phi1 &  pos_ref) | (phi2 & ~pos_ref);
+    wire c2_high = (phi2 &  pos_ref) | (phi1 & ~pos_ref);
+    wire sel_p   = (phi1 & ~half) | (phi2 &  half);
+    wire sel_n   = (phi2 & ~half) | (phi1 &  half);
+
+    // report each chop state
+    always @(posedge int_reset)
+        $display("chop state %0d starts at %0d ns", half, $time);
+
+    // d_cosim lists vector bits from the most significant down
+    assign out_bits = {phi1, phi2, int_reset, sel_p, sel_n, c2_low, c2_high, c2_high, c2_low, decision, half};
+
+endmodule
