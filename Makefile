@@ -55,11 +55,13 @@ tran: cosim
 offset: cosim
 	signoff sim $(CONFIG) offset --corner typical --samples 2 -j 2
 
-# known answers of the offset bench at the typical corner
-# OFFSET_CHOP_UV holds int1 in its range while the front end's own offset in each chop state is large.
+# known answers of the offset bench at the typical corner, at its own gain and at a lower one
+# The two chop sources hold int1 in its range while the front end's own offset in each chop state is large.
 OFFSET_CHOP_UV ?= 0
+OFFSET_LOADED_CHOP_UV ?= 0
 offset-known: cosim
-	OFFSET_CHOP_UV=$(OFFSET_CHOP_UV) $(PYTHON) -m pytest -v tests/bench_offset_known.py
+	OFFSET_CHOP_UV=$(OFFSET_CHOP_UV) OFFSET_LOADED_CHOP_UV=$(OFFSET_LOADED_CHOP_UV) \
+	$(PYTHON) -m pytest -v -s tests/bench_offset_known.py
 
 # closed-loop offset of the whole current modulator, one conversion at the typical corner without mismatch
 offset-closed-loop: cosim

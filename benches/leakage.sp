@@ -1,6 +1,7 @@
 lector-rail switch leakage of the front end at -36 A
-* int1 integrates 64 cycles in each chop state from reset, with the reference packets of an ideal
-* second-order loop at -36 A and 125 C, so that int1 stays near its level as it does in a conversion.
+* After eight warm-up cycles, int1 integrates 64 cycles in each chop state from reset, with the reference
+* packets of an ideal second-order loop at -36 A and 125 C, so that int1 stays near its level as it does in a
+* conversion.
 
 .param shunt_amps=-36
 .param t_reset=12u
@@ -78,7 +79,7 @@ Xin2v1 bottom2 int1 phi2_d phi2b_d vdd 0 lr_tgate
 .options method=gear reltol=1e-4 xtrtol=7
 .control
 save v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n)
-tran 50n 529.5u 0 1u uic
+tran 50n 564.5u 0 1u uic
 linearize v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n)
 wrdata leakage.txt v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n)
 .endc

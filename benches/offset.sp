@@ -1,9 +1,10 @@
 lector-rail residual input offset of the front end
-* The input is shorted through the taps, and int1 integrates 64 cycles in each chop state from reset, with the
-* reference packets in the pattern + - - +. The parameters are for the known-answer runs only: test_uv puts a
-* source in the sense_p line, chop_uv one that takes -chop_uv in the first chop state and +chop_uv in the
-* second (it cancels after chopping and can hold int1 in its range), and load_squares hangs a kit resistor of
-* that many squares from int1 to vmid, which lowers the amplifier's gain.
+* The input is shorted through the taps. After eight warm-up cycles in the second chop state, int1 integrates
+* 64 cycles in each chop state from reset, with the reference packets in the pattern + - - +. The parameters
+* are for the known-answer runs only: test_uv puts a source in the sense_p line, chop_uv one that takes
+* -chop_uv in the first chop state and +chop_uv in the second (it cancels after chopping and can hold int1 in
+* its range), and load_squares hangs a kit resistor of that many squares from int1 to vmid, which lowers the
+* amplifier's gain.
 
 .param test_uv=0
 .param chop_uv=0
@@ -87,7 +88,7 @@ XRload int1 vmid 0 rhigh w=0.5u l={0.5u*load_squares}
 .options method=gear xtrtol=7 chgtol=1e-13
 .control
 save v(seen_phi1) v(seen_decision) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
-tran 50n 529.5u 0 1u uic
+tran 50n 564.5u 0 1u uic
 linearize v(seen_phi1) v(seen_decision) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
 wrdata offset.txt v(seen_phi1) v(seen_decision) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
 .endc

@@ -51,9 +51,11 @@ def chopped_error(input_errors, int1_errors):
 
 def analyse(time, signals, vdd, cycles=64):
     """Figures of the leakage bench: two chop states of `cycles` each."""
+    # the warm-up cycles come first
     starts = cycle_starts(time, signals["phi1"], vdd)
-    if starts.size != 2 * cycles:
+    if starts.size < 2 * cycles:
         raise ValueError(f"the run holds {starts.size} phi1 pulses, the bench needs {2 * cycles}")
+    starts = starts[-2 * cycles:]
     if np.any(np.abs(np.diff(starts) - 4 * SLOT) > 0.25 * SLOT):
         raise ValueError("modulator cycles are not 4 us apart")
 

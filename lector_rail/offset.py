@@ -22,10 +22,16 @@ AFTER_SLOTS = 3.5
 
 
 def leak_per_cycle(gain):
-    """int1's leak per cycle, (1 + C_sum / C_int1) / A."""
+    """int1's leak per cycle, C_sum / (C_int1 A).
+
+    The summing node returns to vsum in every phi1 with C_int1's plate floating, so int1 keeps 1 + 1/A of
+    its state through phi1 and 1 - (1 + C_sum / C_int1) / A through phi2, which leaves C_sum / (C_int1 A) a
+    cycle. (1 + C_sum / C_int1) / A is the gain error of each packet. A 50 uV source at 45.6 dB of gain read
+    57.3 uV with the larger leak and 50.8 uV with this one.
+    """
     if not np.isfinite(gain) or gain <= 1:
         raise ValueError(f"an amplifier gain of {gain!r} gives no usable leak")
-    return (1 + CSUM_F / CINT1_F) / gain
+    return CSUM_F / (CINT1_F * gain)
 
 
 def leak_sum(leak, cycles):
@@ -88,9 +94,11 @@ def state_offsets(drifts, gain, cycles):
 
 def analyse(time, signals, vdd, cycles=64):
     """Figures of the offset bench: two chop states of `cycles` each, int1 reset at the start of each."""
+    # the warm-up cycles come first
     starts = cycle_starts(time, signals["phi1"], vdd)
-    if starts.size != 2 * cycles:
+    if starts.size < 2 * cycles:
         raise ValueError(f"the run holds {starts.size} phi1 pulses, the bench needs {2 * cycles}")
+    starts = starts[-2 * cycles:]
     period = np.diff(starts)
     if np.any(np.abs(period - 4 * SLOT) > 0.25 * SLOT):
         raise ValueError("modulator cycles are not 4 us apart")
@@ -120,10 +128,11 @@ def analyse(time, signals, vdd, cycles=64):
 
     # gain in place, then each state's drift through the leak
     gain = fit_gain(v1_after - v1_before, at("sum", after) - at("sum", before), chop)
+    leak = leak_per_cycle(gain)
     drifts = []
     for state in range(2):
         window = slice(state * cycles, (state + 1) * cycles)
-        packets = pattern_drift(v1_after[window] - v1_before[window], decisions[window], leak_per_cycle(gain))
+        packets = pattern_drift(v1_after[window] - v1_before[window], decisions[window], leak)
         drifts.append(v1_after[window][-1] - v1_before[window][0] - packets)
     (state1, state2), left = state_offsets(drifts, gain, cycles)
     return {

@@ -4,6 +4,7 @@
 
 module lr_offset_sequence #(
     parameter int  STATE_CYCLES = 64,
+    parameter int  WARMUP_CYCLES = 8,
     parameter bit  LOOP = 1'b0,
     parameter real RATIO = 0.0
 ) (
@@ -39,24 +40,33 @@ module lr_offset_sequence #(
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n)     begun <= 1'b0;
         else if (slot0) begun <= 1'b1;
+    wire cycle_end = slot3 & begun;
 
-    // cycle, chop state and end of the run
+    // stages: warm-up in the second chop state, then the first and the second chop state
+    // The warm-up leaves int1 and the levels as the end of a chopped half would, so that neither measured
+    // state starts from the power-up transient. No phase runs before the warm-up, because a stray phi2 on
+    // the unreset integrator rails it.
+    logic [1:0] stage;
     logic [9:0] cycle;
-    logic       half, done;
+    logic       started;
+    wire [9:0]  last_cycle = (stage == 2'd0) ? WARMUP_CYCLES - 1 : STATE_CYCLES - 1;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            cycle <= '0;
-            half  <= 1'b0;
-            done  <= 1'b0;
-        end else if (slot3 && begun && !done) begin
-            if (cycle == STATE_CYCLES - 1) begin
+            started <= 1'b0;
+            stage   <= 2'd0;
+            cycle   <= '0;
+        end else if (cycle_end && !started) begin
+            started <= 1'b1;
+        end else if (cycle_end && stage != 2'd3) begin
+            if (cycle == last_cycle) begin
                 cycle <= '0;
-                half  <= ~half;
-                done  <= half;
+                stage <= stage + 2'd1;
             end else begin
                 cycle <= cycle + 10'd1;
             end
         end
+    wire half = (stage != 2'd1);
+    wire done = (stage == 2'd3);
 
     // decisions of an ideal second-order loop at RATIO
     // The structure of lector_rail.modulator: int1 takes u - d, int2 takes int1's new value, the adder weighs
@@ -69,7 +79,7 @@ module lr_offset_sequence #(
             loop1 = 0.0;
             loop2 = 0.0;
             loop_bit <= 1'b1;
-        end else if (slot3 && begun && !done) begin
+        end else if (cycle_end && started && !done) begin
             if (cycle == '0) begin
                 loop1 = 0.0;
                 loop2 = 0.0;
@@ -85,8 +95,8 @@ module lr_offset_sequence #(
     wire decision = LOOP ? loop_bit : ~(cycle[1] ^ cycle[0]);
 
     // phases
-    wire phi1      = slot0 & ~done;
-    wire phi2      = slot2 & ~done;
+    wire phi1      = slot0 & started & ~done;
+    wire phi2      = slot2 & started & ~done;
     wire int_reset = phi1 & (cycle == '0);
 
     // current modulator packets, one DEM state with diode A low, decoded as in lr_control
@@ -96,9 +106,9 @@ module lr_offset_sequence #(
     wire sel_p   = (phi1 & ~half) | (phi2 &  half);
     wire sel_n   = (phi2 & ~half) | (phi1 &  half);
 
-    // report each chop state
+    // report each stage
     always @(posedge int_reset)
-        $display("chop state %0d starts at %0d ns", half, $time);
+        $display("stage %0d (chop %0d) starts at %0d ns", stage, half, $time);
 
     // d_cosim lists vector bits from the most significant down
     assign out_bits = {phi1, phi2, int_reset, sel_p, sel_n, c2_low, c2_high, c2_high, c2_low, decision, half};
