@@ -74,9 +74,8 @@ XCin2 vsum bottom2 cap_cmim w=8.165u l=8.165u
 Xin2mid bottom2 vmid phi1_d phi1b_d vdd 0 lr_tgate
 Xin2v1 bottom2 int1 phi2_d phi2b_d vdd 0 lr_tgate
 
-* Gear with reltol 1e-4, because int1 must keep its charge to a few microvolts over 64 cycles.
-* The XSPICE bridges would otherwise cut trtol to 1.
-.options method=gear reltol=1e-4 xtrtol=7
+* settings of the offset bench
+.options method=gear xtrtol=7 chgtol=1e-13
 .control
 save v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n)
 tran 50n 564.5u 0 1u uic

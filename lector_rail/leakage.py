@@ -12,10 +12,10 @@ from lector_rail.offset import CINT1_F, LINEAR_V, UNIT_F
 FULL_SCALE_V = 9.36e-3
 COLUMNS = ("phi1", "chop", "int1", "vmid", "sum", "plate", "bottom", "sense_p", "sense_n")
 
-# read points in slots, each 50 ns or more clear of an edge
-PLATE_WINDOW = (0.5, 0.95)
-QUIET_WINDOW = (3.3, 3.95)
-SAMPLE_ENDS = (0.95, 2.95)
+# read points in slots, each 100 ns or more clear of an edge
+PLATE_WINDOW = (0.5, 0.9)
+QUIET_WINDOW = (3.3, 3.9)
+SAMPLE_ENDS = (0.9, 2.9)
 # int1 takes charge from the summing node in slots 1, 2 and 3
 INTEGRATING_SLOTS = 3
 
@@ -58,6 +58,11 @@ def analyse(time, signals, vdd, cycles=64):
     starts = starts[-2 * cycles:]
     if np.any(np.abs(np.diff(starts) - 4 * SLOT) > 0.25 * SLOT):
         raise ValueError("modulator cycles are not 4 us apart")
+
+    # A 1 ns edge in a record sampled every 50 ns places a start up to a sample late, so the reads use the
+    # regular slot grid that fits all starts.
+    index = np.arange(starts.size)
+    starts = starts[0] + np.median(starts - starts[0] - 4 * SLOT * index) + 4 * SLOT * index
 
     def at(name, slots):
         return np.interp(starts + slots * SLOT, time, signals[name])

@@ -211,3 +211,75 @@ above.
 82 CPU-minutes at typical and slow_cold and 76 at fast_hot (the `.ci/run` of commit 977606f, one core each), and
 the whole CI 480 CPU-minutes, against budgets of 12 and 200. The bench's `minutes` is 125, one and a half times
 the slow_cold run.
+
+## Front-end offset and leakage benches
+
+**Offset bench (design review R19, R21).** `benches/offset.sp` runs lr_frontend with lr_bias, lr_core held in
+DEM state 0 (diode A low), the cells of lr_drivers that the front end uses, and int2's sampling capacitor with
+its two switches as the load. Its far plate sits on vsum, where int2's auto-zero holds it in φ1. The sequence
+comes from `benches/cosim/lr_offset_sequence.sv` through d_cosim. It counts slots as lr_control does and decodes
+the selects with lr_control's equations, so the second chop state inverts every packet into int1. After eight
+warm-up cycles in the second chop state, int1 is reset and integrates 64 cycles in each chop state with the
+reference packets + − − +. `lector_rail/offset.py` then does the following:
+
+1. It fails if int1 leaves vmid ± 0.2 V after any φ1 or φ2, or if the pattern or chop state is wrong.
+2. It fits the amplifier gain A from the summing node's move against int1's move within each cycle.
+3. It takes the pattern's own leak-weighted residue off each state's drift, divides by Σ(1 − l)^k, and refers the
+   result to the input through C_int1/C_S1.
+
+The deck has 161 MOS, 18 npn13G2 and 76 cap_cmim. The core alone is a third of its CPU time, which a diagnostic
+copy with the diodes replaced by sources showed (not kept). At ngspice's default chgtol the kit cells' few
+femtocoulombs held the step near each edge for about 50 time points, and a typical run took 7.7 CPU-min (5.9
+at reltol 1e-4 for half the run). chgtol = 0.1 pC brings it to 1.1 to 1.8 CPU-min. The warm-up is needed
+because a stray φ2 on the unreset integrator railed int1 before the first state, and the first state then
+started from the power-up transient.
+
+**Leak of int1.** The design review takes l = (1 + C_sum/C_int1)/A. With the summing node returned to vsum in
+every φ1 and C_int1's plate floating, int1 keeps 1 + 1/A of its state through φ1 and
+1 − (1 + C_sum/C_int1)/A through φ2. That leaves l = C_sum/(C_int1 A), about 3.35/A, and (1 + C_sum/C_int1)/A is
+the gain error of each packet. The bench uses C_sum/(C_int1 A) because of the known-answer runs below.
+
+| Known-answer run, typical, schematic, int1 held in range by a chop source | Gain | 50 µV source reads |
+|---|---|---|
+| nominal (chop source 800 µV) | 62.2 dB | 48.3 µV (49.4 µV with the larger leak) |
+| 500 squares of rhigh from int1 to vmid (chop source 1480 µV) | 45.6 dB | 50.2 µV (57.3 µV with the larger leak) |
+
+Without a source the same runs read 39.6 µV and 63.1 µV, so the check that both gains read within 2 µV of each
+other fails. The load changes the front end's own offset in each state (about 0.8 mV without the load and
+1.5 mV with it), and the residual depends on int1's path. At the nominal gain it read −7.3 µV where int1 rose
+0.15 V in each state and 39.6 µV where a chop source held int1 within 80 mV. You run these cases with
+`make offset-known OFFSET_CHOP_UV=800 OFFSET_LOADED_CHOP_UV=1480`.
+
+**Reset kicks vmid and vsum (open).** The reset pulls C_int1's plate to vmid while the summing node sits on
+vsum, so int1's whole excursion at the end of a state flows into vmid and vsum (2.4 pF each). In the first
+typical run vmid jumped by 0.26 V and vsum fell by 34 mV, and neither recovered within the slot. int1 started
+the first state 51 mV from vmid. The auto-zero stored the low vsum, and its recovery added 22.5 mV to int1 in
+the first four cycles. A conversion meets the same kick at the start of every half.
+
+| Run (`signoff sim signoff/lector_rail.toml offset`, schematic) | Residual | State 1, state 2 | Gain | int1 peak | CPU |
+|---|---|---|---|---|---|
+| typical, no mismatch | −7.3 µV | +799, −814 µV | 63.0 dB | 0.213 V (fails) | 1.5 min |
+| typical, seed 1 | −2.1 µV | +786, −790 µV | 63.1 dB | 0.209 V (fails) | 1.6 min |
+| typical, seed 2 | −7.8 µV | +781, −796 µV | 62.9 dB | 0.208 V (fails) | 1.6 min |
+| slow_cold, no mismatch | 56.0 µV (limit 25 µV) | +537, −425 µV | 66.7 dB | 0.160 V | 1.3 min |
+| fast_hot, no mismatch | −28.9 µV | +1081, −1139 µV | 61.7 dB | 0.258 V (fails) | 1.8 min |
+
+Where int1 left its range the bench printed no figure, and the residuals in the table were read from the same
+records with the range check turned off, so they only show the size of the terms. Each state's offset of
+0.4 to 1.1 mV is the unsettled summing node of design review R15, which moves int1 about 2 mV a cycle.
+
+**Leakage bench (design review R20).** `benches/leakage.sp` is the offset bench at −36 A through the shunt and
+its taps, with the reference packets of an ideal second-order loop at mu = −0.6973 in both chop states, from
+the same sequencer built with that ratio. `lector_rail/leakage.py` takes three leakage terms in each state:
+the input path (C_S1's bottom plate against its tap at the end of φ1 and φ2), int1's drift in slot 3 with
+every switch but the output switch open (extended over the three slots in which int1 takes charge, after a fit
+against the packet takes out the settling tail), and the held plate against the summing node in φ1 (after a fit
+against the summing node's move). It refers each state's sum to the input, averages the states with the chop
+signs, and prints the share of 9.36 mV as error_pct. A leak that is equal in both states cancels there, and
+one that follows the input does not.
+
+The fast_hot run (schematic, 2.2 CPU-min) printed no figure, because int1 reached 0.236 V from vmid. Read with
+the range check off, it gives 0.10 % (9.6 µV), made of −4.0 µV from the input path and −264 µV and +278 µV from
+int1's drift and the held plate. These two terms are as large as the leakage of an off output switch with
+0.44 V across it at 125 °C, and they move with int1's level, so the figure does not stand until int1 stays in
+range.
