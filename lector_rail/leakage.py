@@ -83,7 +83,9 @@ def analyse(time, signals, vdd, cycles=64):
     summing = quiet_rate * INTEGRATING_SLOTS * SLOT
 
     # C_int1's floating plate in phi1
-    held = lambda slots: at("plate", slots) - at("sum", slots)
+    def held(slots):
+        return at("plate", slots) - at("sum", slots)
+
     pull = at("sum", PLATE_WINDOW[1]) - at("sum", PLATE_WINDOW[0])
     plate_rate = intercepts(held(PLATE_WINDOW[1]) - held(PLATE_WINDOW[0]), pull, states)
     plate = plate_rate / (PLATE_WINDOW[1] - PLATE_WINDOW[0])

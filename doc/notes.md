@@ -229,8 +229,9 @@ reference packets + − − +. `lector_rail/offset.py` then does the following:
 
 The deck has 161 MOS, 18 npn13G2 and 76 cap_cmim. The core alone is a third of its CPU time, which a diagnostic
 copy with the diodes replaced by sources showed (not kept). At ngspice's default chgtol the kit cells' few
-femtocoulombs held the step near each edge for about 50 time points, and a typical run took 7.7 CPU-min (5.9
-at reltol 1e-4 for half the run). chgtol = 0.1 pC brings it to 1.1 to 1.8 CPU-min. The warm-up is needed
+femtocoulombs held the step near each edge for about 50 time points. A 60 µs copy of the typical run took
+52 CPU-s at reltol 1e-4 and 16.5 CPU-s at the default reltol, and 7.7 CPU-s with chgtol = 0.1 pC as well. The
+bench keeps the default reltol with that chgtol, and a whole run takes 1.1 to 1.8 CPU-min. The warm-up is needed
 because a stray φ2 on the unreset integrator railed int1 before the first state, and the first state then
 started from the power-up transient.
 
