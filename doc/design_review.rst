@@ -121,9 +121,9 @@ says what has been run on the circuits so far, and nothing more.
    * - R14
      - Edges that must follow each other share one clock edge.
      - serious
-     - The DEM selects pass through a kit delay cell, so the unit currents move after the reference switches open. The other pairs are not ordered yet.
-     - A bench that prints the margin of each ordered pair at slow_cold and fast_hot.
-     - Open: only the DEM pair is ordered, and the ordering bench is not built.
+     - The drivers gate every select with an enable made from hold and phi2, the logic holds each select over the following gap slot and applies the DEM swap to the selects in slot 0, and the DEM selects pass through kit delay cells.
+     - The ordering bench prints the margin of each ordered pair.
+     - In part: the plates open 149 to 321 ps after the summing-node switches, int2's sampling switch and the strobe at typical, slow_cold and fast_hot. The DEM selects move 53 ps (typical) and 105 ps (fast_hot) after the last plate, but 14 ps before it at slow_cold (schematic).
    * - R15
      - The summing node cannot settle in phi1 from a shared 91 kOhm level.
      - serious

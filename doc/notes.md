@@ -161,15 +161,32 @@ from 2.3 to 1.25 CPU-s per simulated µs before the charge tolerance above took 
 from ngspice's own time report in 140 µs to 400 µs copies of the convert deck run outside sign-off, one thread
 each, and the figures of the whole conversions from the sign-off run named in the README.
 
-**Reference selects change with the swap (hazard for the flow).** sel_da to sel_eb and t4_a to t5_b are
-decoded from the phases and the DEM swap bit, and the swap changes on the same clock edge that ends phi2. In the
-co-simulation the change is simultaneous and d_cosim passes only the settled values, but a synthesised netlist
-can glitch a select high for a gate delay there. The flow and its gate-level run must check these outputs, or
-the selects must come from registers, before the logic is drawn.
+**Edge ordering (design review R14).** The ordering bench (`signoff sim signoff/lector_rail.toml ordering
+--corner C`) runs ten cycles of lr_top under the co-simulated logic and times the driver outputs at vdd/2 at every
+time point. On the first circuit every bottom-plate select fell with its phase, two gate delays after the clock
+edge, while the hold phase of the summing-node and gate switches fell four delays after it. The bottom plates
+therefore opened first at the end of phi1 (by 110 to 171 ps), and at the end of phi2 they opened before int2's
+sampling switch and before the comparator's strobe.
 
-**DEM edge ordering (design review R14, in part).** The DEM selects pass through a kit delay cell
-(sg13g2_dlygate4sd3_1) in lr_drivers, so that the unit currents move after the reference switches that open on
-the same clock edge. The other ordered pairs of the review and the bench that prints their margins are not built.
+The drivers now gate every select with an enable made from the complements of hold and phi2 (one nand2_2), and
+the logic holds each select over the gap slot that follows its phase. A select can then open only through the
+enable, which comes a stage after the phase it follows. The logic also applies the DEM swap to the selects at
+the start of slot 0, where the enable is low. Before, the swap changed the selects on the same edge that ends
+phi2, and a select that rose there would have pulsed its switch for the few gate delays before the enable fell,
+so this also removes the glitch hazard that the notes had listed for the flow. The model gates its plates with
+the phases in the same way. lr_top has 444 MOS instead of 416.
+
+| Margin (ps), schematic | typical | slow_cold | fast_hot | before, typical |
+|---|---|---|---|---|
+| phi1: hold opens before the first plate | 206 | 281 | 168 | −138 |
+| phi2: int2 and adder sampling switch before the first plate | 245 | 321 | 196 | −17 |
+| phi2: comparator strobe before the first plate | 213 | 291 | 149 | −75 |
+| phi2: last plate before the first DEM select | 53 | −14 | 105 | 344 |
+
+The last pair still depends on a race between the kit delay cells and the select drivers, and at slow_cold the
+DEM selects start to move 14 ps before sel_da and sel_db have crossed half the supply. A steering gate couples
+about 0.3 fC into a diode node, and the C_S2 switch is nearly off by then, so the error is estimated below 2e-4
+of the reference packet in the cycles that step DEM. A second delay cell on each DEM select would cost 72 MOS.
 
 **Gain bench read settling, not gain (design review R16).** The ramp bench read vmid − 0.2 V only 0.25 µs after
 the 1.7 µA ramp reversed, while the loop still settled, and read every level with the ramp current through the
