@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/lector_rail.toml
 COSIM := build/cosim/lr_control.vvp build/cosim/lr_offset_sequence.vvp build/cosim/lr_leakage_sequence.vvp
 
-.PHONY: all cosim layout test pytest signoff tran offset offset-known offset-closed-loop leakage logic logic-reset logic-bench clean
+.PHONY: all cosim layout mc test pytest signoff tran offset offset-known offset-closed-loop leakage logic logic-reset logic-bench clean
 
 all: cosim
 
@@ -86,3 +86,13 @@ leakage: cosim
 
 clean:
 	rm -rf build
+
+# mismatch rows at more seeds than CI runs, recorded in doc/mismatch.md with their failures
+MC := build/mc
+mc: cosim
+	mkdir -p $(MC)
+	-signoff sim $(CONFIG) dvbe --samples 100 -j 8 --out $(MC)/dvbe
+	-signoff sim $(CONFIG) offset --samples 30 --corner typical,slow_cold,fast_hot -j 8 --out $(MC)/offset
+	$(PYTHON) -m lector_rail.mc doc/mismatch.md \
+		"dvbe, 100 seeds at typical=$(MC)/dvbe=signoff sim $(CONFIG) dvbe --samples 100" \
+		"offset, 30 seeds at each corner=$(MC)/offset=signoff sim $(CONFIG) offset --samples 30 --corner typical,slow_cold,fast_hot"

@@ -224,10 +224,32 @@ and chopping removes it from the sum as design review R1 intends. The typical an
 above.
 
 **Convert CPU time (design review R10, R13, open).** The XSPICE bridges cut ngspice's trtol to 1, and
-`xtrtol=7` halves the time points again. With chgtol at 1e-16 C, a conversion of the new lr_top takes about
-82 CPU-minutes at typical and slow_cold and 76 at fast_hot (the `.ci/run` of commit 977606f, one core each), and
-the whole CI 480 CPU-minutes, against budgets of 12 and 200. The bench's `minutes` is 125, one and a half times
-the slow_cold run.
+`xtrtol=7` halves the time points again. With chgtol at 1e-16 C, a conversion of lr_top as of commit 977606f took
+about 82 CPU-minutes at typical and slow_cold and 76 at fast_hot (its `.ci/run`, one core each with eight runs
+side by side), and the whole CI 480 CPU-minutes, against budgets of 12 and 200.
+
+A profile of a 40 µs copy of the convert deck (perf, typical) puts 61% of the time in the PSP model's
+evaluation and 15% in the maths library, so the time goes with the number of MOS and of Newton iterations.
+The solver takes 5%. About 85% of the time points fall within 10 ns of a clock edge, where the driver and latch
+transitions advance in steps of 1 to 3 ps: 70 to 90 points a slot at edges that start a phase and 150 to 160 at
+edges that end one, against 20 in the settling part of a slot. The attempts, all on copies of the convert deck
+at typical (the short ones 60 µs or 150 µs long, with other runs sharing the machine):
+
+| Variant | CPU against chgtol = 1e-16 | Result |
+|---|---|---|
+| chgtol = 1e-15 | −29 % (150 µs) | finished 150 µs; no whole conversion run |
+| chgtol = 3e-16 | −17 % (150 µs) | finished 150 µs |
+| chgtol at its default (1e-14) | −55 % (60 µs) | the stops of design review R12 are known from this setting |
+| xtrtol = 20, chgtol = 1e-15 | −68 % (60 µs) | stopped at 69 µs at −36 A (timestep too small) |
+| xtrtol = 50, chgtol = 1e-15 | −80 % (60 µs) | stopped at 137 µs and 180 µs |
+| the stopping run above with itl4 = 100 | no change | stopped at the same time point |
+| bypass = 1 | +8 % | no gain |
+| reltol = 2e-3, chgtol = 1e-16 | −38 % (150 µs) | whole conversions at typical: 29 CPU-min each, mu_I error 0.0027 (+36 A) and 0.0073 (−36 A), mu_T error 0.0055 and 0.0085 |
+
+The last variant is now the convert deck's setting. Its mu_I figures are within 0.0003 of the run of commit
+977606f. mu_T moved by 0.002, which is less than one decision early in a half can move a ramp-weighted mean
+(up to 2/M = 0.016). A larger xtrtol gives the step room to grow across a latch transition again, and the stops
+return. One conversion still takes more than twice the budget of 12 CPU-minutes.
 
 ## Front-end layout (lr_frontend)
 
