@@ -23,14 +23,13 @@ imid 0 vmid pwl(0 0 150u 0 150.1u 0.1u 200u 0.1u 200.1u -0.1u)
 
 .control
 set noaskquit
-save v(vsum) v(vmid) v(vbe_lo) v(vbe_hi) i(vp) i(vn) i(vbias) i(vcore)
+save v(vmid) v(vbe_lo) v(vbe_hi) i(vp) i(vn) i(vbias) i(vcore)
 run
-linearize v(vsum) v(vmid) v(vbe_lo) v(vbe_hi) i(vp) i(vn) i(vbias) i(vcore)
+linearize v(vmid) v(vbe_lo) v(vbe_hi) i(vp) i(vn) i(vbias) i(vcore)
 
 * idle values at 150 us (index 750)
 let iu_ua = abs(i(vp)[750]) * 1e6
 let in_ua = abs(i(vn)[750]) * 1e6
-let vsum_v = v(vsum)[750]
 let vmid_v = v(vmid)[750]
 let bias_ua = abs(i(vbias)[750]) * 1e6
 let core_ua = abs(i(vcore)[750]) * 1e6
@@ -40,6 +39,6 @@ let dvbe_mv = (v(vbe_hi)[750] - v(vbe_lo)[750]) * 1000
 * vmid source impedance from the two steps (index 1000 and 1250)
 let rmid_in_kohm = (v(vmid)[1000] - v(vmid)[750]) / 0.1u / 1000
 let rmid_out_kohm = (v(vmid)[750] - v(vmid)[1250]) / 0.1u / 1000
-print iu_ua in_ua vsum_v vmid_v bias_ua core_ua vbe_lo_v dvbe_mv rmid_in_kohm rmid_out_kohm
+print iu_ua in_ua vmid_v bias_ua core_ua vbe_lo_v dvbe_mv rmid_in_kohm rmid_out_kohm
 .endc
 .end

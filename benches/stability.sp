@@ -15,7 +15,7 @@ xirstb rst rstb vdd 0 sg13g2_inv_1
 * lr_integrator, rebuilt from the same parts so that the loop can be opened at the amplifier input
 .subckt loop vdd vss vbp vbn vsum vmid az rst rstb sum ain out mid cs=1p cl=300f cint=1p nb=2
 XPHASES vdd vss az hold holdb closed open lr_phases
-XAMP vdd vss vbp vbn vsum ain out hold holdb lr_amp nb={nb}
+XAMP vdd vss vbp vbn ain out hold holdb lr_amp nb={nb}
 XCINT sum plate cap_cmim w={sqrt(cint/1.5e-15)*1u} l={sqrt(cint/1.5e-15)*1u}
 XWPLATE plate vss cparasitic c=2f
 XSOUT plate out closed open vdd vss lr_tgate mult=8

@@ -31,7 +31,7 @@ XCw5 bottom5 vss cparasitic c=5f
 XCws summing vss cparasitic c=10f
 
 * int1, 1 pF so that a packet moves it about 50 mV
-Xint1 vdd vss vbp vbn vsum vmid summing int1 hold holdb closed open rst rstb lr_integrator cint=1p nb=2
+Xint1 vdd vss vbp vbn vmid summing int1 hold holdb closed open rst rstb lr_integrator cint=1p nb=2
 
 * int2, adder, comparator
 Xback vdd vss vbp vbn vsum vmid int1 phi1 phi1b phi2 phi2b hold holdb closed open rst rstb

@@ -1,5 +1,5 @@
 * lr_amp split-gate inverter amplifier
-.subckt lr_amp vdd vss vbp vbn vsum in out az azb nb=2
+.subckt lr_amp vdd vss vbp vbn in out az azb nb=2
 
 * NMOS input, current set by sampling the replica gate nref
 * W/L = 4 per I_u for weak inversion, nb copies of the replica
@@ -39,8 +39,9 @@ XCP pgate in cap_cmim w={sqrt(nb*250)*1u} l={sqrt(nb*250)*1u}
 XCN ngate in cap_cmim w={sqrt(nb*100)*1u} l={sqrt(nb*100)*1u}
 
 * auto-zero switches
-* summing node to vsum, sized for the 20 pF int1 node at slow_cold
-XSIN in az vsum vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* summing node to the output, where the PMOS diode holds it at about 1/gm
+* a transmission gate, because the output sits anywhere from 0.6 to 0.95 V over the corners
+XSIN in out az azb vdd vss lr_tgate mult=2
 * narrow, its injection lands on the input gate
 XSN ngate az nref vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * PMOS diode through a double-width gate, because a single one starves near 0.6 V at slow_cold

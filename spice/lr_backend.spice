@@ -9,7 +9,7 @@ Xin2v1 bottom2 int1 phi2 phi2b vdd vss lr_tgate
 XCw2 summing2 vss cparasitic c=5f
 
 * int2
-Xint2 vdd vss vbp vbn vsum vmid summing2 int2 hold holdb closed open rst rstb lr_integrator cint=400f nb=2
+Xint2 vdd vss vbp vbn vmid summing2 int2 hold holdb closed open rst rstb lr_integrator cint=400f nb=2
 
 * adder, int1 weighs twice int2
 XCa1 left_a adder cap_cmim w=8.165u l=8.165u

@@ -94,7 +94,7 @@ XTeb cs3_bot diode_b sel_eb sel_ebb vdd vss lr_tgate
 XSgnd cs3_bot sel_gnd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * first integrator
-Xint vdd vss vbp vbn vsum vmid sum out hold holdb closed open rst rstb lr_integrator cint=6p nb=8
+Xint vdd vss vbp vbn vmid sum out hold holdb closed open rst rstb lr_integrator cint=6p nb=8
 
 * wire loads
 XWsum sum vss cparasitic c=20f

@@ -1,7 +1,7 @@
 * lr_integrator switched-capacitor integrator
-.subckt lr_integrator vdd vss vbp vbn vsum vmid in out hold holdb closed open rst rstb cint=1p nb=2
+.subckt lr_integrator vdd vss vbp vbn vmid in out hold holdb closed open rst rstb cint=1p nb=2
 
-XAMP vdd vss vbp vbn vsum in out hold holdb lr_amp nb={nb}
+XAMP vdd vss vbp vbn in out hold holdb lr_amp nb={nb}
 
 * integrating capacitor, top plate on the summing node
 * one instance, because it sets no ratio
