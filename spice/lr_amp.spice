@@ -40,8 +40,9 @@ XCN ngate in cap_cmim w={sqrt(nb*100)*1u} l={sqrt(nb*100)*1u}
 
 * auto-zero switches
 * summing node to the output, where the PMOS diode holds it at about 1/gm
-* a transmission gate, because the output sits anywhere from 0.6 to 0.95 V over the corners
-XSIN in out az azb vdd vss lr_tgate mult=2
+* PMOS only, because the output sits from 0.7 to 1 V, where an NMOS of the same size adds nothing. Off, it is
+* only V_SG below threshold with up to 0.5 V across it, and at 2u it leaks about 25 pA at ff, 125 C.
+XSIN in azb out vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * narrow, its injection lands on the input gate
 XSN ngate az nref vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * PMOS diode through a double-width gate, because a single one starves near 0.6 V at slow_cold
