@@ -40,9 +40,10 @@ XCN ngate in cap_cmim w={sqrt(nb*100)*1u} l={sqrt(nb*100)*1u}
 
 * auto-zero switches
 * summing node to the output, where the PMOS diode holds it at about 1/gm
-* PMOS only, because the output sits from 0.7 to 1 V, where an NMOS of the same size adds nothing. Off, it is
-* only V_SG below threshold with up to 0.5 V across it, and at 2u it leaks about 25 pA at ff, 125 C.
-XSIN in azb out vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS only, because the output sits between 0.7 and 1 V in auto-zero, where an NMOS adds nothing.
+* Its width is kept to nb x 0.25u because at ff, 125 C its gate is only 0.26 V above the summing node when off,
+* and the leak from the summing node to the output costs int1 settling and int2 gain there.
+XSIN in azb out vdd sg13_lv_pmos w={nb*0.25u} l=0.13u ng=1 as={nb*0.085p} ad={nb*0.085p} ps={nb*0.5u+0.68u} pd={nb*0.5u+0.68u}
 * narrow, its injection lands on the input gate
 XSN ngate az nref vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * PMOS diode through a double-width gate, because a single one starves near 0.6 V at slow_cold
