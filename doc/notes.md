@@ -200,6 +200,95 @@ These runs were made on the amplifier before the integrators shared their phase 
 typical corner was run again: amp_gain 59.96 / 61.42 / 62.51 dB, stability 74.4°, settling 4.1e-4 and autozero
 72.3 / 54.1 / 1.78 mV. The summing node still does not settle in phi1 (design review R15, open).
 
+**Each amplifier holds its own summing node (design review R15, partly met).** In auto-zero, XSIN now connects
+the summing node to the amplifier's own output, where the PMOS diode holds it at about 1/gm. The shared vsum
+diode and its 2.4 pF are gone from lr_bias, which saves 0.43 µA (bias bench at typical: 3.15 µA against
+3.57 µA). The net vsum is no longer driven, but it stays in the port lists of lr_bias, lr_frontend, lr_adc_i,
+lr_adc_t, lr_backend and lr_top, because other benches still pass it through. lr_top keeps its device count
+apart from the two MOS of the vsum branch (200 MOS of its own instead of 202, and the same 66 kit cells).
+
+In auto-zero the summing node sits at vdd − V_SG of the input PMOS, from 0.71 V (ss, 1.14 V) to 1.0 V (ff,
+1.26 V), so XSIN is a PMOS. An NMOS in parallel changed nothing at any of these levels and was left out. Keep
+XSIN narrow (nb × 0.25 µm). When it is off at ff and 125 °C, its gate is only 0.26 V above the summing node
+while up to 0.5 V lies across it, and its leakage into the output costs int1 settling and int2 gain there.
+
+The autozero bench now kicks the summing node in alternate directions each cycle, so that int1 stays within its
+swing, starts with the operating point in auto-zero, and reads the sixth and seventh phi1 against a twin
+integrator without sampling capacitors, which gives the settled level. `sum_error_mv` is read 110 ns before
+phi1 ends, `sum_end_error_mv` 10 ns before, and `sum_drift_mv` is the move between them. The settling bench
+also starts in auto-zero, so that int1 begins its steps near vmid.
+
+| Run (schematic) | summing node level | autozero error / at end / drift (mV) | settling, int1 error at 1 µs | stability, worst / int1 phase margin |
+|---|---|---|---|---|
+| typical | 0.843 V | 1.24 / 0.90 / 0.34 | 4.0e-4 | 74.4° / 99.0° |
+| slow_cold | 0.716 V | 2.92 / 2.36 / 0.56 | 8.6e-4 | 73.9° / 98.7° |
+| fast_hot | 0.995 V | 0.68 / 0.45 / 0.23 | 9.9e-4 | 73.2° / 100.1° |
+| ss, 1.14 V, 125 °C, wcs | 0.801 V | 1.65 / 1.25 / 0.39 | 9.4e-4 | 73.4° / 98.4° |
+| ff, 1.14 V, 125 °C, bcs | 0.877 V | 0.69 / 0.46 / 0.23 | 1.03e-3 | 73.4° / 100.0° |
+| ss, 1.14 V, −40 °C, bcs | 0.710 V | 2.41 / 1.89 / 0.51 | 4.3e-4 | 73.2° / 99.2° |
+| ff, 1.26 V, 125 °C, wcs | 1.006 V | 1.29 / 0.91 / 0.38 | 8.1e-4 | 73.1° / 99.1° |
+
+The corner rows come from `signoff sim signoff/lector_rail.toml BENCH --corner C`. The crossings are copies of
+the typical deck that signoff writes, with the model sections, `.temp` and vdd changed in the header, run by
+ngspice on one thread. Before this change the bench read 54 mV of error and 1.8 mV of drift at typical on the
+old stimulus, so the node now settles about 50 times closer, but it still misses the 0.1 mV budget everywhere.
+
+The limit is the diode's transconductance. At typical the input PMOS gives 134 µS against about 24 pF on int1's
+summing node, and the input gate adds about 9 pF more: XCN couples each kick onto the NMOS gate, and the
+replica's 1/gm (about 49 kΩ) lets it move. This gives a time constant near 260 ns against the 0.9 µs left after
+the kick. Copies of the typical autozero deck, with int1 and its twin changed, read:
+
+| Change to int1's amplifier | Extra supply current | autozero error at typical |
+|---|---|---|
+| replica of 2 units | 0.8 µA | 1.04 mV |
+| replica of 4 units | 2.4 µA | 0.94 mV |
+| nb = 10 and a replica of 4 units, XSIN 4 µm | 4.0 µA | 0.30 mV |
+| nb = 12 and a replica of 3 units, XSIN 4 µm | 4.8 µA | 0.23 mV |
+| nb = 16, replica buffered by an ideal source, XSIN 4 µm | above 6.4 µA | 0.03 mV |
+
+A replica that is switched on only in auto-zero would give its units at no average current, but switching its
+source kicked vbp by 27 mV, and the error rose to 2.9 mV. A wider XSIN also settles faster (0.85 mV with
+8 µm), but it leaks about 99 pA at fast_hot and takes int1 settling to 1.15e-3 there. None of these is kept.
+Meeting the budget takes roughly twice int1's amplifier current, which is for the project to decide. int1's
+offset in each chop state was not measured, because the offset bench is a 31 CPU-minute closed-loop run.
+
+**Leakage with the new switch.** The leakage bench at fast_hot reads 2.07 % (hold 64.0 µV, integration
+−129.5 µV referred to the input), against 1.99 % (64.0 µV, −121.7 µV) before this change, both against a limit
+of 0.05 %. Most of it was there before and comes from the floating plate and the stored gates. XSIN adds about
+8 µV.
+
+**Gain at 125 °C (design review R16, open).** The amplifier is unchanged, and its gain still misses 60 dB for
+int1 at 125 °C. In the integrating phase at fast_hot, the input NMOS has a gm/gds of 18 and its cascode 31,
+while the PMOS cascode has 237, so the NMOS side sets the output resistance. The split-gate capacitors pass only
+about two thirds of the summing node's swing to the gates. Trials on copies of the fast_hot amp_gain deck gained
+too little:
+
+| Change | int1 low / mid / high (dB) | int2 low (dB) |
+|---|---|---|
+| none | 56.13 / 57.69 / 58.63 | 51.52 |
+| NMOS cascode 16/4 µm | 56.72 / 58.44 / 59.29 | 50.40 |
+| NMOS cascode 24/6 µm | 57.01 / 59.43 / 60.21 | 48.36 |
+| input NMOS and replica 8/2 µm | 55.16 / 56.63 / 57.49 | 50.70 |
+| both split-gate capacitors doubled | 57.70 / 59.29 / 60.19 | 53.15 |
+| XCN halved | 54.36 / 55.92 / 56.93 | 49.87 |
+
+| Run (schematic) | amp_gain int1 low / mid / high (dB) | amp_gain int2 low / mid / high (dB) |
+|---|---|---|
+| typical | 59.96 / 61.40 / 62.49 | 59.62 / 61.46 / 62.63 |
+| slow_cold | 63.36 / 64.88 / 65.72 | 62.93 / 64.91 / 65.85 |
+| fast_hot | 56.13 / 57.67 / 58.60 | 51.74 / 57.29 / 58.31 |
+| ss, 1.14 V, 125 °C, wcs | 56.91 / 58.15 / 57.93 | 56.18 / 57.92 / 55.47 |
+| ff, 1.14 V, 125 °C, bcs | 55.89 / 57.34 / 57.67 | 51.20 / 56.99 / 56.56 |
+| ss, 1.14 V, −40 °C, bcs | 62.65 / 64.12 / 64.83 | 62.23 / 64.15 / 64.76 |
+| ff, 1.26 V, 125 °C, wcs | 55.72 / 58.13 / 59.13 | 49.32 / 57.60 / 58.57 |
+
+At ff, 1.26 V, 125 °C with wcs passives, int2 reads 49.3 dB at vmid − 0.25 V, below its 50 dB. The same copy
+of the deck read 49.8 dB before this change. int1 settling at ff, 1.14 V, 125 °C reads 1.03e-3 (0.96e-3
+before). Both of these crossings miss their budgets.
+
+The bias and startup benches pass at the three corners after the vsum branch was removed: settling after a 1 µs
+ramp takes 3.8 µs (typical), 6.0 µs (slow_cold) and 1.7 µs (fast_hot), and 0 µs after a 1 ms ramp.
+
 **First whole conversions.** In the project's `signoff run` both fast_hot conversions finished: mu_I erred by
 0.0088 (+36 A) and 0.0131 (−36 A), and mu_T by 0.0094 and 0.0153, the last just over the 0.015 limit. The
 halves of mu_I differ by about 0.19, which is int1's offset of about 3.5 mV referred to the input at 125 °C,
