@@ -230,38 +230,40 @@ also starts in auto-zero, so that int1 begins its steps near vmid.
 
 The corner rows come from `signoff sim signoff/lector_rail.toml BENCH --corner C`. The crossings are copies of
 the typical deck that signoff writes, with the model sections, `.temp` and vdd changed in the header, run by
-ngspice on one thread. Before this change the bench read 54 mV of error and 1.8 mV of drift at typical on the
-old stimulus, so the node now settles about 50 times closer, but it still misses the 0.1 mV budget everywhere.
+ngspice on one thread. Before this change the bench, with its old stimulus, read 54 mV of error at typical,
+4.1 mV at slow_cold and 56 mV at fast_hot. The node now settles 40 to 80 times closer at typical and fast_hot,
+but only 1.4 times closer at slow_cold, and it misses the 0.1 mV budget everywhere.
 
 The limit is the diode's transconductance. At typical the input PMOS gives 134 µS against about 24 pF on int1's
 summing node, and the input gate adds about 9 pF more: XCN couples each kick onto the NMOS gate, and the
 replica's 1/gm (about 49 kΩ) lets it move. This gives a time constant near 260 ns against the 0.9 µs left after
-the kick. Copies of the typical autozero deck, with int1 and its twin changed, read:
+the kick. Copies of the typical autozero deck, with int1 and its twin changed, read as follows. The first two
+rows keep a 2 µm switch, and the others use a transmission gate of nb units:
 
 | Change to int1's amplifier | Extra supply current | autozero error at typical |
 |---|---|---|
 | replica of 2 units | 0.8 µA | 1.04 mV |
 | replica of 4 units | 2.4 µA | 0.94 mV |
-| nb = 10 and a replica of 4 units, XSIN 4 µm | 4.0 µA | 0.30 mV |
-| nb = 12 and a replica of 3 units, XSIN 4 µm | 4.8 µA | 0.23 mV |
-| nb = 16, replica buffered by an ideal source, XSIN 4 µm | above 6.4 µA | 0.03 mV |
+| nb = 10 and a replica of 4 units | 4.0 µA | 0.30 mV |
+| nb = 12 and a replica of 3 units | 4.8 µA | 0.23 mV |
+| nb = 16 and the replica buffered by an ideal source | above 6.4 µA | 0.03 mV |
 
 A replica that is switched on only in auto-zero would give its units at no average current, but switching its
-source kicked vbp by 27 mV, and the error rose to 2.9 mV. A wider XSIN also settles faster (0.85 mV with
-8 µm), but it leaks about 99 pA at fast_hot and takes int1 settling to 1.15e-3 there. None of these is kept.
-Meeting the budget takes roughly twice int1's amplifier current, which is for the project to decide. int1's
-offset in each chop state was not measured, because the offset bench is a 31 CPU-minute closed-loop run.
+source kicked vbp by 27 mV, and the error rose to 2.9 mV. A wider XSIN also settles faster (0.85 mV with 8 µm),
+but it leaks about 99 pA at fast_hot and takes int1 settling to 1.15e-3 there. None of these is kept. Meeting the
+budget takes at least twice int1's amplifier current and a stiffer replica, which is for the project to decide.
+int1's offset in each chop state was not measured, because the offset bench is a 31 CPU-minute closed-loop run.
 
 **Leakage with the new switch.** The leakage bench at fast_hot reads 2.07 % (hold 64.0 µV, integration
 −129.5 µV referred to the input), against 1.99 % (64.0 µV, −121.7 µV) before this change, both against a limit
 of 0.05 %. Most of it was there before and comes from the floating plate and the stored gates. XSIN adds about
 8 µV.
 
-**Gain at 125 °C (design review R16, open).** The amplifier is unchanged, and its gain still misses 60 dB for
-int1 at 125 °C. In the integrating phase at fast_hot, the input NMOS has a gm/gds of 18 and its cascode 31,
-while the PMOS cascode has 237, so the NMOS side sets the output resistance. The split-gate capacitors pass only
-about two thirds of the summing node's swing to the gates. Trials on copies of the fast_hot amp_gain deck gained
-too little:
+**Gain at 125 °C (design review R16, open).** The amplifier is unchanged, and its gain still misses 60 dB for int1
+at 125 °C. In the integrating phase at fast_hot, the input NMOS has a gm/gds of 18 and its cascode 31, while the
+PMOS cascode has 237, so the NMOS side sets the output resistance. The split-gate capacitors pass only about two
+thirds of the summing node's swing to the gates (doubling both raised the gain by 1.6 dB). Trials on copies of the
+fast_hot amp_gain deck gained too little:
 
 | Change | int1 low / mid / high (dB) | int2 low (dB) |
 |---|---|---|
