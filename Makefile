@@ -55,8 +55,12 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: cosim
-	signoff run $(CONFIG)
+# both configurations, the second even when the first fails
+signoff: cosim build/gds/lr_frontend.gds
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/lr_frontend.toml || status=1; \
+	exit $$status
 
 # one conversion at the typical corner, with its plot
 tran: cosim

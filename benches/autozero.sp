@@ -4,7 +4,7 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn vsum vmid lr_bias
+xbias vdd 0 vbp vbn vmid lr_bias
 
 * phases through kit inverters, 4 us cycle, reset in the first
 * The first phi1 starts at 0, so that the operating point holds every amplifier in auto-zero.

@@ -7,7 +7,7 @@ vcore vdd_core 0 pwl(0 0 1u {vdd})
 vprobes vdd 0 pwl(0 0 1u {vdd})
 
 * bias and core in one DEM state
-xbias vdd_bias 0 vbp vbn vsum vmid lr_bias
+xbias vdd_bias 0 vbp vbn vmid lr_bias
 xcore vdd_core 0 vbp vdd_core 0 0 0 0 0 0 0 0 vbe_lo vbe_hi lr_core
 
 * reference units on vbp and vbn

@@ -3,7 +3,7 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn vsum vmid lr_bias
+xbias vdd 0 vbp vbn vmid lr_bias
 
 .include spice/lr_integrator.spice
 

@@ -3,7 +3,7 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn vsum vmid lr_bias
+xbias vdd 0 vbp vbn vmid lr_bias
 
 * auto-zero with reset for 2 us, then the integrating phase
 vphase phase 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)

@@ -24,7 +24,7 @@ AFTER_SLOTS = 3.5
 def leak_per_cycle(gain):
     """int1's leak per cycle, C_sum / (C_int1 A).
 
-    The summing node returns to vsum in every phi1 with C_int1's plate floating, so int1 keeps 1 + 1/A of
+    The summing node returns to its auto-zero level in every phi1 with C_int1's plate floating, so int1 keeps 1 + 1/A of
     its state through phi1 and 1 - (1 + C_sum / C_int1) / A through phi2, which leaves C_sum / (C_int1 A) a
     cycle. (1 + C_sum / C_int1) / A is the gain error of each packet. A 50 uV source at 45.6 dB of gain read
     57.3 uV with the larger leak and 50.2 uV with this one.

@@ -1,5 +1,5 @@
 * lr_backend second integrator, adder and comparator
-.subckt lr_backend vdd vss vbp vbn vsum vmid int1 phi1 phi1b phi2 phi2b hold holdb closed open rst rstb
+.subckt lr_backend vdd vss vbp vbn vmid int1 phi1 phi1b phi2 phi2b hold holdb closed open rst rstb
 + sum_reset sum_resetb sum_v2 sum_v2b cmp_clk cmp int2
 
 * int2 sampling, 1 of 4 units so that int2 gains 0.25 a cycle

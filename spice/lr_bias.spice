@@ -1,7 +1,5 @@
 * lr_bias beta-multiplier bias
-.subckt lr_bias vdd vss vbp vbn vsum vmid
-* vsum is no longer driven, since every amplifier sets its own summing node in auto-zero. The port stays for the
-* benches and blocks that still pass it through.
+.subckt lr_bias vdd vss vbp vbn vmid
 
 * PMOS mirror, half a unit per branch
 XMP1 ngate vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
