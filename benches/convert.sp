@@ -59,8 +59,10 @@ Xtop vdd 0 sense_p sense_n phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
 * at its default of 10 fC the truncation error test cannot see the few-fC charges of the comparator latches
 * and kit cells, so the step grew through their switching to hundreds of ps and the Newton iteration failed
 * there (timestep too small a few ns after a clock edge, see the design notes). reltol is 2e-3, which
-* takes about 30% less CPU time (see the design notes).
-.options method=gear xtrtol=7 abstol=1e-10 chgtol=1e-16 reltol=2e-3
+* takes about 30% less CPU time. rshunt puts 100 pS from every node to ground, because with the extracted
+* front end the supply ramp at slow_cold stopped with a timestep too small at 1.8 us, where the diodes still
+* carry no current.
+.options method=gear xtrtol=7 abstol=1e-10 chgtol=1e-16 reltol=2e-3 rshunt=1e10
 .control
 save v(seen_phi1) v(seen_bs_i) v(seen_bs_t) v(seen_chop) v(seen_swap) v(diode_a) v(diode_b) v(vmid) v(int1_i) v(int2_i) v(int1_t) v(int2_t) i(vsupply)
 tran 50n 1070u 0 1u uic

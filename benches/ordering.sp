@@ -51,8 +51,8 @@ Xtop vdd 0 sense_p sense_n phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
 + sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd t4_a t4_b t5_a t5_b t5_gnd
 + to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 cmp_i cmp_t diode_a diode_b vmid int1_i int2_i int1_t int2_t lr_top
 
-* same tolerances as the convert bench, see there
-.options method=gear xtrtol=7 abstol=1e-10 chgtol=1e-16
+* same tolerances and node conductance as the convert bench, see there
+.options method=gear xtrtol=7 abstol=1e-10 chgtol=1e-16 rshunt=1e10
 .control
 save v(xtop.hold_d) v(xtop.phi1_d) v(xtop.phi2_d) v(xtop.closed_d) v(xtop.cmp_clk_d)
 + v(xtop.sel_p_d) v(xtop.sel_n_d) v(xtop.sel_da_d) v(xtop.sel_db_d) v(xtop.sel_ea_d) v(xtop.sel_eb_d) v(xtop.sel_gnd_d)
