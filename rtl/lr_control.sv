@@ -147,9 +147,12 @@ module lr_control (
     assign dem_to_a = dem_swap ? ~single : single;
 
     // shared phases
-    assign phi1      = slot0;
-    assign phi2      = slot2;
-    assign int_reset = slot0 & (cycle == 10'd0);
+    // The integrators stay in auto-zero and reset while the logic is held, and no phi2 comes before the
+    // first slot 0, so that int1 starts the first half at vmid. Its reset from the rail, after a stray phi2
+    // in a partial first cycle, kicked vmid by 0.27 V through C_int1.
+    assign phi1      = slot0 | ~run;
+    assign phi2      = slot2 & begun;
+    assign int_reset = (slot0 & (cycle == 10'd0)) | ~run;
     assign sum_reset = slot0 | slot1;
     assign sum_v2    = slot1;
     assign cmp_clk   = slot3;
@@ -170,7 +173,7 @@ module lr_control (
     // themselves, so the bottom plates open after the summing-node and sampling switches, and the swap
     // changes a select in slot 3 only while it is gated off.
     wire first  = slot0 | slot1;
-    wire second = slot2 | slot3;
+    wire second = (slot2 | slot3) & begun;
 
     // current modulator packets
     // pos_ref set means the reference packet lowers int1 by C_S2 dV_BE + C_S3 V_BE.
