@@ -188,6 +188,32 @@ DEM selects start to move 14 ps before sel_da and sel_db have crossed half the s
 about 0.3 fC into a diode node, and the C_S2 switch is nearly off by then, so the error is estimated below 2e-4
 of the reference packet in the cycles that step DEM. A second delay cell on each DEM select would cost 72 MOS.
 
+**Start-up stop with the extracted front end.** With lr_frontend extracted, the convert and ordering decks at
+slow_cold stopped with a timestep too small at 1.82 µs of the supply ramp (vdd 0.42 V), before the diodes
+carried current. The schematic front end passed the same start. On the quiet ramp before it, ngspice had
+doubled its step up to 0.2 and then 0.4 µs, and the step after them failed at every cut, as in design review
+R12. Runs of 60 µs of the convert deck at the three corners and both currents gave:
+
+| Variant | Result |
+|---|---|
+| chgtol = 1e-15 | stopped at typical (36 µs) and fast_hot (28 µs) |
+| gmin = 1e-10 | stopped at slow_cold (1.82 µs) |
+| rshunt = 1e10 (100 pS from every node to ground) | passed all six, then stopped at slow_cold at the same point once the logic held the integrators in reset |
+| the supply ramp given in 50 straight pieces of 0.1 µs | see the table of the final runs below |
+
+A ramp of many pieces puts a breakpoint every 0.1 µs, and ngspice restarts its step small after each one, so
+the power-up is taken in steps of a few nanoseconds and the rest of the run is not touched. On 4 µs copies of the
+stopping slow_cold deck, this ramp and a maximum step of 20 ns or 100 ns each passed the point where the plain
+ramp stopped. The convert and ordering decks now use the ramp of 50 pieces.
+
+**Stray phi2 before the first reset.** After reset release, lr_control made a phi2 in the partial first cycle,
+before the first slot 0. It integrated onto the unreset int1 and drove it to 1.1 V, and the reset in the first
+slot 0 then pulled C_int1's plate from there to vmid. That charge went into vmid, which rose by 0.27 V and came
+back over about 1.5 µs, so int1 was reset to the wrong level and began the first half 0.35 V from vmid. The
+ramp weighting counts these first cycles most, and mu_I erred by 0.038 to 0.051 at typical and fast_hot in that
+run (schematic, before the fix). phi2 and the second packet window now wait for the first slot 0, and the logic
+holds every integrator in auto-zero and reset while it is itself held in reset, so int1 starts at vmid.
+
 **Gain bench read settling, not gain (design review R16).** The ramp bench read vmid − 0.2 V only 0.25 µs after
 the 1.7 µA ramp reversed, while the loop still settled, and read every level with the ramp current through the
 output switch, whose resistance changes with level. Read at rest, the first amplifier gives 44.5, 44.4 and 43.9 dB
@@ -268,8 +294,8 @@ rows keep a 2 µm switch, and the others use a transmission gate of nb units:
 A replica that is switched on only in auto-zero would give its units at no average current, but switching its
 source kicked vbp by 27 mV, and the error rose to 2.9 mV. A wider XSIN also settles faster (0.85 mV with 8 µm),
 but it leaks about 99 pA at fast_hot and takes int1 settling to 1.15e-3 there. None of these is kept. Meeting the
-budget takes at least twice int1's amplifier current and a stiffer replica, which is for the project to decide.
-int1's offset in each chop state was not measured, because the offset bench is a 31 CPU-minute closed-loop run.
+budget takes at least twice int1's amplifier current and a stiffer replica, which the supply budget has room for
+but which was not tried in the whole circuit.
 
 **Leakage with the new switch.** The leakage bench at fast_hot reads 2.07 % (hold 64.0 µV, integration
 −129.5 µV referred to the input), against 1.99 % (64.0 µV, −121.7 µV) before this change, both against a limit
@@ -375,16 +401,20 @@ on Metal4 at the block's left edge.
 | Check | Result | Run |
 |---|---|---|
 | drc (kit deck with its extra rules, no density, no antenna) | clean | signoff/lr_frontend.toml |
-| lvs against spice/ as committed | fails: ideal wire loads in the schematic | signoff/lr_frontend.toml |
-| lvs with the wire loads removed | 101 devices and 28 ports match | copy of the schematics without `cparasitic` lines |
-| pex (capacitance only) | 1566 fF of wiring | same copy |
+| lvs against spice/ | match | signoff/lr_frontend.toml, after the changes below |
+| pex (capacitance only) | 1566 fF of wiring | first cut, before the summing-node switch changed |
 
-The schematic still holds its estimated wire loads (XWsum, XWcs1, XWcs2, XWcs3, XWsp, XWsn in lr_frontend and
-XWPLATE in lr_integrator). These are ideal capacitors, which LVS refuses. To check the layout itself, the four
-schematics were copied to `build/lvs/` without their `cparasitic` lines and run through a copy of the
-configuration there. The layout matches that copy with no change of any device size. The wire loads must leave
-the drawn block before its LVS can pass, and the integrators of the temperature modulator, which are not drawn,
-then need theirs from the level above.
+The first LVS failed on the schematic's estimated wire loads (XWsum, XWcs1, XWcs2, XWcs3, XWsp, XWsn in
+lr_frontend and XWPLATE in lr_integrator), because they are ideal capacitors. They are gone, since the
+extraction now gives the drawn block its wiring, and the integrators that are not drawn lost only the 2 fF on
+their plates. The summing-node switch of lr_amp later became a PMOS to the amplifier's output, and the script's
+`AMPLIFIER` list followed it. `signoff run signoff/lr_frontend.toml --only drc,lvs` then passed both checks on
+the committed schematics.
+
+`signoff/lector_rail.toml` gives lr_frontend the same layout, so every bench there, the whole-circuit ones too,
+simulates the extracted front end. The leakage row of `signoff/lr_frontend.toml` is still not measured, because
+kind analog accepts only drawn cells in its benches, and the leakage bench takes lr_bias, lr_core and lr_phases
+as schematics. It needs a deck of the block alone, with its levels and diodes from bench sources.
 
 **Summing-node coupling.** The extracted netlist of that run couples the summing node to each bottom plate by
 1.73 fF per C_S1 unit, 1.96 fF per C_S2 unit and 2.29 fF for C_S3 (0.58, 0.65 and 0.76 % of a unit), which
