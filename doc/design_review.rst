@@ -123,13 +123,13 @@ says what has been run on the circuits so far, and nothing more.
      - serious
      - The drivers gate every select with an enable made from hold and phi2, the logic holds each select over the following gap slot and applies the DEM swap to the selects in slot 0, and the DEM selects pass through kit delay cells.
      - The ordering bench prints the margin of each ordered pair.
-     - In part: the plates open 149 to 321 ps after the summing-node switches, int2's sampling switch and the strobe at typical, slow_cold and fast_hot. The DEM selects move 53 ps (typical) and 105 ps (fast_hot) after the last plate, but 14 ps before it at slow_cold (schematic).
+     - In part, on the extracted front end: the plates open 149 to 319 ps after the summing-node switches, int2's sampling switch and the strobe at typical, slow_cold and fast_hot. The DEM selects move 29 ps after the last plate at fast_hot, but 45 ps (typical) and 149 ps (slow_cold) before it.
    * - R15
      - The summing node cannot settle in phi1 from a shared 91 kOhm level.
      - serious
-     - Not built yet: a level of a few kOhm per integrator, or the amplifier driving its own summing node.
+     - Each amplifier connects its summing node to its own output in auto-zero, where the PMOS diode holds it, and the shared vsum level is gone.
      - autozero bench at every corner and crossing; offset bench per state.
-     - Open: autozero reads 54 mV of error and 1.8 mV of drift in the last 100 ns at typical.
+     - In part: the summing node ends 0.68 to 2.92 mV from its settled level 110 ns before phi1 ends (54 mV before), against 0.1 mV. int1 still carries about 0.8 mV in each chop state, so the offset and leakage benches see int1 leave its range.
    * - R16
      - An amplifier gain of 42 to 46 dB makes int1 leak 2.7 % a cycle.
      - serious
@@ -151,21 +151,21 @@ says what has been run on the circuits so far, and nothing more.
    * - R19
      - The offset row has no bench in sign-off.
      - serious
-     - Not built yet.
+     - The offset bench runs lr_frontend with the bias, the core in one DEM state, the drivers it needs and int2's sampling capacitor, 64 cycles in each chop state. The closed-loop deck is kept as make offset-closed-loop.
      - offset bench on lr_frontend with its known-answer runs.
-     - Open.
+     - Built: 1.1 to 1.8 CPU-min a run. A 50 uV source reads 48.3 uV and 50.2 uV at two gains. The runs with no source read 39.6 and 63.1 uV, so the two-gain check fails, and in sign-off int1 leaves its range (R15).
    * - R20
      - The leakage bench counts what chopping removes.
      - moderate
-     - Not built yet.
+     - The leakage bench applies the chop sequence and the packets of an ideal second-order loop at -36 A, and adds each leakage term with its chop sign.
      - leakage bench with the chop sequence and a planted-leak check.
-     - Open: 1.99 % at fast_hot.
+     - Built: the planted-leak tests pass (a leak equal in both states reads near zero, one that follows the input does not). The fast_hot run gives no figure, because int1 leaves its range (R15).
    * - R21
      - The open-loop offset bench reads the leak as offset.
      - serious
-     - Not built yet.
+     - Reference packets in the pattern + - - +, each drift divided by the sum of (1 - l)^k. The bench takes l = C_sum / (C_int1 A), which its own 50 uV runs support better than (1 + C_sum / C_int1) / A.
      - Known-answer runs at two gains.
-     - Open.
+     - In part: the 50 uV runs pass; the no-source runs at two gains differ by 23.5 uV.
    * - R22
      - One instance per diode array breaks the swap's cancellation.
      - serious

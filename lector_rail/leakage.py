@@ -6,8 +6,8 @@ import sys
 
 import numpy as np
 
-from lector_rail.convert import CS1_UNITS, SLOT, _number, cycle_starts, read_samples
-from lector_rail.offset import CINT1_F, LINEAR_V, UNIT_F
+from lector_rail.convert import CS1_UNITS, SLOT, _number, read_samples
+from lector_rail.offset import CINT1_F, LINEAR_V, UNIT_F, state_cycles
 
 FULL_SCALE_V = 9.36e-3
 COLUMNS = ("phi1", "chop", "int1", "vmid", "sum", "plate", "bottom", "sense_p", "sense_n")
@@ -52,12 +52,7 @@ def chopped_error(input_errors, int1_errors):
 def analyse(time, signals, vdd, cycles=64):
     """Figures of the leakage bench: two chop states of `cycles` each."""
     # the warm-up cycles come first
-    starts = cycle_starts(time, signals["phi1"], vdd)
-    if starts.size < 2 * cycles:
-        raise ValueError(f"the run holds {starts.size} phi1 pulses, the bench needs {2 * cycles}")
-    starts = starts[-2 * cycles:]
-    if np.any(np.abs(np.diff(starts) - 4 * SLOT) > 0.25 * SLOT):
-        raise ValueError("modulator cycles are not 4 us apart")
+    starts = state_cycles(time, signals["phi1"], vdd, cycles)
 
     # A 1 ns edge in a record sampled every 50 ns places a start up to a sample late, so the reads use the
     # regular slot grid that fits all starts.

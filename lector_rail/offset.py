@@ -92,16 +92,21 @@ def state_offsets(drifts, gain, cycles):
     return states, (states[0] + states[1]) / 2
 
 
-def analyse(time, signals, vdd, cycles=64):
-    """Figures of the offset bench: two chop states of `cycles` each, int1 reset at the start of each."""
-    # the warm-up cycles come first
-    starts = cycle_starts(time, signals["phi1"], vdd)
+def state_cycles(time, phi1, vdd, cycles):
+    """Starts of the last 2 `cycles` modulator cycles, the two chop states after the warm-up."""
+    starts = cycle_starts(time, phi1, vdd)
     if starts.size < 2 * cycles:
         raise ValueError(f"the run holds {starts.size} phi1 pulses, the bench needs {2 * cycles}")
     starts = starts[-2 * cycles:]
-    period = np.diff(starts)
-    if np.any(np.abs(period - 4 * SLOT) > 0.25 * SLOT):
+    if np.any(np.abs(np.diff(starts) - 4 * SLOT) > 0.25 * SLOT):
         raise ValueError("modulator cycles are not 4 us apart")
+    return starts
+
+
+def analyse(time, signals, vdd, cycles=64):
+    """Figures of the offset bench: two chop states of `cycles` each, int1 reset at the start of each."""
+    # the warm-up cycles come first
+    starts = state_cycles(time, signals["phi1"], vdd, cycles)
 
     def at(name, offsets):
         return np.interp(offsets, time, signals[name])

@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from lector_rail.convert import read_samples
+
 SELECTS = ("sel_p", "sel_n", "sel_da", "sel_db", "sel_ea", "sel_eb", "sel_gnd", "t4_a", "t4_b", "t5_a", "t5_b",
            "t5_gnd")
 DEM = tuple(f"to_a{unit}" for unit in range(9))
@@ -15,23 +17,9 @@ COLUMNS = ("hold", "phi1", "phi2", "closed", "cmp_clk") + SELECTS + DEM
 WINDOW = 20e-9
 
 
-def read_drivers(path, columns=COLUMNS):
-    """Read wrdata output: a time column before every vector."""
-    if not os.path.exists(path):
-        raise FileNotFoundError(f"no waveform file {path}")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path} is garbled: {error}") from None
-    if table.shape[1] != 2 * len(columns) or table.shape[0] < 10:
-        raise ValueError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, "
-                         f"expected {2 * len(columns)} columns of a whole run")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path} holds values that are not numbers")
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time does not rise")
-    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(columns)}
+def read_drivers(path):
+    """Read the bench's wrdata output of the driver outputs."""
+    return read_samples(path, COLUMNS)
 
 
 def crossings(time, wave, level, direction):

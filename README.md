@@ -13,7 +13,7 @@ against the same reference, so that the shunt's temperature can be removed in ca
  sense_n ─┴─ hv switches ─ C_S1 ─┐                                         clk 500 kHz, rst_n, length
            diode A or B ─ C_S2 ─┼─ int1 ─ lr_backend: int2 ─ adder ─ lr_comparator ─ bs_i ─┐
        diode A, B or vss ─ C_S3 ─┘                                                          ├─ ramp-weighted sums
- lr_bias ─ vbp vbn vsum vmid ─ lr_core (2 x 8 x 5 npn13G2, 9 PMOS units, DEM) ─ diode_a, diode_b │
+ lr_bias ─ vbp vbn vmid ────── lr_core (2 x 8 x 5 npn13G2, 9 PMOS units, DEM) ─ diode_a, diode_b │
            diode A or B ─ C_S4, C_S5 ─ int1 ─ lr_backend: int2 ─ adder ─ comparator ─ bs_t ─┘
      phases, DEM and swap in the selects, chop, reset ◄── lr_control ── lr_drivers, lr_phases (kit cells)
 ```
@@ -80,7 +80,8 @@ slot 0, integrate in slot 2, and hold in the gaps. The second integrators integr
 slot 2, and the adder compares 2 (v1 − vmid) − (v2 − vmid) against vmid at the start of slot 3. A conversion
 is two halves of `length` cycles, and the integrators are reset at the start of each half. In the second half
 every packet into int1 is negated and the decision is inverted before it is applied, so the halves add and
-int1's residual offset cancels.
+int1's residual offset cancels. While rst_n holds the logic, every integrator stays in auto-zero and reset, so
+that the first half starts from vmid.
 
 mu_i is the sum over both halves of (2 bs_i − 1) weighted by M − n in cycle n of a half of M cycles, and mu_t
 the same sum of bs_t. Divide by M (M + 1) to get the bitstream means:
@@ -91,14 +92,23 @@ The reference sits near 105 mV with V_BE near 0.50 V at 27 °C, where the npn13G
 order drift. V_BE falls to 0.31 V at 125 °C, below the card's stated range of 0.65 to 0.96 V, so every figure
 that rests on V_BE relies on the model outside its stated range.
 
-The block interfaces are the subcircuits in `spice/`. `lr_bias` makes vbp and vbn (0.8 µA per unit at 27 °C),
-vsum (about 0.3 V, the summing-node level) and vmid (about 0.55 V, the integrator output centre). `lr_core`
+The block interfaces are the subcircuits in `spice/`. `lr_bias` makes vbp and vbn (0.8 µA per unit at 27 °C)
+and vmid (about 0.57 V, the integrator output centre). Each amplifier holds its own summing node in auto-zero
+by connecting it to its output, where its PMOS diode sets the level (0.72 to 1.0 V over the corners). `lr_core`
 brings out the two diodes, and the reference switches of both modulators sample them directly, so they carry
 no DC current and act as the Kelvin taps. The single unit feeds diode A, which is then the low diode, and the
-control logic folds the DEM swap into the reference selects. `lr_drivers` buffers every logic output, makes
-each complement once, and delays the DEM selects with kit delay cells, so that the unit currents move only
-after the reference switches have opened. `lr_phases` makes the auto-zero and output-switch phases that all
-four integrators share.
+control logic folds the DEM swap into the reference selects. `lr_drivers` buffers every logic output and makes
+each complement once. It gates every bottom-plate select with an enable made from the hold phase and phi2, so
+that the plates open only after the summing-node switches, int2's sampling switch and the comparator's strobe,
+and it delays the DEM selects with kit delay cells. The logic holds each select over the gap slot after its
+phase and applies the DEM swap to the selects in slot 0, where the enable is low. `lr_phases` makes the
+auto-zero and output-switch phases that all four integrators share.
+
+`lr_frontend` is drawn by `layout/frontend.py` (`make layout`, which writes `build/gds/lr_frontend.gds` and
+`doc/frontend_layout.png`). C_S1 to C_S3 form one common-centroid array of 67 units of 300 fF in an 11 × 11
+grid with a ring of dummies, and the input switches, the reference switches and int1 sit below it.
+
+![lr_frontend layout](doc/frontend_layout.png)
 
 ## Building and testing
 
@@ -109,8 +119,13 @@ that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make test` | the product tests (pytest), then `signoff run signoff/lector_rail.toml`. This is the main job |
+| `make test` | the product tests (pytest), then `signoff run` on `signoff/lector_rail.toml` and on `signoff/lr_frontend.toml`. This is the main job |
+| `make layout` | draws the front end into `build/gds/lr_frontend.gds` and renders `doc/frontend_layout.png` |
 | `make tran` | one conversion at the typical corner at +36 A, and `doc/convert_typical.png` |
+| `make mc` | the mismatch rows at more seeds than CI runs (dvbe at 100 seeds, offset at 30 seeds at each corner), recorded in `doc/mismatch.md`, failures too |
+| `make offset`, `make leakage` | the offset and leakage benches at one corner |
+| `make offset-known` | the known-answer runs of the offset bench (a 50 µV source, and no source at two gains) |
+| `make offset-closed-loop` | the closed-loop offset run of the current modulator, about 31 CPU-minutes |
 | `signoff sim signoff/lector_rail.toml BENCH --corner typical` | one bench at one corner while you work |
 | `bash .ci/run` | what CI runs: installs the Python packages and calls `make test` |
 

@@ -174,19 +174,23 @@ enable, which comes a stage after the phase it follows. The logic also applies t
 the start of slot 0, where the enable is low. Before, the swap changed the selects on the same edge that ends
 phi2, and a select that rose there would have pulsed its switch for the few gate delays before the enable fell,
 so this also removes the glitch hazard that the notes had listed for the flow. The model gates its plates with
-the phases in the same way. lr_top has 444 MOS instead of 416.
+the phases in the same way. lr_top has 444 MOS instead of 416, and 442 after the amplifier change below.
 
-| Margin (ps), schematic | typical | slow_cold | fast_hot | before, typical |
+| Margin (ps) | typical | slow_cold | fast_hot | before, typical |
 |---|---|---|---|---|
-| phi1: hold opens before the first plate | 206 | 281 | 168 | −138 |
-| phi2: int2 and adder sampling switch before the first plate | 245 | 321 | 196 | −17 |
-| phi2: comparator strobe before the first plate | 213 | 291 | 149 | −75 |
-| phi2: last plate before the first DEM select | 53 | −14 | 105 | 344 |
+| phi1: hold opens before the first plate | 206 | 276 | 167 | −138 |
+| phi2: int2 and adder sampling switch before the first plate | 244 | 319 | 195 | −17 |
+| phi2: comparator strobe before the first plate | 212 | 290 | 149 | −75 |
+| phi2: last plate before the first DEM select | −45 | −149 | 29 | 344 |
 
-The last pair still depends on a race between the kit delay cells and the select drivers, and at slow_cold the
-DEM selects start to move 14 ps before sel_da and sel_db have crossed half the supply. A steering gate couples
-about 0.3 fC into a diode node, and the C_S2 switch is nearly off by then, so the error is estimated below 2e-4
-of the reference packet in the cycles that step DEM. A second delay cell on each DEM select would cost 72 MOS.
+The figures come from `signoff sim signoff/lector_rail.toml ordering --corner C` on the extracted front end
+(commit 0654bf0), the last column from the first circuit on the schematic. On the schematic front end the last
+pair read +53, −14 and +105 ps. The extracted switches of C_S2 take longer to open, and the DEM pair now
+depends on a race between the kit delay cells and the select drivers that the delay cells lose at typical and
+slow_cold. A steering gate couples about 0.3 fC into a diode node, so while the C_S2 switch is still half on the
+error is estimated below 1e-3 of the reference packet in the cycles that step DEM. A second delay cell on each
+DEM select would cost 72 MOS, and the selects could instead be latched while the enable is high. Neither is
+built (design review R14, open for this pair).
 
 **Start-up stop with the extracted front end.** With lr_frontend extracted, the convert and ordering decks at
 slow_cold stopped with a timestep too small at 1.82 µs of the supply ramp (vdd 0.42 V), before the diodes
@@ -367,6 +371,14 @@ The last variant is now the convert deck's setting. Its mu_I figures are within 
 977606f. mu_T moved by 0.002, which is less than one decision early in a half can move a ramp-weighted mean
 (up to 2/M = 0.016). A larger xtrtol gives the step room to grow across a latch transition again, and the stops
 return. One conversion still takes more than twice the budget of 12 CPU-minutes.
+
+## Mismatch runs
+
+`make mc` runs the mismatch rows at more seeds than CI does, dvbe at 100 seeds and offset at 30 seeds at each
+corner, and writes their row tables to `doc/mismatch.md`, failures too. Only its dvbe part has been run so far
+(`signoff sim signoff/lector_rail.toml dvbe --samples 100`, schematic): the worst of 100 seeds erred by
+0.0031 % (seed 68), against 0.1 %. The offset part, 90 runs of about 1.5 CPU-minutes, was not run, because the
+offset bench still stops with int1 out of its range, so `doc/mismatch.md` has not been written.
 
 ## Front-end layout (lr_frontend)
 
