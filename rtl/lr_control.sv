@@ -170,8 +170,7 @@ module lr_control (
 
     // packet windows
     // Each select is held over the gap slot after its phase. The drivers gate the selects with the phases
-    // themselves, so the bottom plates open after the summing-node and sampling switches, and the swap
-    // changes a select in slot 3 only while it is gated off.
+    // themselves, so the bottom plates open after the summing-node and sampling switches.
     wire first  = slot0 | slot1;
     wire second = (slot2 | slot3) & begun;
 
