@@ -70,6 +70,10 @@ def cycle_starts(time, phi1, vdd):
 def analyse(time, signals, vdd, amps, temp, cycles):
     """Figures of the first whole conversion in the record."""
     starts = cycle_starts(time, signals["phi1"], vdd)
+
+    # drop the phi1 that the logic holds while it is in reset
+    while starts.size > 1 and abs(starts[1] - starts[0] - 4 * SLOT) > 0.25 * SLOT:
+        starts = starts[1:]
     needed = 2 * cycles
     if starts.size < needed:
         raise ValueError(f"the run holds {starts.size} modulator cycles, a conversion needs {needed}")

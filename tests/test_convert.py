@@ -10,14 +10,20 @@ VDD = 1.2
 CYCLES = 8
 
 
-def record(bits_i, bits_t, vbe=0.52, dvbe=0.0538, int1=None, swaps=None, step=0.05e-6, start=10.013e-6):
-    """Waveforms as the deck writes them: bits change at the start of slot 0."""
+def record(bits_i, bits_t, vbe=0.52, dvbe=0.0538, int1=None, swaps=None, step=0.05e-6, start=10.013e-6,
+           held_until=None):
+    """Waveforms as the deck writes them: bits change at the start of slot 0.
+
+    held_until adds the phi1 that the logic holds from the start of the run while it is in reset.
+    """
     cycles = len(bits_i)
     time = np.arange(0, start + 4e-6 * (cycles + 2), step)
     slot = np.floor((time - start) / 1e-6).astype(int)
     cycle = np.where(slot >= 0, slot // 4, -1)
     inside = (cycle >= 0) & (cycle < cycles)
     phi1 = np.where(inside & (slot % 4 == 0), VDD, 0.0)
+    if held_until is not None:
+        phi1[(time > 0.05e-6) & (time < held_until)] = VDD
 
     def stream(bits):
         values = np.zeros_like(time)
@@ -72,6 +78,23 @@ def test_bits_are_read_in_their_own_cycle(tmp_path):
     assert weighted_mean(late, CYCLES) != pytest.approx(figures["mu_i"])
     assert figures["half1_mean_i"] == pytest.approx(np.mean(2 * np.array(bits_i[:8]) - 1))
     assert figures["half2_mean_i"] == pytest.approx(np.mean(2 * np.array(bits_i[8:]) - 1))
+
+
+def test_phi1_held_in_reset_is_not_a_cycle(tmp_path):
+    bits_i = [1, 1, 0, 1, 1, 0, 1, 1, 1, 0, 1, 1, 1, 1, 0, 1]
+    bits_t = [0, 1, 0, 0, 1, 0, 0, 0, 1, 0, 0, 1, 0, 0, 0, 1]
+    table = record(bits_i, bits_t, held_until=8.0e-6)
+    figures = convert.analyse(*convert.read_samples(write(tmp_path, table)), VDD, 36, 27, CYCLES)
+    assert figures["mu_i"] == pytest.approx(weighted_mean(bits_i, CYCLES))
+
+
+def test_irregular_cycle_inside_the_conversion_fails(tmp_path):
+    bits = [1, 1, 0, 1, 1, 0, 1, 1] * 2
+    table = record(bits, bits)
+    time = table[:, 0]
+    table[(time > 32.3e-6) & (time < 32.6e-6), 1] = VDD
+    with pytest.raises(ValueError):
+        convert.analyse(*convert.read_samples(write(tmp_path, table)), VDD, 36, 27, CYCLES)
 
 
 def test_error_is_against_this_runs_reference(tmp_path):
