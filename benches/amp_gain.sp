@@ -4,7 +4,7 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn vmid lr_bias
+xbias vdd 0 vbp vbn vsum vmid lr_bias
 
 * auto-zero with reset for 2 us, then the integrating phase
 vphase phase 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
@@ -15,13 +15,13 @@ xirst rstb phase vdd 0 sg13g2_inv_1
 xirstb rst rstb vdd 0 sg13g2_inv_1
 
 * int1 with its sampling capacitors and output load
-xint vdd 0 vbp vbn vmid sum out hold holdb closed open rst rstb lr_integrator cint=6p nb=8
+xint vdd 0 vbp vbn vsum vmid sum out hold holdb closed open rst rstb lr_integrator cint=6p nb=8
 XCSAMPLE sum bottom cap_cmim w=115.76u l=115.76u
 rsample bottom drive 1k
 cnext out 0 1.2p
 
 * int2 with its sampling capacitor and adder load
-xint2 vdd 0 vbp vbn vmid sum2 out2 hold holdb closed open rst rstb lr_integrator cint=400f nb=2
+xint2 vdd 0 vbp vbn vsum vmid sum2 out2 hold holdb closed open rst rstb lr_integrator cint=400f nb=2
 XCSAMPLE2 sum2 bottom2 cap_cmim w=8.165u l=8.165u
 rsample2 bottom2 drive2 1k
 cnext2 out2 0 300f

@@ -14,7 +14,7 @@ DVBE_RANGE = (0.040, 0.070)
 
 CIRCUIT = """
 vsupply vdd 0 {{vdd}}
-xbias vdd 0 vbp vbn vmid lr_bias
+xbias vdd 0 vbp vbn vsum vmid lr_bias
 xcore vdd 0 vbp {dem_nodes} diode_a diode_b lr_core
 {dem_sources}
 """

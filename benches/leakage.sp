@@ -46,34 +46,31 @@ Xd_phi2 phi2_d phi2b_d vdd 0 sg13g2_inv_4
 Xc_rst rstb_d int_reset vdd 0 sg13g2_inv_2
 Xd_rst rst_d rstb_d vdd 0 sg13g2_inv_4
 Xphases vdd 0 phi1_d hold_d holdb_d closed_d open_d lr_phases
-Xplates plates holdb_d phi2b_d vdd 0 sg13g2_nand2_2
-Xc_sel_p sel_pb_d sel_p plates vdd 0 sg13g2_nand2_2
-Xd_sel_p sel_p_d sel_pb_d vdd 0 sg13g2_inv_4
-Xc_sel_n sel_nb_d sel_n plates vdd 0 sg13g2_nand2_2
-Xd_sel_n sel_n_d sel_nb_d vdd 0 sg13g2_inv_4
-Xc_sel_da sel_dab_d sel_da plates vdd 0 sg13g2_nand2_2
-Xd_sel_da sel_da_d sel_dab_d vdd 0 sg13g2_inv_4
-Xc_sel_db sel_dbb_d sel_db plates vdd 0 sg13g2_nand2_2
-Xd_sel_db sel_db_d sel_dbb_d vdd 0 sg13g2_inv_4
-Xc_sel_ea sel_eab_d sel_ea plates vdd 0 sg13g2_nand2_1
+Xd_sel_p sel_p_d sel_p vdd 0 sg13g2_buf_4
+Xd_sel_n sel_n_d sel_n vdd 0 sg13g2_buf_4
+Xc_sel_da sel_dab_d sel_da vdd 0 sg13g2_inv_1
+Xd_sel_da sel_da_d sel_dab_d vdd 0 sg13g2_inv_2
+Xc_sel_db sel_dbb_d sel_db vdd 0 sg13g2_inv_1
+Xd_sel_db sel_db_d sel_dbb_d vdd 0 sg13g2_inv_2
+Xc_sel_ea sel_eab_d sel_ea vdd 0 sg13g2_inv_1
 Xd_sel_ea sel_ea_d sel_eab_d vdd 0 sg13g2_inv_2
-Xc_sel_gnd sel_gndb_d sel_gnd plates vdd 0 sg13g2_nand2_1
-Xd_sel_gnd sel_gnd_d sel_gndb_d vdd 0 sg13g2_inv_1
+Xd_sel_gnd sel_gnd_d sel_gnd vdd 0 sg13g2_buf_1
 
 * bias and core in DEM state 0: unit 0 feeds diode A, which stays the low diode
-Xbias vdd 0 vbp vbn vmid lr_bias
+Xbias vdd 0 vbp vbn vsum vmid lr_bias
 Xcore vdd 0 vbp vdd 0 0 0 0 0 0 0 0 diode_a diode_b lr_core
 
 * front end
 * C_S3 never reaches diode B in this DEM state, so its gate is held off at the rails.
 .include spice/lr_frontend.spice
-Xfe vdd 0 vbp vbn vmid sense_p sense_n diode_a diode_b
+Xfe vdd 0 vbp vbn vsum vmid sense_p sense_n diode_a diode_b
 + sel_p_d sel_n_d sel_da_d sel_dab_d sel_db_d sel_dbb_d sel_ea_d sel_eab_d 0 vdd sel_gnd_d
 + hold_d holdb_d closed_d open_d rst_d rstb_d int1 lr_frontend
 
 * next stage, int2's sampling capacitor and its switches
-* Its far plate sits on vmid, a quiet level, because only its load on int1 matters here.
-XCin2 vmid bottom2 cap_cmim w=8.165u l=8.165u
+* Its far plate sits on vsum, where int2's auto-zero holds it in phi1 and near which its virtual ground
+* stays in phi2.
+XCin2 vsum bottom2 cap_cmim w=8.165u l=8.165u
 Xin2mid bottom2 vmid phi1_d phi1b_d vdd 0 lr_tgate
 Xin2v1 bottom2 int1 phi2_d phi2b_d vdd 0 lr_tgate
 

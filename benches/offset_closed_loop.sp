@@ -50,7 +50,7 @@ Aseen [d_phi1 d_bs_i d_chop d_dem_swap] [seen_phi1 seen_bs_i seen_chop seen_swap
 .include spice/lr_adc_i.spice
 .include spice/lr_drivers.spice
 XCdecap vdd 0 cap_cmim w=115.5u l=115.5u
-Xbias vdd 0 vbp vbn vmid lr_bias
+Xbias vdd 0 vbp vbn vsum vmid lr_bias
 Xcore vdd 0 vbp to_a0_d to_a1_d to_a2_d to_a3_d to_a4_d to_a5_d to_a6_d to_a7_d to_a8_d diode_a diode_b lr_core
 Xdrive vdd 0 phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
 + sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd t4_a t4_b t5_a t5_b t5_gnd
@@ -60,7 +60,7 @@ Xdrive vdd 0 phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
 + sel_p_d sel_n_d sel_da_d sel_dab_d sel_db_d sel_dbb_d sel_ea_d sel_eab_d sel_eb_d sel_ebb_d sel_gnd_d
 + t4_a_d t4_ab_d t4_b_d t4_bb_d t5_a_d t5_ab_d t5_b_d t5_bb_d t5_gnd_d
 + to_a0_d to_a1_d to_a2_d to_a3_d to_a4_d to_a5_d to_a6_d to_a7_d to_a8_d lr_drivers
-Xadci vdd 0 vbp vbn vmid sense_p sense_n diode_a diode_b
+Xadci vdd 0 vbp vbn vsum vmid sense_p sense_n diode_a diode_b
 + sel_p_d sel_n_d sel_da_d sel_dab_d sel_db_d sel_dbb_d sel_ea_d sel_eab_d sel_eb_d sel_ebb_d sel_gnd_d
 + phi1_d phi1b_d phi2_d phi2b_d hold_d holdb_d closed_d open_d rst_d rstb_d
 + sum_reset_d sum_resetb_d sum_v2_d sum_v2b_d cmp_clk_d cmp_i int1_i int2_i lr_adc_i

@@ -3,13 +3,12 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn vmid lr_bias
+xbias vdd 0 vbp vbn vsum vmid lr_bias
 
 .include spice/lr_integrator.spice
 
 * phases through kit inverters, 4 us cycle, reset in the first
-* The first phi1 starts at 0, so that the operating point holds the amplifier in auto-zero.
-vphi phi 0 pulse({vdd} 0 1.2u 2n 2n 2.998u 4u)
+vphi phi 0 pulse(0 {vdd} 0.2u 2n 2n 0.998u 4u)
 vrst rstin 0 pwl(0 {vdd} 1.2u {vdd} 1.202u 0)
 xiaz azb phi vdd 0 sg13g2_inv_1
 xiazb az azb vdd 0 sg13g2_inv_1
@@ -18,7 +17,7 @@ xirst rstb rstin vdd 0 sg13g2_inv_1
 xirstb rst rstb vdd 0 sg13g2_inv_1
 
 * int1 with its sampling capacitors and output load
-xint vdd 0 vbp vbn vmid sum out hold holdb closed open rst rstb lr_integrator cint=6p nb=8
+xint vdd 0 vbp vbn vsum vmid sum out hold holdb closed open rst rstb lr_integrator cint=6p nb=8
 cs1 sum b1 16.8p
 cs2 sum b2 3p
 cs3 sum b3 0.3p

@@ -3,7 +3,7 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn vmid lr_bias
+xbias vdd 0 vbp vbn vsum vmid lr_bias
 
 * auto-zero with reset for 2 us, then the integrating phase
 vphase phase 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
@@ -13,9 +13,9 @@ xirst rstb phase vdd 0 sg13g2_inv_1
 xirstb rst rstb vdd 0 sg13g2_inv_1
 
 * lr_integrator, rebuilt from the same parts so that the loop can be opened at the amplifier input
-.subckt loop vdd vss vbp vbn vmid az rst rstb sum ain out mid cs=1p cl=300f cint=1p nb=2
+.subckt loop vdd vss vbp vbn vsum vmid az rst rstb sum ain out mid cs=1p cl=300f cint=1p nb=2
 XPHASES vdd vss az hold holdb closed open lr_phases
-XAMP vdd vss vbp vbn ain out hold holdb lr_amp nb={nb}
+XAMP vdd vss vbp vbn vsum ain out hold holdb lr_amp nb={nb}
 XCINT sum plate cap_cmim w={sqrt(cint/1.5e-15)*1u} l={sqrt(cint/1.5e-15)*1u}
 XWPLATE plate vss cparasitic c=2f
 XSOUT plate out closed open vdd vss lr_tgate mult=8
@@ -34,29 +34,29 @@ cload out 0 {cl}
 * Loops 2 and 3 are the small integrators with their lightest loads, which give the highest loop bandwidth.
 * Voltage tones grow with frequency up to 1.6 mV, and tight tolerances keep the solver's error below the tones.
 * A current ramp before the tones moves each voltage-injected output by about 0.15 V for the low-frequency gain.
-xvolt1 vdd 0 vbp vbn vmid az rst rstb vsum1 vain1 vout1 vmid1 loop cs=20.1p cl=1.2p cint=6p nb=8
+xvolt1 vdd 0 vbp vbn vsum vmid az rst rstb vsum1 vain1 vout1 vmid1 loop cs=20.1p cl=1.2p cint=6p nb=8
 bvinj1 vmid1 vsum1 v = u(time-3u)*(0.0001*sin(1.5708e+06*(time-3u)+0.500) + 0.0002*sin(3.14159e+06*(time-3u)+2.000) + 0.0003*sin(4.71239e+06*(time-3u)+4.500) + 0.0004*sin(6.28319e+06*(time-3u)+1.717) + 0.0006*sin(9.42478e+06*(time-3u)+5.434) + 0.0008*sin(1.25664e+07*(time-3u)+0.585) + 0.0012*sin(1.88496e+07*(time-3u)+2.887) + 0.0016*sin(2.51327e+07*(time-3u)+2.340) + 0.0016*sin(3.76991e+07*(time-3u)+5.265) + 0.0016*sin(5.02655e+07*(time-3u)+3.077) + 0.0016*sin(7.53982e+07*(time-3u)+2.211) + 0.0016*sin(1.00531e+08*(time-3u)+6.025) + 0.0016*sin(1.50796e+08*(time-3u)+2.561) + 0.0016*sin(2.01062e+08*(time-3u)+5.251) + 0.0016*sin(3.14159e+08*(time-3u)+1.211))
 vvsense1 vmid1 vain1 0
 iramp1 0 vsum1 pwl(0 0 2.1u 0 2.11u 1.5u 2.9u 1.5u 2.91u 0)
-xcurr1 vdd 0 vbp vbn vmid az rst rstb isum1 iain1 iout1 imid1 loop cs=20.1p cl=1.2p cint=6p nb=8
+xcurr1 vdd 0 vbp vbn vsum vmid az rst rstb isum1 iain1 iout1 imid1 loop cs=20.1p cl=1.2p cint=6p nb=8
 vireturn1 imid1 isum1 0
 visense1 imid1 iain1 0
 biinj1 0 imid1 i = u(time-3u)*(4.712e-09*sin(1.5708e+06*(time-3u)+0.500) + 9.425e-09*sin(3.14159e+06*(time-3u)+2.000) + 1.414e-08*sin(4.71239e+06*(time-3u)+4.500) + 1.885e-08*sin(6.28319e+06*(time-3u)+1.717) + 2.827e-08*sin(9.42478e+06*(time-3u)+5.434) + 3.77e-08*sin(1.25664e+07*(time-3u)+0.585) + 5.655e-08*sin(1.88496e+07*(time-3u)+2.887) + 7.54e-08*sin(2.51327e+07*(time-3u)+2.340) + 1.131e-07*sin(3.76991e+07*(time-3u)+5.265) + 1.508e-07*sin(5.02655e+07*(time-3u)+3.077) + 2.262e-07*sin(7.53982e+07*(time-3u)+2.211) + 3.016e-07*sin(1.00531e+08*(time-3u)+6.025) + 4.524e-07*sin(1.50796e+08*(time-3u)+2.561) + 6.032e-07*sin(2.01062e+08*(time-3u)+5.251) + 9.425e-07*sin(3.14159e+08*(time-3u)+1.211))
 
-xvolt2 vdd 0 vbp vbn vmid az rst rstb vsum2 vain2 vout2 vmid2 loop cs=100f cl=300f cint=1p nb=2
+xvolt2 vdd 0 vbp vbn vsum vmid az rst rstb vsum2 vain2 vout2 vmid2 loop cs=100f cl=300f cint=1p nb=2
 bvinj2 vmid2 vsum2 v = u(time-3u)*(0.0001*sin(1.5708e+06*(time-3u)+0.500) + 0.0002*sin(3.14159e+06*(time-3u)+2.000) + 0.0003*sin(4.71239e+06*(time-3u)+4.500) + 0.0004*sin(6.28319e+06*(time-3u)+1.717) + 0.0006*sin(9.42478e+06*(time-3u)+5.434) + 0.0008*sin(1.25664e+07*(time-3u)+0.585) + 0.0012*sin(1.88496e+07*(time-3u)+2.887) + 0.0016*sin(2.51327e+07*(time-3u)+2.340) + 0.0016*sin(3.76991e+07*(time-3u)+5.265) + 0.0016*sin(5.02655e+07*(time-3u)+3.077) + 0.0016*sin(7.53982e+07*(time-3u)+2.211) + 0.0016*sin(1.00531e+08*(time-3u)+6.025) + 0.0016*sin(1.50796e+08*(time-3u)+2.561) + 0.0016*sin(2.01062e+08*(time-3u)+5.251) + 0.0016*sin(3.14159e+08*(time-3u)+1.211))
 vvsense2 vmid2 vain2 0
 iramp2 0 vsum2 pwl(0 0 2.1u 0 2.11u 0.25u 2.9u 0.25u 2.91u 0)
-xcurr2 vdd 0 vbp vbn vmid az rst rstb isum2 iain2 iout2 imid2 loop cs=100f cl=300f cint=1p nb=2
+xcurr2 vdd 0 vbp vbn vsum vmid az rst rstb isum2 iain2 iout2 imid2 loop cs=100f cl=300f cint=1p nb=2
 vireturn2 imid2 isum2 0
 visense2 imid2 iain2 0
 biinj2 0 imid2 i = u(time-3u)*(2.356e-10*sin(1.5708e+06*(time-3u)+0.500) + 4.712e-10*sin(3.14159e+06*(time-3u)+2.000) + 7.069e-10*sin(4.71239e+06*(time-3u)+4.500) + 9.425e-10*sin(6.28319e+06*(time-3u)+1.717) + 1.414e-09*sin(9.42478e+06*(time-3u)+5.434) + 1.885e-09*sin(1.25664e+07*(time-3u)+0.585) + 2.827e-09*sin(1.88496e+07*(time-3u)+2.887) + 3.77e-09*sin(2.51327e+07*(time-3u)+2.340) + 5.655e-09*sin(3.76991e+07*(time-3u)+5.265) + 7.54e-09*sin(5.02655e+07*(time-3u)+3.077) + 1.131e-08*sin(7.53982e+07*(time-3u)+2.211) + 1.508e-08*sin(1.00531e+08*(time-3u)+6.025) + 2.262e-08*sin(1.50796e+08*(time-3u)+2.561) + 3.016e-08*sin(2.01062e+08*(time-3u)+5.251) + 4.712e-08*sin(3.14159e+08*(time-3u)+1.211))
 
-xvolt3 vdd 0 vbp vbn vmid az rst rstb vsum3 vain3 vout3 vmid3 loop cs=100f cl=300f cint=400f nb=2
+xvolt3 vdd 0 vbp vbn vsum vmid az rst rstb vsum3 vain3 vout3 vmid3 loop cs=100f cl=300f cint=400f nb=2
 bvinj3 vmid3 vsum3 v = u(time-3u)*(0.0001*sin(1.5708e+06*(time-3u)+0.500) + 0.0002*sin(3.14159e+06*(time-3u)+2.000) + 0.0003*sin(4.71239e+06*(time-3u)+4.500) + 0.0004*sin(6.28319e+06*(time-3u)+1.717) + 0.0006*sin(9.42478e+06*(time-3u)+5.434) + 0.0008*sin(1.25664e+07*(time-3u)+0.585) + 0.0012*sin(1.88496e+07*(time-3u)+2.887) + 0.0016*sin(2.51327e+07*(time-3u)+2.340) + 0.0016*sin(3.76991e+07*(time-3u)+5.265) + 0.0016*sin(5.02655e+07*(time-3u)+3.077) + 0.0016*sin(7.53982e+07*(time-3u)+2.211) + 0.0016*sin(1.00531e+08*(time-3u)+6.025) + 0.0016*sin(1.50796e+08*(time-3u)+2.561) + 0.0016*sin(2.01062e+08*(time-3u)+5.251) + 0.0016*sin(3.14159e+08*(time-3u)+1.211))
 vvsense3 vmid3 vain3 0
 iramp3 0 vsum3 pwl(0 0 2.1u 0 2.11u 0.1u 2.9u 0.1u 2.91u 0)
-xcurr3 vdd 0 vbp vbn vmid az rst rstb isum3 iain3 iout3 imid3 loop cs=100f cl=300f cint=400f nb=2
+xcurr3 vdd 0 vbp vbn vsum vmid az rst rstb isum3 iain3 iout3 imid3 loop cs=100f cl=300f cint=400f nb=2
 vireturn3 imid3 isum3 0
 visense3 imid3 iain3 0
 biinj3 0 imid3 i = u(time-3u)*(2.356e-10*sin(1.5708e+06*(time-3u)+0.500) + 4.712e-10*sin(3.14159e+06*(time-3u)+2.000) + 7.069e-10*sin(4.71239e+06*(time-3u)+4.500) + 9.425e-10*sin(6.28319e+06*(time-3u)+1.717) + 1.414e-09*sin(9.42478e+06*(time-3u)+5.434) + 1.885e-09*sin(1.25664e+07*(time-3u)+0.585) + 2.827e-09*sin(1.88496e+07*(time-3u)+2.887) + 3.77e-09*sin(2.51327e+07*(time-3u)+2.340) + 5.655e-09*sin(3.76991e+07*(time-3u)+5.265) + 7.54e-09*sin(5.02655e+07*(time-3u)+3.077) + 1.131e-08*sin(7.53982e+07*(time-3u)+2.211) + 1.508e-08*sin(1.00531e+08*(time-3u)+6.025) + 2.262e-08*sin(1.50796e+08*(time-3u)+2.561) + 3.016e-08*sin(2.01062e+08*(time-3u)+5.251) + 4.712e-08*sin(3.14159e+08*(time-3u)+1.211))

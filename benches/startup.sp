@@ -6,7 +6,7 @@ vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 vmark ramp_end 0 {ramp_us*1u}
 
 * bias with a vbp reference unit as the current probe
-xbias vdd 0 vbp vbn vmid lr_bias
+xbias vdd 0 vbp vbn vsum vmid lr_bias
 vprobe probe 0 0
 xprobe probe vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

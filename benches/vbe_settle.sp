@@ -3,7 +3,7 @@
 
 * supply, bias and core in one DEM state
 vdd vdd 0 pwl(0 0 1u {vdd})
-xbias vdd 0 vbp vbn vmid lr_bias
+xbias vdd 0 vbp vbn vsum vmid lr_bias
 xcore vdd 0 vbp vdd 0 0 0 0 0 0 0 0 vbe_lo vbe_hi lr_core
 
 * phases of 1 us slots, phi1 in slot 0 and phi2 in slot 2, from kit inverters

@@ -6,7 +6,7 @@ vbias vdd_bias 0 {vdd}
 vcore vdd_core 0 {vdd}
 
 * bias and core, one fixed DEM state
-xbias vdd_bias 0 vbp vbn vmid lr_bias
+xbias vdd_bias 0 vbp vbn vsum vmid lr_bias
 xcore vdd_core 0 vbp vdd_core 0 0 0 0 0 0 0 0 vbe_lo vbe_hi lr_core
 
 .control

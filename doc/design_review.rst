@@ -115,21 +115,21 @@ says what has been run on the circuits so far, and nothing more.
    * - R13
      - A conversion costs 42 CPU-min, so CI cannot land within 120 minutes on two cores.
      - serious
-     - Wide single switches, one integrator phase block and one set of complements, arrays of eight instances: 416 MOS and 18 npn13G2 instead of 573 and 90.
+     - Wide single switches, one integrator phase block and one set of complements, arrays of eight instances: 416 MOS and 18 npn13G2 instead of 573 and 90. The simulator settings tried since are in the design notes.
      - CPU minutes of every bench from the sign-off log in the README.
-     - Open: about 82 CPU-minutes a conversion at typical and slow_cold and 480 CPU-minutes for the whole CI on 8 cores (83.8 minutes of wall time).
+     - Open: about 82 CPU-minutes a conversion in the .ci/run of commit 977606f. reltol = 2e-3 took 29 CPU-minutes at typical with the same mu_I there, and a larger xtrtol brought back the stops of R12.
    * - R14
      - Edges that must follow each other share one clock edge.
      - serious
-     - The drivers gate every select with an enable made from hold and phi2, the logic holds each select over the following gap slot and applies the DEM swap to the selects in slot 0, and the DEM selects pass through kit delay cells.
+     - The DEM selects pass through a kit delay cell. Selects held over the gap slot and gated by the phases ordered the other pairs, but were set aside with R15's change (design notes, branch held-select-ordering).
      - The ordering bench prints the margin of each ordered pair.
-     - In part, on the extracted front end: the plates open 149 to 319 ps after the summing-node switches, int2's sampling switch and the strobe at typical, slow_cold and fast_hot. The DEM selects move 29 ps after the last plate at fast_hot, but 45 ps (typical) and 149 ps (slow_cold) before it.
+     - Open: the ordering bench reads the plates opening 138 ps before the hold phase at the end of phi1, and 17 ps before int2's sampling switch and 75 ps before the strobe at the end of phi2, at typical (schematic).
    * - R15
      - The summing node cannot settle in phi1 from a shared 91 kOhm level.
      - serious
-     - Each amplifier connects its summing node to its own output in auto-zero, where the PMOS diode holds it, and the shared vsum level is gone.
+     - Tried: each amplifier holding its own summing node in auto-zero (error 0.68 to 2.92 mV instead of 54 mV). Together with R14's change it doubled int1's offset in each chop state, and mu_I missed at -36 A, so it was set aside.
      - autozero bench at every corner and crossing; offset bench per state.
-     - In part: the summing node ends 0.68 to 2.92 mV from its settled level 110 ns before phi1 ends (54 mV before), against 0.1 mV. int1 still carries about 0.8 mV in each chop state, so the offset and leakage benches see int1 leave its range.
+     - Open: autozero reads 54 mV of error and 1.8 mV of drift in the last 100 ns at typical.
    * - R16
      - An amplifier gain of 42 to 46 dB makes int1 leak 2.7 % a cycle.
      - serious
@@ -141,7 +141,7 @@ says what has been run on the circuits so far, and nothing more.
      - serious
      - R15's local levels.
      - convert at fast_hot at 0 A and +-36 A.
-     - Open.
+     - Open: on the set-aside branch mu_T erred by 0.0097, 0.0134 and 0.0186 at +36, 0 and -36 A (spread 0.009, against 0.002).
    * - R18
      - The reference does not settle through two switches in series at slow_cold.
      - moderate

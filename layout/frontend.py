@@ -174,7 +174,7 @@ AMPLIFIER = [
     Device("XMNBC", "n", "ncasc", "ncasc", "vss", 1, 6),
     Device("XMNBP", "n", "pcasc", "vbn", "vss", 0.5, 8),
     Device("XMPBC", "p", "pcasc", "pcasc", "vdd", 1, 6),
-    Device("XSIN", "p", "sum", "holdb", "out", 2, 0.13),
+    Device("XSIN", "n", "sum", "hold", "vsum", 1, 0.13),
     Device("XSNG", "n", "ngate", "hold", "nref", 0.3, 0.13),
     *tgate("XSPG", "pgate", "out", "hold", "holdb", 2),
 ]
@@ -193,7 +193,7 @@ AMPLIFIER_CAPACITORS = [
     ("XCN", "ngate", "sum", math.sqrt(8 * 100)),
 ]
 
-PORTS = ["vdd", "vss", "vbp", "vbn", "vmid", "sense_p", "sense_n", "diode_a", "diode_b",
+PORTS = ["vdd", "vss", "vbp", "vbn", "vsum", "vmid", "sense_p", "sense_n", "diode_a", "diode_b",
          "sel_p", "sel_n", "sel_da", "sel_dab", "sel_db", "sel_dbb", "sel_ea", "sel_eab", "sel_eb", "sel_ebb",
          "sel_gnd", "hold", "holdb", "closed", "open", "rst", "rstb", "out"]
 INNER = ["cs1_bot", "cs2_bot", "cs3_bot", "sum", "plate", "reset",
@@ -206,7 +206,7 @@ CHANNEL_ORDER = [
     "sel_p", "sel_n", "sel_da", "sel_dab", "sel_db", "sel_dbb", "sel_ea", "sel_eab", "sel_eb", "sel_ebb", "sel_gnd",
     "hold", "holdb", "closed", "open", "rst", "rstb",
     "sense_p", "sense_n", "diode_a", "diode_b", "cs1_bot", "cs2_bot", "cs3_bot",
-    "vmid", "reset", "plate", "out", "vbp", "vbn", "nref", "ncasc", "pcasc", "nsource", "psource",
+    "vmid", "reset", "plate", "out", "vsum", "vbp", "vbn", "nref", "ncasc", "pcasc", "nsource", "psource",
     "vdd", "pgate", "ngate", "vss", "sum",
 ]
 assert sorted(CHANNEL_ORDER) == sorted(PORTS + INNER)

@@ -70,16 +70,12 @@ module lr_model #(
     end
 
     // bottom plates follow whichever switch is closed
-    // The drivers gate every select with the phases, so a plate holds its value outside them.
-    wire plates = phi1 | phi2;
     real plate1, plate2, plate3, plate4, plate5;
-    always @* if (plates & sel_p) plate1 = v_shunt; else if (plates & sel_n) plate1 = 0.0;
-    always @* if (plates & sel_da) plate2 = v_a; else if (plates & sel_db) plate2 = v_b;
-    always @* if (plates & sel_ea) plate3 = v_a; else if (plates & sel_eb) plate3 = v_b;
-              else if (plates & sel_gnd) plate3 = 0.0;
-    always @* if (plates & t4_a) plate4 = v_a; else if (plates & t4_b) plate4 = v_b;
-    always @* if (plates & t5_a) plate5 = v_a; else if (plates & t5_b) plate5 = v_b;
-              else if (plates & t5_gnd) plate5 = 0.0;
+    always @* if (sel_p) plate1 = v_shunt; else if (sel_n) plate1 = 0.0;
+    always @* if (sel_da) plate2 = v_a; else if (sel_db) plate2 = v_b;
+    always @* if (sel_ea) plate3 = v_a; else if (sel_eb) plate3 = v_b; else if (sel_gnd) plate3 = 0.0;
+    always @* if (t4_a) plate4 = v_a; else if (t4_b) plate4 = v_b;
+    always @* if (t5_a) plate5 = v_a; else if (t5_b) plate5 = v_b; else if (t5_gnd) plate5 = 0.0;
 
     // charges sampled at the end of phi1
     real sampled1, sampled2, sampled3, sampled4, sampled5;

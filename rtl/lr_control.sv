@@ -147,40 +147,25 @@ module lr_control (
     assign dem_to_a = dem_swap ? ~single : single;
 
     // shared phases
-    // The integrators stay in auto-zero and reset while the logic is held, and no phi2 comes before the
-    // first slot 0, so that int1 starts the first half at vmid. Its reset from the rail, after a stray phi2
-    // in a partial first cycle, kicked vmid by 0.27 V through C_int1.
-    assign phi1      = slot0 | ~run;
-    assign phi2      = slot2 & begun;
-    assign int_reset = (slot0 & (cycle == 10'd0)) | ~run;
+    assign phi1      = slot0;
+    assign phi2      = slot2;
+    assign int_reset = slot0 & (cycle == 10'd0);
     assign sum_reset = slot0 | slot1;
     assign sum_v2    = slot1;
     assign cmp_clk   = slot3;
 
     // diode roles
     // The reference switches sample the diodes directly, so the swap is folded into their selects. The single
-    // unit feeds diode A, which is then the low diode. The selects take the swap at the start of slot 0, where
-    // the drivers hold them all off, because a select that changed in slot 3 would pulse its switch before the
-    // phase gate closed.
-    logic select_swap;
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)     select_swap <= 1'b0;
-        else if (slot3) select_swap <= dem_swap;
-    wire low_is_a = ~select_swap;
-
-    // packet windows
-    // Each select is held over the gap slot after its phase. The drivers gate the selects with the phases
-    // themselves, so the bottom plates open after the summing-node and sampling switches.
-    wire first  = slot0 | slot1;
-    wire second = (slot2 | slot3) & begun;
+    // unit feeds diode A, which is then the low diode.
+    wire low_is_a = ~dem_swap;
 
     // current modulator packets
     // pos_ref set means the reference packet lowers int1 by C_S2 dV_BE + C_S3 V_BE.
     wire pos_ref  = bit_i ^ half;
-    wire c2_low   = (first &  pos_ref) | (second & ~pos_ref);
-    wire c2_high  = (second &  pos_ref) | (first & ~pos_ref);
-    assign sel_p   = (first & ~half) | (second &  half);
-    assign sel_n   = (second & ~half) | (first &  half);
+    wire c2_low   = (phi1 &  pos_ref) | (phi2 & ~pos_ref);
+    wire c2_high  = (phi2 &  pos_ref) | (phi1 & ~pos_ref);
+    assign sel_p   = (phi1 & ~half) | (phi2 &  half);
+    assign sel_n   = (phi2 & ~half) | (phi1 &  half);
     assign sel_da  = low_is_a ? c2_low : c2_high;
     assign sel_db  = low_is_a ? c2_high : c2_low;
     assign sel_ea  = c2_high & low_is_a;
@@ -190,9 +175,9 @@ module lr_control (
     // temperature modulator packets
     // bit_t clear integrates dV_BE on C_S4 and leaves C_S5 at ground; bit_t set integrates
     // -V_BE on C_S5 and parks C_S4 on the low diode. Both packets change sign in the chopped half.
-    wire any_phase = first | second;
-    wire first_hi  = (first & ~half) | (second &  half);
-    wire second_hi = (second & ~half) | (first &  half);
+    wire any_phase = phi1 | phi2;
+    wire first_hi  = (phi1 & ~half) | (phi2 &  half);
+    wire second_hi = (phi2 & ~half) | (phi1 &  half);
     wire c4_high   = ~bit_t & first_hi;
     wire c4_low    = ( bit_t & any_phase) | (~bit_t & second_hi);
     wire c5_low    =   bit_t & second_hi;

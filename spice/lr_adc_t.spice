@@ -1,5 +1,5 @@
 * lr_adc_t temperature modulator
-.subckt lr_adc_t vdd vss vbp vbn vmid diode_a diode_b t4_a t4_ab t4_b t4_bb t5_a t5_ab t5_b t5_bb t5_gnd
+.subckt lr_adc_t vdd vss vbp vbn vsum vmid diode_a diode_b t4_a t4_ab t4_b t4_bb t5_a t5_ab t5_b t5_bb t5_gnd
 + phi1 phi1b phi2 phi2b hold holdb closed open rst rstb sum_reset sum_resetb sum_v2 sum_v2b cmp_clk cmp int1 int2
 
 * C_S4, ten units of 100 fF
@@ -31,9 +31,9 @@ XCw5 bottom5 vss cparasitic c=5f
 XCws summing vss cparasitic c=10f
 
 * int1, 1 pF so that a packet moves it about 50 mV
-Xint1 vdd vss vbp vbn vmid summing int1 hold holdb closed open rst rstb lr_integrator cint=1p nb=2
+Xint1 vdd vss vbp vbn vsum vmid summing int1 hold holdb closed open rst rstb lr_integrator cint=1p nb=2
 
 * int2, adder, comparator
-Xback vdd vss vbp vbn vmid int1 phi1 phi1b phi2 phi2b hold holdb closed open rst rstb
+Xback vdd vss vbp vbn vsum vmid int1 phi1 phi1b phi2 phi2b hold holdb closed open rst rstb
 + sum_reset sum_resetb sum_v2 sum_v2b cmp_clk cmp int2 lr_backend
 .ends lr_adc_t

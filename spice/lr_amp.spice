@@ -1,5 +1,5 @@
 * lr_amp split-gate inverter amplifier
-.subckt lr_amp vdd vss vbp vbn in out az azb nb=2
+.subckt lr_amp vdd vss vbp vbn vsum in out az azb nb=2
 
 * NMOS input, current set by sampling the replica gate nref
 * W/L = 4 per I_u for weak inversion, nb copies of the replica
@@ -39,11 +39,8 @@ XCP pgate in cap_cmim w={sqrt(nb*250)*1u} l={sqrt(nb*250)*1u}
 XCN ngate in cap_cmim w={sqrt(nb*100)*1u} l={sqrt(nb*100)*1u}
 
 * auto-zero switches
-* summing node to the output, where the PMOS diode holds it at about 1/gm
-* PMOS only, because the output sits between 0.7 and 1 V in auto-zero, where an NMOS adds nothing.
-* Its width is kept to nb x 0.25u because at ff, 125 C its gate is only 0.26 V above the summing node when off,
-* and the leak from the summing node to the output costs int1 settling and int2 gain there.
-XSIN in azb out vdd sg13_lv_pmos w={nb*0.25u} l=0.13u ng=1 as={nb*0.085p} ad={nb*0.085p} ps={nb*0.5u+0.68u} pd={nb*0.5u+0.68u}
+* summing node to vsum, sized for the 20 pF int1 node at slow_cold
+XSIN in az vsum vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * narrow, its injection lands on the input gate
 XSN ngate az nref vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * PMOS diode through a double-width gate, because a single one starves near 0.6 V at slow_cold

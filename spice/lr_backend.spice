@@ -1,5 +1,5 @@
 * lr_backend second integrator, adder and comparator
-.subckt lr_backend vdd vss vbp vbn vmid int1 phi1 phi1b phi2 phi2b hold holdb closed open rst rstb
+.subckt lr_backend vdd vss vbp vbn vsum vmid int1 phi1 phi1b phi2 phi2b hold holdb closed open rst rstb
 + sum_reset sum_resetb sum_v2 sum_v2b cmp_clk cmp int2
 
 * int2 sampling, 1 of 4 units so that int2 gains 0.25 a cycle
@@ -9,7 +9,7 @@ Xin2v1 bottom2 int1 phi2 phi2b vdd vss lr_tgate
 XCw2 summing2 vss cparasitic c=5f
 
 * int2
-Xint2 vdd vss vbp vbn vmid summing2 int2 hold holdb closed open rst rstb lr_integrator cint=400f nb=2
+Xint2 vdd vss vbp vbn vsum vmid summing2 int2 hold holdb closed open rst rstb lr_integrator cint=400f nb=2
 
 * adder, int1 weighs twice int2
 XCa1 left_a adder cap_cmim w=8.165u l=8.165u

@@ -1,5 +1,5 @@
 * lr_bias beta-multiplier bias
-.subckt lr_bias vdd vss vbp vbn vmid
+.subckt lr_bias vdd vss vbp vbn vsum vmid
 
 * PMOS mirror, half a unit per branch
 XMP1 ngate vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -34,6 +34,11 @@ XMP3 vbn vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * half the vbn unit (w=1u l=4u) at the same density
 XMN3 vbn vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* vsum level
+XMP4 vsum vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* near its zero-TC point at 0.4 uA, about 0.3 V
+XMN4 vsum vsum vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * vmid level
 * two units, so that the diode's 1/gm stays under 100 kOhm
 XMP5A vmid vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -45,11 +50,13 @@ XMP6 vss vss vmid vmid sg13_lv_pmos w=2.8u l=4u ng=1 as=0.952p ad=0.952p ps=6.28
 * decoupling
 XCBP vbp vdd cap_cmim w=25.8u l=25.8u
 XCBN vbn vss cap_cmim w=25.8u l=25.8u
-* 2.4 pF for the switched-capacitor kicks
+* 2.4 pF on each level for the switched-capacitor kicks
+XCSUM vsum vss cap_cmim w=40u l=40u
 XCMID vmid vss cap_cmim w=40u l=40u
 
 * wire loads
 XW1 vbp vss cparasitic c=5f
 XW2 vbn vss cparasitic c=5f
 XW3 vmid vss cparasitic c=5f
+XW4 vsum vss cparasitic c=5f
 .ends lr_bias

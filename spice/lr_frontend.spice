@@ -1,5 +1,5 @@
 * lr_frontend current input and first integrator
-.subckt lr_frontend vdd vss vbp vbn vmid sense_p sense_n diode_a diode_b
+.subckt lr_frontend vdd vss vbp vbn vsum vmid sense_p sense_n diode_a diode_b
 + sel_p sel_n sel_da sel_dab sel_db sel_dbb sel_ea sel_eab sel_eb sel_ebb sel_gnd hold holdb closed open rst rstb out
 
 * input switches
@@ -94,6 +94,13 @@ XTeb cs3_bot diode_b sel_eb sel_ebb vdd vss lr_tgate
 XSgnd cs3_bot sel_gnd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * first integrator
-Xint vdd vss vbp vbn vmid sum out hold holdb closed open rst rstb lr_integrator cint=6p nb=8
+Xint vdd vss vbp vbn vsum vmid sum out hold holdb closed open rst rstb lr_integrator cint=6p nb=8
 
+* wire loads
+XWsum sum vss cparasitic c=20f
+XWcs1 cs1_bot vss cparasitic c=20f
+XWcs2 cs2_bot vss cparasitic c=5f
+XWcs3 cs3_bot vss cparasitic c=2f
+XWsp sense_p vss cparasitic c=5f
+XWsn sense_n vss cparasitic c=5f
 .ends lr_frontend

@@ -1,11 +1,12 @@
 * lr_integrator switched-capacitor integrator
-.subckt lr_integrator vdd vss vbp vbn vmid in out hold holdb closed open rst rstb cint=1p nb=2
+.subckt lr_integrator vdd vss vbp vbn vsum vmid in out hold holdb closed open rst rstb cint=1p nb=2
 
-XAMP vdd vss vbp vbn in out hold holdb lr_amp nb={nb}
+XAMP vdd vss vbp vbn vsum in out hold holdb lr_amp nb={nb}
 
 * integrating capacitor, top plate on the summing node
 * one instance, because it sets no ratio
 XCINT in plate cap_cmim w={sqrt(cint/1.5e-15)*1u} l={sqrt(cint/1.5e-15)*1u}
+XWPLATE plate vss cparasitic c=2f
 
 * output switch
 * eight units wide, because one starves near vmid at slow_cold and sits inside the loop

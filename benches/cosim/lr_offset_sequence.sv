@@ -32,7 +32,6 @@ module lr_offset_sequence #(
         else        fall_bit <= ~fall_bit;
 
     wire slot0 = run & ~fall_bit &  rise_bit;
-    wire slot1 = run &  fall_bit &  rise_bit;
     wire slot2 = run &  fall_bit & ~rise_bit;
     wire slot3 = run & ~fall_bit & ~rise_bit;
 
@@ -101,14 +100,11 @@ module lr_offset_sequence #(
     wire int_reset = phi1 & (cycle == '0);
 
     // current modulator packets, one DEM state with diode A low, decoded as in lr_control
-    // Each select is held over the gap slot after its phase, and the drivers gate it with the phases.
-    wire first   = (slot0 | slot1) & started & ~done;
-    wire second  = (slot2 | slot3) & started & ~done;
     wire pos_ref = decision ^ half;
-    wire c2_low  = (first &  pos_ref) | (second & ~pos_ref);
-    wire c2_high = (second &  pos_ref) | (first & ~pos_ref);
-    wire sel_p   = (first & ~half) | (second &  half);
-    wire sel_n   = (second & ~half) | (first &  half);
+    wire c2_low  = (phi1 &  pos_ref) | (phi2 & ~pos_ref);
+    wire c2_high = (phi2 &  pos_ref) | (phi1 & ~pos_ref);
+    wire sel_p   = (phi1 & ~half) | (phi2 &  half);
+    wire sel_n   = (phi2 & ~half) | (phi1 &  half);
 
     // report each stage
     always @(posedge int_reset)

@@ -13,16 +13,16 @@ against the same reference, so that the shunt's temperature can be removed in ca
  sense_n ─┴─ hv switches ─ C_S1 ─┐                                         clk 500 kHz, rst_n, length
            diode A or B ─ C_S2 ─┼─ int1 ─ lr_backend: int2 ─ adder ─ lr_comparator ─ bs_i ─┐
        diode A, B or vss ─ C_S3 ─┘                                                          ├─ ramp-weighted sums
- lr_bias ─ vbp vbn vmid ────── lr_core (2 x 8 x 5 npn13G2, 9 PMOS units, DEM) ─ diode_a, diode_b │
+ lr_bias ─ vbp vbn vsum vmid ─ lr_core (2 x 8 x 5 npn13G2, 9 PMOS units, DEM) ─ diode_a, diode_b │
            diode A or B ─ C_S4, C_S5 ─ int1 ─ lr_backend: int2 ─ adder ─ comparator ─ bs_t ─┘
      phases, DEM and swap in the selects, chop, reset ◄── lr_control ── lr_drivers, lr_phases (kit cells)
 ```
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet. Each comes from one `signoff run` of
-`signoff/lector_rail.toml` on a clean clone (the run of `.ci/run` on commit 977606f), unless the row names another
-run.
+Every figure below is from the schematic, because the drawn front end does not pass LVS yet. Each comes from one
+`signoff run` of `signoff/lector_rail.toml` on a clean clone (the run of `.ci/run` on commit 977606f), unless the
+row names another run. The circuits and the convert deck have changed only in comments since that run.
 
 | Row of the specification | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -33,12 +33,16 @@ run.
 | DEM-averaged dV_BE error, worst of 20 seeds | 0.1 % | 0.0027 % | | | dvbe |
 | Bias settling after a 1 µs supply ramp | 100 µs | 3.8 µs | 6.1 µs | 1.9 µs | startup |
 | Integrator phase margin, worst loop | ≥ 60° | 74.4° | 73.8° | 73.2° | stability |
-| Leakage error at −36 A | 0.05 % | | | 1.99 % (missed) | leakage |
+| Leakage error at −36 A | 0.05 % | | | 1.99 % (missed, the bench before its rewrite) | leakage |
 | Control logic: unknown outputs after reset, bench failures | 0 | 0, 0 | | | logic |
 
-The row function_typical (mu_I at typical, ±36 A) is met. The residual offset has no figure in sign-off: one
-closed-loop run of the first circuit at typical without mismatch read 23.7 µV (`make offset`, see the design
-notes), and the row waits for the drawn front end.
+The row function_typical (mu_I at typical, ±36 A) is met. The offset and leakage benches on lr_frontend came
+after that run. They were run on the same circuits with `signoff sim signoff/lector_rail.toml BENCH --corner C`
+(schematic, no mismatch): the offset bench read 56.0 µV at slow_cold (limit 25 µV), and at typical and fast_hot,
+like the leakage bench at fast_hot, it stopped because int1 left its linear range. The ordering bench reads the
+bottom plates opening 110 to 171 ps before the summing-node switches at the end of phi1, and 15 to 17 ps before
+int2's sampling switch and 75 to 82 ps before the comparator's strobe at the end of phi2 (the three corners,
+schematic). The DEM selects move 295 to 303 ps after the last plate.
 
 | convert (schematic, same run) | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |
 |---|---|---|---|---|---|---|
@@ -80,8 +84,7 @@ slot 0, integrate in slot 2, and hold in the gaps. The second integrators integr
 slot 2, and the adder compares 2 (v1 − vmid) − (v2 − vmid) against vmid at the start of slot 3. A conversion
 is two halves of `length` cycles, and the integrators are reset at the start of each half. In the second half
 every packet into int1 is negated and the decision is inverted before it is applied, so the halves add and
-int1's residual offset cancels. While rst_n holds the logic, every integrator stays in auto-zero and reset, so
-that the first half starts from vmid.
+int1's residual offset cancels.
 
 mu_i is the sum over both halves of (2 bs_i − 1) weighted by M − n in cycle n of a half of M cycles, and mu_t
 the same sum of bs_t. Divide by M (M + 1) to get the bitstream means:
@@ -92,21 +95,20 @@ The reference sits near 105 mV with V_BE near 0.50 V at 27 °C, where the npn13G
 order drift. V_BE falls to 0.31 V at 125 °C, below the card's stated range of 0.65 to 0.96 V, so every figure
 that rests on V_BE relies on the model outside its stated range.
 
-The block interfaces are the subcircuits in `spice/`. `lr_bias` makes vbp and vbn (0.8 µA per unit at 27 °C)
-and vmid (about 0.57 V, the integrator output centre). Each amplifier holds its own summing node in auto-zero
-by connecting it to its output, where its PMOS diode sets the level (0.72 to 1.0 V over the corners). `lr_core`
+The block interfaces are the subcircuits in `spice/`. `lr_bias` makes vbp and vbn (0.8 µA per unit at 27 °C),
+vsum (about 0.3 V, the summing-node level) and vmid (about 0.55 V, the integrator output centre). `lr_core`
 brings out the two diodes, and the reference switches of both modulators sample them directly, so they carry
 no DC current and act as the Kelvin taps. The single unit feeds diode A, which is then the low diode, and the
-control logic folds the DEM swap into the reference selects. `lr_drivers` buffers every logic output and makes
-each complement once. It gates every bottom-plate select with an enable made from the hold phase and phi2, so
-that the plates open only after the summing-node switches, int2's sampling switch and the comparator's strobe,
-and it delays the DEM selects with kit delay cells. The logic holds each select over the gap slot after its
-phase and applies the DEM swap to the selects in slot 0, where the enable is low. `lr_phases` makes the
-auto-zero and output-switch phases that all four integrators share.
+control logic folds the DEM swap into the reference selects. `lr_drivers` buffers every logic output, makes
+each complement once, and delays the DEM selects with kit delay cells, so that the unit currents move only
+after the reference switches have opened. `lr_phases` makes the auto-zero and output-switch phases that all
+four integrators share.
 
 `lr_frontend` is drawn by `layout/frontend.py` (`make layout`, which writes `build/gds/lr_frontend.gds` and
 `doc/frontend_layout.png`). C_S1 to C_S3 form one common-centroid array of 67 units of 300 fF in an 11 × 11
-grid with a ring of dummies, and the input switches, the reference switches and int1 sit below it.
+grid with a ring of dummies, and the input switches, the reference switches and int1 sit below it. Its DRC is
+clean. Its LVS fails on the estimated wire loads that the schematic still holds (see the design notes), so the
+benches simulate the schematic front end.
 
 ![lr_frontend layout](doc/frontend_layout.png)
 
@@ -149,5 +151,10 @@ typical and slow_cold and about 76 at fast_hot (read from the process times duri
 12 CPU-minutes for one lr_top conversion and 200 CPU-minutes for the whole CI, so the CI does not fit a machine
 of 2 cores yet.
 
+The whole CI also runs `signoff run signoff/lr_frontend.toml`, the drawn front end's DRC, LVS, extraction and
+leakage row. The settings tried to cut the conversion's CPU time are in the design notes. The convert deck keeps
+the settings of the run above, because none of the faster ones was run at every corner on this circuit.
+
 Not built yet, and listed as pending: the real-number model's parameters from block simulations, the
-calibration, the OpenROAD flow, the drawn front end and its extraction.
+calibration, the OpenROAD flow, a leakage deck of the drawn front end alone, the front end without estimated
+wire loads, and the planted layout fault.

@@ -161,6 +161,30 @@ from 2.3 to 1.25 CPU-s per simulated µs before the charge tolerance above took 
 from ngspice's own time report in 140 µs to 400 µs copies of the convert deck run outside sign-off, one thread
 each, and the figures of the whole conversions from the sign-off run named in the README.
 
+**Held selects and amplifier-held summing nodes, set aside (design review R14, R15, R24).** The sections on
+edge ordering, the start-up stop with the extracted front end, the stray phi2, the amplifier-held summing node
+and the leakage with the new switch describe one combined change that was built and run in this landing and
+then taken out of the circuits, because its whole-circuit conversions missed mu_I. It is kept on the branch `held-select-ordering`.
+The circuits, the logic and the convert deck of this commit are those of commit 141bf98, whose `.ci/run` met
+mu_I at every corner. The change held each select over the gap slot and gated it with the phases, applied the
+DEM swap to the selects in slot 0, held the integrators in reset with the logic, let each amplifier hold its own
+summing node in auto-zero, dropped vsum and the front end's wire loads, and judged the front end extracted. In
+the `.ci/run` of that branch (commit 0654bf0, stopped after the conversions, extracted front end):
+
+| convert | typical +36 A | typical −36 A | fast_hot +36 A | fast_hot −36 A | fast_hot 0 A |
+|---|---|---|---|---|---|
+| mu_I error | 0.0052 | 0.0268 (missed) | 0.0025 | 0.0162 (missed) | 0.0086 |
+| mu_I of the first and second half | 0.594, 0.391 | −0.375, −0.578 | 0.844, 0.547 | −0.531, −0.828 | 0.156, −0.141 |
+| mu_T error | 0.0095 | 0.0066 | 0.0097 | 0.0186 | 0.0134 |
+
+The halves lie 0.10 to 0.15 apart, against 0.05 to 0.08 on the circuit of commit 977606f, so int1 carried about
+twice its former offset in each chop state and chopping left more of it. The cause was not isolated. One
+suspect is the order of the plates against int1's output switch, which the ordering bench does not time: with
+the enable, the phi1 plates open about 0.2 ns before the output switch closes, where before they opened half a
+nanosecond earlier. The other is the new summing-node switch, a PMOS whose injection lands on the summing node
+when auto-zero ends. The 0 A run is a separate `signoff sim ... convert --corner fast_hot --at shunt_amps=0`.
+mu_T spread by 0.009 across the three fast_hot currents, against 0.002 in design review R17.
+
 **Edge ordering (design review R14).** The ordering bench (`signoff sim signoff/lector_rail.toml ordering
 --corner C`) runs ten cycles of lr_top under the co-simulated logic and times the driver outputs at vdd/2 at every
 time point. On the first circuit every bottom-plate select fell with its phase, two gate delays after the clock
@@ -168,8 +192,8 @@ edge, while the hold phase of the summing-node and gate switches fell four delay
 therefore opened first at the end of phi1 (by 110 to 171 ps), and at the end of phi2 they opened before int2's
 sampling switch and before the comparator's strobe.
 
-The drivers now gate every select with an enable made from the complements of hold and phi2 (one nand2_2), and
-the logic holds each select over the gap slot that follows its phase. A select can then open only through the
+On the branch, the drivers gate every select with an enable made from the complements of hold and phi2 (one
+nand2_2), and the logic holds each select over the gap slot that follows its phase. A select can then open only through the
 enable, which comes a stage after the phase it follows. The logic also applies the DEM swap to the selects at
 the start of slot 0, where the enable is low. Before, the swap changed the selects on the same edge that ends
 phi2, and a select that rose there would have pulsed its switch for the few gate delays before the enable fell,
@@ -181,7 +205,7 @@ the phases in the same way. lr_top has 444 MOS instead of 416, and 442 after the
 | phi1: hold opens before the first plate | 206 | 276 | 167 | −138 |
 | phi2: int2 and adder sampling switch before the first plate | 244 | 319 | 195 | −17 |
 | phi2: comparator strobe before the first plate | 212 | 290 | 149 | −75 |
-| phi2: last plate before the first DEM select | −45 | −149 | 29 | 344 |
+| phi2: last plate before the first DEM select | −45 | −149 | 29 | 295 |
 
 The figures come from `signoff sim signoff/lector_rail.toml ordering --corner C` on the extracted front end
 (commit 0654bf0), the last column from the first circuit on the schematic. On the schematic front end the last
@@ -208,15 +232,17 @@ R12. Runs of 60 µs of the convert deck at the three corners and both currents g
 A ramp of many pieces puts a breakpoint every 0.1 µs, and ngspice restarts its step small after each one, so
 the power-up is taken in steps of a few nanoseconds and the rest of the run is not touched. On 4 µs copies of the
 stopping slow_cold deck, this ramp and a maximum step of 20 ns or 100 ns each passed the point where the plain
-ramp stopped. The convert and ordering decks now use the ramp of 50 pieces.
+ramp stopped. The branch's convert and ordering decks use the ramp of 50 pieces.
 
 **Stray phi2 before the first reset.** After reset release, lr_control made a phi2 in the partial first cycle,
 before the first slot 0. It integrated onto the unreset int1 and drove it to 1.1 V, and the reset in the first
 slot 0 then pulled C_int1's plate from there to vmid. That charge went into vmid, which rose by 0.27 V and came
 back over about 1.5 µs, so int1 was reset to the wrong level and began the first half 0.35 V from vmid. The
 ramp weighting counts these first cycles most, and mu_I erred by 0.038 to 0.051 at typical and fast_hot in that
-run (schematic, before the fix). phi2 and the second packet window now wait for the first slot 0, and the logic
-holds every integrator in auto-zero and reset while it is itself held in reset, so int1 starts at vmid.
+run (schematic, before the fix). On the branch, phi2 and the second packet window wait for the first slot 0, and the
+logic holds every integrator in auto-zero and reset while it is itself held in reset, so int1 starts at vmid.
+The logic of this commit still makes the stray phi2. Its conversions in the `.ci/run` of commit 977606f met
+mu_I, and the fix waits for the next change of the logic, because any change re-rolls the decisions of a run.
 
 **Gain bench read settling, not gain (design review R16).** The ramp bench read vmid − 0.2 V only 0.25 µs after
 the 1.7 µA ramp reversed, while the loop still settled, and read every level with the ramp current through the
@@ -247,7 +273,7 @@ These runs were made on the amplifier before the integrators shared their phase 
 typical corner was run again: amp_gain 59.96 / 61.42 / 62.51 dB, stability 74.4°, settling 4.1e-4 and autozero
 72.3 / 54.1 / 1.78 mV. The summing node still does not settle in phi1 (design review R15, open).
 
-**Each amplifier holds its own summing node (design review R15, partly met).** In auto-zero, XSIN now connects
+**Each amplifier holds its own summing node (design review R15, on the branch).** In auto-zero, XSIN connects
 the summing node to the amplifier's own output, where the PMOS diode holds it at about 1/gm. The shared vsum
 diode and its 2.4 pF are gone from lr_bias, which saves 0.43 µA (bias bench at typical: 3.15 µA against
 3.57 µA). The net vsum is no longer driven, but it stays in the port lists of lr_bias, lr_frontend, lr_adc_i,
@@ -301,12 +327,13 @@ but it leaks about 99 pA at fast_hot and takes int1 settling to 1.15e-3 there. N
 budget takes at least twice int1's amplifier current and a stiffer replica, which the supply budget has room for
 but which was not tried in the whole circuit.
 
-**Leakage with the new switch.** The leakage bench at fast_hot reads 2.07 % (hold 64.0 µV, integration
+**Leakage with the new switch (on the branch).** The leakage bench at fast_hot reads 2.07 % (hold 64.0 µV, integration
 −129.5 µV referred to the input), against 1.99 % (64.0 µV, −121.7 µV) before this change, both against a limit
 of 0.05 %. Most of it was there before and comes from the floating plate and the stored gates. XSIN adds about
 8 µV.
 
-**Gain at 125 °C (design review R16, open).** The amplifier is unchanged, and its gain still misses 60 dB for int1
+**Gain at 125 °C (design review R16, open).** These runs used the branch's amplifier, whose only change is the
+summing-node switch. The amplifier is otherwise unchanged, and its gain still misses 60 dB for int1
 at 125 °C. In the integrating phase at fast_hot, the input NMOS has a gm/gds of 18 and its cascode 31, while the
 PMOS cascode has 237, so the NMOS side sets the output resistance. The split-gate capacitors pass only about two
 thirds of the summing node's swing to the gates (doubling both raised the gain by 1.6 dB). Trials on copies of the
@@ -367,10 +394,13 @@ at typical (the short ones 60 µs or 150 µs long, with other runs sharing the m
 | bypass = 1 | +8 % | no gain |
 | reltol = 2e-3, chgtol = 1e-16 | −38 % (150 µs) | whole conversions at typical: 29 CPU-min each, mu_I error 0.0027 (+36 A) and 0.0073 (−36 A), mu_T error 0.0055 and 0.0085 |
 
-The last variant is now the convert deck's setting. Its mu_I figures are within 0.0003 of the run of commit
-977606f. mu_T moved by 0.002, which is less than one decision early in a half can move a ramp-weighted mean
-(up to 2/M = 0.016). A larger xtrtol gives the step room to grow across a latch transition again, and the stops
-return. One conversion still takes more than twice the budget of 12 CPU-minutes.
+The last variant took the convert deck of the branch above, and on the circuit of commit 141bf98 its mu_I
+figures at typical were within 0.0003 of the run of commit 977606f. mu_T moved by 0.002, which is less than one
+decision early in a half can move a ramp-weighted mean (up to 2/M = 0.016). It was not run at slow_cold and
+fast_hot on that circuit, where mu_I at −36 A stood within 0.0023 of its limit, so this commit keeps the convert
+deck of commit 141bf98 with reltol at its default. A larger xtrtol gives the step room to grow across a latch
+transition again, and the stops return. One conversion still takes about seven times the budget of 12
+CPU-minutes.
 
 ## Mismatch runs
 
@@ -413,20 +443,21 @@ on Metal4 at the block's left edge.
 | Check | Result | Run |
 |---|---|---|
 | drc (kit deck with its extra rules, no density, no antenna) | clean | signoff/lr_frontend.toml |
-| lvs against spice/ | match | signoff/lr_frontend.toml, after the changes below |
-| pex (capacitance only) | 1566 fF of wiring | first cut, before the summing-node switch changed |
+| lvs against the committed spice/ | fails: ideal wire loads in the schematic | signoff/lr_frontend.toml |
+| lvs on the branch below, without wire loads | match | signoff/lr_frontend.toml on that branch |
+| pex (capacitance only) | 1566 fF of wiring | a copy of the schematics without wire loads |
 
-The first LVS failed on the schematic's estimated wire loads (XWsum, XWcs1, XWcs2, XWcs3, XWsp, XWsn in
-lr_frontend and XWPLATE in lr_integrator), because they are ideal capacitors. They are gone, since the
-extraction now gives the drawn block its wiring, and the integrators that are not drawn lost only the 2 fF on
-their plates. The summing-node switch of lr_amp later became a PMOS to the amplifier's output, and the script's
-`AMPLIFIER` list followed it. `signoff run signoff/lr_frontend.toml --only drc,lvs` then passed both checks on
-the committed schematics.
+LVS fails on the committed schematics, because they hold estimated wire loads (XWsum, XWcs1, XWcs2, XWcs3, XWsp
+and XWsn in lr_frontend and XWPLATE in lr_integrator), which are ideal capacitors. On the branch
+`held-select-ordering`, where the wire loads are gone and the summing-node switch is a PMOS to the amplifier's
+output, the script drew that switch and `signoff run signoff/lr_frontend.toml --only drc,lvs` passed both checks.
+The wire loads can leave the drawn block only together with the step to judge it
+extracted in `signoff/lector_rail.toml`, and on that branch the whole-circuit start-up at slow_cold then needed
+the stepped supply ramp described above.
 
-`signoff/lector_rail.toml` gives lr_frontend the same layout, so every bench there, the whole-circuit ones too,
-simulates the extracted front end. The leakage row of `signoff/lr_frontend.toml` is still not measured, because
-kind analog accepts only drawn cells in its benches, and the leakage bench takes lr_bias, lr_core and lr_phases
-as schematics. It needs a deck of the block alone, with its levels and diodes from bench sources.
+The leakage row of `signoff/lr_frontend.toml` is not measured, because kind analog accepts only drawn cells in
+its benches, and the leakage bench takes lr_bias, lr_core and lr_phases as schematics. It needs a deck of the
+block alone, with its levels and diodes from bench sources.
 
 **Summing-node coupling.** The extracted netlist of that run couples the summing node to each bottom plate by
 1.73 fF per C_S1 unit, 1.96 fF per C_S2 unit and 2.29 fF for C_S3 (0.58, 0.65 and 0.76 % of a unit), which
