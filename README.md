@@ -38,7 +38,7 @@ row names another run. The circuits and the convert deck have changed only in co
 
 The row function_typical (mu_I at typical, ±36 A) is met. The offset and leakage benches on lr_frontend came
 after that run. They were run on the same circuits with `signoff sim signoff/lector_rail.toml BENCH --corner C`
-(schematic, no mismatch): the offset bench read 56.0 µV at slow_cold (limit 25 µV), and at typical and fast_hot,
+(schematic): the offset bench read 56.0 µV at slow_cold without mismatch and 44 to 73 µV over nine seeds (limit 25 µV; a tenth stopped with a timestep too small in the supply ramp), and at typical and fast_hot,
 like the leakage bench at fast_hot, it stopped because int1 left its linear range. The ordering bench reads the
 bottom plates opening 110 to 171 ps before the summing-node switches at the end of phi1, and 15 to 17 ps before
 int2's sampling switch and 75 to 82 ps before the comparator's strobe at the end of phi2 (the three corners,
