@@ -63,29 +63,29 @@ signoff: cosim build/gds/lr_frontend.gds
 	exit $$status
 
 # one conversion at the typical corner, with its plot
-tran: cosim build/gds/lr_frontend.gds
+tran: cosim
 	signoff sim $(CONFIG) convert --corner typical --at shunt_amps=36
 	$(PYTHON) -m lector_rail.plot build/signoff/lector_rail.sim.convert/spec/convert/typical_shunt_amps_36.0/convert.txt doc/convert_typical.png
 
 # offset of the front end at the typical corner, two seeds
-offset: cosim build/gds/lr_frontend.gds
+offset: cosim
 	signoff sim $(CONFIG) offset --corner typical --samples 2 -j 2
 
 # known answers of the offset bench at the typical corner, at its own gain and at a lower one
 # The two chop sources hold int1 in its range while the front end's own offset in each chop state is large.
 OFFSET_CHOP_UV ?= 0
 OFFSET_LOADED_CHOP_UV ?= 0
-offset-known: cosim build/gds/lr_frontend.gds
+offset-known: cosim
 	OFFSET_CHOP_UV=$(OFFSET_CHOP_UV) OFFSET_LOADED_CHOP_UV=$(OFFSET_LOADED_CHOP_UV) \
 	$(PYTHON) -m pytest -v -s tests/bench_offset_known.py
 
 # closed-loop offset of the whole current modulator, one conversion at the typical corner without mismatch
-offset-closed-loop: cosim build/gds/lr_frontend.gds
+offset-closed-loop: cosim
 	printf 'include = "signoff/lector_rail.toml"\n\n[[bench]]\nname = "offset_closed_loop"\ndeck = "benches/offset_closed_loop.sp"\npost = "python3 -m lector_rail.offset --closed-loop --cycles 128 $$SIGNOFF_DIR/offset.txt"\nminutes = 90\n' > build/offset_closed_loop.toml
 	signoff sim build/offset_closed_loop.toml offset_closed_loop --corner typical --samples 0
 
 # switch leakage at -36 A, fast_hot
-leakage: cosim build/gds/lr_frontend.gds
+leakage: cosim
 	signoff sim $(CONFIG) leakage --corner fast_hot
 
 clean:
@@ -93,7 +93,7 @@ clean:
 
 # mismatch rows at more seeds than CI runs, recorded in doc/mismatch.md with their failures
 MC := build/mc
-mc: cosim build/gds/lr_frontend.gds
+mc: cosim
 	mkdir -p $(MC)
 	-signoff sim $(CONFIG) dvbe --samples 100 -j 8 --out $(MC)/dvbe
 	-signoff sim $(CONFIG) offset --samples 30 --corner typical,slow_cold,fast_hot -j 8 --out $(MC)/offset
