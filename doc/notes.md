@@ -164,8 +164,8 @@ each, and the figures of the whole conversions from the sign-off run named in th
 **Held selects and amplifier-held summing nodes, set aside (design review R14, R15, R24).** The sections on
 edge ordering, the start-up stop with the extracted front end, the stray phi2, the amplifier-held summing node
 and the leakage with the new switch describe one combined change that was built and run in this landing and
-then taken out of the circuits, because its whole-circuit conversions missed mu_I. It is kept on the branch `held-select-ordering`.
-The circuits, the logic and the convert deck of this commit are those of commit 141bf98, whose `.ci/run` met
+then taken out of the circuits, because its whole-circuit conversions missed mu_I. It is kept on the branch
+`held-select-ordering`, whose head is commit 63c546e of this history. The circuits, the logic and the convert deck of this commit are those of commit 141bf98, whose `.ci/run` met
 mu_I at every corner. The change held each select over the gap slot and gated it with the phases, applied the
 DEM swap to the selects in slot 0, held the integrators in reset with the logic, let each amplifier hold its own
 summing node in auto-zero, dropped vsum and the front end's wire loads, and judged the front end extracted. In
