@@ -238,8 +238,9 @@ ramp stopped. The branch's convert and ordering decks use the ramp of 50 pieces.
 before the first slot 0. It integrated onto the unreset int1 and drove it to 1.1 V, and the reset in the first
 slot 0 then pulled C_int1's plate from there to vmid. That charge went into vmid, which rose by 0.27 V and came
 back over about 1.5 µs, so int1 was reset to the wrong level and began the first half 0.35 V from vmid. The
-ramp weighting counts these first cycles most, and mu_I erred by 0.038 to 0.051 at typical and fast_hot in that
-run (schematic, before the fix). On the branch, phi2 and the second packet window wait for the first slot 0, and the
+ramp weighting counts these first cycles most, and mu_I erred by 0.038 to 0.051 at typical and fast_hot at ±36 A
+in that run, which was `signoff sim signoff/lector_rail.toml convert` at both corners on a scratch copy of the
+branch before this fix, with the helper's first summing-node switch and the schematic front end. On the branch, phi2 and the second packet window wait for the first slot 0, and the
 logic holds every integrator in auto-zero and reset while it is itself held in reset, so int1 starts at vmid.
 The logic of this commit still makes the stray phi2. Its conversions in the `.ci/run` of commit 977606f met
 mu_I, and the fix waits for the next change of the logic, because any change re-rolls the decisions of a run.
