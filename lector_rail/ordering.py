@@ -65,6 +65,11 @@ def pair_margins(time, waves, vdd):
         if hold_open is not None and plates:
             record("phi1_hold_before_plates", min(plates) - hold_open)
 
+        # int1's output switch closes only after the last plate has opened
+        output_closes = first_in(crossings(time, waves["closed"], level, +1), start, start + WINDOW)
+        if output_closes is not None and plates:
+            record("phi1_plates_before_output", output_closes - max(plates))
+
     # end of phi2: int2 and the adder sample int1, and the comparator strobes, before the bottom plates move it
     for phi2_end in crossings(time, waves["phi2"], level, -1):
         start = phi2_end - WINDOW / 2
@@ -93,7 +98,7 @@ def main(argv=None):
     print(f"reading {args.waves}", flush=True)
     time, waves = read_drivers(args.waves)
     margins = pair_margins(time, waves, args.vdd)
-    expected = ("phi1_hold_before_plates", "phi2_sample_before_plates", "phi2_strobe_before_plates",
+    expected = ("phi1_hold_before_plates", "phi1_plates_before_output", "phi2_sample_before_plates", "phi2_strobe_before_plates",
                 "phi2_plates_before_dem")
     missing = [pair for pair in expected if pair not in margins]
     if missing:
