@@ -36,6 +36,11 @@ def ideal_mu_t(vbe, dvbe):
     return CS4_UNITS * dvbe / (CS4_UNITS * dvbe + CS5_UNITS * vbe)
 
 
+def input_referred(mu, vbe, dvbe):
+    """Shunt voltage that reads as mu, the inverse of ideal_mu_i."""
+    return mu * (CS2_UNITS * dvbe + CS3_UNITS * vbe) / CS1_UNITS
+
+
 def read_samples(path, columns=COLUMNS):
     """Read wrdata output: a time column before every vector, as ngspice writes it."""
     if not os.path.exists(path):
@@ -138,6 +143,9 @@ def analyse(time, signals, vdd, amps, temp, cycles):
         "mu_t_signed_error": mu_t - ideal_t,
         "half1_mean_i": first_i,
         "half2_mean_i": second_i,
+        # int1's offset in each chop state, and what chopping leaves of the error, at the input
+        "state_offset_i_uv": 1e6 * input_referred((first_i - second_i) / 2, vbe, dvbe),
+        "chopped_residual_i_uv": 1e6 * input_referred(mu_i - ideal_i, vbe, dvbe),
         "half1_mean_t": first_t,
         "half2_mean_t": second_t,
         "vbe_v": vbe,

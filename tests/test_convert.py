@@ -109,6 +109,18 @@ def test_error_is_against_this_runs_reference(tmp_path):
     assert figures["mu_i_error"] == pytest.approx(abs(figures["mu_i"] - expected))
 
 
+def test_state_offset_and_residual_are_referred_to_the_input(tmp_path):
+    # halves of mu 0.5 and 0: each state is off by 0.25, which is 0.25 x V_Ref x 10/56 at the input
+    first, second = [1, 1, 1, 0] * 2, [1, 0] * 4
+    figures = convert.analyse(*convert.read_samples(write(tmp_path, record(first + second, first + second,
+                                                                           vbe=0.5, dvbe=0.05))),
+                              VDD, 36, 27, CYCLES)
+    assert figures["state_offset_i_uv"] == pytest.approx(1e6 * 0.25 * 0.1 * 10 / 56, rel=1e-6)
+    assert figures["chopped_residual_i_uv"] == pytest.approx(
+        1e6 * (figures["mu_i"] - figures["mu_i_ideal"]) * 0.1 * 10 / 56, rel=1e-6)
+    assert convert.input_referred(convert.ideal_mu_i(9.36e-3, 0.5, 0.05), 0.5, 0.05) == pytest.approx(9.36e-3)
+
+
 def test_reference_follows_the_swap(tmp_path):
     # the low diode is B in every other cycle; read from a fixed diode, dV_BE would average to zero
     bits = [1, 1, 0, 1, 1, 0, 1, 1] * 2
