@@ -292,6 +292,9 @@ integrator without sampling capacitors, which gives the settled level. `sum_erro
 phi1 ends, `sum_end_error_mv` 10 ns before, and `sum_drift_mv` is the move between them. The settling bench
 also starts in auto-zero, so that int1 begins its steps near vmid.
 
+The runs below were made on the branch, with its amplifier. The figures of the committed circuits at the
+crossings are in `doc/crossings.md`.
+
 | Run (schematic) | summing node level | autozero error / at end / drift (mV) | settling, int1 error at 1 µs | stability, worst / int1 phase margin |
 |---|---|---|---|---|
 | typical | 0.843 V | 1.24 / 0.90 / 0.34 | 4.0e-4 | 74.4° / 99.0° |
@@ -443,24 +446,43 @@ on Metal4 at the block's left edge.
 
 | Check | Result | Run |
 |---|---|---|
-| drc (kit deck with its extra rules, no density, no antenna) | clean | signoff/lr_frontend.toml |
-| lvs against the committed spice/ | fails: ideal wire loads in the schematic | signoff/lr_frontend.toml |
-| lvs on the branch below, without wire loads | match | signoff/lr_frontend.toml on that branch |
-| pex (capacitance only) | 1566 fF of wiring | a copy of the schematics without wire loads |
+| drc (kit deck with its extra rules, no density, no antenna) | clean | commit d860524 |
+| lvs against the committed spice/ | match | commit d860524 |
+| pex (capacitance only) | 293 fF on the summing node, 475 fF on C_S1's bottom plate | commit d860524 |
 
-LVS fails on the committed schematics, because they hold estimated wire loads (XWsum, XWcs1, XWcs2, XWcs3, XWsp
-and XWsn in lr_frontend and XWPLATE in lr_integrator), which are ideal capacitors. On the branch
-`held-select-ordering`, where the wire loads are gone and the summing-node switch is a PMOS to the amplifier's
-output, the script drew that switch and `signoff run signoff/lr_frontend.toml --only drc,lvs` passed both checks.
-The wire loads can leave the drawn block only together with the step to judge it
-extracted in `signoff/lector_rail.toml`, and on that branch the whole-circuit start-up at slow_cold then needed
-the stepped supply ramp described above.
+The schematics held estimated wire loads (XWsum, XWcs1, XWcs2, XWcs3, XWsp and XWsn in lr_frontend and XWPLATE
+in lr_integrator), which are ideal capacitors that LVS refuses. They are gone, and `signoff/lector_rail.toml`
+takes lr_frontend from its layout, so every bench of the whole circuit and of the front end (convert, ordering,
+offset, leakage) runs on the extracted capacitance. Only the levels outside the front end keep their wire loads.
+With the extracted front end, the slow_cold conversion stopped at 1.8238 µs of the plain supply ramp, as on
+the branch described above, so every deck of the whole circuit or of the front end now ramps the supply in 50
+pieces.
 
-The leakage row of `signoff/lr_frontend.toml` is not measured, because kind analog accepts only drawn cells in
-its benches, and the leakage bench takes lr_bias, lr_core and lr_phases as schematics. It needs a deck of the
-block alone, with its levels and diodes from bench sources.
+**Planted layout fault.** `tests/faults/layout_cs1_unit_on_cs2_track.patch` moves the bottom-plate vias of the
+C_S1 unit at row 5, column 7 of the array onto C_S2's track, which runs under that unit, so C_S1 has 55 units
+and C_S2 has 11. `signoff run signoff/lr_frontend.toml --only faults` reports it caught by LVS (the merged C_S1
+and C_S2 areas differ from the schematic). The fault is bound to lvs and not to the leakage row, for two
+reasons. The leakage row gives no figure on the clean block yet, and under a layout fault a deck may probe only
+nets labelled in the top cell, which the summing node, the held plate and C_S1's bottom plate are not.
 
-**Summing-node coupling.** The extracted netlist of that run couples the summing node to each bottom plate by
+**Leakage row of the drawn block alone.** A configuration of kind analog accepts only drawn cells in its
+benches, so `signoff/lr_frontend.toml` runs `benches/frontend_leakage.sp`, where lr_frontend is the only
+project cell. Its levels (vbp, vbn, vsum, vmid) are ideal sources, and each diode is a source behind its
+small-signal resistance in DEM state 0, all at the fast_hot values of the bias bench. The phase cells and the
+drivers are the kit cells of lr_phases and lr_drivers, and int2's sampling capacitor and switches are kit
+devices. In `signoff sim signoff/lr_frontend.toml leakage --corner fast_hot` on commit d860524 (extracted, about
+2.3 CPU-min) the summing node ended every φ1 within 0.02 mV of vsum, but int1 still left its range (0.450 V
+from vmid), so the row has no figure. int1 rose by 6.8 and 5.1 mV a cycle in the two chop states. Once
+auto-zero opened, the summing node stood about 1.7 mV above vsum for the rest of the cycle, and that step across
+about 20 pF of sampling capacitors puts about 6 mV a cycle into C_int1. A fit of the summing node against int1
+splits the step into about 1.0 mV from the amplifier's finite gain (about 52 dB there) across the 0.44 V between
+its auto-zero output (0.996 V) and vmid, and 0.5 to 0.7 mV of switch charge when auto-zero ends. That is about
+2.4 mV in each chop state referred to the input, against the 0.3 mV of the plan. Read again with the range check
+lifted (a diagnostic, not a figure), the run gave 2.56 %, and its input path alone 9.6 µV against 4.68 µV.
+So the stiff level settles the summing node as design review R15 asks, and what remains is the amplifier's own
+offset in each state, which needs its auto-zero output level near vmid, more gain (R16), or both.
+
+**Summing-node coupling.** The extracted netlist of commit d860524 couples the summing node to each bottom plate by
 1.73 fF per C_S1 unit, 1.96 fF per C_S2 unit and 2.29 fF for C_S3 (0.58, 0.65 and 0.76 % of a unit), which
 shifts C_S3/C_S2 by +0.11 % and C_S1/C_S2 by −0.08 %. From the geometry it comes where the top-plate joins
 cross the bottom plates' rims and where the row tracks pass between units, but this split was not extracted
