@@ -105,7 +105,7 @@ says what has been run on the circuits so far, and nothing more.
      - lr_bias generates vmid (about 0.55 V). Integrators reset their output plate to vmid, int2 samples against
        vmid and the comparators compare the adder against vmid.
      - bias bench prints vmid at each corner. Convert prints the integrator swings about vmid.
-     - Fixed in the plan and the circuits. vmid at the crossing corners is not run yet.
+     - Fixed in the plan and the circuits. vmid reads 0.518 to 0.614 V at the four crossings (``doc/crossings.md``, schematic).
    * - R12
      - The whole-circuit transient stops with a timestep too small a few ns after clock edges at typical and slow_cold.
      - blocker
@@ -123,19 +123,19 @@ says what has been run on the circuits so far, and nothing more.
      - serious
      - The DEM selects pass through a kit delay cell. Selects held over the gap slot and gated by the phases ordered the other pairs, but were set aside with R15's change (design notes, branch held-select-ordering).
      - The ordering bench prints the margin of each ordered pair.
-     - Open: the ordering bench reads the plates opening 138 ps before the hold phase at the end of phi1, and 17 ps before int2's sampling switch and 75 ps before the strobe at the end of phi2, at typical (schematic).
+     - Open: with the extracted front end the ordering bench reads the plates opening 270 ps before the hold phase at the end of phi1, and 17 ps before int2's sampling switch and 76 ps before the strobe at the end of phi2, at typical (commit d860524). The same three pairs are negative at the crossings. It now also prints the order of the last plate against int1's output switch.
    * - R15
      - The summing node cannot settle in phi1 from a shared 91 kOhm level.
      - serious
      - Tried: each amplifier holding its own summing node in auto-zero (error 0.68 to 2.92 mV instead of 54 mV). Together with R14's change it doubled int1's offset in each chop state, and mu_I missed at -36 A, so it was set aside.
      - autozero bench at every corner and crossing; offset bench per state.
-     - Open: autozero reads 54 mV of error and 1.8 mV of drift in the last 100 ns at typical.
+     - Open: autozero reads 48.4 mV of error and 1.55 mV of drift in the last 100 ns at typical, and 10 to 58 mV at the crossings (commit d860524). With the level from an ideal source (the front end's leakage deck) the summing node ends phi1 within 0.02 mV, and what remains is the amplifier's own offset of about 2.4 mV in each chop state (design notes).
    * - R16
      - An amplifier gain of 42 to 46 dB makes int1 leak 2.7 % a cycle.
      - serious
      - Cascodes on both sides of lr_amp. The gain bench reads each level at rest.
      - amp_gain at every corner and crossing; a test of the ideal loop with leak.
-     - In part: int1 60.0 to 65.8 dB at typical and slow_cold, 55.9 to 58.6 dB at 125 C; int2 at least 51.8 dB. ``tests/test_modulator.py`` pins the leak's share of the error of the ideal loop: 7.3e-4 at mu = 0.69 for 60 dB, within 2e-3.
+     - In part: int1 60.0 to 65.8 dB at typical and slow_cold, 55.5 to 59.0 dB at 125 C and its crossings; int2 at least 51.8 dB at the corners but 49.2 and 49.8 dB at ff, 125 C with wcs passives (``doc/crossings.md``). ``tests/test_modulator.py`` pins the leak's share of the error of the ideal loop: 7.3e-4 at mu = 0.69 for 60 dB, within 2e-3.
    * - R17
      - ADC_T reads differently with ADC_I's input through the shared vsum.
      - serious
