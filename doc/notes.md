@@ -446,32 +446,37 @@ on Metal4 at the block's left edge.
 
 | Check | Result | Run |
 |---|---|---|
-| drc (kit deck with its extra rules, no density, no antenna) | clean | commit d860524 |
-| lvs against the committed spice/ | match | commit d860524 |
+| drc (kit deck with its extra rules, no density, no antenna) | clean | commits d860524 and c72d652 |
+| lvs against spice/ without the wire loads | match | commit d860524 |
+| lvs against the committed spice/ | fails on the wire loads | commit c72d652 |
 | pex (capacitance only) | 293 fF on the summing node, 475 fF on C_S1's bottom plate | commit d860524 |
 
-The schematics held estimated wire loads (XWsum, XWcs1, XWcs2, XWcs3, XWsp and XWsn in lr_frontend and XWPLATE
-in lr_integrator), which are ideal capacitors that LVS refuses. They are gone, and `signoff/lector_rail.toml`
-takes lr_frontend from its layout, so every bench of the whole circuit and of the front end (convert, ordering,
-offset, leakage) runs on the extracted capacitance. Only the levels outside the front end keep their wire loads.
-With the extracted front end, the slow_cold conversion stopped at 1.8238 µs of the plain supply ramp, as on
-the branch described above, so every deck of the whole circuit or of the front end now ramps the supply in 50
-pieces.
+The schematics hold estimated wire loads (XWsum, XWcs1, XWcs2, XWcs3, XWsp and XWsn in lr_frontend and XWPLATE
+in lr_integrator), which are ideal capacitors that LVS refuses. Commit d860524 removed them and let
+`signoff/lector_rail.toml` take lr_frontend from its layout, so that every bench of the whole circuit and of the
+front end ran on the extracted capacitance, and LVS then matched. The whole circuit on the extracted front end
+missed mu_I (see "Whole circuit on the extracted front end" below), so the wire loads and the schematic front
+end are back in the committed circuits, and LVS fails on them until the layout is mended. With the extracted
+front end, the slow_cold conversion also stopped at 1.8238 µs of the plain supply ramp, as on the branch
+described above. The ordering, offset and leakage decks therefore ramp the supply in 50 pieces. The convert deck
+keeps its plain ramp, because its conversions were validated with it.
 
-**Planted layout fault.** `tests/faults/layout_cs1_unit_on_cs2_track.patch` moves the bottom-plate vias of the
-C_S1 unit at row 5, column 7 of the array onto C_S2's track, which runs under that unit, so C_S1 has 55 units
-and C_S2 has 11. `signoff run signoff/lr_frontend.toml --only faults` reports it caught by LVS (the merged C_S1
-and C_S2 areas differ from the schematic). The fault is bound to lvs and not to the leakage row, for two
-reasons. The leakage row gives no figure on the clean block yet, and under a layout fault a deck may probe only
-nets labelled in the top cell, which the summing node, the held plate and C_S1's bottom plate are not.
+**Planted layout fault (on the branch).** `tests/faults/layout_cs1_unit_on_cs2_track.patch` on the branch
+`extracted-frontend` moves the bottom-plate vias of the C_S1 unit at row 5, column 7 of the array onto C_S2's
+track, which runs under that unit, so C_S1 has 55 units and C_S2 has 11. On that branch `signoff run
+signoff/lr_frontend.toml --only faults` reported it caught by LVS (the merged C_S1 and C_S2 areas differ from
+the schematic). A fault must turn a passing item into a failing one, so it lands with the LVS match. It is bound
+to lvs and not to the leakage row, because the leakage row gives no figure on the clean block yet, and under a
+layout fault a deck may probe only nets labelled in the top cell, which the summing node, the held plate and
+C_S1's bottom plate are not.
 
 **Leakage row of the drawn block alone.** A configuration of kind analog accepts only drawn cells in its
 benches, so `signoff/lr_frontend.toml` runs `benches/frontend_leakage.sp`, where lr_frontend is the only
 project cell. Its levels (vbp, vbn, vsum, vmid) are ideal sources, and each diode is a source behind its
 small-signal resistance in DEM state 0, all at the fast_hot values of the bias bench. The phase cells and the
 drivers are the kit cells of lr_phases and lr_drivers, and int2's sampling capacitor and switches are kit
-devices. In `signoff sim signoff/lr_frontend.toml leakage --corner fast_hot` on commit d860524 (extracted, about
-2.3 CPU-min) the summing node ended every φ1 within 0.02 mV of vsum, but int1 still left its range (0.450 V
+devices. In `signoff sim signoff/lr_frontend.toml leakage --corner fast_hot` on commit d860524 (extracted without
+wire loads, about 2.3 CPU-min) the summing node ended every φ1 within 0.02 mV of vsum, but int1 still left its range (0.450 V
 from vmid), so the row has no figure. int1 rose by 6.8 and 5.1 mV a cycle in the two chop states. Once
 auto-zero opened, the summing node stood about 1.7 mV above vsum for the rest of the cycle, and that step across
 about 20 pF of sampling capacitors puts about 6 mV a cycle into C_int1. A fit of the summing node against int1
@@ -563,3 +568,52 @@ the range check off, it gives 0.10 % (9.6 µV), made of −4.0 µV from the inpu
 int1's drift and the held plate. These two terms are as large as the leakage of an off output switch with
 0.44 V across it at 125 °C, and they move with int1's level, so the figure does not stand until int1 stays in
 range.
+
+## Whole circuit on the extracted front end (set aside)
+
+Two candidates were converted with `signoff sim signoff/lector_rail.toml convert --corner
+typical,slow_cold,fast_hot --at shunt_amps=-36.0,36.0` on scratch worktrees. The first was the front end
+extracted without its wire loads and the supply ramp in 50 pieces (commit 49ee67f). The second added a core unit
+current of 1.5 µA to it (branch `unit-current`, commit 6ae95cf, below). The two sets, a 0 A run and the crossing
+runs shared the 8 cores, so each conversion got about two thirds of a core. signoff's time-out of 125 minutes
+counts wall time, and it stopped all six runs of the first set at about 79 CPU-minutes, without a figure. Run no
+more conversions than there are free cores. For the second set signoff's own process was paused before its
+time-out, so that ngspice could finish, and `python3 -m lector_rail.convert` was then run by hand on each
+record. These figures come from those scratch runs (extracted front end), not from a sign-off:
+
+| convert, commit 6ae95cf | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |
+|---|---|---|---|---|---|---|
+| mu_I error | 0.0041 | 0.0122 | 0.0073 | 0.0166 (missed) | 0.0066 | 0.0010 |
+| mu_I of the first and second half | 0.594, 0.406 | −0.391, −0.578 | 0.438, 0.313 | −0.297, −0.422 | 0.828, 0.547 | −0.547, −0.844 |
+| int1 offset in each chop state, at the input | 1.76 mV | 1.76 mV | 1.17 mV | 1.17 mV | 2.64 mV | 2.78 mV |
+| chopped residual, at the input | −77 µV | 229 µV | 136 µV | 311 µV | −123 µV | −18 µV |
+| mu_T error | 0.0061 | 0.0113 | 0.0029 | 0.0095 | 0.0187 | 0.0199 |
+| worst diode error 60 ns before phi1 and phi2 end | 0.50, 0.61 mV | 0.52, 0.53 mV | 0.59, 0.77 mV | 0.99, 0.77 mV | 0.85, 0.22 mV | 0.32, 0.22 mV |
+| supply current | 32.7 µA | 32.7 µA | 21.3 µA | 21.3 µA | 55.2 µA | 55.2 µA |
+
+The halves lie 0.13 to 0.30 apart, against 0.05 to 0.08 on the schematic front end with its wire loads, and the
+set-aside branch, also extracted, read 0.10 to 0.15 at typical. So the extracted front end raises int1's offset in
+each chop state about threefold, and what chopping leaves of it takes mu_I past its limit at −36 A. The extracted
+netlist couples int1's output to the amplifier's PMOS input gate by 7.1 fF, the two split gates to each other
+by 29 fF, and hold to the replica gate nref by 2.0 fF. By estimate only (not run), 7.1 fF across the 0.44 V
+between the auto-zero output and vmid moves the floating PMOS gate, about 3 pF, by about 1 mV, which is the
+size of the rise. The next layout step is to route int1's output away from the PMOS gate, or shield it, and to
+convert again. Until then the whole circuit keeps the schematic front end with its wire loads.
+
+**Core unit current of 1.5 µA (design review R23, on the branch).** The low diode's time constant is its 1/gm
+against C_S2 and C_S4, so each PMOS unit of lr_core was widened from 2 to 3.75 µm. The arrays grew from eight
+instances of five to eight of nine npn13G2, and the substrate-leakage replica from two of five to two of nine,
+which keeps V_BE(27 °C) and the drift where they were. `signoff sim ... vref vbe_settle` (schematic):
+
+| lr_core | vref drift, typical / slow_cold / fast_hot | vbe_settle phi2 error, typical / slow_cold / fast_hot |
+|---|---|---|
+| 0.8 µA units, 8 × 5 devices (committed) | 0.28 / 0.39 / 0.22 % | 150 / 1291 / −20 µV |
+| 1.5 µA units, 8 × 5 devices | 0.66 / 0.79 (missed) / 0.64 % | −2.4 / 272 / −30 µV |
+| 1.5 µA units, 8 × 6 devices | 0.52 / 0.64 / 0.49 % | −2.1 / 337 / −29 µV |
+| 1.5 µA units, 8 × 9 devices | 0.29 / 0.39 / 0.23 % | 0.8 / 542 / −27 µV |
+
+With 8 × 9 devices the startup, bias and dvbe benches still met their rows (dvbe 0.0016 % at 20 seeds), but the
+conversions above show only about half the diode error of the committed circuit at the end of each phase, so most of
+that error does not come from the low diode's time constant. vbe_settle's slow_cold figure is set by its single
+transmission gate, where the front end has four. The change costs 5.7 µA (32.7 µA at typical) and is kept on
+the branch.
