@@ -592,8 +592,9 @@ record. These figures come from those scratch runs (extracted front end), not fr
 | supply current | 32.7 µA | 32.7 µA | 21.3 µA | 21.3 µA | 55.2 µA | 55.2 µA |
 
 The halves lie 0.13 to 0.30 apart, against 0.05 to 0.08 on the schematic front end with its wire loads, and the
-set-aside branch, also extracted, read 0.10 to 0.15 at typical. So the extracted front end raises int1's offset in
-each chop state about threefold, and what chopping leaves of it takes mu_I past its limit at −36 A. The extracted
+set-aside branch, also extracted, read 0.10 to 0.15 at typical. The extracted front end is therefore the likely
+cause of an offset in each chop state about three times larger, and what chopping leaves of it takes mu_I past its
+limit at −36 A. No run separated it from the unit current. The extracted
 netlist couples int1's output to the amplifier's PMOS input gate by 7.1 fF, the two split gates to each other
 by 29 fF, and hold to the replica gate nref by 2.0 fF. By estimate only (not run), 7.1 fF across the 0.44 V
 between the auto-zero output and vmid moves the floating PMOS gate, about 3 pF, by about 1 mV, which is the
