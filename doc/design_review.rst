@@ -123,7 +123,7 @@ says what has been run on the circuits so far, and nothing more.
      - serious
      - The DEM selects pass through a kit delay cell. Selects held over the gap slot and gated by the phases ordered the other pairs, but were set aside with R15's change (design notes, branch held-select-ordering).
      - The ordering bench prints the margin of each ordered pair.
-     - Open: with the extracted front end the ordering bench reads the plates opening 270 ps before the hold phase at the end of phi1, and 17 ps before int2's sampling switch and 76 ps before the strobe at the end of phi2, at typical (commit d860524). The same three pairs are negative at the crossings. It now also prints the order of the last plate against int1's output switch.
+     - Open: on the committed circuits the ordering bench reads the plates opening 110 to 171 ps before the hold phase at the end of phi1, and 15 to 17 ps before int2's sampling switch and 75 to 82 ps before the strobe at the end of phi2 (three corners, commit c72d652, schematic). int1's output switch closes 453 to 579 ps after the last plate opens, and the DEM selects move 295 to 303 ps after it. With the extracted front end the hold pair reads -270 ps at typical, and the same three pairs are negative at the crossings (commit d860524).
    * - R15
      - The summing node cannot settle in phi1 from a shared 91 kOhm level.
      - serious
@@ -175,9 +175,9 @@ says what has been run on the circuits so far, and nothing more.
    * - R23
      - The low diode cannot settle a coincident packet in one slot.
      - moderate
-     - Not built yet.
+     - Tried on a branch: core units of 1.5 uA with arrays of 8 x 9 devices (design notes).
      - The convert bench's diode settling figure at slow_cold and fast_hot.
-     - Open: 0.4 to 1.7 mV at every corner in the .ci/run of commit 977606f, against 30 uV.
+     - Open: 0.4 to 1.7 mV at every corner in the .ci/run of commit 977606f, against 30 uV. With 1.5 uA units and the extracted front end the conversions read 0.22 to 0.99 mV, so the low diode's time constant is not the main cause.
    * - R24
      - Chopping leaves a large offset in the whole loop.
      - serious
