@@ -38,11 +38,19 @@ row names another run. The circuits and the convert deck have changed only in co
 
 The row function_typical (mu_I at typical, ±36 A) is met. The offset and leakage benches on lr_frontend came
 after that run. They were run on the same circuits with `signoff sim signoff/lector_rail.toml BENCH --corner C`
-(schematic): the offset bench read 56.0 µV at slow_cold without mismatch and 44 to 73 µV over nine seeds (limit 25 µV; a tenth stopped with a timestep too small in the supply ramp), and at typical and fast_hot,
-like the leakage bench at fast_hot, it stopped because int1 left its linear range. The ordering bench reads the
-bottom plates opening 110 to 171 ps before the summing-node switches at the end of phi1, and 15 to 17 ps before
-int2's sampling switch and 75 to 82 ps before the comparator's strobe at the end of phi2 (the three corners,
-schematic). The DEM selects move 295 to 303 ps after the last plate.
+(schematic): the offset bench read 56.0 µV at slow_cold without mismatch and 44 to 73 µV over nine seeds (limit
+25 µV; a tenth stopped with a timestep too small in the supply ramp, which these decks now give in 50 pieces), and
+at typical and fast_hot, like the leakage bench at fast_hot, it stopped because int1 left its linear range. The
+ordering bench (commit c72d652, schematic) reads the bottom plates opening 110 to 171 ps before the summing-node
+switches at the end of phi1, and 15 to 17 ps before int2's sampling switch and 75 to 82 ps before the
+comparator's strobe at the end of phi2. int1's output switch closes 453 to 579 ps after the last plate opens, and
+the DEM selects move 295 to 303 ps after it.
+
+The drawn front end is judged in `signoff/lr_frontend.toml`. Its DRC is clean. Its LVS matched once the
+schematic's estimated wire loads were taken out (commit d860524), but the whole circuit on the extracted front end
+then missed mu_I at −36 A (design notes), so the wire loads are back and LVS fails on them. Its leakage row runs
+`benches/frontend_leakage.sp` on the extracted block alone and gives no figure, because int1 leaves its range
+(0.450 V from vmid). The short benches at four crossing corners are in `doc/crossings.md`.
 
 | convert (schematic, same run) | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |
 |---|---|---|---|---|---|---|
@@ -137,7 +145,8 @@ The benches are plain ngspice decks in `benches/`, listed in `signoff/lector_rai
 the whole circuit, every analog block as transistors, with `lr_control` co-simulated in Icarus through d_cosim
 behind a wrapper with one input and one output vector. Its post script (`lector_rail/convert.py`) reads the
 sampled waveforms and prints the ramp-weighted mu_I and mu_T against their ideal values from the run's own
-settled V_BE and dV_BE and the drawn capacitor units, each half's mean, and the peak swings of the integrators.
+settled V_BE and dV_BE and the drawn capacitor units, each half's mean, int1's offset in each chop state and
+the chopped residual (both referred to the input), and the peak swings of the integrators.
 
 The whole-circuit decks set ngspice's chgtol to 1e-16 C. At its default the truncation error test could not see
 the charges of the latches and kit cells, and every conversion at typical and slow_cold stopped with a timestep
@@ -156,5 +165,5 @@ leakage row. The settings tried to cut the conversion's CPU time are in the desi
 the settings of the run above, because none of the faster ones was run at every corner on this circuit.
 
 Not built yet, and listed as pending: the real-number model's parameters from block simulations, the
-calibration, the OpenROAD flow, a leakage deck of the drawn front end alone, the front end without estimated
-wire loads, and the planted layout fault.
+calibration, the OpenROAD flow, the front end without estimated wire loads, and the planted layout fault, which
+waits for the LVS match.
