@@ -22,7 +22,10 @@ against the same reference, so that the shunt's temperature can be removed in ca
 
 Every figure below is from the schematic, because the drawn front end does not pass LVS yet. Each comes from one
 `signoff run` of `signoff/lector_rail.toml` on a clean clone (the run of `.ci/run` on commit 977606f), unless the
-row names another run. The circuits and the convert deck have changed only in comments since that run.
+row names another run. The circuits and the convert deck have changed only in comments since that run, and the
+`.ci/run` of commit cfee0df read the same figures. That run's convert post also printed int1's offset in each chop
+state, referred to the input, as 440 µV at typical and slow_cold and 732 µV at fast_hot, and the chopped residual
+as −46 and +131 µV at typical (+36 A and −36 A), +164 and +239 µV at slow_cold, and −42 and −133 µV at fast_hot.
 
 | Row of the specification | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -38,10 +41,9 @@ row names another run. The circuits and the convert deck have changed only in co
 
 The row function_typical (mu_I at typical, ±36 A) is met. The offset and leakage benches on lr_frontend came
 after that run. They were run on the same circuits with `signoff sim signoff/lector_rail.toml BENCH --corner C`
-(schematic): the offset bench read 56.0 µV at slow_cold without mismatch and 44 to 73 µV over nine seeds (limit
-25 µV; a tenth stopped with a timestep too small in the supply ramp, which these decks now give in 50 pieces), and
-at typical and fast_hot, like the leakage bench at fast_hot, it stopped because int1 left its linear range. The
-ordering bench (commit c72d652, schematic) reads the bottom plates opening 110 to 171 ps before the summing-node
+(schematic): the offset bench read 56.0 µV at slow_cold without mismatch. With the supply ramp in 50 pieces, the
+`.ci/run` of commit cfee0df read 45 to 73 µV over all ten seeds there (limit 25 µV), and at typical and
+fast_hot, like the leakage bench at fast_hot, it stopped because int1 left its linear range. The ordering bench (commit c72d652, schematic) reads the bottom plates opening 110 to 171 ps before the summing-node
 switches at the end of phi1, and 15 to 17 ps before int2's sampling switch and 75 to 82 ps before the
 comparator's strobe at the end of phi2. int1's output switch closes 453 to 579 ps after the last plate opens, and
 the DEM selects move 295 to 303 ps after it.
@@ -152,13 +154,24 @@ The whole-circuit decks set ngspice's chgtol to 1e-16 C. At its default the trun
 the charges of the latches and kit cells, and every conversion at typical and slow_cold stopped with a timestep
 too small (see the design notes).
 
-CPU time of the run above, on a machine with 8 cores: the whole `.ci/run` took 83.8 minutes of wall time and
-480 CPU-minutes. The six convert runs ran side by side, one core each, and took about 82 CPU-minutes each at
-typical and slow_cold and about 76 at fast_hot (read from the process times during the run; the spec check took
-83.5 minutes in all). The other benches took under 10 minutes together, and the planted faults 8 s. The bench's
-`minutes` is 125, one and a half times the slow_cold run. This is far above the design review's budget of
-12 CPU-minutes for one lr_top conversion and 200 CPU-minutes for the whole CI, so the CI does not fit a machine
-of 2 cores yet.
+CPU time of the last `.ci/run` (commit cfee0df, a clean clone with an empty HOME, on a machine with 8 cores, and
+with one more conversion running beside it for its last 30 minutes): 56.4 minutes of wall time and 367
+CPU-minutes. Each run of ngspice has one thread, so the time from its deck to its last file in the run folder is
+about its CPU time:
+
+| Bench (signoff/lector_rail.toml) | Runs | Minutes in all | Longest run |
+|---|---|---|---|
+| convert | 6 | 309.7 | 54.0 |
+| offset | 30 | 49.9 | 2.5 |
+| stability | 3 | 5.4 | 1.9 |
+| leakage | 1 | 2.1 | 2.1 |
+| dvbe | 20 | 0.8 | under 0.1 |
+| startup, vref, logic | 10 | 0.3 | under 0.1 |
+
+The front end's configuration took about 2.2 more minutes (its leakage run 2.0). The planted faults took 8 s.
+The convert bench's `minutes` is 125, which counts wall time, so a conversion that shares its core with another
+can time out. This is far above the design review's budget of 12 CPU-minutes for one lr_top conversion,
+2 for one offset run and 200 CPU-minutes for the whole CI, so the CI does not fit a machine of 2 cores yet.
 
 The whole CI also runs `signoff run signoff/lr_frontend.toml`, the drawn front end's DRC, LVS, extraction and
 leakage row. The settings tried to cut the conversion's CPU time are in the design notes. The convert deck keeps
