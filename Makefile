@@ -99,4 +99,4 @@ mc: cosim
 	-signoff sim $(CONFIG) offset --samples 30 --corner typical,slow_cold,fast_hot -j 8 --out $(MC)/offset
 	$(PYTHON) -m lector_rail.mc doc/mismatch.md \
 		"dvbe, 100 seeds at typical=$(MC)/dvbe=signoff sim $(CONFIG) dvbe --samples 100" \
-		"offset, 30 seeds at each corner=$(MC)/offset=signoff sim $(CONFIG) offset --samples 30 --corner typical,slow_cold,fast_hot"
+		"offset, 30 seeds at each corner=$(MC)/offset=signoff sim $(CONFIG) offset --samples 30 --corner typical,slow_cold,fast_hot=residual_uv"

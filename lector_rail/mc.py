@@ -23,25 +23,60 @@ def read_table(folder):
     return rows
 
 
+def corner_summary(folder, figure):
+    """Per corner, the range of a figure over the runs that printed it and the first cause of those that did not.
+
+    A row that some run could not measure has no worst value in signoff's table, so this keeps what the other
+    runs read.
+    """
+    spec = os.path.join(folder, "spec")
+    corners = {}
+    for bench in sorted(os.listdir(spec)):
+        bench_folder = os.path.join(spec, bench)
+        if not os.path.isdir(bench_folder):
+            continue
+        for run in sorted(os.listdir(bench_folder)):
+            corner = run.split("_sample_")[0]
+            values, causes = corners.setdefault(corner, ([], []))
+            log = os.path.join(bench_folder, run, "post.log")
+            lines = open(log, encoding="utf-8").read().splitlines() if os.path.exists(log) else []
+            found = [line.split("=", 1)[1] for line in lines if line.split("=", 1)[0].strip() == figure]
+            if found:
+                values.append(float(found[-1]))
+            else:
+                causes.append(lines[-1].strip() if lines else "no post.log: the simulation did not finish")
+    if not corners:
+        raise ValueError(f"{folder} holds no run")
+    table = [f"| Corner | Runs with {figure} | Least | Greatest | Runs without | First cause |", "|---|---|---|---|---|---|"]
+    for corner, (values, causes) in corners.items():
+        least = f"{min(values):.4g}" if values else ""
+        greatest = f"{max(values):.4g}" if values else ""
+        table.append(f"| {corner} | {len(values)} | {least} | {greatest} | {len(causes)} | {causes[0] if causes else ''} |")
+    return table
+
+
 def collect(runs):
-    """One section for each (title, folder, command) of a run."""
+    """One section for each (title, folder, command[, figure]) of a run."""
     sections = [HEADER]
-    for title, folder, command in runs:
+    for title, folder, command, *figure in runs:
         print(f"reading {folder}", flush=True)
-        sections.append(f"## {title}\n\n`{command}`\n\n" + "\n".join(read_table(folder)) + "\n")
+        section = f"## {title}\n\n`{command}`\n\n" + "\n".join(read_table(folder)) + "\n"
+        if figure:
+            section += "\n" + "\n".join(corner_summary(folder, figure[0])) + "\n"
+        sections.append(section)
     return "\n".join(sections)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", help="record to write")
-    parser.add_argument("runs", nargs="+", help="TITLE=FOLDER=COMMAND for each run")
+    parser.add_argument("runs", nargs="+", help="TITLE=FOLDER=COMMAND[=FIGURE] for each run")
     args = parser.parse_args(argv)
     runs = []
     for run in args.runs:
-        parts = run.split("=", 2)
-        if len(parts) != 3:
-            raise ValueError(f"'{run}' is not TITLE=FOLDER=COMMAND")
+        parts = run.split("=", 3)
+        if len(parts) not in (3, 4):
+            raise ValueError(f"'{run}' is not TITLE=FOLDER=COMMAND[=FIGURE]")
         runs.append(tuple(parts))
     text = collect(runs)
     with open(args.out, "w", encoding="utf-8") as record:

@@ -409,10 +409,11 @@ CPU-minutes.
 ## Mismatch runs
 
 `make mc` runs the mismatch rows at more seeds than CI does, dvbe at 100 seeds and offset at 30 seeds at each
-corner, and writes their row tables to `doc/mismatch.md`, failures too. Only its dvbe part has been run so far
-(`signoff sim signoff/lector_rail.toml dvbe --samples 100`, schematic): the worst of 100 seeds erred by
-0.0031 % (seed 68), against 0.1 %. The offset part, 90 runs of about 1.5 CPU-minutes, was not run, because the
-offset bench still stops with int1 out of its range, so `doc/mismatch.md` has not been written.
+corner, and writes their row tables to `doc/mismatch.md`, failures too. Its last run (commit 27ea6e5 with the
+summary of `lector_rail/mc.py` that followed it, schematic) read the following. dvbe's worst seed erred by 0.0031 %
+(seed 68), against 0.1 %. The offset row has no worst figure, because every run at typical and fast_hot stopped
+when int1 left its linear range (0.209 and 0.257 V from vmid). At slow_cold 29 seeds read 42.0 to 73.4 µV against
+25 µV, and seed 24 stopped with a timestep too small at 9.79 µs at the first npn13G2 of diode array A.
 
 ## Front-end layout (lr_frontend)
 
