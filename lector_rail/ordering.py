@@ -98,8 +98,8 @@ def main(argv=None):
     print(f"reading {args.waves}", flush=True)
     time, waves = read_drivers(args.waves)
     margins = pair_margins(time, waves, args.vdd)
-    expected = ("phi1_hold_before_plates", "phi1_plates_before_output", "phi2_sample_before_plates", "phi2_strobe_before_plates",
-                "phi2_plates_before_dem")
+    expected = ("phi1_hold_before_plates", "phi1_plates_before_output", "phi2_sample_before_plates",
+                "phi2_strobe_before_plates", "phi2_plates_before_dem")
     missing = [pair for pair in expected if pair not in margins]
     if missing:
         raise ValueError(f"no edges found for {', '.join(missing)}")
