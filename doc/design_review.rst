@@ -141,7 +141,7 @@ says what has been run on the circuits so far, and nothing more.
      - serious
      - R15's local levels.
      - convert at fast_hot at 0 A and +-36 A.
-     - Open: on the set-aside branch mu_T erred by 0.0097, 0.0134 and 0.0186 at +36, 0 and -36 A (spread 0.009, against 0.002).
+     - Open: on the committed circuits mu_T errs by 0.0137, 0.0154 and 0.0169 at +36, 0 and -36 A (spread 0.0032, against 0.002; schematic, design notes). On the set-aside branch it erred by 0.0097, 0.0134 and 0.0186.
    * - R18
      - The reference does not settle through two switches in series at slow_cold.
      - moderate

@@ -619,3 +619,10 @@ conversions above show only about half the diode error of the committed circuit 
 that error does not come from the low diode's time constant. vbe_settle's slow_cold figure is set by its single
 transmission gate, where the front end has four. The change costs 5.7 µA (32.7 µA at typical) and is kept on
 the branch.
+
+**mu_T against the current at fast_hot (design review R17).** On the committed circuits mu_T read 0.7209, 0.7226
+and 0.7241 at +36, 0 and −36 A, against 0.7072 from the run's own V_BE and dV_BE, so it erred by 0.0137, 0.0154
+and 0.0169. The spread of 0.0032 misses the 0.002 of the review, and every error misses 0.015 except at +36 A. The
+±36 A runs are those of the `.ci/run` of commit cfee0df. The 0 A run is `signoff sim signoff/lector_rail.toml
+convert --corner fast_hot --at shunt_amps=0` on commit 27ea6e5 (schematic, about 50 CPU-minutes), which also read
+mu_I within 0.0047 and the same 732 µV of int1 offset in each chop state.
