@@ -155,7 +155,7 @@ the charges of the latches and kit cells, and every conversion at typical and sl
 too small (see the design notes).
 
 CPU time of the last `.ci/run` (commit cfee0df, a clean clone with an empty HOME, on a machine with 8 cores, and
-with one more conversion running beside it for its last 30 minutes): 56.4 minutes of wall time and 367
+with one more conversion running beside it for its last 17 minutes): 56.4 minutes of wall time and 367
 CPU-minutes. Each run of ngspice has one thread, so the time from its deck to its last file in the run folder is
 about its CPU time:
 

@@ -624,5 +624,5 @@ the branch.
 and 0.7241 at +36, 0 and −36 A, against 0.7072 from the run's own V_BE and dV_BE, so it erred by 0.0137, 0.0154
 and 0.0169. The spread of 0.0032 misses the 0.002 of the review, and every error misses 0.015 except at +36 A. The
 ±36 A runs are those of the `.ci/run` of commit cfee0df. The 0 A run is `signoff sim signoff/lector_rail.toml
-convert --corner fast_hot --at shunt_amps=0` on commit 27ea6e5 (schematic, about 50 CPU-minutes), which also read
+convert --corner fast_hot --at shunt_amps=0` on commit 55c8686 (schematic, about 50 CPU-minutes), which also read
 mu_I within 0.0047 and the same 732 µV of int1 offset in each chop state.
