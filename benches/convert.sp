@@ -7,7 +7,16 @@ lector-rail conversion at the shunt current shunt_amps
 .param t_stop=1070u
 
 * supply through its package resistance
-Vsupply supply 0 pwl(0 0 5u {vdd})
+* The ramp is given in 50 steps, so that the time step stays small while the circuit powers up: with one
+* straight ramp, steps of 0.4 us were taken there, and the step after them failed at slow_cold.
+Vsupply supply 0 pwl(
++ 0.0u {vdd*0.00} 0.1u {vdd*0.02} 0.2u {vdd*0.04} 0.3u {vdd*0.06} 0.4u {vdd*0.08} 0.5u {vdd*0.10} 0.6u {vdd*0.12} 0.7u {vdd*0.14}
++ 0.8u {vdd*0.16} 0.9u {vdd*0.18} 1.0u {vdd*0.20} 1.1u {vdd*0.22} 1.2u {vdd*0.24} 1.3u {vdd*0.26} 1.4u {vdd*0.28} 1.5u {vdd*0.30}
++ 1.6u {vdd*0.32} 1.7u {vdd*0.34} 1.8u {vdd*0.36} 1.9u {vdd*0.38} 2.0u {vdd*0.40} 2.1u {vdd*0.42} 2.2u {vdd*0.44} 2.3u {vdd*0.46}
++ 2.4u {vdd*0.48} 2.5u {vdd*0.50} 2.6u {vdd*0.52} 2.7u {vdd*0.54} 2.8u {vdd*0.56} 2.9u {vdd*0.58} 3.0u {vdd*0.60} 3.1u {vdd*0.62}
++ 3.2u {vdd*0.64} 3.3u {vdd*0.66} 3.4u {vdd*0.68} 3.5u {vdd*0.70} 3.6u {vdd*0.72} 3.7u {vdd*0.74} 3.8u {vdd*0.76} 3.9u {vdd*0.78}
++ 4.0u {vdd*0.80} 4.1u {vdd*0.82} 4.2u {vdd*0.84} 4.3u {vdd*0.86} 4.4u {vdd*0.88} 4.5u {vdd*0.90} 4.6u {vdd*0.92} 4.7u {vdd*0.94}
++ 4.8u {vdd*0.96} 4.9u {vdd*0.98} 5.0u {vdd*1.00})
 Rsupply supply vdd 0.5
 
 * shunt in the ground return with its Kelvin taps
@@ -17,6 +26,15 @@ Rtap_p shunt_hi tap_p 50m
 Ltap_p tap_p sense_p 1n
 Rtap_n 0 tap_n 50m
 Ltap_n tap_n sense_n 1n
+
+* bond pads
+* Each tap lands on a pad of 150 fF whose return through the substrate is about 100 Ohm. Without the pad the
+* wire's 1 nH rang near 50 GHz against the few femtofarads of the pin at every switch edge, which took a third
+* of a conversion's time points.
+Cpad_p sense_p sub_p 150f
+Rsub_p sub_p 0 100
+Cpad_n sense_n sub_n 150f
+Rsub_n sub_n 0 100
 
 * 500 kHz clock and reset from the board
 Vclock clock_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)

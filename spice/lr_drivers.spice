@@ -53,15 +53,36 @@ Xd_t5_b t5_b_d t5_bb_d vdd vss sg13g2_inv_2
 Xd_t5_gnd t5_gnd_d t5_gnd vdd vss sg13g2_buf_1
 
 * DEM selects
-* Delay cells, so that the unit currents move only after every reference switch has opened at the end of phi2.
-* Each drives one inverter in lr_core, so the cell's own output stage is enough.
-Xd_to_a0 to_a0_d to_a0 vdd vss sg13g2_dlygate4sd3_1
-Xd_to_a1 to_a1_d to_a1 vdd vss sg13g2_dlygate4sd3_1
-Xd_to_a2 to_a2_d to_a2 vdd vss sg13g2_dlygate4sd3_1
-Xd_to_a3 to_a3_d to_a3 vdd vss sg13g2_dlygate4sd3_1
-Xd_to_a4 to_a4_d to_a4 vdd vss sg13g2_dlygate4sd3_1
-Xd_to_a5 to_a5_d to_a5 vdd vss sg13g2_dlygate4sd3_1
-Xd_to_a6 to_a6_d to_a6 vdd vss sg13g2_dlygate4sd3_1
-Xd_to_a7 to_a7_d to_a7 vdd vss sg13g2_dlygate4sd3_1
-Xd_to_a8 to_a8_d to_a8 vdd vss sg13g2_dlygate4sd3_1
+* Each select reaches the core through an RC of about 1 ns after its buffer, so that the unit currents move
+* only after every reference switch has opened at the end of phi2, at every corner. The kit delay cells did the
+* same with 72 MOS evaluated at every time point of a conversion.
+Xd_to_a0 to_a0_b to_a0 vdd vss sg13g2_buf_1
+* 77 squares of rppd, 20 kOhm
+XR_to_a0 to_a0_b to_a0_d vss rppd w=0.5u l=38.5u
+* 50 fF
+XC_to_a0 to_a0_d vss cap_cmim w=5.77u l=5.77u
+Xd_to_a1 to_a1_b to_a1 vdd vss sg13g2_buf_1
+XR_to_a1 to_a1_b to_a1_d vss rppd w=0.5u l=38.5u
+XC_to_a1 to_a1_d vss cap_cmim w=5.77u l=5.77u
+Xd_to_a2 to_a2_b to_a2 vdd vss sg13g2_buf_1
+XR_to_a2 to_a2_b to_a2_d vss rppd w=0.5u l=38.5u
+XC_to_a2 to_a2_d vss cap_cmim w=5.77u l=5.77u
+Xd_to_a3 to_a3_b to_a3 vdd vss sg13g2_buf_1
+XR_to_a3 to_a3_b to_a3_d vss rppd w=0.5u l=38.5u
+XC_to_a3 to_a3_d vss cap_cmim w=5.77u l=5.77u
+Xd_to_a4 to_a4_b to_a4 vdd vss sg13g2_buf_1
+XR_to_a4 to_a4_b to_a4_d vss rppd w=0.5u l=38.5u
+XC_to_a4 to_a4_d vss cap_cmim w=5.77u l=5.77u
+Xd_to_a5 to_a5_b to_a5 vdd vss sg13g2_buf_1
+XR_to_a5 to_a5_b to_a5_d vss rppd w=0.5u l=38.5u
+XC_to_a5 to_a5_d vss cap_cmim w=5.77u l=5.77u
+Xd_to_a6 to_a6_b to_a6 vdd vss sg13g2_buf_1
+XR_to_a6 to_a6_b to_a6_d vss rppd w=0.5u l=38.5u
+XC_to_a6 to_a6_d vss cap_cmim w=5.77u l=5.77u
+Xd_to_a7 to_a7_b to_a7 vdd vss sg13g2_buf_1
+XR_to_a7 to_a7_b to_a7_d vss rppd w=0.5u l=38.5u
+XC_to_a7 to_a7_d vss cap_cmim w=5.77u l=5.77u
+Xd_to_a8 to_a8_b to_a8 vdd vss sg13g2_buf_1
+XR_to_a8 to_a8_b to_a8_d vss rppd w=0.5u l=38.5u
+XC_to_a8 to_a8_d vss cap_cmim w=5.77u l=5.77u
 .ends lr_drivers
