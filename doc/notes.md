@@ -406,6 +406,54 @@ deck of commit 141bf98 with reltol at its default. A larger xtrtol gives the ste
 transition again, and the stops return. One conversion still takes about seven times the budget of 12
 CPU-minutes.
 
+**Time points at the taps and the DEM delay cells (design review R25, R35).** Each lever was measured with
+`rusage all` on copies of the slow_cold +36 A convert deck that `signoff sim` writes (commit 3e5879b, schematic),
+run by ngspice on one thread with three to six other simulations on the machine. The first table covers the
+first 100 µs, the second the first 60 µs.
+
+| Variant, 100 µs | CPU-s | accepted / rejected time points | iterations |
+|---|---|---|---|
+| as committed (chgtol 1e-16, reltol 1e-3) | 138.3 | 15481 / 6339 | 64774 |
+| reltol = 2e-3 | 93.3 | 9635 / 3492 | 41049 |
+| chgtol = 1e-15 | 96.0 | 9957 / 3760 | 44502 |
+
+| Variant, 60 µs | CPU-s | accepted / rejected time points | iterations |
+|---|---|---|---|
+| as committed | 65.3 | 7666 / 3072 | 31768 |
+| trapezoidal integration | 63.8 | 8104 / 2990 | |
+| logic bridge edges of 3 ns instead of 1 ns | 53.2 | 5734 / 2128 | 25852 |
+| logic bridge edges of 0.2 ns | 76.7 | 9283 / 3759 | |
+| tap inductance of 1 pH, for diagnosis only | 40.6 | 4631 / 1415 | 19895 |
+| 200 fF pad at each pin | 102.0 | 13728 / 5718 | |
+| 200 fF pad with 100 Ω between pad and pin | 96.6 | 13435 / 5598 | |
+| 150 fF pad with a 100 Ω substrate return (kept) | 52.5 | 5309 / 1731 | 22410 |
+| 150 fF pad with a 50 Ω substrate return | 61.0 | 5670 / 1926 | |
+| the kept pad and the DEM selects through an RC (kept) | 41.0 | 5276 / 1698 | 22081 |
+| the kept pad and chgtol = 1e-15 | 40.9 | 3813 / 1151 | 16805 |
+
+The time points of one clock edge showed where the extra points went. At every other edge, when the input
+switches moved, the step fell to 1.4 ps for about 100 points in a row, and the saved sense_p swung ±2 mV with a
+period of about 20 ps. The bench's 1 nH tap inductance rang against the few femtofarads of the pin. A pad
+capacitance alone lowered the ring to about 11 GHz but left it undamped, so it cost more. The convert and
+ordering decks now land each tap on a pad of 150 fF whose return through the substrate is 100 Ω, which
+damps the ring and removes a third of the time points. The remaining points, about 120 per clock edge, fall
+within the 1 ns in which the drivers, the phase block and the switches change state, at 6 to 20 ps each.
+
+Load time is 90 % of the CPU time, and it grows with the number of MOS that are evaluated at every iteration.
+The nine kit delay cells on the DEM selects held 72 of lr_top's 416 MOS, and they switch only when DEM steps.
+lr_drivers now buffers each select with a buf_1 and delays it through 20 kΩ of rppd into 50 fF of MIM, which
+cuts 36 MOS and puts the unit currents' move 768 ps (typical) and 903 ps (slow_cold) after the last φ2 plate,
+against about 300 ps with the delay cells (`signoff sim signoff/lector_rail.toml ordering --corner
+typical,slow_cold` on commit ab358b2, schematic). The same cut in iterations cost 20 % less CPU.
+
+A whole slow_cold +36 A conversion with both changes took 1072 CPU-s (17.9 CPU-min, 139890 accepted and
+47403 rejected time points, 597715 iterations, with five other simulations on the machine) and read mu_I =
+0.37694 and mu_T = 0.40437, against 0.3772 and 0.4044 in the `.ci/run` of commit 977606f. The first 100 µs of
+the committed deck took 138 CPU-s under a like load, which puts its whole conversion near 25 to 30 CPU-min,
+so the two changes give about ×0.65. reltol = 2e-3 or chgtol = 1e-15 would give about ×0.65 more, but neither
+was run over six whole conversions against the present setting, so neither is kept (design review R38). A
+conversion therefore still takes about one and a half times its budget of 12 CPU-minutes.
+
 ## Mismatch runs
 
 `make mc` runs the mismatch rows at more seeds than CI does, dvbe at 100 seeds and offset at 30 seeds at each
