@@ -32,6 +32,8 @@ XCws summing vss cparasitic c=10f
 
 * int1, 1 pF so that a packet moves it about 50 mV
 Xint1 vdd vss vbp vbn vsum vmid summing int1 hold holdb closed open rst rstb lr_integrator cint=1p nb=2
+* estimated wire load of int1's plate, placed on the output that the closed output switch joins it to
+XCw1p int1 vss cparasitic c=2f
 
 * int2, adder, comparator
 Xback vdd vss vbp vbn vsum vmid int1 phi1 phi1b phi2 phi2b hold holdb closed open rst rstb

@@ -10,6 +10,9 @@ XCw2 summing2 vss cparasitic c=5f
 
 * int2
 Xint2 vdd vss vbp vbn vsum vmid summing2 int2 hold holdb closed open rst rstb lr_integrator cint=400f nb=2
+* estimated wire load of int2's plate, which is inner to lr_integrator, so it sits on the output that the
+* closed output switch joins it to
+XCw2p int2 vss cparasitic c=2f
 
 * adder, int1 weighs twice int2
 XCa1 left_a adder cap_cmim w=8.165u l=8.165u

@@ -95,12 +95,4 @@ XSgnd cs3_bot sel_gnd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 
 * first integrator
 Xint vdd vss vbp vbn vsum vmid sum out hold holdb closed open rst rstb lr_integrator cint=6p nb=8
-
-* wire loads
-XWsum sum vss cparasitic c=20f
-XWcs1 cs1_bot vss cparasitic c=20f
-XWcs2 cs2_bot vss cparasitic c=5f
-XWcs3 cs3_bot vss cparasitic c=2f
-XWsp sense_p vss cparasitic c=5f
-XWsn sense_n vss cparasitic c=5f
 .ends lr_frontend

@@ -6,7 +6,6 @@ XAMP vdd vss vbp vbn vsum in out hold holdb lr_amp nb={nb}
 * integrating capacitor, top plate on the summing node
 * one instance, because it sets no ratio
 XCINT in plate cap_cmim w={sqrt(cint/1.5e-15)*1u} l={sqrt(cint/1.5e-15)*1u}
-XWPLATE plate vss cparasitic c=2f
 
 * output switch
 * eight units wide, because one starves near vmid at slow_cold and sits inside the loop
