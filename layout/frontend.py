@@ -118,11 +118,17 @@ class Device:
         stack(cell, *self.gate, "Metal1", "Metal3")
 
         # sources on even strips, joined below the device
+        # A single source on a stored gate is taken straight down from its strip, so that no strap of it runs
+        # under a drain that is not.
         sources = strips[0::2]
         for start, end in sources:
             box(cell, "Metal1", start, -0.5, end, 0)
-        self.source = (width + 0.6, -0.56)
-        box(cell, "Metal1", sources[0][0], -0.72, self.source[0] + 0.2, -0.4)
+        if len(sources) == 1 and self.nets["s"] in STORED and self.nets["d"] not in STORED:
+            self.source = ((sources[0][0] + sources[0][1]) / 2, -0.56)
+            box(cell, "Metal1", sources[0][0], -0.72, sources[0][1], -0.4)
+        else:
+            self.source = (width + 0.6, -0.56)
+            box(cell, "Metal1", sources[0][0], -0.72, self.source[0] + 0.2, -0.4)
         stack(cell, *self.source, "Metal1", "Metal3")
 
         # drains on odd strips, joined by Metal2
@@ -166,9 +172,9 @@ REFERENCE_SWITCHES = [
 AMPLIFIER = [
     Device("XMN", "n", "nsource", "ngate", "vss", 32, 1, 8),
     Device("XMNC", "n", "out", "ncasc", "nsource", 96, 3, 8),
+    Device("XMPB", "p", "nref", "vbp", "vdd", 2, 4),
     Device("XMP", "p", "psource", "pgate", "vdd", 64, 1, 8),
     Device("XMPC", "p", "out", "pcasc", "psource", 32, 1, 8),
-    Device("XMPB", "p", "nref", "vbp", "vdd", 2, 4),
     Device("XMNB", "n", "nref", "nref", "vss", 4, 1),
     Device("XMPBN", "p", "ncasc", "vbp", "vdd", 1, 4),
     Device("XMNBC", "n", "ncasc", "ncasc", "vss", 1, 6),
@@ -176,7 +182,7 @@ AMPLIFIER = [
     Device("XMPBC", "p", "pcasc", "pcasc", "vdd", 1, 6),
     Device("XSIN", "n", "sum", "hold", "vsum", 1, 0.13),
     Device("XSNG", "n", "ngate", "hold", "nref", 0.3, 0.13),
-    *tgate("XSPG", "pgate", "out", "hold", "holdb", 2),
+    *tgate("XSPG", "out", "pgate", "hold", "holdb", 2),
 ]
 
 # list lr_integrator's switches around it
@@ -200,20 +206,30 @@ INNER = ["cs1_bot", "cs2_bot", "cs3_bot", "sum", "plate", "reset",
          "nsource", "ngate", "psource", "pgate", "ncasc", "pcasc", "nref"]
 
 # assign a Metal4 track above the device row to each net
-# Switching lines run at the bottom. The summing node runs on top with vss below it, and the amplifier's
-# gates beside vdd and vss, because a track picks up charge from its neighbours over its whole length.
+# Switching lines run at the bottom, each chop-steered line beside its mirror. The summing node runs on top with
+# vss below it, because a track picks up charge from its neighbours over its whole length.
 CHANNEL_ORDER = [
-    "sel_p", "sel_n", "sel_da", "sel_dab", "sel_db", "sel_dbb", "sel_ea", "sel_eab", "sel_eb", "sel_ebb", "sel_gnd",
+    "sel_p", "sel_n", "sel_da", "sel_db", "sel_dab", "sel_dbb", "sel_ea", "sel_eb", "sel_eab", "sel_ebb", "sel_gnd",
     "hold", "holdb", "closed", "open", "rst", "rstb",
     "sense_p", "sense_n", "diode_a", "diode_b", "cs1_bot", "cs2_bot", "cs3_bot",
-    "vmid", "reset", "plate", "out", "vsum", "vbp", "vbn", "nref", "ncasc", "pcasc", "nsource", "psource",
-    "vdd", "pgate", "ngate", "vss", "sum",
+    "vmid", "reset", "plate", "out", "vsum", "vbp", "vbn", "ncasc", "pcasc", "nsource", "psource",
+    "vdd", "vss", "sum",
 ]
-assert sorted(CHANNEL_ORDER) == sorted(PORTS + INNER)
 TRACK_PITCH = 0.8
 CHANNEL_BOTTOM = 15.0
 TRACKS = {net: CHANNEL_BOTTOM + 0.6 + index * TRACK_PITCH for index, net in enumerate(CHANNEL_ORDER)}
 CHANNEL_TOP = max(TRACKS.values()) + 0.8
+
+# assign the stored gates to a quiet channel below the device row
+# Their terminals drop down, away from every clock and int1's output, which rise to the channel above, and each
+# of their tracks runs between vss shields.
+STORED = ["pgate", "ngate", "nref"]
+QUIET_PITCH = 1.4
+QUIET_TOP = -4.2
+QUIET_ORDER = ["vss", "pgate", "vss", "ngate", "vss", "nref", "vss"]
+QUIET_SHIELDS = [QUIET_TOP - index * QUIET_PITCH for index, net in enumerate(QUIET_ORDER) if net == "vss"]
+TRACKS |= {net: QUIET_TOP - QUIET_ORDER.index(net) * QUIET_PITCH for net in STORED}
+assert sorted(TRACKS) == sorted(PORTS + INNER)
 reach = {net: [] for net in TRACKS}
 
 
@@ -270,6 +286,7 @@ PMOS = [d for d in REFERENCE_SWITCHES + AMPLIFIER + INTEGRATOR if d.kind == "p"]
 # so the row below starts right of them to keep their Metal3 drops apart from the row's.
 place_group(INPUT_SWITCHES, 0.0, "hv", CHANNEL_TOP + 3.6)
 row_x = place_group(NMOS, 9.0, "n")
+QUIET_TIE_X = 9.0 + 0.8
 row_x = place_group(PMOS, row_x, "p")
 print(f"frontend.py: placed {len(INPUT_SWITCHES) + len(NMOS) + len(PMOS)} transistors")
 
@@ -417,6 +434,17 @@ for name, top_net, bottom_net, side in AMPLIFIER_CAPACITORS:
     cap_x += side + 6.0
 print(f"frontend.py: placed {len(ROLES)} array units and {len(AMPLIFIER_CAPACITORS)} amplifier capacitors")
 
+
+# draw the quiet channel's vss shields, tied to the NMOS row's tap at the left and joined again at the right
+shield_left = QUIET_TIE_X
+shield_right = max(x for net in STORED for x in reach[net]) + 2.0
+assert shield_left < min(x for net in STORED for x in reach[net]) - 1.0
+for y in QUIET_SHIELDS:
+    box(top, "Metal4", shield_left - 0.2, y - 0.19, shield_right + 0.2, y + 0.19)
+    for x in (shield_left, shield_right):
+        stack(top, x, y, "Metal3", "Metal4")
+box(top, "Metal3", shield_left - 0.14, min(QUIET_SHIELDS), shield_left + 0.14, -2.2)
+box(top, "Metal3", shield_right - 0.14, min(QUIET_SHIELDS), shield_right + 0.14, max(QUIET_SHIELDS))
 
 # draw the tracks and label the ports
 WEST = -4.0
