@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/lector_rail.toml
 COSIM := build/cosim/lr_control.vvp build/cosim/lr_offset_sequence.vvp build/cosim/lr_leakage_sequence.vvp
 
-.PHONY: all cosim layout mc test pytest signoff tran offset offset-known offset-closed-loop leakage logic logic-reset logic-bench clean
+.PHONY: all cosim layout extract mc test pytest signoff tran offset offset-known offset-closed-loop leakage logic logic-reset logic-bench clean
 
 all: cosim
 
@@ -35,6 +35,21 @@ build/gds/lr_frontend.gds: layout/frontend.py
 
 doc/frontend_layout.png: build/gds/lr_frontend.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
+
+# extract the drawn front end, print its couplings into int1, then rerun the rows judged on the extraction
+# Every step runs even when one before it fails, and the target fails if any did.
+EXTRACT := build/extract
+JOBS ?= 2
+OFFSET_SAMPLES ?= 10
+extract: cosim build/gds/lr_frontend.gds
+	signoff extract signoff/lr_frontend.toml lr_frontend
+	status=0; \
+	$(PYTHON) -m lector_rail.coupling build/extracted/lr_frontend.spice || status=1; \
+	signoff sim $(CONFIG) offset --corner typical,slow_cold,fast_hot --samples $(OFFSET_SAMPLES) -j $(JOBS) \
+		--out $(EXTRACT)/offset || status=1; \
+	signoff sim $(CONFIG) leakage --corner fast_hot --out $(EXTRACT)/leakage || status=1; \
+	signoff sim signoff/lr_frontend.toml leakage --corner fast_hot --out $(EXTRACT)/frontend_leakage || status=1; \
+	exit $$status
 
 # control logic in Icarus: reset test, then the self-checking bench around the model
 logic: logic-reset logic-bench
