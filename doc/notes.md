@@ -433,43 +433,72 @@ tracks under their rows, which C_S1 collects on the left and C_S2 and C_S3 on th
 dummy go to vss, so LVS drops them as shorted.
 
 **Switches and int1.** The two thick-oxide input switches sit beside the array's lower left corner, next to C_S1's
-collector. The reference switches, int1's amplifier and its switches stand in one row below a channel of Metal4
-tracks, NMOS on the left and PMOS in one well on the right, and C_int1, XCP and XCN stand right of the array.
-Each device of the schematic with m = 8 is one device of eight fingers. The amplifier and integrator are the
-`AMPLIFIER` and `INTEGRATOR` lists in the script, each device named with its drain, gate and source net, so a
-changed schematic needs only those lists edited. Every net gets its own channel track, and every port is labelled
-on Metal4 at the block's left edge.
+collector. The reference switches, int1's amplifier and its switches stand in one row between two channels of
+Metal4 tracks, NMOS on the left and PMOS in one well on the right, and C_int1, XCP and XCN stand right of the
+array in that order. Each device of the schematic with m = 8 is one device of eight fingers. The amplifier and
+integrator are the `AMPLIFIER` and `INTEGRATOR` lists in the script, each device named with its drain, gate and
+source net, so a changed schematic needs only those lists edited. Every other net gets its own track in the
+channel above the row, and every port is labelled on Metal4 at the block's left edge.
+
+**Stored gates (design review R28, R34).** The amplifier's stored gates (pgate, ngate and nref) run in a quiet
+channel below the device row, each on its own Metal4 track between vss shields, and every device terminal on them
+drops down into it. Every clock and int1's output rise to the channel above the row, so outside the switches
+that touch a stored gate no clock or output wire runs beside it or crosses it. XCP and XCN stand beyond the right
+end of every clock track, and their top plates drop straight into the quiet channel past the summing node's track
+only. The chop-steered lines run as adjacent pairs at the bottom of the upper channel (sel_p beside sel_n,
+sel_da beside sel_db, and the same for the complements and the C_S3 selects). The summing node stays the top
+track of the upper channel with vss below it.
+
+Two details were found on the extraction. The auto-zero switch XSPG has int1's output on its drain and pgate on
+its source, taken straight down from its strip with no strap under the drain. With pgate on the drain, the output
+coupled 0.79 fF to it, and with the usual source strap 0.45 fF. XMPB stands between the reference switches and
+XMP, because the rising drop of diode_b beside XMP's gate drop coupled 0.75 fF.
+
+`make extract` prints these couplings with `lector_rail/coupling.py` from signoff's own extraction
+(`signoff extract signoff/lr_frontend.toml lr_frontend`, which writes `build/extracted/lr_frontend.spice`) and
+fails when one is over its budget. The budgets are those of the architecture's layout coupling row.
+
+| Coupling, extracted (fF) | Budget | Layout of commit 3e5879b | This layout |
+|---|---|---|---|
+| int1's output to pgate, ngate, nref | 0.5 | 7.10, 0.09, 0.21 | 0.38, 0.01, 0.00 |
+| worst clock to pgate | 0.1 | 1.08 (holdb) | 0.055 (hold) |
+| worst clock to ngate | 0.1 | 1.07 (hold) | 0.013 (hold) |
+| worst clock to nref | 0.1 | 2.01 (hold) | 0.049 (hold) |
+| worst chop pair difference to a stored gate | 0.02 | 0.012 (sel_dab, sel_dbb to nref) | 0.000 |
+| worst chop pair difference to the summing node | 0.07 | 0.004 | 0.002 (sel_dab, sel_dbb) |
+| pgate to ngate | | 29.1 | 0.77 |
+| hold to the summing node | | 1.02 | 1.02 |
+
+hold still couples 1.0 fF to the summing node, almost all of it along XSIN's own gate and drain drops, which rise
+side by side to the channel. It is the same edge in both chop states. Swapping XSIN's drain and source doubled it,
+because the summing node's drop then ran beside XSNG's gate, which is hold too. The shields load pgate with
+37 fF and ngate with 54 fF to vss (56.7 and 59.7 fF in all), against 75 and 70 fF of wiring before.
 
 **Running DRC and LVS.** Both run in `signoff/lr_frontend.toml`:
 
     make layout
-    signoff run signoff/lr_frontend.toml --only drc,lvs
+    signoff run signoff/lr_frontend.toml --only drc,lvs,pex
 
 | Check | Result | Run |
 |---|---|---|
-| drc (kit deck with its extra rules, no density, no antenna) | clean | commits d860524 and c72d652 |
-| lvs against spice/ without the wire loads | match | commit d860524 |
-| lvs against the committed spice/ | fails on the wire loads | commit c72d652 |
-| pex (capacitance only) | 293 fF on the summing node, 475 fF on C_S1's bottom plate | commit d860524 |
+| drc (kit deck with its extra rules, no density, no antenna) | clean | FRONTEND_COMMIT |
+| lvs against spice/ | match | FRONTEND_COMMIT |
+| pex (capacitance only) | 290 fF on the summing node, 474 fF on C_S1's bottom plate, 1563 fF of wiring in all | FRONTEND_COMMIT |
 
-The schematics hold estimated wire loads (XWsum, XWcs1, XWcs2, XWcs3, XWsp and XWsn in lr_frontend and XWPLATE
-in lr_integrator), which are ideal capacitors that LVS refuses. Commit d860524 removed them and let
-`signoff/lector_rail.toml` take lr_frontend from its layout, so that every bench of the whole circuit and of the
-front end ran on the extracted capacitance, and LVS then matched. The whole circuit on the extracted front end
-missed mu_I (see "Whole circuit on the extracted front end" below), so the wire loads and the schematic front
-end are back in the committed circuits, and LVS fails on them until the layout is mended. With the extracted
-front end, the slow_cold conversion also stopped at 1.8238 µs of the plain supply ramp, as on the branch
-described above. The ordering, offset and leakage decks therefore ramp the supply in 50 pieces. The convert deck
-keeps its plain ramp, because its conversions were validated with it.
+The schematics of lr_frontend and lr_integrator hold no estimated wire loads, because LVS refuses ideal
+capacitors and the extraction supplies them. `signoff/lector_rail.toml` takes lr_frontend from its layout, so
+the convert, offset, leakage and ordering benches simulate the extracted front end. lr_integrator is also used
+undrawn in lr_backend and lr_adc_t, which keep an estimate of 2 fF for its plate. The plate is inner to
+lr_integrator, so the estimate sits on the integrator's output, which the closed output switch joins to it. The
+ordering, offset and leakage decks ramp the supply in 50 pieces, because with the extracted front end the
+slow_cold conversion once stopped at 1.8238 µs of the plain ramp. The convert deck keeps its plain ramp, because
+its conversions were validated with it.
 
-**Planted layout fault (on the branch).** `tests/faults/layout_cs1_unit_on_cs2_track.patch` on the branch
-`extracted-frontend` moves the bottom-plate vias of the C_S1 unit at row 5, column 7 of the array onto C_S2's
-track, which runs under that unit, so C_S1 has 55 units and C_S2 has 11. On that branch `signoff run
-signoff/lr_frontend.toml --only faults` reported it caught by LVS (the merged C_S1 and C_S2 areas differ from
-the schematic). A fault must turn a passing item into a failing one, so it lands with the LVS match. It is bound
-to lvs and not to the leakage row, because the leakage row gives no figure on the clean block yet, and under a
-layout fault a deck may probe only nets labelled in the top cell, which the summing node, the held plate and
-C_S1's bottom plate are not.
+**Planted layout fault.** `tests/faults/layout_cs1_unit_on_cs2_track.patch` moves the bottom-plate vias of the
+C_S1 unit at row 5, column 7 of the array onto C_S2's track, which runs under that unit, so C_S1 has 55 units and
+C_S2 has 11. FAULT_RESULT It is bound to lvs and not to the leakage row, because the leakage row gives no figure
+on the clean block yet, and under a layout fault a deck may probe only nets labelled in the top cell, which the
+summing node, the held plate and C_S1's bottom plate are not.
 
 **Leakage row of the drawn block alone.** A configuration of kind analog accepts only drawn cells in its
 benches, so `signoff/lr_frontend.toml` runs `benches/frontend_leakage.sp`, where lr_frontend is the only
