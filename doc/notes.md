@@ -481,9 +481,9 @@ because the summing node's drop then ran beside XSNG's gate, which is hold too. 
 
 | Check | Result | Run |
 |---|---|---|
-| drc (kit deck with its extra rules, no density, no antenna) | clean | FRONTEND_COMMIT |
-| lvs against spice/ | match | FRONTEND_COMMIT |
-| pex (capacitance only) | 290 fF on the summing node, 474 fF on C_S1's bottom plate, 1563 fF of wiring in all | FRONTEND_COMMIT |
+| drc (kit deck with its extra rules, no density, no antenna) | clean | commit 3de0205 |
+| lvs against spice/ | match | commit 3de0205 |
+| pex (capacitance only) | 290 fF on the summing node, 474 fF on C_S1's bottom plate, 1563 fF of wiring in all | commit 3de0205 |
 
 The schematics of lr_frontend and lr_integrator hold no estimated wire loads, because LVS refuses ideal
 capacitors and the extraction supplies them. `signoff/lector_rail.toml` takes lr_frontend from its layout, so
@@ -494,11 +494,13 @@ ordering, offset and leakage decks ramp the supply in 50 pieces, because with th
 slow_cold conversion once stopped at 1.8238 µs of the plain ramp. The convert deck keeps its plain ramp, because
 its conversions were validated with it.
 
-**Planted layout fault.** `tests/faults/layout_cs1_unit_on_cs2_track.patch` moves the bottom-plate vias of the
-C_S1 unit at row 5, column 7 of the array onto C_S2's track, which runs under that unit, so C_S1 has 55 units and
-C_S2 has 11. FAULT_RESULT It is bound to lvs and not to the leakage row, because the leakage row gives no figure
-on the clean block yet, and under a layout fault a deck may probe only nets labelled in the top cell, which the
-summing node, the held plate and C_S1's bottom plate are not.
+**Planted layout fault.** `tests/faults/layout_cs1_unit_on_cs2_track.patch` moves the bottom-plate vias of the C_S1
+unit at row 5, column 7 of the array onto C_S2's track, which runs under that unit, so C_S1 has 55 units and C_S2
+has 11. `signoff run signoff/lr_frontend.toml --only faults -v` reports it caught by LVS, because the merged C_S1
+and C_S2 areas differ from the schematic (10997 against 11197 µm² and 2199 against 1999 µm²). It is bound to lvs
+and not to the leakage row, because the leakage row gives no figure on the clean block yet, and under a layout
+fault a deck may probe only nets labelled in the top cell, which the summing node, the held plate and C_S1's bottom
+plate are not.
 
 **Leakage row of the drawn block alone.** A configuration of kind analog accepts only drawn cells in its
 benches, so `signoff/lr_frontend.toml` runs `benches/frontend_leakage.sp`, where lr_frontend is the only
@@ -517,12 +519,16 @@ lifted (a diagnostic, not a figure), the run gave 2.56 %, and its input path alo
 So the stiff level settles the summing node as design review R15 asks, and what remains is the amplifier's own
 offset in each state, which needs its auto-zero output level near vmid, more gain (R16), or both.
 
+With the quiet channel (commit 3de0205, present amplifier) the same row in `signoff run signoff/lr_frontend.toml`
+still gave no figure, because int1 left its range by 0.290 V from vmid instead of 0.450 V.
+
 **Summing-node coupling.** The extracted netlist of commit d860524 couples the summing node to each bottom plate by
 1.73 fF per C_S1 unit, 1.96 fF per C_S2 unit and 2.29 fF for C_S3 (0.58, 0.65 and 0.76 % of a unit), which
 shifts C_S3/C_S2 by +0.11 % and C_S1/C_S2 by −0.08 %. From the geometry it comes where the top-plate joins
 cross the bottom plates' rims and where the row tracks pass between units, but this split was not extracted
 apart. Units beside a dummy get a stub on that side, so that every unit has four such crossings, which raised
-C_S1's figure from 1.66 fF toward the others. The first cut ran the summing-node track beside C_S3's
+C_S1's figure from 1.66 fF toward the others. The quiet channel left these figures unchanged (1.73, 1.96 and
+2.30 fF on commit 3de0205). The first cut ran the summing-node track beside C_S3's
 in the channel and gave C_S3 17.6 fF (5.9 %), so the summing node now runs as the channel's top track with vss
 below it.
 
@@ -598,6 +604,22 @@ the range check off, it gives 0.10 % (9.6 µV), made of −4.0 µV from the inpu
 int1's drift and the held plate. These two terms are as large as the leakage of an off output switch with
 0.44 V across it at 125 °C, and they move with int1's level, so the figure does not stand until int1 stays in
 range.
+
+**Both benches on the extracted front end.** With the layout of commit 3de0205 and the present amplifier, the
+offset and leakage benches were run on the extraction without mismatch (`signoff sim signoff/lector_rail.toml
+offset --corner typical,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim signoff/lector_rail.toml leakage
+--corner fast_hot`):
+
+| Run (extracted front end) | Residual | State 1, state 2 | Gain | int1 peak |
+|---|---|---|---|---|
+| offset, typical | no figure | | | 0.237 V (fails) |
+| offset, slow_cold | 73.3 µV (limit 25 µV) | +662, −515 µV | 66.2 dB | 0.183 V |
+| offset, fast_hot | no figure | | | 0.295 V (fails) |
+| leakage, fast_hot | no figure | | | 0.285 V (fails) |
+
+Against the schematic runs above, each state's offset at slow_cold grew by about a fifth, where the old layout's
+extraction had raised the per-state offset of the conversions about threefold. The rest is still the amplifier's
+own offset in each state (design review R26).
 
 ## Whole circuit on the extracted front end (set aside)
 
