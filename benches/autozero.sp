@@ -1,4 +1,4 @@
-* int1 summing node during auto-zero
+* int1 auto-zero level and settling in phi1
 .param vdd=1.2
 .include spice/lr_integrator.spice
 
@@ -6,9 +6,9 @@
 vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbn vsum vmid lr_bias
 
-* phases through kit inverters, 4 us cycle, reset in the first
+* phases through kit inverters, 4 us cycle, reset in the first two and the fifth
 vphi phi 0 pulse(0 {vdd} 0.2u 2n 2n 0.998u 4u)
-vrst rstin 0 pwl(0 {vdd} 1.2u {vdd} 1.202u 0)
+vrst rstin 0 pwl(0 {vdd} 5.2u {vdd} 5.202u 0 16.1u 0 16.102u {vdd} 17.2u {vdd} 17.202u 0)
 xiaz azb phi vdd 0 sg13g2_inv_1
 xiazb az azb vdd 0 sg13g2_inv_1
 xphases vdd 0 az hold holdb closed open lr_phases
@@ -20,11 +20,16 @@ xint vdd 0 vbp vbn vsum vmid sum out hold holdb closed open rst rstb lr_integrat
 cnext out 0 1p
 cadd out 0 0.2p
 
+* a small integrator (nb = 2) with the temperature modulator's sampling capacitors
+xsmall vdd 0 vbp vbn vsum vmid sum2 out2 hold holdb closed open rst rstb lr_integrator cint=1p nb=2
+cnext2 out2 0 300f
+
 * sampling capacitors, bottom plates at their phi1 levels in slot 0 and phi2 levels in slot 2
-* every packet kicks the summing node the same way, the worst case for auto-zero
+* Every packet moves int1 up by about 0.1 V, so the fourth phi1 starts 0.2 V from the auto-zero level.
 cs1 sum b1 16.8p
 cs2 sum b2 3p
 cs3 sum b3 0.3p
+cs4 sum2 b2 1.1p
 rb1 b1 d1 1k
 rb2 b2 d2 1k
 rb3 b3 d3 1k
@@ -34,21 +39,51 @@ vd3 d3 0 pulse(0 0.5 0.2u 2n 2n 1.998u 4u)
 
 .option method=gear reltol=1e-4
 .control
-save v(sum) v(vsum) v(out)
-tran 2n 9.3u
+save v(sum) v(out) v(vmid) v(sum2) v(out2) v(xint.xamp.pgate) v(xsmall.xamp.pgate) v(xint.plate)
+tran 2n 17.3u
 
-* third cycle, slot 0 runs from 8.2 to 9.2 us
-meas tran vsum_idle find v(vsum) at=8.19u
-meas tran vsum_low min v(vsum) from=8.2u to=9.2u
-meas tran vsum_high max v(vsum) from=8.2u to=9.2u
-meas tran sum_end find v(sum) at=9.19u
-meas tran vsum_end find v(vsum) at=9.19u
-meas tran sum_before find v(sum) at=9.09u
-let vsum_kick_mv = 1000*max(abs(vsum_high - vsum_idle), abs(vsum_low - vsum_idle))
-let sum_error_mv = 1000*abs(sum_end - vsum_idle)
+* auto-zero level against vmid at the end of the fourth phi1 (12.2 to 13.2 us)
+meas tran mid find v(vmid) at=13.19u
+meas tran level find v(out) at=13.19u
+meas tran level2 find v(out2) at=13.19u
+let az_level_mv = 1000*(level - mid)
+let az_level2_mv = 1000*(level2 - mid)
+echo "az_level_mv = $&az_level_mv"
+echo "az_level2_mv = $&az_level2_mv"
+
+* output step that the fourth phi1 starts from
+meas tran before find v(out) at=12.19u
+let step_mv = 1000*(before - level)
+echo "step_mv = $&step_mv"
+
+* summing node and stored gate in the last 100 ns of the fourth phi1
+meas tran sum_end find v(sum) at=13.19u
+meas tran sum_before find v(sum) at=13.09u
+meas tran pgate_end find v(xint.xamp.pgate) at=13.19u
+meas tran pgate_before find v(xint.xamp.pgate) at=13.09u
+meas tran sum2_end find v(sum2) at=13.19u
+meas tran sum2_before find v(sum2) at=13.09u
+meas tran pgate2_end find v(xsmall.xamp.pgate) at=13.19u
+meas tran pgate2_before find v(xsmall.xamp.pgate) at=13.09u
 let sum_drift_mv = 1000*abs(sum_end - sum_before)
-echo "vsum_kick_mv = $&vsum_kick_mv"
-echo "sum_error_mv = $&sum_error_mv"
+let pgate_drift_mv = 1000*abs(pgate_end - pgate_before)
+let sum2_drift_mv = 1000*abs(sum2_end - sum2_before)
+let pgate2_drift_mv = 1000*abs(pgate2_end - pgate2_before)
 echo "sum_drift_mv = $&sum_drift_mv"
+echo "pgate_drift_mv = $&pgate_drift_mv"
+echo "sum2_drift_mv = $&sum2_drift_mv"
+echo "pgate2_drift_mv = $&pgate2_drift_mv"
+
+* int1's start after the second reset and after the third, which starts 0.3 V away
+meas tran start_first find v(xint.plate) at=5.19u
+meas tran mid_first find v(vmid) at=5.19u
+meas tran start_second find v(xint.plate) at=17.19u
+meas tran mid_second find v(vmid) at=17.19u
+let start_mv = 1000*(start_first - mid_first)
+let start2_mv = 1000*(start_second - mid_second)
+let start_difference_mv = 1000*abs(start_second - start_first)
+echo "start_mv = $&start_mv"
+echo "start2_mv = $&start2_mv"
+echo "start_difference_mv = $&start_difference_mv"
 .endc
 .end

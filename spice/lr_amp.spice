@@ -38,11 +38,25 @@ XMPBC pcasc pcasc vdd vdd sg13_lv_pmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u
 XCP pgate in cap_cmim w={sqrt(nb*250)*1u} l={sqrt(nb*250)*1u}
 XCN ngate in cap_cmim w={sqrt(nb*100)*1u} l={sqrt(nb*100)*1u}
 
+* level shift in the auto-zero diode path
+* A quarter vbp unit per nb. It flows into out, so the PMOS input carries three quarters of the NMOS current.
+* copies of the replica's 1 um device, because a wider one carried 11 % more at the same W/L
+XMPS shift vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m={nb/2} as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* rppd of 2362 um / nb drawn length, so that the drop is the PTAT rppd drop of the bias times a fixed ratio
+* (about 0.24 V at 27 C); 5.09 um is the model's allowance for seven bends
+XRS shift out vss rppd w=0.5u l={(2362u/nb - 5.09u)/8} b=7
+
 * auto-zero switches
-* summing node to vsum, sized for the 20 pF int1 node at slow_cold
-XSIN in az vsum vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The summing node joins the output, so the amplifier holds its own summing node at the auto-zero level in
+* phi1 and XCP bridges the level shift. At 0.55 V and slow_cold both halves are near threshold, so int1's is
+* twelve units wide: at two units the summing node stood 10 to 18 mV from out at the end of phi1.
+XSIN in out az azb vdd vss lr_tgate mult={nb*1.5}
 * narrow, its injection lands on the input gate
 XSN ngate az nref vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* PMOS diode through a double-width gate, because a single one starves near 0.6 V at slow_cold
-XSP pgate out az azb vdd vss lr_tgate mult=2
+* PMOS diode through the level shift, double width because a single gate starves near 0.6 V at slow_cold
+XSP pgate shift az azb vdd vss lr_tgate mult=2
+
+* half-size dummies on the stored gates, clocked in antiphase to take up each switch's channel charge
+XDN ngate azb ngate vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDP pgate pgate azb az vdd vss lr_tgate mult=1
 .ends lr_amp

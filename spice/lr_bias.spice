@@ -40,12 +40,23 @@ XMP4 vsum vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMN4 vsum vsum vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vmid level
-* two units, so that the diode's 1/gm stays under 100 kOhm
-XMP5A vmid vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP5B vmid vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* PMOS diode in its own well near its zero-TC point. Its slight PTAT rise
-* offsets the ss-cold and ff-hot Vth shifts.
-XMP6 vss vss vmid vmid sg13_lv_pmos w=2.8u l=4u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+* a replica of the amplifiers' auto-zero output path at nb = 2, so that vmid tracks their auto-zero level
+* NMOS input and its cascode at the amplifiers' density
+XMRB mref vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRD mref mref vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRN msource mref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRNC vmid mncasc msource vss sg13_lv_nmos w=12u l=3u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMRBN mncasc vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRBNC mncasc mncasc vss vss sg13_lv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* PMOS input as a diode through its cascode and the level shift
+XMRP mdrain mgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMRPC vmid mpcasc mdrain vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRBP mpcasc vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRBPC mpcasc mpcasc vdd vdd sg13_lv_pmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRS mgate vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRM mgate vmid vss rppd w=0.5u l=147u b=7
+* bridges the shift as XCP does in the amplifier, because the shift's pole otherwise sits at the loop's crossing
+XCRM mgate vmid cap_cmim w=22.4u l=22.4u
 
 * decoupling
 XCBP vbp vdd cap_cmim w=25.8u l=25.8u
