@@ -80,6 +80,8 @@ def pcell(name, **parameters):
     return cell
 
 
+LIFT = 1.0
+
 # draw transistors
 # Every device sits with its active area's lower left corner at the origin. Its gate is reached on Metal1 at
 # its upper left, its source on Metal1 at its lower right and its drain on a Metal2 bar across its middle.
@@ -99,22 +101,30 @@ class Device:
         gates = sorted(db.Region(device.begin_shapes_rec(layer("GatPoly"))).merged().each(), key=lambda p: p.bbox().left)
         strips = [(p.bbox().left / 1000, p.bbox().right / 1000) for p in strips]
         gates = [(p.bbox().left / 1000, p.bbox().right / 1000) for p in gates]
-        width = db.Region(device.begin_shapes_rec(layer("Activ"))).bbox().right / 1000
+        active = db.Region(device.begin_shapes_rec(layer("Activ"))).bbox()
+        width = active.right / 1000
         self.width = width
+        # A finger narrower than a contact is drawn as a dogbone, whose ends are taller than the finger and whose
+        # gate ends lower above them, so the gate bar is placed on the drawn gate's end.
+        finger = max(finger, active.top / 1000)
+        bar = db.Region(device.begin_shapes_rec(layer("GatPoly"))).bbox().top / 1000 - 0.18
+        # A clock on a switch of a stored gate is contacted further up, away from the stored strips.
+        lift = LIFT if set(self.nets.values()) & set(STORED) and self.nets["g"] not in STORED else 0.0
 
         # gate bar and contacts
         left = min(gates[0][0], (gates[0][0] + gates[0][1]) / 2 - 0.15)
         right = max(gates[-1][1], (gates[-1][0] + gates[-1][1]) / 2 + 0.15)
-        box(cell, "GatPoly", left, finger + 0.18, right, finger + 0.48)
+        box(cell, "GatPoly", left, bar + 0.18, right, bar + 0.48 + lift)
+        bar += lift
         contacts = []
         for start, end in gates:
             count = max(1, int((end - start - 0.14 - 0.16) / 0.4) + 1)
             middle = (start + end) / 2
             contacts += [middle + (index - (count - 1) / 2) * 0.4 for index in range(count)]
         for x in contacts:
-            centred(cell, "Cont", x, finger + 0.33, 0.16, 0.16)
-        self.gate = (-0.6, finger + 0.33)
-        box(cell, "Metal1", self.gate[0] - 0.2, finger + 0.2, max(contacts) + 0.13, finger + 0.46)
+            centred(cell, "Cont", x, bar + 0.33, 0.16, 0.16)
+        self.gate = (-0.6, bar + 0.33)
+        box(cell, "Metal1", self.gate[0] - 0.2, bar + 0.2, max(contacts) + 0.13, bar + 0.46)
         stack(cell, *self.gate, "Metal1", "Metal3")
 
         # sources on even strips, joined below the device
@@ -122,7 +132,7 @@ class Device:
         # under a drain that is not.
         sources = strips[0::2]
         for start, end in sources:
-            box(cell, "Metal1", start, -0.5, end, 0)
+            box(cell, "Metal1", start, -0.5, end, 0.1)
         if len(sources) == 1 and self.nets["s"] in STORED and self.nets["d"] not in STORED:
             self.source = ((sources[0][0] + sources[0][1]) / 2, -0.56)
             box(cell, "Metal1", sources[0][0], -0.72, sources[0][1], -0.4)
@@ -180,16 +190,24 @@ AMPLIFIER = [
     Device("XMNBC", "n", "ncasc", "ncasc", "vss", 1, 6),
     Device("XMNBP", "n", "pcasc", "vbn", "vss", 0.5, 8),
     Device("XMPBC", "p", "pcasc", "pcasc", "vdd", 1, 6),
-    Device("XSIN", "n", "sum", "hold", "vsum", 1, 0.13),
+    *tgate("XSIN", "sum", "out", "hold", "holdb", 12, 2),
+    Device("XMPS", "p", "shift", "vbp", "vdd", 4, 4, 4),
     Device("XSNG", "n", "ngate", "hold", "nref", 0.3, 0.13),
-    *tgate("XSPG", "out", "pgate", "hold", "holdb", 2),
+    Device("XDN", "n", "ngate", "holdb", "ngate", 0.15, 0.13),
+    *tgate("XSPG", "shift", "pgate", "hold", "holdb", 2),
+    *tgate("XDP", "pgate", "pgate", "holdb", "hold"),
+]
+
+# list lr_amp's level-shift resistor: name, first and second terminal, w, l per segment and bends in um
+RESISTORS = [
+    ("XRS", "shift", "out", 0.5, (2362 / 8 - 5.09) / 8, 7),
 ]
 
 # list lr_integrator's switches around it
 INTEGRATOR = [
     *tgate("XSOUT", "plate", "out", "closed", "open", 8, 2),
-    *tgate("XSHOLD", "plate", "reset", "hold", "holdb"),
-    *tgate("XSRESET", "reset", "vmid", "rst", "rstb"),
+    *tgate("XSHOLD", "plate", "reset", "hold", "holdb", 8, 2),
+    *tgate("XSRESET", "reset", "sum", "rst", "rstb", 8, 2),
 ]
 
 # list the amplifier's capacitors: name, top plate, bottom plate, side in um
@@ -202,7 +220,7 @@ AMPLIFIER_CAPACITORS = [
 PORTS = ["vdd", "vss", "vbp", "vbn", "vsum", "vmid", "sense_p", "sense_n", "diode_a", "diode_b",
          "sel_p", "sel_n", "sel_da", "sel_dab", "sel_db", "sel_dbb", "sel_ea", "sel_eab", "sel_eb", "sel_ebb",
          "sel_gnd", "hold", "holdb", "closed", "open", "rst", "rstb", "out"]
-INNER = ["cs1_bot", "cs2_bot", "cs3_bot", "sum", "plate", "reset",
+INNER = ["cs1_bot", "cs2_bot", "cs3_bot", "sum", "plate", "reset", "shift",
          "nsource", "ngate", "psource", "pgate", "ncasc", "pcasc", "nref"]
 
 # assign a Metal4 track above the device row to each net
@@ -212,7 +230,7 @@ CHANNEL_ORDER = [
     "sel_p", "sel_n", "sel_da", "sel_db", "sel_dab", "sel_dbb", "sel_ea", "sel_eb", "sel_eab", "sel_ebb", "sel_gnd",
     "hold", "holdb", "closed", "open", "rst", "rstb",
     "sense_p", "sense_n", "diode_a", "diode_b", "cs1_bot", "cs2_bot", "cs3_bot",
-    "vmid", "reset", "plate", "out", "vsum", "vbp", "vbn", "ncasc", "pcasc", "nsource", "psource",
+    "vmid", "reset", "plate", "out", "shift", "vsum", "vbp", "vbn", "ncasc", "pcasc", "nsource", "psource",
     "vdd", "vss", "sum",
 ]
 TRACK_PITCH = 0.8
@@ -288,7 +306,31 @@ place_group(INPUT_SWITCHES, 0.0, "hv", CHANNEL_TOP + 3.6)
 row_x = place_group(NMOS, 9.0, "n")
 QUIET_TIE_X = 9.0 + 0.8
 row_x = place_group(PMOS, row_x, "p")
-print(f"frontend.py: placed {len(INPUT_SWITCHES) + len(NMOS) + len(PMOS)} transistors")
+
+
+# place the resistors right of the row, turned so that their segments lie along it
+# The PCell draws both contacts at the lower end of its first and last segment. Turned, they sit one above the
+# other at the right end, so the lower one is taken right before it rises.
+def place_resistor(name, first, second, w, l, bends, x, y=0.5):
+    device = pcell("rppd", w=f"{w}u", l=f"{l:.4f}u", b=bends)
+    pins = sorted(db.Region(device.begin_shapes_rec(layer("Metal1"))).merged().each(), key=lambda p: p.bbox().left)
+    body = device.dbbox()
+    transform = db.DCplxTrans(1, 90, False, x + body.top, y - body.left)
+    top.insert(db.DCellInstArray(device.cell_index(), transform))
+    (lower, upper) = sorted((transform * db.DPoint(p.bbox().center().x / 1000, p.bbox().center().y / 1000)
+                             for p in pins), key=lambda point: point.y)
+    stack(top, upper.x, upper.y, "Metal1", "Metal3")
+    to_track(second, upper.x, upper.y)
+    box(top, "Metal1", lower.x - 0.2, lower.y - 0.15, lower.x + 1.6, lower.y + 0.15)
+    stack(top, lower.x + 1.4, lower.y, "Metal1", "Metal3")
+    to_track(first, lower.x + 1.4, lower.y)
+    return x + body.height() + 4.0
+
+
+row_x += 1.0
+for resistor in RESISTORS:
+    row_x = place_resistor(*resistor, row_x)
+print(f"frontend.py: placed {len(INPUT_SWITCHES) + len(NMOS) + len(PMOS)} transistors and {len(RESISTORS)} resistors")
 
 
 # assign the capacitor array
@@ -449,7 +491,7 @@ box(top, "Metal3", shield_right - 0.14, min(QUIET_SHIELDS), shield_right + 0.14,
 # draw the tracks and label the ports
 WEST = -4.0
 for net, y in TRACKS.items():
-    xs = reach[net] + ([WEST] if net in PORTS else [])
+    xs = reach[net] + ([WEST, WEST + 1.0] if net in PORTS else [])
     if len(xs) < 2 and net not in PORTS:
         raise SystemExit(f"frontend.py: net {net} reaches only one pin")
     box(top, "Metal4", min(xs) - 0.2, y - 0.19, max(xs) + 0.2, y + 0.19)
