@@ -435,10 +435,13 @@ dummy go to vss, so LVS drops them as shorted.
 **Switches and int1.** The two thick-oxide input switches sit beside the array's lower left corner, next to C_S1's
 collector. The reference switches, int1's amplifier and its switches stand in one row between two channels of
 Metal4 tracks, NMOS on the left and PMOS in one well on the right, and C_int1, XCP and XCN stand right of the
-array in that order. Each device of the schematic with m = 8 is one device of eight fingers. The amplifier and
-integrator are the `AMPLIFIER` and `INTEGRATOR` lists in the script, each device named with its drain, gate and
-source net, so a changed schematic needs only those lists edited. Every other net gets its own track in the
-channel above the row, and every port is labelled on Metal4 at the block's left edge.
+array in that order. Each device of the schematic with m = 8 is one device of eight fingers, and XMPS (m = 4) is
+one device of four. The level-shift resistor XRS is the kit's rppd PCell with the schematic's w, l and bends,
+turned so that its segments lie along the row, right of the PMOS well. The amplifier and integrator are the
+`AMPLIFIER`, `RESISTORS` and `INTEGRATOR` lists in the script, each device named with its drain, gate and source
+net, so a changed schematic needs only those lists edited. Every other net gets its own track in the channel
+above the row, and every port is labelled on Metal4 at the block's left edge. vsum and vmid are labelled but
+reach no device, because the amplifier holds its own summing node and the reset joins C_int1's plates.
 
 **Stored gates (design review R28, R34).** The amplifier's stored gates (pgate, ngate and nref) run in a quiet
 channel below the device row, each on its own Metal4 track between vss shields, and every device terminal on them
@@ -449,30 +452,43 @@ only. The chop-steered lines run as adjacent pairs at the bottom of the upper ch
 sel_da beside sel_db, and the same for the complements and the C_S3 selects). The summing node stays the top
 track of the upper channel with vss below it.
 
-Two details were found on the extraction. The auto-zero switch XSPG has int1's output on its drain and pgate on
-its source, taken straight down from its strip with no strap under the drain. With pgate on the drain, the output
-coupled 0.79 fF to it, and with the usual source strap 0.45 fF. XMPB stands between the reference switches and
-XMP, because the rising drop of diode_b beside XMP's gate drop coupled 0.75 fF.
+Three details were found on the extraction. The auto-zero switch XSPG has its other terminal on its drain and
+pgate on its source, taken straight down from its strip with no strap under the drain. With pgate on the drain,
+the output coupled 0.79 fF to it, and with the usual source strap 0.45 fF. XMPB stands between the reference
+switches and XMP, because the rising drop of diode_b beside XMP's gate drop coupled 0.75 fF. The switches and
+dummies on a stored gate (XSNG, XDN, XSPG and XDP) have their clock contacted 1 µm higher on the gate poly,
+because with the half-size dummies at the usual height holdb coupled 0.121 fF and hold 0.115 fF to pgate (0.064
+and 0.062 fF at 0.5 µm).
 
 `make extract` prints these couplings with `lector_rail/coupling.py` from signoff's own extraction
 (`signoff extract signoff/lr_frontend.toml lr_frontend`, which writes `build/extracted/lr_frontend.spice`) and
-fails when one is over its budget. The budgets are those of the architecture's layout coupling row.
+fails when one is over its budget. The budgets are those of the architecture's layout coupling row. The first
+column is the layout before the quiet channel, the second the quiet channel with the amplifier of that time
+(commit 3de0205), and the third the amplifier with its level shift, dummies and plate-joining reset (commit
+dad3e45).
 
-| Coupling, extracted (fF) | Budget | Layout of commit 3e5879b | This layout |
-|---|---|---|---|
-| int1's output to pgate, ngate, nref | 0.5 | 7.10, 0.09, 0.21 | 0.38, 0.01, 0.00 |
-| worst clock to pgate | 0.1 | 1.08 (holdb) | 0.055 (hold) |
-| worst clock to ngate | 0.1 | 1.07 (hold) | 0.013 (hold) |
-| worst clock to nref | 0.1 | 2.01 (hold) | 0.049 (hold) |
-| worst chop pair difference to a stored gate | 0.02 | 0.012 (sel_dab, sel_dbb to nref) | 0.000 |
-| worst chop pair difference to the summing node | 0.07 | 0.004 | 0.002 (sel_dab, sel_dbb) |
-| pgate to ngate | | 29.1 | 0.77 |
-| hold to the summing node | | 1.02 | 1.02 |
+| Coupling, extracted (fF) | Budget | Commit 3e5879b | Commit 3de0205 | Commit dad3e45 |
+|---|---|---|---|---|
+| int1's output to pgate, ngate, nref | 0.5 | 7.10, 0.09, 0.21 | 0.38, 0.01, 0.00 | 0.12, 0.03, 0.03 |
+| worst clock to pgate | 0.1 | 1.08 (holdb) | 0.055 (hold) | 0.054 (holdb) |
+| worst clock to ngate | 0.1 | 1.07 (hold) | 0.013 (hold) | 0.027 (holdb) |
+| worst clock to nref | 0.1 | 2.01 (hold) | 0.049 (hold) | 0.018 (hold) |
+| worst chop pair difference to a stored gate | 0.02 | 0.012 (sel_dab, sel_dbb to nref) | 0.000 | 0.000 |
+| worst chop pair difference to the summing node | 0.07 | 0.004 | 0.002 (sel_dab, sel_dbb) | 0.005 (sel_dab, sel_dbb) |
+| pgate to ngate | | 29.1 | 0.77 | 0.87 |
+| shift to pgate | | | | 0.37 |
+| hold, holdb to the summing node | | 1.02, 0.03 | 1.02, 0.03 | 1.09, 1.03 |
+| int1's output to the summing node | | 0.04 | 0.08 | 5.00 |
 
-hold still couples 1.0 fF to the summing node, almost all of it along XSIN's own gate and drain drops, which rise
-side by side to the channel. It is the same edge in both chop states. Swapping XSIN's drain and source doubled it,
-because the summing node's drop then ran beside XSNG's gate, which is hold too. The shields load pgate with
-37 fF and ngate with 54 fF to vss (56.7 and 59.7 fF in all), against 75 and 70 fF of wiring before.
+With the level shift, XSPG joins pgate to shift rather than to int1's output. shift follows the output through
+the rppd, and it couples 0.37 fF to pgate, which no budget names. XSIN is now a transmission gate from the summing
+node to the output, so its two terminals and its clocks rise side by side, and the output couples 5.0 fF and each
+of hold and holdb about 1 fF to the summing node. Before, hold coupled 1.0 fF along XSIN's own gate and drain
+drops. Those edges are the same in both chop states. Swapping XSIN's drain and source doubled that coupling,
+because the summing node's drop then ran beside XSNG's gate, which is hold too. The shields load pgate with 38 fF
+and ngate with 55 fF to vss (58.0 and 61.0 fF in all), against 75 and 70 fF of wiring before. The rppd's body is
+extracted as a floating net with 21 fF to vss, so its own capacitance does not load shift or the output in
+simulation.
 
 **Running DRC and LVS.** Both run in `signoff/lr_frontend.toml`:
 
@@ -481,9 +497,22 @@ because the summing node's drop then ran beside XSNG's gate, which is hold too. 
 
 | Check | Result | Run |
 |---|---|---|
-| drc (kit deck with its extra rules, no density, no antenna) | clean | commit 3de0205 |
-| lvs against spice/ | match | commit 3de0205 |
-| pex (capacitance only) | 290 fF on the summing node, 474 fF on C_S1's bottom plate, 1563 fF of wiring in all | commit 3de0205 |
+| drc (kit deck with its extra rules, no density, no antenna) | clean | commits 3de0205 and dad3e45 |
+| lvs against spice/ | match | commits 3de0205 and dad3e45 |
+| pex (capacitance only) | 290 fF on the summing node and 474 fF on C_S1's bottom plate | commit 3de0205 |
+| pex (capacitance only) | 306 fF on the summing node and 474 fF on C_S1's bottom plate | commit dad3e45 |
+
+In both runs the lvs check also failed one item of its own, because the pending list still names lr_frontend's
+LVS, under which nothing fails any more.
+
+**Dogbone dummy left open.** XDN's finger of 0.15 µm is drawn by the PCell as a dogbone, whose contact strips start
+20 nm above the active's edge and whose gate ends 75 nm lower above the active than at full width. The source
+strap and the gate bar of the script missed both, so LVS found XDN's gate and one terminal unconnected. The source
+strap now reaches 0.1 µm into each strip, and the gate bar sits on the drawn gate's end.
+
+**Unused port labels outside their metal.** vsum and vmid reach no device with the new amplifier, so their tracks
+shrank to the label's width and DRC reported Pin.f_M4 at both. Every port track now runs at least 1 µm from the
+left edge.
 
 The schematics of lr_frontend and lr_integrator hold no estimated wire loads, because LVS refuses ideal
 capacitors and the extraction supplies them. `signoff/lector_rail.toml` takes lr_frontend from its layout, so
@@ -519,8 +548,14 @@ lifted (a diagnostic, not a figure), the run gave 2.56 %, and its input path alo
 So the stiff level settles the summing node as design review R15 asks, and what remains is the amplifier's own
 offset in each state, which needs its auto-zero output level near vmid, more gain (R16), or both.
 
-With the quiet channel (commit 3de0205, present amplifier) the same row in `signoff run signoff/lr_frontend.toml`
-still gave no figure, because int1 left its range by 0.290 V from vmid instead of 0.450 V.
+With the quiet channel (commit 3de0205, amplifier of that time) the same row in `signoff run
+signoff/lr_frontend.toml` still gave no figure, because int1 left its range by 0.290 V from vmid instead of
+0.450 V. With the amplifier's level shift (commit dad3e45) int1 stayed within 0.174 V and the row read 2.633 %
+against 0.05 %. The chop states read −774 and +281 µV in all. After chopping, the input path gave 3.6 µV and the
+held plate −3.7 µV, but int1's drift in slot 3 left −246 µV. The summing node now has a
+transmission gate to the output (XSIN) instead of an NMOS to vsum, so the likely path is that gate's leakage at
+125 °C across int1's swing, which differs between the states because the input does. This cause is inferred and
+was not run apart. The deck's ideal vsum and vmid sources reach nothing in the front end any more.
 
 **Summing-node coupling.** The extracted netlist of commit d860524 couples the summing node to each bottom plate by
 1.73 fF per C_S1 unit, 1.96 fF per C_S2 unit and 2.29 fF for C_S3 (0.58, 0.65 and 0.76 % of a unit), which
@@ -621,7 +656,7 @@ Against the schematic runs above, each state's offset at slow_cold grew by about
 extraction had raised the per-state offset of the conversions about threefold. The rest is still the amplifier's
 own offset in each state (design review R26).
 
-## Whole circuit on the extracted front end (set aside)
+## Whole circuit on the extracted front end
 
 Two candidates were converted with `signoff sim signoff/lector_rail.toml convert --corner
 typical,slow_cold,fast_hot --at shunt_amps=-36.0,36.0` on scratch worktrees. The first was the front end
@@ -652,6 +687,9 @@ by 29 fF, and hold to the replica gate nref by 2.0 fF. By estimate only (not run
 between the auto-zero output and vmid moves the floating PMOS gate, about 3 pF, by about 1 mV, which is the
 size of the rise. The next layout step is to route int1's output away from the PMOS gate, or shield it, and to
 convert again. Until then the whole circuit keeps the schematic front end with its wire loads.
+
+Since commit a3fe9c9 the whole circuit takes the front end from its layout again, with the stored gates in the
+quiet channel (design review R27, R28). No conversion has been run on that layout yet.
 
 **Core unit current of 1.5 µA (design review R23, on the branch).** The low diode's time constant is its 1/gm
 against C_S2 and C_S4, so each PMOS unit of lr_core was widened from 2 to 3.75 µm. The arrays grew from eight
