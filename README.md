@@ -20,7 +20,9 @@ against the same reference, so that the shunt's temperature can be removed in ca
 
 ## Results
 
-Every figure below is from the schematic, because the drawn front end does not pass LVS yet. Each comes from one
+Every figure in the first two tables is from the schematic front end with its estimated wire loads and the
+amplifier before its level shift, because no conversion has been run since the front end is taken from its layout
+(commit a3fe9c9) and the amplifier changed (commit 996461f). Each comes from one
 `signoff run` of `signoff/lector_rail.toml` on a clean clone (the run of `.ci/run` on commit 977606f), unless the
 row names another run. The circuits and the convert deck have changed only in comments since that run, and the
 `.ci/run` of commit cfee0df read the same figures. That run's convert post also printed int1's offset in each chop
@@ -48,11 +50,24 @@ switches at the end of phi1, and 15 to 17 ps before int2's sampling switch and 7
 comparator's strobe at the end of phi2. int1's output switch closes 453 to 579 ps after the last plate opens, and
 the DEM selects move 295 to 303 ps after it.
 
-The drawn front end is judged in `signoff/lr_frontend.toml`. Its DRC is clean. Its LVS matched once the
-schematic's estimated wire loads were taken out (commit d860524), but the whole circuit on the extracted front end
-then missed mu_I at −36 A (design notes), so the wire loads are back and LVS fails on them. Its leakage row runs
-`benches/frontend_leakage.sp` on the extracted block alone and gives no figure, because int1 leaves its range
-(0.450 V from vmid). The short benches at four crossing corners are in `doc/crossings.md`.
+The drawn front end is judged in `signoff/lr_frontend.toml`. On commit dad3e45 its DRC is clean, its LVS
+matches and its planted layout fault is caught by LVS, and every bench that holds lr_frontend simulates its
+extracted netlist. Its leakage row runs `benches/frontend_leakage.sp` on the extracted block alone and reads
+2.633 % against 0.05 %. `make extract` prints the couplings into int1's stored gates and summing node (design
+notes), all within their budgets, and reruns the offset and leakage rows on the extraction. Without mismatch
+(`signoff sim signoff/lector_rail.toml offset --corner typical,slow_cold,fast_hot --samples 0`, extracted front
+end, commit dad3e45) the offset bench read:
+
+| offset, extracted, no mismatch | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| residual offset (limit 25 µV) | 2.2 µV | 13.1 µV | 3.3 µV |
+| int1's offset in each chop state | −65.5, +61.0 µV | −181.4, +155.2 µV | −423.9, +417.3 µV |
+| amplifier gain | 57.1 dB | 59.6 dB | 47.5 dB |
+| int1's peak excursion | 0.064 V | 0.081 V | 0.104 V |
+
+The leakage bench of the whole input path read 2.643 % at fast_hot on the same run (`signoff sim
+signoff/lector_rail.toml leakage --corner fast_hot`). The short benches at four crossing corners are in
+`doc/crossings.md`.
 
 | convert (schematic, same run) | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |
 |---|---|---|---|---|---|---|
@@ -116,9 +131,9 @@ four integrators share.
 
 `lr_frontend` is drawn by `layout/frontend.py` (`make layout`, which writes `build/gds/lr_frontend.gds` and
 `doc/frontend_layout.png`). C_S1 to C_S3 form one common-centroid array of 67 units of 300 fF in an 11 × 11
-grid with a ring of dummies, and the input switches, the reference switches and int1 sit below it. Its DRC is
-clean. Its LVS fails on the estimated wire loads that the schematic still holds (see the design notes), so the
-benches simulate the schematic front end.
+grid with a ring of dummies, and the input switches, the reference switches and int1 sit below it. int1's
+stored gates run in their own channel below the devices between vss shields. Its DRC is clean and its LVS
+matches, and the benches simulate its extracted netlist (`make extract`).
 
 ![lr_frontend layout](doc/frontend_layout.png)
 
@@ -133,6 +148,7 @@ that everything that failed is on the pending list.
 |---|---|
 | `make test` | the product tests (pytest), then `signoff run` on `signoff/lector_rail.toml` and on `signoff/lr_frontend.toml`. This is the main job |
 | `make layout` | draws the front end into `build/gds/lr_frontend.gds` and renders `doc/frontend_layout.png` |
+| `make extract` | extracts the front end, prints its couplings into int1's stored gates and summing node, and reruns the offset rows (10 seeds at each corner, `JOBS=2` at once) and both leakage rows on the extraction |
 | `make tran` | one conversion at the typical corner at +36 A, and `doc/convert_typical.png` |
 | `make mc` | the mismatch rows at more seeds than CI runs (dvbe at 100 seeds, offset at 30 seeds at each corner), recorded in `doc/mismatch.md`, failures too |
 | `make offset`, `make leakage` | the offset and leakage benches at one corner |
@@ -178,5 +194,4 @@ leakage row. The settings tried to cut the conversion's CPU time are in the desi
 the settings of the run above, because none of the faster ones was run at every corner on this circuit.
 
 Not built yet, and listed as pending: the real-number model's parameters from block simulations, the
-calibration, the OpenROAD flow, the front end without estimated wire loads, and the planted layout fault, which
-waits for the LVS match.
+calibration and the OpenROAD flow.
