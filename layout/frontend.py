@@ -303,8 +303,8 @@ PMOS = [d for d in REFERENCE_SWITCHES + AMPLIFIER + INTEGRATOR if d.kind == "p"]
 # The input switches sit above the channel beside the array's lower left corner, next to C_S1's collector,
 # so the row below starts right of them to keep their Metal3 drops apart from the row's.
 place_group(INPUT_SWITCHES, 0.0, "hv", CHANNEL_TOP + 3.6)
-row_x = place_group(NMOS, 9.0, "n")
-QUIET_TIE_X = 9.0 + 0.8
+NMOS_X = 9.0
+row_x = place_group(NMOS, NMOS_X, "n")
 row_x = place_group(PMOS, row_x, "p")
 
 
@@ -315,8 +315,10 @@ def place_resistor(name, first, second, w, l, bends, x, y=0.5):
     device = pcell("rppd", w=f"{w}u", l=f"{l:.4f}u", b=bends)
     pins = sorted(db.Region(device.begin_shapes_rec(layer("Metal1"))).merged().each(), key=lambda p: p.bbox().left)
     body = device.dbbox()
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
     transform = db.DCplxTrans(1, 90, False, x + body.top, y - body.left)
-    top.insert(db.DCellInstArray(device.cell_index(), transform))
+    top.insert(db.DCellInstArray(cell.cell_index(), transform))
     (lower, upper) = sorted((transform * db.DPoint(p.bbox().center().x / 1000, p.bbox().center().y / 1000)
                              for p in pins), key=lambda point: point.y)
     stack(top, upper.x, upper.y, "Metal1", "Metal3")
@@ -478,7 +480,7 @@ print(f"frontend.py: placed {len(ROLES)} array units and {len(AMPLIFIER_CAPACITO
 
 
 # draw the quiet channel's vss shields, tied to the NMOS row's tap at the left and joined again at the right
-shield_left = QUIET_TIE_X
+shield_left = NMOS_X + 0.8
 shield_right = max(x for net in STORED for x in reach[net]) + 2.0
 assert shield_left < min(x for net in STORED for x in reach[net]) - 1.0
 for y in QUIET_SHIELDS:
