@@ -65,8 +65,9 @@ end, commit dad3e45) the offset bench read:
 | amplifier gain | 57.1 dB | 59.6 dB | 47.5 dB |
 | int1's peak excursion | 0.064 V | 0.081 V | 0.104 V |
 
-The leakage bench of the whole input path read 2.643 % at fast_hot on the same run (`signoff sim
-signoff/lector_rail.toml leakage --corner fast_hot`). The short benches at four crossing corners are in
+At the row's ten seeds (`make extract` on the same commit) the worst seeds read 6.3, 18.1 and 27.6 µV, so the row
+misses at fast_hot, where two of ten seeds read over 25 µV and the gain is about 47 dB. The leakage bench of the
+whole input path read 2.643 % at fast_hot (`signoff sim signoff/lector_rail.toml leakage --corner fast_hot`). The short benches at four crossing corners are in
 `doc/crossings.md`.
 
 | convert (schematic, same run) | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |

@@ -656,6 +656,23 @@ Against the schematic runs above, each state's offset at slow_cold grew by about
 extraction had raised the per-state offset of the conversions about threefold. The rest is still the amplifier's
 own offset in each state (design review R26).
 
+With the amplifier's level shift (commit dad3e45, extracted front end, the other blocks as schematics) the same
+runs read 2.2, 13.1 and 3.3 µV at typical, slow_cold and fast_hot, with int1 within 0.104 V. `make extract` on
+commit dad3e45 then ran the offset row at its ten seeds at each corner and both leakage rows:
+
+| `make extract`, commit dad3e45 | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| offset, worst of 10 seeds (limit 25 µV) | 6.3 µV | 18.1 µV | 27.6 µV (seed 3, missed) |
+| seeds over 25 µV | 0 | 0 | 2 (27.6 and 25.9 µV) |
+| int1's offset in each chop state | −85.7 to +79.6 µV | −192.5 to +164.4 µV | −463.3 to +449.1 µV |
+| amplifier gain | 56.8 to 57.4 dB | 59.2 to 59.9 dB | 46.7 to 48.6 dB |
+| leakage, whole input path (limit 0.05 %) | | | 2.643 % |
+| leakage, drawn block alone (limit 0.05 %) | | | 2.633 % |
+
+The offset row misses only at fast_hot, where the amplifier's gain is about 47 dB against the 60 dB of the plan
+and each chop state carries about 0.4 mV against 0.3 mV. Both leakage rows read about −247 µV from int1's drift
+in slot 3 (see the leakage row of the drawn block alone above).
+
 ## Whole circuit on the extracted front end
 
 Two candidates were converted with `signoff sim signoff/lector_rail.toml convert --corner
