@@ -186,16 +186,17 @@ AMPLIFIER = [
     Device("XMP", "p", "psource", "pgate", "vdd", 64, 1, 8),
     Device("XMPC", "p", "out", "pcasc", "psource", 32, 1, 8),
     Device("XMNB", "n", "nref", "nref", "vss", 4, 1),
-    Device("XMPBN", "p", "ncasc", "vbp", "vdd", 1, 4),
-    Device("XMNBC", "n", "ncasc", "ncasc", "vss", 1, 6),
-    Device("XMNBP", "n", "pcasc", "vbn", "vss", 0.5, 8),
-    Device("XMPBC", "p", "pcasc", "pcasc", "vdd", 1, 6),
     *tgate("XSIN", "sum", "out", "hold", "holdb", 12, 2),
     Device("XMPS", "p", "shift", "vbp", "vdd", 4, 4, 4),
     Device("XSNG", "n", "ngate", "hold", "nref", 0.3, 0.13),
     Device("XDN", "n", "ngate", "holdb", "ngate", 0.15, 0.13),
     *tgate("XSPG", "shift", "pgate", "hold", "holdb", 2),
     *tgate("XDP", "pgate", "pgate", "holdb", "hold"),
+    # bias devices after the stored-gate switches, to keep them apart from the integrator's output switch
+    Device("XMPBN", "p", "ncasc", "vbp", "vdd", 1, 4),
+    Device("XMNBC", "n", "ncasc", "ncasc", "vss", 1, 6),
+    Device("XMNBP", "n", "pcasc", "vbn", "vss", 0.5, 8),
+    Device("XMPBC", "p", "pcasc", "pcasc", "vdd", 1, 6),
 ]
 
 # list lr_amp's level-shift resistor: name, first and second terminal, w, l per segment and bends in um
