@@ -452,43 +452,46 @@ only. The chop-steered lines run as adjacent pairs at the bottom of the upper ch
 sel_da beside sel_db, and the same for the complements and the C_S3 selects). The summing node stays the top
 track of the upper channel with vss below it.
 
-Three details were found on the extraction. The auto-zero switch XSPG has its other terminal on its drain and
+Four details were found on the extraction. The auto-zero switch XSPG has its other terminal on its drain and
 pgate on its source, taken straight down from its strip with no strap under the drain. With pgate on the drain,
 the output coupled 0.79 fF to it, and with the usual source strap 0.45 fF. XMPB stands between the reference
 switches and XMP, because the rising drop of diode_b beside XMP's gate drop coupled 0.75 fF. The switches and
 dummies on a stored gate (XSNG, XDN, XSPG and XDP) have their clock contacted 1 µm higher on the gate poly,
 because with the half-size dummies at the usual height holdb coupled 0.121 fF and hold 0.115 fF to pgate (0.064
-and 0.062 fF at 0.5 µm).
+and 0.062 fF at 0.5 µm). The bias devices stand between those switches and the integrator's output switch,
+because XDP beside XSOUT coupled int1's output 0.11 fF to pgate.
 
 `make extract` prints these couplings with `lector_rail/coupling.py` from signoff's own extraction
 (`signoff extract signoff/lr_frontend.toml lr_frontend`, which writes `build/extracted/lr_frontend.spice`) and
 fails when one is over its budget. The budgets are those of the architecture's layout coupling row. The first
 column is the layout before the quiet channel, the second the quiet channel with the amplifier of that time
 (commit 3de0205), and the third the amplifier with its level shift, dummies and plate-joining reset (commit
-dad3e45).
+66cdf67).
 
-| Coupling, extracted (fF) | Budget | Commit 3e5879b | Commit 3de0205 | Commit dad3e45 |
+| Coupling, extracted (fF) | Budget | Commit 3e5879b | Commit 3de0205 | Commit 66cdf67 |
 |---|---|---|---|---|
-| int1's output to pgate, ngate, nref | 0.5 | 7.10, 0.09, 0.21 | 0.38, 0.01, 0.00 | 0.12, 0.03, 0.03 |
+| int1's output to pgate, ngate, nref | 0.5 | 7.10, 0.09, 0.21 | 0.38, 0.01, 0.00 | 0.01, 0.03, 0.08 |
 | worst clock to pgate | 0.1 | 1.08 (holdb) | 0.055 (hold) | 0.054 (holdb) |
 | worst clock to ngate | 0.1 | 1.07 (hold) | 0.013 (hold) | 0.027 (holdb) |
-| worst clock to nref | 0.1 | 2.01 (hold) | 0.049 (hold) | 0.018 (hold) |
+| worst clock to nref | 0.1 | 2.01 (hold) | 0.049 (hold) | 0.035 (hold) |
 | worst chop pair difference to a stored gate | 0.02 | 0.012 (sel_dab, sel_dbb to nref) | 0.000 | 0.000 |
 | worst chop pair difference to the summing node | 0.07 | 0.004 | 0.002 (sel_dab, sel_dbb) | 0.005 (sel_dab, sel_dbb) |
 | pgate to ngate | | 29.1 | 0.77 | 0.87 |
-| shift to pgate | | | | 0.37 |
+| shift and plate to pgate | | | | 0.37, 0.04 |
 | hold, holdb to the summing node | | 1.02, 0.03 | 1.02, 0.03 | 1.09, 1.03 |
 | int1's output to the summing node | | 0.04 | 0.08 | 5.00 |
 
 With the level shift, XSPG joins pgate to shift rather than to int1's output. shift follows the output through
-the rppd, and it couples 0.37 fF to pgate, which no budget names. XSIN is now a transmission gate from the summing
-node to the output, so its two terminals and its clocks rise side by side, and the output couples 5.0 fF and each
-of hold and holdb about 1 fF to the summing node. Before, hold coupled 1.0 fF along XSIN's own gate and drain
-drops. Those edges are the same in both chop states. Swapping XSIN's drain and source doubled that coupling,
-because the summing node's drop then ran beside XSNG's gate, which is hold too. The shields load pgate with 38 fF
-and ngate with 55 fF to vss (58.0 and 61.0 fF in all), against 75 and 70 fF of wiring before. The rppd's body is
-extracted as a floating net with 21 fF to vss, so its own capacitance does not load shift or the output in
-simulation.
+the rppd at a fixed current, so its 0.37 fF acts on pgate as output coupling does, and with the plate's 0.04 fF
+(the output while the output switch is closed) the output reaches pgate through 0.42 fF in all. Nearly all of
+the 0.37 fF lies inside XSPG's own cells, where its drain and source strips run side by side, because without
+those cells it read 0.003 fF. XSIN is now a transmission gate from the summing node to the output, so its two
+terminals and its clocks rise side by side, and the output couples 5.0 fF and each of hold and holdb about 1 fF
+to the summing node. Before, hold coupled 1.0 fF along XSIN's own gate and drain drops. Those edges are the same
+in both chop states. Swapping XSIN's drain and source doubled that coupling, because the summing node's drop then
+ran beside XSNG's gate, which is hold too. The shields load pgate with 40 fF and ngate with 55 fF to vss (60.1
+and 60.9 fF in all), against 75 and 70 fF of wiring before. The rppd's body is extracted as a floating net with
+21 fF to vss, so its own capacitance does not load shift or the output in simulation.
 
 **Running DRC and LVS.** Both run in `signoff/lr_frontend.toml`:
 
@@ -497,12 +500,13 @@ simulation.
 
 | Check | Result | Run |
 |---|---|---|
-| drc (kit deck with its extra rules, no density, no antenna) | clean | commits 3de0205 and dad3e45 |
-| lvs against spice/ | match | commits 3de0205 and dad3e45 |
+| drc (kit deck with its extra rules, no density, no antenna) | clean | commits 3de0205, dad3e45 and 66cdf67 |
+| lvs against spice/ | match | commits 3de0205, dad3e45 and 66cdf67 |
 | pex (capacitance only) | 290 fF on the summing node and 474 fF on C_S1's bottom plate | commit 3de0205 |
 | pex (capacitance only) | 306 fF on the summing node and 474 fF on C_S1's bottom plate | commit dad3e45 |
+| pex (capacitance only) | 310 fF on the summing node and 474 fF on C_S1's bottom plate | commit 66cdf67 |
 
-In both runs the lvs check also failed one item of its own, because the pending list still names lr_frontend's
+In every run the lvs check also failed one item of its own, because the pending list still names lr_frontend's
 LVS, under which nothing fails any more.
 
 **Dogbone dummy left open.** XDN's finger of 0.15 µm is drawn by the PCell as a dogbone, whose contact strips start
