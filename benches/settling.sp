@@ -8,7 +8,9 @@ xbias vdd 0 vbp vbn vsum vmid lr_bias
 .include spice/lr_integrator.spice
 
 * phases through kit inverters, 4 us cycle, reset in the first
-vphi phi 0 pulse(0 {vdd} 0.2u 2n 2n 0.998u 4u)
+* Start in phi1, so that the operating point is the auto-zeroed state. From phi2 the operating point leaves XCP
+* far from the level shift, and int1 was still drifting 70 mV a cycle when the step came at fast_hot.
+vphi phi 0 pulse({vdd} 0 1.2u 2n 2n 2.998u 4u)
 vrst rstin 0 pwl(0 {vdd} 1.2u {vdd} 1.202u 0)
 xiaz azb phi vdd 0 sg13g2_inv_1
 xiazb az azb vdd 0 sg13g2_inv_1

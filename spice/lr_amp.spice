@@ -39,12 +39,18 @@ XCP pgate in cap_cmim w={sqrt(nb*250)*1u} l={sqrt(nb*250)*1u}
 XCN ngate in cap_cmim w={sqrt(nb*100)*1u} l={sqrt(nb*100)*1u}
 
 * level shift in the auto-zero diode path
-* A quarter vbp unit per nb. It flows into out, so the PMOS input carries three quarters of the NMOS current.
-* copies of the replica's 1 um device, because a wider one carried 11 % more at the same W/L
-XMPS shift vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m={nb/2} as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* rppd of 2362 um / nb drawn length, so that the drop is the PTAT rppd drop of the bias times a fixed ratio
-* (about 0.24 V at 27 C); 5.09 um is the model's allowance for seven bends
-XRS shift out vss rppd w=0.5u l={(2362u/nb - 5.09u)/8} b=7
+* A quarter vbp unit per nb. It flows into out in both phases, so the PMOS input carries three quarters of the
+* NMOS current.
+* copies of the replica's device, because a wider one carried 11 % more at the same W/L; L = 16u for its output
+* resistance, because it drives out directly in phi2
+XMPS shift vbp vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m={nb} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* rppd of 1890 um / nb drawn length, so that the drop is the PTAT rppd drop of the bias times a fixed ratio
+* (about 0.19 V at 27 C); 5.09 um is the model's allowance for seven bends
+XRS shift out vss rppd w=0.5u l={(1890u/nb - 5.09u)/8} b=7
+* Shorts the shift in phi2. With the shift left in, XMPS sat at out + 0.26 V and left saturation above
+* vmid + 0.1 V at fast_hot, which cost 20 dB of gain. Steering the current into the PMOS cascode instead took
+* XMPS near triode in phi2 and gave int1 5 mV a cycle of offset.
+XSB shift out azb az vdd vss lr_tgate mult={nb/2}
 
 * auto-zero switches
 * The summing node joins the output, so the amplifier holds its own summing node at the auto-zero level in
