@@ -13,9 +13,9 @@ XMP psource pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m={nb} as=2.72p ad=2.72p p
 * short, because a longer PMOS cascode cost the small integrators their phase margin
 XMPC out pcasc psource vdd sg13_lv_pmos w=4u l=1u ng=1 m={nb} as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* input replica at I_u
-* one PMOS reference unit
-XMPB nref vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input replica at 1.25 I_u
+* a PMOS reference unit and a quarter, so that the PMOS input keeps I_u per nb beside the level-shift current
+XMPB nref vbp vdd vdd sg13_lv_pmos w=2.5u l=4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 * same device as XMN, its V_GS is sampled onto the input gate
 XMNB nref nref vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -39,8 +39,8 @@ XCP pgate in cap_cmim w={sqrt(nb*250)*1u} l={sqrt(nb*250)*1u}
 XCN ngate in cap_cmim w={sqrt(nb*100)*1u} l={sqrt(nb*100)*1u}
 
 * level shift in the auto-zero diode path
-* A quarter vbp unit per nb. It flows into out in both phases, so the PMOS input carries three quarters of the
-* NMOS current.
+* A quarter vbp unit per nb. It flows into out in both phases and the NMOS input carries it, so the PMOS
+* input keeps I_u per nb.
 * copies of the replica's device, because a wider one carried 11 % more at the same W/L; L = 16u for its output
 * resistance, because it drives out directly in phi2
 XMPS shift vbp vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m={nb} as=0.68p ad=0.68p ps=4.68u pd=4.68u

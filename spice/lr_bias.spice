@@ -42,7 +42,7 @@ XMN4 vsum vsum vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * vmid level
 * a replica of the amplifiers' auto-zero output path at nb = 2, so that vmid tracks their auto-zero level
 * NMOS input and its cascode at the amplifiers' density
-XMRB mref vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRB mref vbp vdd vdd sg13_lv_pmos w=2.5u l=4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMRD mref mref vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRN msource mref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRNC vmid mncasc msource vss sg13_lv_nmos w=12u l=3u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
