@@ -2,7 +2,7 @@
 .subckt lr_amp vdd vss vbp vbn vsum in out az azb nb=2
 
 * NMOS input, current set by sampling the replica gate nref
-* W/L = 4 per I_u for weak inversion, nb copies of the replica
+* W/L = 4 per I_u for weak inversion, nb copies of the replica, each at 1.25 I_u
 XMN nsource ngate vss vss sg13_lv_nmos w=4u l=1u ng=1 m={nb} as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * L = 3u for output resistance, W/L = 4 per I_u; at L = 4u int1 settled to only 2.5e-3 at fast_hot
 XMNC out ncasc nsource vss sg13_lv_nmos w=12u l=3u ng=1 m={nb} as=4.08p ad=4.08p ps=24.68u pd=24.68u
@@ -41,13 +41,13 @@ XCN ngate in cap_cmim w={sqrt(nb*100)*1u} l={sqrt(nb*100)*1u}
 * level shift in the auto-zero diode path
 * A quarter vbp unit per nb. It flows into out in both phases and the NMOS input carries it, so the PMOS
 * input keeps I_u per nb.
-* copies of the replica's device, because a wider one carried 11 % more at the same W/L; L = 16u for its output
+* copies of the replica's own device, because a wider one carried 11 % more at the same W/L; L = 16u for output
 * resistance, because it drives out directly in phi2
 XMPS shift vbp vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m={nb} as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * rppd of 1890 um / nb drawn length, so that the drop is the PTAT rppd drop of the bias times a fixed ratio
 * (about 0.19 V at 27 C); 5.09 um is the model's allowance for seven bends
 XRS shift out vss rppd w=0.5u l={(1890u/nb - 5.09u)/8} b=7
-* Shorts the shift in phi2. With the shift left in, XMPS sat at out + 0.26 V and left saturation above
+* Shorts the shift in phi2. With the shift left in, XMPS sat a shift above out and left saturation above
 * vmid + 0.1 V at fast_hot, which cost 20 dB of gain. Steering the current into the PMOS cascode instead took
 * XMPS near triode in phi2 and gave int1 5 mV a cycle of offset.
 XSB shift out azb az vdd vss lr_tgate mult={nb/2}

@@ -53,6 +53,7 @@ XMRP mdrain mgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=2 as=2.72p ad=2.72p ps=1
 XMRPC vmid mpcasc mdrain vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRBP mpcasc vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRBPC mpcasc mpcasc vdd vdd sg13_lv_pmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* shift current and resistor of an nb = 2 amplifier
 XMRS mgate vbp vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRM mgate vmid vss rppd w=0.5u l=117.5u b=7
 * bridges the shift as XCP does in the amplifier, because the shift's pole otherwise sits at the loop's crossing

@@ -14,7 +14,8 @@ XSOUT plate out closed open vdd vss lr_tgate mult=8
 
 * reset by joining the plates while held and rst is high
 * C_int's charge stays local and int1 starts at the auto-zero level, which the amplifier holds on in.
-* eight units each, because one in series with one left 6 pF 70 mV short of the level in 1 us at slow_cold
+* four units each: two in series left int1 12 to 15 mV short of the level at slow_cold, and with eight the floating
+* reset node leaked into int1 at fast_hot
 XSHOLD plate reset hold holdb vdd vss lr_tgate mult=4
 XSRESET reset in rst rstb vdd vss lr_tgate mult=4
 .ends lr_integrator
