@@ -19,8 +19,8 @@ XAMP vdd vss vbp vbn vsum ain out hold holdb lr_amp nb={nb}
 XCINT sum plate cap_cmim w={sqrt(cint/1.5e-15)*1u} l={sqrt(cint/1.5e-15)*1u}
 XWPLATE plate vss cparasitic c=2f
 XSOUT plate out closed open vdd vss lr_tgate mult=8
-XSHOLD plate reset hold holdb vdd vss lr_tgate mult=8
-XSRESET reset sum rst rstb vdd vss lr_tgate mult=8
+XSHOLD plate reset hold holdb vdd vss lr_tgate mult=4
+XSRESET reset sum rst rstb vdd vss lr_tgate mult=4
 * sampling capacitors with their bottom plates on a driver, and the next stage
 csample sum bottom {cs}
 rsample bottom 0 1k

@@ -40,8 +40,8 @@ iinj_i_{name} 0 m_i_{name} dc 0 ac 1
 INTEGRATOR = """xcint_{tag} in_{tag} plate_{tag} cap_cmim w={side:.4g}u l={side:.4g}u
 cplate_{tag} plate_{tag} 0 2f
 xsout_{tag} plate_{tag} out_{tag} closed open vdd 0 lr_tgate mult=8
-xshold_{tag} plate_{tag} reset_{tag} hold holdb vdd 0 lr_tgate mult=8
-xsreset_{tag} reset_{tag} in_{tag} rst rstb vdd 0 lr_tgate mult=8
+xshold_{tag} plate_{tag} reset_{tag} hold holdb vdd 0 lr_tgate mult=4
+xsreset_{tag} reset_{tag} in_{tag} rst rstb vdd 0 lr_tgate mult=4
 csample_{tag} in_{tag} bottom_{tag} {cs}
 rsample_{tag} bottom_{tag} 0 1k
 cload_{tag} out_{tag} 0 {cl}"""

@@ -77,6 +77,114 @@ vmid + 0.2 V.
 off, still drifting. At slow_cold it ends 4.4 mV off with 0.1 mV of drift in the last 100 ns. vsum needs a
 lower impedance at the hot crossing.
 
+**Auto-zero level at vmid (design review R26, R32, R33, R30, R36).** In phi1 the PMOS input is now a diode
+through a level shift: XMPS feeds a quarter vbp unit per nb into the node shift, and the rppd XRS carries it to
+out, so pgate sits 0.19 V (27 °C) above out. The summing node joins out through XSIN, so each amplifier holds its
+own summing node at the auto-zero level in phi1, and XCP bridges the shift. vmid is a replica of the same path at
+nb = 2 in lr_bias (XMRB to XCRM), and int1 is reset by joining C_int's plates (XSRESET now goes to in), so no
+charge passes through vmid or vsum. Half-size dummies sit on pgate and ngate. Every figure below is from the
+schematic at commit d1422a2 and from `signoff sim build/crossings.toml BENCH --corner C -j 2`, where
+build/crossings.toml is the scratch configuration of the crossings page (X1 to X4), with `--out` set per run.
+
+The shift is the bias resistor's PTAT drop times a fixed ratio, so that process cancels. XR1 carries
+I_b = n V_T ln 8 / R1 (0.4 µA, 69 mV across 172.5 kΩ at 27 °C), I_s = I_b / 2 per nb, and XRS is 1890 µm / nb
+of drawn length against XR1's 339.5 µm, so V_s = 2.78 n V_T ln 8: 0.149 V at −40 °C, 0.192 V at 27 °C and
+0.254 V at 125 °C. The first ratio (0.24 V at 27 °C) put the level 60 mV too low at ss, 1.14 V, 125 °C, where
+int2's NMOS cascode kept 78 mV.
+
+**Headroom.** The level is L = vdd − V_SG − V_s, with V_SG of the PMOS input at I_u per nb (0.357, 0.424 and
+0.265 V at typical, slow_cold and fast_hot from the diode levels of R26). The NMOS floor is the input's V_DS
+(set by the ncasc bias) plus 4 kT/q for the cascode, and the PMOS ceiling is vdd less the input's V_SD (set by
+pcasc) and 4 kT/q. V_DS and V_SD are the amp_gain bench's tail_vds and ptail_vsd. The spare is what remains
+beyond the swing, and the aim is at least 20 mV.
+
+| Corner | L by hand | L (vmid, bias bench) | Floor | Ceiling | int1 ±0.2 V spare, low / high | int2 ±0.25 V spare, low / high |
+|---|---|---|---|---|---|---|
+| typical | 0.651 V | 0.657 V | 0.238 V | 0.982 V | 219 / 125 mV | 169 / 75 mV |
+| slow_cold | 0.567 V | 0.579 V | 0.189 V | 0.963 V | 190 / 184 mV | 140 / 134 mV |
+| fast_hot | 0.741 V | 0.735 V | 0.318 V | 0.982 V | 217 / 47 mV | 167 / −3 mV |
+| X1 | 0.567 V | 0.573 V | 0.193 V | 0.957 V | 180 / 184 mV | 130 / 134 mV |
+| X2 | 0.621 V | 0.632 V | 0.305 V | 0.874 V | 127 / 42 mV | 77 / −8 mV |
+| X3 | 0.741 V | 0.744 V | 0.310 V | 0.991 V | 234 / 47 mV | 184 / −3 mV |
+| X4 | | 0.559 V | 0.309 V | 0.861 V | 50 / 102 mV | 0 / 52 mV |
+
+int1 keeps at least 42 mV at every corner and crossing. int2 runs out at 125 °C. At 1.14 V the levels that
+leave 20 mV at both ends of ±0.25 V are 0.579 to 0.591 V at X4 and 0.575 to 0.604 V at X2, but the diode
+level differs by 73 mV between ss and ff there (0.559 and 0.632 V), and a PTAT shift cannot follow process. At
+fast_hot and X3 the level sits 23 mV above the highest one that keeps 20 mV. The amp_gain bench reached +216 to
++223 mV on int2 at the four hot corners instead of +250 mV. The converter's own int2 peaks are 0.12 to
+0.21 V (README), inside what is reached.
+
+**Summing node stood off out at slow_cold.** With XSIN two units wide, the summing node was still 10 to
+18 mV from out at the end of phi1 at slow_cold, because both halves of the switch are near threshold at
+0.55 V. Twelve units (nb × 1.5) bring it within the settling of the loop itself.
+
+**Output source out of saturation in phi2.** With the shift left in during phi2, XMPS sits a shift above out and
+leaves saturation above vmid + 0.1 V at fast_hot, and int1's gain fell to 36 dB there. XSB shorts the shift in
+phi2. Sending the current into the PMOS cascode's source instead took XMPS near triode in phi2, kicked vbp by
+1.7 to 5 mV at every phase edge and gave int1 5 to 8 mV a cycle of offset in the settling bench, so the current
+goes into out, through a long device (w = 2u, l = 16u) for its output resistance.
+
+**The shift stole the PMOS input's current.** With the NMOS input at I_u per nb, the PMOS input carried
+0.75 I_u, int1's phi2 loop crossed at 1.03 MHz at slow_cold, and int1 settled to 2.2e-3 there. XMPB now
+gives 1.25 I_u per nb, so the PMOS input keeps I_u. This adds about 3.6 µA at typical.
+
+**Reset switches.** Two units of XSHOLD and XSRESET left int1 12 to 15 mV short of the level at slow_cold,
+and with eight the floating node between them rose 80 mV in 2 µs of phi2 at fast_hot and leaked into
+int1. Four are used.
+
+**Operating point of the auto-zero benches.** From a phi2 operating point, XCP starts far from the shift and
+its resistor needs about 4 µs of phi1 to bring it in, so the first reset started 24 to 128 mV from vmid and
+the settling bench still drifted 70 mV a cycle at fast_hot. The autozero bench holds phi1 for 6 µs first, and
+the settling bench starts in phi1.
+
+**phi1 loop.** benches/stability_phi1.py opens the loop at XMP's gate in a copy of lr_amp made from the cell's
+netlist, with a copy of XMP on pgate as its load, and reads it by Middlebrook double injection in .ac. Each
+injected loop has its own lr_bias, because a shared vbp carried the current-injected loop's response into the
+other's level shift and gave 10 to 32°.
+
+| Figure (budget) | typical | slow_cold | fast_hot | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|---|---|---|
+| autozero: int1 auto-zero level − vmid (≤ 30 mV) | 0.60 | 3.49 | 0.49 | 2.48 | 1.44 | 1.37 | 1.28 |
+| autozero: nb = 2 auto-zero level − vmid (≤ 30 mV) | 0.32 | 0.78 | 0.57 | 0.34 | 1.67 | 1.77 | 1.23 |
+| autozero: int1 start − vmid, first / second reset (≤ 30 mV) | 0.63 / −0.10 | 4.27 / 3.03 | 0.47 / 0.14 | 3.10 / 1.76 | 1.08 / 0.63 | 1.01 / 0.63 | 1.19 / 0.25 |
+| autozero: difference of the two starts against vmid (≤ 1 mV) | 0.74 | 1.24 (missed) | 0.33 | 1.34 (missed) | 0.44 | 0.37 | 0.94 |
+| autozero: step that phi1 starts from (mV) | 204 | 185 | 226 | 226 | 184 | 184 | 184 |
+| autozero: int1 summing node, last 100 ns of phi1 (≤ 0.1 mV) | 0.44 (missed) | 0.88 (missed) | 0.41 (missed) | 0.80 (missed) | 0.55 (missed) | 0.53 (missed) | 0.54 (missed) |
+| autozero: int1 pgate, last 100 ns of phi1 (≤ 0.1 mV) | 0.46 (missed) | 0.65 (missed) | 0.29 (missed) | 0.53 (missed) | 0.39 (missed) | 0.37 (missed) | 0.48 (missed) |
+| autozero: nb = 2 summing node, last 100 ns (≤ 0.1 mV) | 0.11 (missed) | 0.21 (missed) | 0.34 (missed) | 0.13 (missed) | 0.49 (missed) | 0.51 (missed) | 0.34 (missed) |
+| autozero: nb = 2 pgate, last 100 ns (≤ 0.1 mV) | 0.03 | 0.05 | 0.07 | 0.03 | 0.09 | 0.09 | 0.07 |
+| amp_gain: int1 at L − 0.2 / L / L + 0.2 V (≥ 60 dB) | 59.3 / 59.9 / 59.9 (missed) | 61.6 / 62.0 / 62.3 | 56.6 / 56.9 / 54.2 (missed) | 60.8 / 61.2 / 61.7 | 56.1 / 56.4 / 54.1 (missed) | 57.1 / 57.3 / 55.0 (missed) | 55.1 / 56.0 / 56.3 (missed) |
+| amp_gain: int2 at L − 0.25 / L / L + 0.25 V (≥ 50 dB) | 58.9 / 59.9 / 59.2 | 61.1 / 62.1 / 62.2 | 55.1 / 55.6 / 51.1 | 60.3 / 61.4 / 61.6 | 54.7 / 55.4 / 50.7 | 55.8 / 56.3 / 51.7 | 51.7 / 55.2 / 55.2 |
+| stability: worst phi2 phase margin (≥ 60°) | 76.6 | 75.6 | 74.9 | 75.1 | 75.4 | 75.3 | 75.5 |
+| stability: int1 phi2 phase margin, crossing | 99.1°, 1.54 MHz | 98.8°, 1.29 MHz | 99.9°, 1.78 MHz | 99.3°, 1.43 MHz | 99.0°, 1.62 MHz | 99.2°, 1.66 MHz | 98.7°, 1.45 MHz |
+| stability_phi1: int1 phase margin, crossing (≥ 60°) | 91.0°, 0.54 MHz | 95.5°, 0.47 MHz | 92.1°, 0.64 MHz | 95.5°, 0.60 MHz | 93.8°, 0.52 MHz | 93.8°, 0.53 MHz | 93.0°, 0.49 MHz |
+| stability_phi1: nb = 2 phase margin, crossing (≥ 60°) | 93.7°, 2.43 MHz | 91.9°, 1.95 MHz | 94.4°, 2.94 MHz | 89.4°, 2.42 MHz | 96.5°, 2.37 MHz | 96.5°, 2.44 MHz | 96.0°, 2.19 MHz |
+| settling: int1 error 1 µs after 0.67 pC (≤ 1e-3) | 4.3e-4 | 8.1e-4 | 2.7e-3 (missed) | 5.3e-4 | 2.5e-3 (missed) | 2.5e-3 (missed) | 2.5e-3 (missed) |
+
+The amp_gain figures are the smallest of the two integrators' readings at each end. The gain reached at
+typical is 59.3 to 59.9 dB for int1 (59.97 to 62.5 dB before this change), and at the hot corners it stays
+below 60 dB as before (55.5 to 59.0 dB at X2 to X4 in the crossings page).
+
+**Summing-node settling in phi1 (open).** The summing node and pgate still move 0.3 to 0.9 mV in the last
+100 ns of phi1. The node carries about 26 pF, and in phi1 only the PMOS input drives it, so the loop crosses at
+0.47 to 0.64 MHz, a time constant near 0.3 µs against about 36 mV of kick at the start of phi1. The drift is the
+amplifier's imbalance at the moment it is stored, estimated as C × dV/dt / g_m ≈ 0.5 mV at the input, so it
+enters int1 as charge and not only as a level. The budget needs a crossing near 1.1 MHz, about twice int1's current.
+
+**int1 settling at 125 °C (open).** At the four hot corners int1 drifts about 0.2 to 0.4 mV/µs after the step,
+which is most of the 2.5e-3. It fell to 1.6e-3 at fast_hot with XSIN one unit wide, so part of it is the
+junction leakage of the wider summing-node switch. A T-switch with its middle held at a copy of vmid did not
+change it (2.55e-3). The schematic before this change read 9.3e-4 at fast_hot.
+
+**Start of the two halves (open).** The start levels agree within 1.34 mV and sit within 4.3 mV of vmid. At
+slow_cold and X1 they differ by 1.24 and 1.34 mV, because the summing node is still settling when the reset
+phi1 ends and the two resets start from different kicks.
+
+**Supply current.** Not measured, because the convert bench was not run. The bias bench reads 5.42 µA for
+lr_bias at typical (3.57 µA before) and the amplifiers draw about 3.6 µA more, so the converter should draw
+about 32.5 µA at typical against 27.0 µA.
+
 ## Whole circuit
 
 **Residual offset (design review R9).** One closed-loop run of the offset bench at the typical corner without
