@@ -182,12 +182,14 @@ REFERENCE_SWITCHES = [
 AMPLIFIER = [
     Device("XMN", "n", "nsource", "ngate", "vss", 32, 1, 8),
     Device("XMNC", "n", "out", "ncasc", "nsource", 96, 3, 8),
-    Device("XMPB", "p", "nref", "vbp", "vdd", 2, 4),
+    Device("XMPB", "p", "nref", "vbp", "vdd", 2.5, 4),
     Device("XMP", "p", "psource", "pgate", "vdd", 64, 1, 8),
     Device("XMPC", "p", "out", "pcasc", "psource", 32, 1, 8),
     Device("XMNB", "n", "nref", "nref", "vss", 4, 1),
     *tgate("XSIN", "sum", "out", "hold", "holdb", 12, 2),
-    Device("XMPS", "p", "shift", "vbp", "vdd", 4, 4, 4),
+    *tgate("XSB", "shift", "out", "holdb", "hold", 4),
+    # fingers of the replica's own width, because a wider one carries more current at the same W/L
+    Device("XMPS", "p", "shift", "vbp", "vdd", 16, 16, 8),
     Device("XSNG", "n", "ngate", "hold", "nref", 0.3, 0.13),
     Device("XDN", "n", "ngate", "holdb", "ngate", 0.15, 0.13),
     *tgate("XSPG", "shift", "pgate", "hold", "holdb", 2),
@@ -201,14 +203,14 @@ AMPLIFIER = [
 
 # list lr_amp's level-shift resistor: name, first and second terminal, w, l per segment and bends in um
 RESISTORS = [
-    ("XRS", "shift", "out", 0.5, (2362 / 8 - 5.09) / 8, 7),
+    ("XRS", "shift", "out", 0.5, (1890 / 8 - 5.09) / 8, 7),
 ]
 
 # list lr_integrator's switches around it
 INTEGRATOR = [
     *tgate("XSOUT", "plate", "out", "closed", "open", 8, 2),
-    *tgate("XSHOLD", "plate", "reset", "hold", "holdb", 8, 2),
-    *tgate("XSRESET", "reset", "sum", "rst", "rstb", 8, 2),
+    *tgate("XSHOLD", "plate", "reset", "hold", "holdb", 4, 2),
+    *tgate("XSRESET", "reset", "sum", "rst", "rstb", 4, 2),
 ]
 
 # list the amplifier's capacitors: name, top plate, bottom plate, side in um
@@ -464,7 +466,9 @@ reach["vss"].append(tie_x)
 
 
 # place int1's capacitors right of the array
-cap_x = RIGHT_EDGE + 9.0
+# They stand beyond the end of the device row too, so that XCP's and XCN's drops into the quiet channel cross
+# no track of the row's nets.
+cap_x = max(RIGHT_EDGE + 9.0, row_x + 2.0)
 for name, top_net, bottom_net, side in AMPLIFIER_CAPACITORS:
     side = round(side, 2)
     cell = pcell("cmim", w=f"{side}u", l=f"{side}u")
