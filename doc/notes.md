@@ -543,9 +543,11 @@ dummy go to vss, so LVS drops them as shorted.
 **Switches and int1.** The two thick-oxide input switches sit beside the array's lower left corner, next to C_S1's
 collector. The reference switches, int1's amplifier and its switches stand in one row between two channels of
 Metal4 tracks, NMOS on the left and PMOS in one well on the right, and C_int1, XCP and XCN stand right of the
-array in that order. Each device of the schematic with m = 8 is one device of eight fingers, and XMPS (m = 4) is
-one device of four. The level-shift resistor XRS is the kit's rppd PCell with the schematic's w, l and bends,
-turned so that its segments lie along the row, right of the PMOS well. The amplifier and integrator are the
+array in that order, beyond the end of the device row. Each device of the schematic with m = 8 is one device of
+eight fingers. The shift source XMPS keeps fingers of the replica's 2 µm, because a wider finger carries more
+current at the same W/L, and its eight gates of 16 µm make the row about 150 µm longer. The level-shift resistor
+XRS is the kit's rppd PCell with the schematic's w, l and bends, turned so that its segments lie along the row,
+right of the PMOS well. The amplifier and integrator are the
 `AMPLIFIER`, `RESISTORS` and `INTEGRATOR` lists in the script, each device named with its drain, gate and source
 net, so a changed schematic needs only those lists edited. Every other net gets its own track in the channel
 above the row, and every port is labelled on Metal4 at the block's left edge. vsum and vmid are labelled but
@@ -573,33 +575,33 @@ because XDP beside XSOUT coupled int1's output 0.11 fF to pgate.
 (`signoff extract signoff/lr_frontend.toml lr_frontend`, which writes `build/extracted/lr_frontend.spice`) and
 fails when one is over its budget. The budgets are those of the architecture's layout coupling row. The first
 column is the layout before the quiet channel, the second the quiet channel with the amplifier of that time
-(commit 3de0205), and the third the amplifier with its level shift, dummies and plate-joining reset (commit
-66cdf67).
+(commit 3de0205), and the third the amplifier with its level shift, its phi2 short, dummies and plate-joining
+reset (commit 555e276).
 
-| Coupling, extracted (fF) | Budget | Commit 3e5879b | Commit 3de0205 | Commit 66cdf67 |
+| Coupling, extracted (fF) | Budget | Commit 3e5879b | Commit 3de0205 | Commit 555e276 |
 |---|---|---|---|---|
-| int1's output to pgate, ngate, nref | 0.5 | 7.10, 0.09, 0.21 | 0.38, 0.01, 0.00 | 0.01, 0.03, 0.08 |
+| int1's output to pgate, ngate, nref | 0.5 | 7.10, 0.09, 0.21 | 0.38, 0.01, 0.00 | 0.01, 0.03, 0.07 |
 | worst clock to pgate | 0.1 | 1.08 (holdb) | 0.055 (hold) | 0.054 (holdb) |
 | worst clock to ngate | 0.1 | 1.07 (hold) | 0.013 (hold) | 0.027 (holdb) |
-| worst clock to nref | 0.1 | 2.01 (hold) | 0.049 (hold) | 0.035 (hold) |
-| worst chop pair difference to a stored gate | 0.02 | 0.012 (sel_dab, sel_dbb to nref) | 0.000 | 0.000 |
+| worst clock to nref | 0.1 | 2.01 (hold) | 0.049 (hold) | 0.034 (hold) |
+| worst chop pair difference to a stored gate | 0.02 | 0.012 (sel_dab, sel_dbb to nref) | 0.000 | 0.002 (sel_eab, sel_ebb to nref) |
 | worst chop pair difference to the summing node | 0.07 | 0.004 | 0.002 (sel_dab, sel_dbb) | 0.005 (sel_dab, sel_dbb) |
 | pgate to ngate | | 29.1 | 0.77 | 0.87 |
-| shift and plate to pgate | | | | 0.37, 0.04 |
+| shift and plate to pgate | | | | 0.40, 0.04 |
 | hold, holdb to the summing node | | 1.02, 0.03 | 1.02, 0.03 | 1.09, 1.03 |
 | int1's output to the summing node | | 0.04 | 0.08 | 5.00 |
 
 With the level shift, XSPG joins pgate to shift rather than to int1's output. shift follows the output through
-the rppd at a fixed current, so its 0.37 fF acts on pgate as output coupling does, and with the plate's 0.04 fF
-(the output while the output switch is closed) the output reaches pgate through 0.42 fF in all. Nearly all of
-the 0.37 fF lies inside XSPG's own cells, where its drain and source strips run side by side, because without
-those cells it read 0.003 fF. XSIN is now a transmission gate from the summing node to the output, so its two
+the rppd at a fixed current and is joined to it in phi2, so its 0.40 fF acts on pgate as output coupling does,
+and with the plate's 0.04 fF (the output while the output switch is closed) the output reaches pgate through
+0.44 fF in all. Nearly all of it lies inside XSPG's own cells, where its drain and source strips run side by side,
+because without those cells shift coupled 0.003 fF to pgate (commit 66cdf67). XSIN is now a transmission gate from the summing node to the output, so its two
 terminals and its clocks rise side by side, and the output couples 5.0 fF and each of hold and holdb about 1 fF
 to the summing node. Before, hold coupled 1.0 fF along XSIN's own gate and drain drops. Those edges are the same
 in both chop states. Swapping XSIN's drain and source doubled that coupling, because the summing node's drop then
-ran beside XSNG's gate, which is hold too. The shields load pgate with 40 fF and ngate with 55 fF to vss (60.1
-and 60.9 fF in all), against 75 and 70 fF of wiring before. The rppd's body is extracted as a floating net with
-21 fF to vss, so its own capacitance does not load shift or the output in simulation.
+ran beside XSNG's gate, which is hold too. The shields load pgate with 56 fF and ngate with 72 fF to vss (76.3
+and 77.4 fF in all), against 75 and 70 fF of wiring before. The rppd's body is extracted as a floating net with
+17 fF to vss, so its own capacitance does not load shift or the output in simulation.
 
 **Running DRC and LVS.** Both run in `signoff/lr_frontend.toml`:
 
@@ -608,11 +610,12 @@ and 60.9 fF in all), against 75 and 70 fF of wiring before. The rppd's body is e
 
 | Check | Result | Run |
 |---|---|---|
-| drc (kit deck with its extra rules, no density, no antenna) | clean | commits 3de0205, dad3e45 and 66cdf67 |
-| lvs against spice/ | match | commits 3de0205, dad3e45 and 66cdf67 |
+| drc (kit deck with its extra rules, no density, no antenna) | clean | commits 3de0205, dad3e45, 66cdf67 and 555e276 |
+| lvs against spice/ | match (109 devices and 28 ports on commit 555e276) | commits 3de0205, dad3e45, 66cdf67 and 555e276 |
 | pex (capacitance only) | 290 fF on the summing node and 474 fF on C_S1's bottom plate | commit 3de0205 |
 | pex (capacitance only) | 306 fF on the summing node and 474 fF on C_S1's bottom plate | commit dad3e45 |
 | pex (capacitance only) | 310 fF on the summing node and 474 fF on C_S1's bottom plate | commit 66cdf67 |
+| pex (capacitance only) | 320 fF on the summing node, 474 fF on C_S1's bottom plate, 1888 fF of wiring in all | commit 555e276 |
 
 In every run the lvs check also failed one item of its own, because the pending list still names lr_frontend's
 LVS, under which nothing fails any more.
