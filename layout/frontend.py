@@ -80,6 +80,8 @@ def pcell(name, **parameters):
     return cell
 
 
+LIFT = 1.0
+
 # draw transistors
 # Every device sits with its active area's lower left corner at the origin. Its gate is reached on Metal1 at
 # its upper left, its source on Metal1 at its lower right and its drain on a Metal2 bar across its middle.
@@ -99,30 +101,44 @@ class Device:
         gates = sorted(db.Region(device.begin_shapes_rec(layer("GatPoly"))).merged().each(), key=lambda p: p.bbox().left)
         strips = [(p.bbox().left / 1000, p.bbox().right / 1000) for p in strips]
         gates = [(p.bbox().left / 1000, p.bbox().right / 1000) for p in gates]
-        width = db.Region(device.begin_shapes_rec(layer("Activ"))).bbox().right / 1000
+        active = db.Region(device.begin_shapes_rec(layer("Activ"))).bbox()
+        width = active.right / 1000
         self.width = width
+        # A finger narrower than a contact is drawn as a dogbone, whose ends are taller than the finger and whose
+        # gate ends lower above them, so the gate bar is placed on the drawn gate's end.
+        finger = max(finger, active.top / 1000)
+        bar = db.Region(device.begin_shapes_rec(layer("GatPoly"))).bbox().top / 1000 - 0.18
+        # A clock on a switch of a stored gate is contacted further up, away from the stored strips.
+        lift = LIFT if set(self.nets.values()) & set(STORED) and self.nets["g"] not in STORED else 0.0
 
         # gate bar and contacts
         left = min(gates[0][0], (gates[0][0] + gates[0][1]) / 2 - 0.15)
         right = max(gates[-1][1], (gates[-1][0] + gates[-1][1]) / 2 + 0.15)
-        box(cell, "GatPoly", left, finger + 0.18, right, finger + 0.48)
+        box(cell, "GatPoly", left, bar + 0.18, right, bar + 0.48 + lift)
+        bar += lift
         contacts = []
         for start, end in gates:
             count = max(1, int((end - start - 0.14 - 0.16) / 0.4) + 1)
             middle = (start + end) / 2
             contacts += [middle + (index - (count - 1) / 2) * 0.4 for index in range(count)]
         for x in contacts:
-            centred(cell, "Cont", x, finger + 0.33, 0.16, 0.16)
-        self.gate = (-0.6, finger + 0.33)
-        box(cell, "Metal1", self.gate[0] - 0.2, finger + 0.2, max(contacts) + 0.13, finger + 0.46)
+            centred(cell, "Cont", x, bar + 0.33, 0.16, 0.16)
+        self.gate = (-0.6, bar + 0.33)
+        box(cell, "Metal1", self.gate[0] - 0.2, bar + 0.2, max(contacts) + 0.13, bar + 0.46)
         stack(cell, *self.gate, "Metal1", "Metal3")
 
         # sources on even strips, joined below the device
+        # A single source on a stored gate is taken straight down from its strip, so that no strap of it runs
+        # under a drain that is not.
         sources = strips[0::2]
         for start, end in sources:
-            box(cell, "Metal1", start, -0.5, end, 0)
-        self.source = (width + 0.6, -0.56)
-        box(cell, "Metal1", sources[0][0], -0.72, self.source[0] + 0.2, -0.4)
+            box(cell, "Metal1", start, -0.5, end, 0.1)
+        if len(sources) == 1 and self.nets["s"] in STORED and self.nets["d"] not in STORED:
+            self.source = ((sources[0][0] + sources[0][1]) / 2, -0.56)
+            box(cell, "Metal1", sources[0][0], -0.72, sources[0][1], -0.4)
+        else:
+            self.source = (width + 0.6, -0.56)
+            box(cell, "Metal1", sources[0][0], -0.72, self.source[0] + 0.2, -0.4)
         stack(cell, *self.source, "Metal1", "Metal3")
 
         # drains on odd strips, joined by Metal2
@@ -166,24 +182,35 @@ REFERENCE_SWITCHES = [
 AMPLIFIER = [
     Device("XMN", "n", "nsource", "ngate", "vss", 32, 1, 8),
     Device("XMNC", "n", "out", "ncasc", "nsource", 96, 3, 8),
+    Device("XMPB", "p", "nref", "vbp", "vdd", 2.5, 4),
     Device("XMP", "p", "psource", "pgate", "vdd", 64, 1, 8),
     Device("XMPC", "p", "out", "pcasc", "psource", 32, 1, 8),
-    Device("XMPB", "p", "nref", "vbp", "vdd", 2, 4),
     Device("XMNB", "n", "nref", "nref", "vss", 4, 1),
+    *tgate("XSIN", "sum", "out", "hold", "holdb", 12, 2),
+    *tgate("XSB", "shift", "out", "holdb", "hold", 4),
+    # fingers of the replica's own width, because a wider one carries more current at the same W/L
+    Device("XMPS", "p", "shift", "vbp", "vdd", 16, 16, 8),
+    Device("XSNG", "n", "ngate", "hold", "nref", 0.3, 0.13),
+    Device("XDN", "n", "ngate", "holdb", "ngate", 0.15, 0.13),
+    *tgate("XSPG", "shift", "pgate", "hold", "holdb", 2),
+    *tgate("XDP", "pgate", "pgate", "holdb", "hold"),
+    # bias devices after the stored-gate switches, to keep them apart from the integrator's output switch
     Device("XMPBN", "p", "ncasc", "vbp", "vdd", 1, 4),
     Device("XMNBC", "n", "ncasc", "ncasc", "vss", 1, 6),
     Device("XMNBP", "n", "pcasc", "vbn", "vss", 0.5, 8),
     Device("XMPBC", "p", "pcasc", "pcasc", "vdd", 1, 6),
-    Device("XSIN", "n", "sum", "hold", "vsum", 1, 0.13),
-    Device("XSNG", "n", "ngate", "hold", "nref", 0.3, 0.13),
-    *tgate("XSPG", "pgate", "out", "hold", "holdb", 2),
+]
+
+# list lr_amp's level-shift resistor: name, first and second terminal, w, l per segment and bends in um
+RESISTORS = [
+    ("XRS", "shift", "out", 0.5, (1890 / 8 - 5.09) / 8, 7),
 ]
 
 # list lr_integrator's switches around it
 INTEGRATOR = [
     *tgate("XSOUT", "plate", "out", "closed", "open", 8, 2),
-    *tgate("XSHOLD", "plate", "reset", "hold", "holdb"),
-    *tgate("XSRESET", "reset", "vmid", "rst", "rstb"),
+    *tgate("XSHOLD", "plate", "reset", "hold", "holdb", 4, 2),
+    *tgate("XSRESET", "reset", "sum", "rst", "rstb", 4, 2),
 ]
 
 # list the amplifier's capacitors: name, top plate, bottom plate, side in um
@@ -196,24 +223,34 @@ AMPLIFIER_CAPACITORS = [
 PORTS = ["vdd", "vss", "vbp", "vbn", "vsum", "vmid", "sense_p", "sense_n", "diode_a", "diode_b",
          "sel_p", "sel_n", "sel_da", "sel_dab", "sel_db", "sel_dbb", "sel_ea", "sel_eab", "sel_eb", "sel_ebb",
          "sel_gnd", "hold", "holdb", "closed", "open", "rst", "rstb", "out"]
-INNER = ["cs1_bot", "cs2_bot", "cs3_bot", "sum", "plate", "reset",
+INNER = ["cs1_bot", "cs2_bot", "cs3_bot", "sum", "plate", "reset", "shift",
          "nsource", "ngate", "psource", "pgate", "ncasc", "pcasc", "nref"]
 
 # assign a Metal4 track above the device row to each net
-# Switching lines run at the bottom. The summing node runs on top with vss below it, and the amplifier's
-# gates beside vdd and vss, because a track picks up charge from its neighbours over its whole length.
+# Switching lines run at the bottom, each chop-steered line beside its mirror. The summing node runs on top with
+# vss below it, because a track picks up charge from its neighbours over its whole length.
 CHANNEL_ORDER = [
-    "sel_p", "sel_n", "sel_da", "sel_dab", "sel_db", "sel_dbb", "sel_ea", "sel_eab", "sel_eb", "sel_ebb", "sel_gnd",
+    "sel_p", "sel_n", "sel_da", "sel_db", "sel_dab", "sel_dbb", "sel_ea", "sel_eb", "sel_eab", "sel_ebb", "sel_gnd",
     "hold", "holdb", "closed", "open", "rst", "rstb",
     "sense_p", "sense_n", "diode_a", "diode_b", "cs1_bot", "cs2_bot", "cs3_bot",
-    "vmid", "reset", "plate", "out", "vsum", "vbp", "vbn", "nref", "ncasc", "pcasc", "nsource", "psource",
-    "vdd", "pgate", "ngate", "vss", "sum",
+    "vmid", "reset", "plate", "out", "shift", "vsum", "vbp", "vbn", "ncasc", "pcasc", "nsource", "psource",
+    "vdd", "vss", "sum",
 ]
-assert sorted(CHANNEL_ORDER) == sorted(PORTS + INNER)
 TRACK_PITCH = 0.8
 CHANNEL_BOTTOM = 15.0
 TRACKS = {net: CHANNEL_BOTTOM + 0.6 + index * TRACK_PITCH for index, net in enumerate(CHANNEL_ORDER)}
 CHANNEL_TOP = max(TRACKS.values()) + 0.8
+
+# assign the stored gates to a quiet channel below the device row
+# Their terminals drop down, away from every clock and int1's output, which rise to the channel above, and each
+# of their tracks runs between vss shields.
+STORED = ["pgate", "ngate", "nref"]
+QUIET_PITCH = 1.4
+QUIET_TOP = -4.2
+QUIET_ORDER = ["vss", "pgate", "vss", "ngate", "vss", "nref", "vss"]
+QUIET_SHIELDS = [QUIET_TOP - index * QUIET_PITCH for index, net in enumerate(QUIET_ORDER) if net == "vss"]
+TRACKS |= {net: QUIET_TOP - QUIET_ORDER.index(net) * QUIET_PITCH for net in STORED}
+assert sorted(TRACKS) == sorted(PORTS + INNER)
 reach = {net: [] for net in TRACKS}
 
 
@@ -269,9 +306,36 @@ PMOS = [d for d in REFERENCE_SWITCHES + AMPLIFIER + INTEGRATOR if d.kind == "p"]
 # The input switches sit above the channel beside the array's lower left corner, next to C_S1's collector,
 # so the row below starts right of them to keep their Metal3 drops apart from the row's.
 place_group(INPUT_SWITCHES, 0.0, "hv", CHANNEL_TOP + 3.6)
-row_x = place_group(NMOS, 9.0, "n")
+NMOS_X = 9.0
+row_x = place_group(NMOS, NMOS_X, "n")
 row_x = place_group(PMOS, row_x, "p")
-print(f"frontend.py: placed {len(INPUT_SWITCHES) + len(NMOS) + len(PMOS)} transistors")
+
+
+# place the resistors right of the row, turned so that their segments lie along it
+# The PCell draws both contacts at the lower end of its first and last segment. Turned, they sit one above the
+# other at the right end, so the lower one is taken right before it rises.
+def place_resistor(name, first, second, w, l, bends, x, y=0.5):
+    device = pcell("rppd", w=f"{w}u", l=f"{l:.4f}u", b=bends)
+    pins = sorted(db.Region(device.begin_shapes_rec(layer("Metal1"))).merged().each(), key=lambda p: p.bbox().left)
+    body = device.dbbox()
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    transform = db.DCplxTrans(1, 90, False, x + body.top, y - body.left)
+    top.insert(db.DCellInstArray(cell.cell_index(), transform))
+    (lower, upper) = sorted((transform * db.DPoint(p.bbox().center().x / 1000, p.bbox().center().y / 1000)
+                             for p in pins), key=lambda point: point.y)
+    stack(top, upper.x, upper.y, "Metal1", "Metal3")
+    to_track(second, upper.x, upper.y)
+    box(top, "Metal1", lower.x - 0.2, lower.y - 0.15, lower.x + 1.6, lower.y + 0.15)
+    stack(top, lower.x + 1.4, lower.y, "Metal1", "Metal3")
+    to_track(first, lower.x + 1.4, lower.y)
+    return x + body.height() + 4.0
+
+
+row_x += 1.0
+for resistor in RESISTORS:
+    row_x = place_resistor(*resistor, row_x)
+print(f"frontend.py: placed {len(INPUT_SWITCHES) + len(NMOS) + len(PMOS)} transistors and {len(RESISTORS)} resistors")
 
 
 # assign the capacitor array
@@ -402,7 +466,9 @@ reach["vss"].append(tie_x)
 
 
 # place int1's capacitors right of the array
-cap_x = RIGHT_EDGE + 9.0
+# They stand beyond the end of the device row too, so that XCP's and XCN's drops into the quiet channel cross
+# no track of the row's nets.
+cap_x = max(RIGHT_EDGE + 9.0, row_x + 2.0)
 for name, top_net, bottom_net, side in AMPLIFIER_CAPACITORS:
     side = round(side, 2)
     cell = pcell("cmim", w=f"{side}u", l=f"{side}u")
@@ -418,10 +484,21 @@ for name, top_net, bottom_net, side in AMPLIFIER_CAPACITORS:
 print(f"frontend.py: placed {len(ROLES)} array units and {len(AMPLIFIER_CAPACITORS)} amplifier capacitors")
 
 
+# draw the quiet channel's vss shields, tied to the NMOS row's tap at the left and joined again at the right
+shield_left = NMOS_X + 0.8
+shield_right = max(x for net in STORED for x in reach[net]) + 2.0
+assert shield_left < min(x for net in STORED for x in reach[net]) - 1.0
+for y in QUIET_SHIELDS:
+    box(top, "Metal4", shield_left - 0.2, y - 0.19, shield_right + 0.2, y + 0.19)
+    for x in (shield_left, shield_right):
+        stack(top, x, y, "Metal3", "Metal4")
+box(top, "Metal3", shield_left - 0.14, min(QUIET_SHIELDS), shield_left + 0.14, -2.2)
+box(top, "Metal3", shield_right - 0.14, min(QUIET_SHIELDS), shield_right + 0.14, max(QUIET_SHIELDS))
+
 # draw the tracks and label the ports
 WEST = -4.0
 for net, y in TRACKS.items():
-    xs = reach[net] + ([WEST] if net in PORTS else [])
+    xs = reach[net] + ([WEST, WEST + 1.0] if net in PORTS else [])
     if len(xs) < 2 and net not in PORTS:
         raise SystemExit(f"frontend.py: net {net} reaches only one pin")
     box(top, "Metal4", min(xs) - 0.2, y - 0.19, max(xs) + 0.2, y + 0.19)

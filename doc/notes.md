@@ -77,6 +77,114 @@ vmid + 0.2 V.
 off, still drifting. At slow_cold it ends 4.4 mV off with 0.1 mV of drift in the last 100 ns. vsum needs a
 lower impedance at the hot crossing.
 
+**Auto-zero level at vmid (design review R26, R32, R33, R30, R36).** In phi1 the PMOS input is now a diode
+through a level shift: XMPS feeds a quarter vbp unit per nb into the node shift, and the rppd XRS carries it to
+out, so pgate sits 0.19 V (27 °C) above out. The summing node joins out through XSIN, so each amplifier holds its
+own summing node at the auto-zero level in phi1, and XCP bridges the shift. vmid is a replica of the same path at
+nb = 2 in lr_bias (XMRB to XCRM), and int1 is reset by joining C_int's plates (XSRESET now goes to in), so no
+charge passes through vmid or vsum. Half-size dummies sit on pgate and ngate. Every figure below is from the
+schematic at commit d1422a2 and from `signoff sim build/crossings.toml BENCH --corner C -j 2`, where
+build/crossings.toml is the scratch configuration of the crossings page (X1 to X4), with `--out` set per run.
+
+The shift is the bias resistor's PTAT drop times a fixed ratio, so that process cancels. XR1 carries
+I_b = n V_T ln 8 / R1 (0.4 µA, 69 mV across 172.5 kΩ at 27 °C), I_s = I_b / 2 per nb, and XRS is 1890 µm / nb
+of drawn length against XR1's 339.5 µm, so V_s = 2.78 n V_T ln 8: 0.149 V at −40 °C, 0.192 V at 27 °C and
+0.254 V at 125 °C. The first ratio (0.24 V at 27 °C) put the level 60 mV too low at ss, 1.14 V, 125 °C, where
+int2's NMOS cascode kept 78 mV.
+
+**Headroom.** The level is L = vdd − V_SG − V_s, with V_SG of the PMOS input at I_u per nb (0.357, 0.424 and
+0.265 V at typical, slow_cold and fast_hot from the diode levels of R26). The NMOS floor is the input's V_DS
+(set by the ncasc bias) plus 4 kT/q for the cascode, and the PMOS ceiling is vdd less the input's V_SD (set by
+pcasc) and 4 kT/q. V_DS and V_SD are the amp_gain bench's tail_vds and ptail_vsd. The spare is what remains
+beyond the swing, and the aim is at least 20 mV.
+
+| Corner | L by hand | L (vmid, bias bench) | Floor | Ceiling | int1 ±0.2 V spare, low / high | int2 ±0.25 V spare, low / high |
+|---|---|---|---|---|---|---|
+| typical | 0.651 V | 0.657 V | 0.238 V | 0.982 V | 219 / 125 mV | 169 / 75 mV |
+| slow_cold | 0.567 V | 0.579 V | 0.189 V | 0.963 V | 190 / 184 mV | 140 / 134 mV |
+| fast_hot | 0.741 V | 0.735 V | 0.318 V | 0.982 V | 217 / 47 mV | 167 / −3 mV |
+| X1 | 0.567 V | 0.573 V | 0.193 V | 0.957 V | 180 / 184 mV | 130 / 134 mV |
+| X2 | 0.621 V | 0.632 V | 0.305 V | 0.874 V | 127 / 42 mV | 77 / −8 mV |
+| X3 | 0.741 V | 0.744 V | 0.310 V | 0.991 V | 234 / 47 mV | 184 / −3 mV |
+| X4 | | 0.559 V | 0.309 V | 0.861 V | 50 / 102 mV | 0 / 52 mV |
+
+int1 keeps at least 42 mV at every corner and crossing. int2 runs out at 125 °C. At 1.14 V the levels that
+leave 20 mV at both ends of ±0.25 V are 0.579 to 0.591 V at X4 and 0.575 to 0.604 V at X2, but the diode
+level differs by 73 mV between ss and ff there (0.559 and 0.632 V), and a PTAT shift cannot follow process. At
+fast_hot and X3 the level sits 23 mV above the highest one that keeps 20 mV. The amp_gain bench reached +216 to
++223 mV on int2 at the four hot corners instead of +250 mV. The converter's own int2 peaks are 0.12 to
+0.21 V (README), inside what is reached.
+
+**Summing node stood off out at slow_cold.** With XSIN two units wide, the summing node was still 10 to
+18 mV from out at the end of phi1 at slow_cold, because both halves of the switch are near threshold at
+0.55 V. Twelve units (nb × 1.5) bring it within the settling of the loop itself.
+
+**Output source out of saturation in phi2.** With the shift left in during phi2, XMPS sits a shift above out and
+leaves saturation above vmid + 0.1 V at fast_hot, and int1's gain fell to 36 dB there. XSB shorts the shift in
+phi2. Sending the current into the PMOS cascode's source instead took XMPS near triode in phi2, kicked vbp by
+1.7 to 5 mV at every phase edge and gave int1 5 to 8 mV a cycle of offset in the settling bench, so the current
+goes into out, through a long device (w = 2u, l = 16u) for its output resistance.
+
+**The shift stole the PMOS input's current.** With the NMOS input at I_u per nb, the PMOS input carried
+0.75 I_u, int1's phi2 loop crossed at 1.03 MHz at slow_cold, and int1 settled to 2.2e-3 there. XMPB now
+gives 1.25 I_u per nb, so the PMOS input keeps I_u. This adds about 3.6 µA at typical.
+
+**Reset switches.** Two units of XSHOLD and XSRESET left int1 12 to 15 mV short of the level at slow_cold,
+and with eight the floating node between them rose 80 mV in 2 µs of phi2 at fast_hot and leaked into
+int1. Four are used.
+
+**Operating point of the auto-zero benches.** From a phi2 operating point, XCP starts far from the shift and
+its resistor needs about 4 µs of phi1 to bring it in, so the first reset started 24 to 128 mV from vmid and
+the settling bench still drifted 70 mV a cycle at fast_hot. The autozero bench holds phi1 for 6 µs first, and
+the settling bench starts in phi1.
+
+**phi1 loop.** benches/stability_phi1.py opens the loop at XMP's gate in a copy of lr_amp made from the cell's
+netlist, with a copy of XMP on pgate as its load, and reads it by Middlebrook double injection in .ac. Each
+injected loop has its own lr_bias, because a shared vbp carried the current-injected loop's response into the
+other's level shift and gave 10 to 32°.
+
+| Figure (budget) | typical | slow_cold | fast_hot | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|---|---|---|
+| autozero: int1 auto-zero level − vmid (≤ 30 mV) | 0.60 | 3.49 | 0.49 | 2.48 | 1.44 | 1.37 | 1.28 |
+| autozero: nb = 2 auto-zero level − vmid (≤ 30 mV) | 0.32 | 0.78 | 0.57 | 0.34 | 1.67 | 1.77 | 1.23 |
+| autozero: int1 start − vmid, first / second reset (≤ 30 mV) | 0.63 / −0.10 | 4.27 / 3.03 | 0.47 / 0.14 | 3.10 / 1.76 | 1.08 / 0.63 | 1.01 / 0.63 | 1.19 / 0.25 |
+| autozero: difference of the two starts against vmid (≤ 1 mV) | 0.74 | 1.24 (missed) | 0.33 | 1.34 (missed) | 0.44 | 0.37 | 0.94 |
+| autozero: step that phi1 starts from (mV) | 204 | 185 | 226 | 226 | 184 | 184 | 184 |
+| autozero: int1 summing node, last 100 ns of phi1 (≤ 0.1 mV) | 0.44 (missed) | 0.88 (missed) | 0.41 (missed) | 0.80 (missed) | 0.55 (missed) | 0.53 (missed) | 0.54 (missed) |
+| autozero: int1 pgate, last 100 ns of phi1 (≤ 0.1 mV) | 0.46 (missed) | 0.65 (missed) | 0.29 (missed) | 0.53 (missed) | 0.39 (missed) | 0.37 (missed) | 0.48 (missed) |
+| autozero: nb = 2 summing node, last 100 ns (≤ 0.1 mV) | 0.11 (missed) | 0.21 (missed) | 0.34 (missed) | 0.13 (missed) | 0.49 (missed) | 0.51 (missed) | 0.34 (missed) |
+| autozero: nb = 2 pgate, last 100 ns (≤ 0.1 mV) | 0.03 | 0.05 | 0.07 | 0.03 | 0.09 | 0.09 | 0.07 |
+| amp_gain: int1 at L − 0.2 / L / L + 0.2 V (≥ 60 dB) | 59.3 / 59.9 / 59.9 (missed) | 61.6 / 62.0 / 62.3 | 56.6 / 56.9 / 54.2 (missed) | 60.8 / 61.2 / 61.7 | 56.1 / 56.4 / 54.1 (missed) | 57.1 / 57.3 / 55.0 (missed) | 55.1 / 56.0 / 56.3 (missed) |
+| amp_gain: int2 at L − 0.25 / L / L + 0.25 V (≥ 50 dB) | 58.9 / 59.9 / 59.2 | 61.1 / 62.1 / 62.2 | 55.1 / 55.6 / 51.1 | 60.3 / 61.4 / 61.6 | 54.7 / 55.4 / 50.7 | 55.8 / 56.3 / 51.7 | 51.7 / 55.2 / 55.2 |
+| stability: worst phi2 phase margin (≥ 60°) | 76.6 | 75.6 | 74.9 | 75.1 | 75.4 | 75.3 | 75.5 |
+| stability: int1 phi2 phase margin, crossing | 99.1°, 1.54 MHz | 98.8°, 1.29 MHz | 99.9°, 1.78 MHz | 99.3°, 1.43 MHz | 99.0°, 1.62 MHz | 99.2°, 1.66 MHz | 98.7°, 1.45 MHz |
+| stability_phi1: int1 phase margin, crossing (≥ 60°) | 91.0°, 0.54 MHz | 95.5°, 0.47 MHz | 92.1°, 0.64 MHz | 95.5°, 0.60 MHz | 93.8°, 0.52 MHz | 93.8°, 0.53 MHz | 93.0°, 0.49 MHz |
+| stability_phi1: nb = 2 phase margin, crossing (≥ 60°) | 93.7°, 2.43 MHz | 91.9°, 1.95 MHz | 94.4°, 2.94 MHz | 89.4°, 2.42 MHz | 96.5°, 2.37 MHz | 96.5°, 2.44 MHz | 96.0°, 2.19 MHz |
+| settling: int1 error 1 µs after 0.67 pC (≤ 1e-3) | 4.3e-4 | 8.1e-4 | 2.7e-3 (missed) | 5.3e-4 | 2.5e-3 (missed) | 2.5e-3 (missed) | 2.5e-3 (missed) |
+
+The amp_gain figures are the smallest of the two integrators' readings at each end. The gain reached at
+typical is 59.3 to 59.9 dB for int1 (59.97 to 62.5 dB before this change), and at the hot corners it stays
+below 60 dB as before (55.5 to 59.0 dB at X2 to X4 in the crossings page).
+
+**Summing-node settling in phi1 (open).** The summing node and pgate still move 0.3 to 0.9 mV in the last
+100 ns of phi1. The node carries about 26 pF, and in phi1 only the PMOS input drives it, so the loop crosses at
+0.47 to 0.64 MHz, a time constant near 0.3 µs against about 36 mV of kick at the start of phi1. The drift is the
+amplifier's imbalance at the moment it is stored, estimated as C × dV/dt / g_m ≈ 0.5 mV at the input, so it
+enters int1 as charge and not only as a level. The budget needs a crossing near 1.1 MHz, about twice int1's current.
+
+**int1 settling at 125 °C (open).** At the four hot corners int1 drifts about 0.2 to 0.4 mV/µs after the step,
+which is most of the 2.5e-3. It fell to 1.6e-3 at fast_hot with XSIN one unit wide, so part of it is the
+junction leakage of the wider summing-node switch. A T-switch with its middle held at a copy of vmid did not
+change it (2.55e-3). The schematic before this change read 9.3e-4 at fast_hot.
+
+**Start of the two halves (open).** The start levels agree within 1.34 mV and sit within 4.3 mV of vmid. At
+slow_cold and X1 they differ by 1.24 and 1.34 mV, because the summing node is still settling when the reset
+phi1 ends and the two resets start from different kicks.
+
+**Supply current.** Not measured, because the convert bench was not run. The bias bench reads 5.42 µA for
+lr_bias at typical (3.57 µA before) and the amplifiers draw about 3.6 µA more, so the converter should draw
+about 32.5 µA at typical against 27.0 µA.
+
 ## Whole circuit
 
 **Residual offset (design review R9).** One closed-loop run of the offset bench at the typical corner without
@@ -481,43 +589,110 @@ tracks under their rows, which C_S1 collects on the left and C_S2 and C_S3 on th
 dummy go to vss, so LVS drops them as shorted.
 
 **Switches and int1.** The two thick-oxide input switches sit beside the array's lower left corner, next to C_S1's
-collector. The reference switches, int1's amplifier and its switches stand in one row below a channel of Metal4
-tracks, NMOS on the left and PMOS in one well on the right, and C_int1, XCP and XCN stand right of the array.
-Each device of the schematic with m = 8 is one device of eight fingers. The amplifier and integrator are the
-`AMPLIFIER` and `INTEGRATOR` lists in the script, each device named with its drain, gate and source net, so a
-changed schematic needs only those lists edited. Every net gets its own channel track, and every port is labelled
-on Metal4 at the block's left edge.
+collector. The reference switches, int1's amplifier and its switches stand in one row between two channels of
+Metal4 tracks, NMOS on the left and PMOS in one well on the right, and C_int1, XCP and XCN stand right of the
+array in that order, beyond the end of the device row. Each device of the schematic with m = 8 is one device of
+eight fingers. The shift source XMPS keeps fingers of the replica's 2 µm, because a wider finger carries more
+current at the same W/L, and its eight gates of 16 µm make the row about 150 µm longer. The level-shift resistor
+XRS is the kit's rppd PCell with the schematic's w, l and bends, turned so that its segments lie along the row,
+right of the PMOS well. The amplifier and integrator are the
+`AMPLIFIER`, `RESISTORS` and `INTEGRATOR` lists in the script, each device named with its drain, gate and source
+net, so a changed schematic needs only those lists edited. Every other net gets its own track in the channel
+above the row, and every port is labelled on Metal4 at the block's left edge. vsum and vmid are labelled but
+reach no device, because the amplifier holds its own summing node and the reset joins C_int1's plates.
+
+**Stored gates (design review R28, R34).** The amplifier's stored gates (pgate, ngate and nref) run in a quiet
+channel below the device row, each on its own Metal4 track between vss shields, and every device terminal on them
+drops down into it. Every clock and int1's output rise to the channel above the row, so outside the switches
+that touch a stored gate no clock or output wire runs beside it or crosses it. XCP and XCN stand beyond the right
+end of every clock track, and their top plates drop straight into the quiet channel past the summing node's track
+only. The chop-steered lines run as adjacent pairs at the bottom of the upper channel (sel_p beside sel_n,
+sel_da beside sel_db, and the same for the complements and the C_S3 selects). The summing node stays the top
+track of the upper channel with vss below it.
+
+Four details were found on the extraction. The auto-zero switch XSPG has its other terminal on its drain and
+pgate on its source, taken straight down from its strip with no strap under the drain. With pgate on the drain,
+the output coupled 0.79 fF to it, and with the usual source strap 0.45 fF. XMPB stands between the reference
+switches and XMP, because the rising drop of diode_b beside XMP's gate drop coupled 0.75 fF. The switches and
+dummies on a stored gate (XSNG, XDN, XSPG and XDP) have their clock contacted 1 µm higher on the gate poly,
+because with the half-size dummies at the usual height holdb coupled 0.121 fF and hold 0.115 fF to pgate (0.064
+and 0.062 fF at 0.5 µm). The bias devices stand between those switches and the integrator's output switch,
+because XDP beside XSOUT coupled int1's output 0.11 fF to pgate.
+
+`make extract` prints these couplings with `lector_rail/coupling.py` from signoff's own extraction
+(`signoff extract signoff/lr_frontend.toml lr_frontend`, which writes `build/extracted/lr_frontend.spice`) and
+fails when one is over its budget. The budgets are those of the architecture's layout coupling row. The first
+column is the layout before the quiet channel, the second the quiet channel with the amplifier of that time
+(commit 3de0205), and the third the amplifier with its level shift, its phi2 short, dummies and plate-joining
+reset (commit 555e276).
+
+| Coupling, extracted (fF) | Budget | Commit 3e5879b | Commit 3de0205 | Commit 555e276 |
+|---|---|---|---|---|
+| int1's output to pgate, ngate, nref | 0.5 | 7.10, 0.09, 0.21 | 0.38, 0.01, 0.00 | 0.01, 0.03, 0.07 |
+| worst clock to pgate | 0.1 | 1.08 (holdb) | 0.055 (hold) | 0.054 (holdb) |
+| worst clock to ngate | 0.1 | 1.07 (hold) | 0.013 (hold) | 0.027 (holdb) |
+| worst clock to nref | 0.1 | 2.01 (hold) | 0.049 (hold) | 0.034 (hold) |
+| worst chop pair difference to a stored gate | 0.02 | 0.012 (sel_dab, sel_dbb to nref) | 0.000 | 0.002 (sel_eab, sel_ebb to nref) |
+| worst chop pair difference to the summing node | 0.07 | 0.004 | 0.002 (sel_dab, sel_dbb) | 0.005 (sel_dab, sel_dbb) |
+| pgate to ngate | | 29.1 | 0.77 | 0.87 |
+| shift and plate to pgate | | | | 0.40, 0.04 |
+| hold, holdb to the summing node | | 1.02, 0.03 | 1.02, 0.03 | 1.09, 1.03 |
+| int1's output to the summing node | | 0.04 | 0.08 | 5.00 |
+
+With the level shift, XSPG joins pgate to shift rather than to int1's output. shift follows the output through
+the rppd at a fixed current and is joined to it in phi2, so its 0.40 fF acts on pgate as output coupling does,
+and with the plate's 0.04 fF (the output while the output switch is closed) the output reaches pgate through
+0.44 fF in all. Nearly all of it lies inside XSPG's own cells, where its drain and source strips run side by side,
+because without those cells shift coupled 0.003 fF to pgate (commit 66cdf67). XSIN is now a transmission gate from the summing node to the output, so its two
+terminals and its clocks rise side by side, and the output couples 5.0 fF and each of hold and holdb about 1 fF
+to the summing node. Before, hold coupled 1.0 fF along XSIN's own gate and drain drops. Those edges are the same
+in both chop states. Swapping XSIN's drain and source doubled that coupling, because the summing node's drop then
+ran beside XSNG's gate, which is hold too. The shields load pgate with 56 fF and ngate with 72 fF to vss (76.3
+and 77.4 fF in all), against 75 and 70 fF of wiring before. The rppd's body is extracted as a floating net with
+17 fF to vss, so its own capacitance does not load shift or the output in simulation.
 
 **Running DRC and LVS.** Both run in `signoff/lr_frontend.toml`:
 
     make layout
-    signoff run signoff/lr_frontend.toml --only drc,lvs
+    signoff run signoff/lr_frontend.toml --only drc,lvs,pex
 
 | Check | Result | Run |
 |---|---|---|
-| drc (kit deck with its extra rules, no density, no antenna) | clean | commits d860524 and c72d652 |
-| lvs against spice/ without the wire loads | match | commit d860524 |
-| lvs against the committed spice/ | fails on the wire loads | commit c72d652 |
-| pex (capacitance only) | 293 fF on the summing node, 475 fF on C_S1's bottom plate | commit d860524 |
+| drc (kit deck with its extra rules, no density, no antenna) | clean | commits 3de0205, dad3e45, 66cdf67 and 555e276 |
+| lvs against spice/ | match (109 devices and 28 ports on commit 555e276) | commits 3de0205, dad3e45, 66cdf67 and 555e276 |
+| pex (capacitance only) | 290 fF on the summing node and 474 fF on C_S1's bottom plate | commit 3de0205 |
+| pex (capacitance only) | 306 fF on the summing node and 474 fF on C_S1's bottom plate | commit dad3e45 |
+| pex (capacitance only) | 310 fF on the summing node and 474 fF on C_S1's bottom plate | commit 66cdf67 |
+| pex (capacitance only) | 320 fF on the summing node, 474 fF on C_S1's bottom plate, 1888 fF of wiring in all | commit 555e276 |
 
-The schematics hold estimated wire loads (XWsum, XWcs1, XWcs2, XWcs3, XWsp and XWsn in lr_frontend and XWPLATE
-in lr_integrator), which are ideal capacitors that LVS refuses. Commit d860524 removed them and let
-`signoff/lector_rail.toml` take lr_frontend from its layout, so that every bench of the whole circuit and of the
-front end ran on the extracted capacitance, and LVS then matched. The whole circuit on the extracted front end
-missed mu_I (see "Whole circuit on the extracted front end" below), so the wire loads and the schematic front
-end are back in the committed circuits, and LVS fails on them until the layout is mended. With the extracted
-front end, the slow_cold conversion also stopped at 1.8238 µs of the plain supply ramp, as on the branch
-described above. The ordering, offset and leakage decks therefore ramp the supply in 50 pieces. The convert deck
-keeps its plain ramp, because its conversions were validated with it.
+In every run the lvs check also failed one item of its own, because the pending list still names lr_frontend's
+LVS, under which nothing fails any more.
 
-**Planted layout fault (on the branch).** `tests/faults/layout_cs1_unit_on_cs2_track.patch` on the branch
-`extracted-frontend` moves the bottom-plate vias of the C_S1 unit at row 5, column 7 of the array onto C_S2's
-track, which runs under that unit, so C_S1 has 55 units and C_S2 has 11. On that branch `signoff run
-signoff/lr_frontend.toml --only faults` reported it caught by LVS (the merged C_S1 and C_S2 areas differ from
-the schematic). A fault must turn a passing item into a failing one, so it lands with the LVS match. It is bound
-to lvs and not to the leakage row, because the leakage row gives no figure on the clean block yet, and under a
-layout fault a deck may probe only nets labelled in the top cell, which the summing node, the held plate and
-C_S1's bottom plate are not.
+**Dogbone dummy left open.** XDN's finger of 0.15 µm is drawn by the PCell as a dogbone, whose contact strips start
+20 nm above the active's edge and whose gate ends 75 nm lower above the active than at full width. The source
+strap and the gate bar of the script missed both, so LVS found XDN's gate and one terminal unconnected. The source
+strap now reaches 0.1 µm into each strip, and the gate bar sits on the drawn gate's end.
+
+**Unused port labels outside their metal.** vsum and vmid reach no device with the new amplifier, so their tracks
+shrank to the label's width and DRC reported Pin.f_M4 at both. Every port track now runs at least 1 µm from the
+left edge.
+
+The schematics of lr_frontend and lr_integrator hold no estimated wire loads, because LVS refuses ideal
+capacitors and the extraction supplies them. `signoff/lector_rail.toml` takes lr_frontend from its layout, so
+the convert, offset, leakage and ordering benches simulate the extracted front end. lr_integrator is also used
+undrawn in lr_backend and lr_adc_t, which keep an estimate of 2 fF for its plate. The plate is inner to
+lr_integrator, so the estimate sits on the integrator's output, which the closed output switch joins to it. The
+ordering, offset and leakage decks ramp the supply in 50 pieces, because with the extracted front end the
+slow_cold conversion once stopped at 1.8238 µs of the plain ramp. The convert deck keeps its plain ramp, because
+its conversions were validated with it.
+
+**Planted layout fault.** `tests/faults/layout_cs1_unit_on_cs2_track.patch` moves the bottom-plate vias of the C_S1
+unit at row 5, column 7 of the array onto C_S2's track, which runs under that unit, so C_S1 has 55 units and C_S2
+has 11. `signoff run signoff/lr_frontend.toml --only faults -v` reports it caught by LVS, because the merged C_S1
+and C_S2 areas differ from the schematic (10997 against 11197 µm² and 2199 against 1999 µm²). It is bound to lvs
+and not to the leakage row, because the leakage row gives no figure on the clean block yet, and under a layout
+fault a deck may probe only nets labelled in the top cell, which the summing node, the held plate and C_S1's bottom
+plate are not.
 
 **Leakage row of the drawn block alone.** A configuration of kind analog accepts only drawn cells in its
 benches, so `signoff/lr_frontend.toml` runs `benches/frontend_leakage.sp`, where lr_frontend is the only
@@ -536,12 +711,22 @@ lifted (a diagnostic, not a figure), the run gave 2.56 %, and its input path alo
 So the stiff level settles the summing node as design review R15 asks, and what remains is the amplifier's own
 offset in each state, which needs its auto-zero output level near vmid, more gain (R16), or both.
 
+With the quiet channel (commit 3de0205, amplifier of that time) the same row in `signoff run
+signoff/lr_frontend.toml` still gave no figure, because int1 left its range by 0.290 V from vmid instead of
+0.450 V. With the amplifier's level shift (commit dad3e45) int1 stayed within 0.174 V and the row read 2.633 %
+against 0.05 %. The chop states read −774 and +281 µV in all. After chopping, the input path gave 3.6 µV and the
+held plate −3.7 µV, but int1's drift in slot 3 left −246 µV. The summing node now has a
+transmission gate to the output (XSIN) instead of an NMOS to vsum, so the likely path is that gate's leakage at
+125 °C across int1's swing, which differs between the states because the input does. This cause is inferred and
+was not run apart. The deck's ideal vsum and vmid sources reach nothing in the front end any more.
+
 **Summing-node coupling.** The extracted netlist of commit d860524 couples the summing node to each bottom plate by
 1.73 fF per C_S1 unit, 1.96 fF per C_S2 unit and 2.29 fF for C_S3 (0.58, 0.65 and 0.76 % of a unit), which
 shifts C_S3/C_S2 by +0.11 % and C_S1/C_S2 by −0.08 %. From the geometry it comes where the top-plate joins
 cross the bottom plates' rims and where the row tracks pass between units, but this split was not extracted
 apart. Units beside a dummy get a stub on that side, so that every unit has four such crossings, which raised
-C_S1's figure from 1.66 fF toward the others. The first cut ran the summing-node track beside C_S3's
+C_S1's figure from 1.66 fF toward the others. The quiet channel left these figures unchanged (1.73, 1.96 and
+2.30 fF on commit 3de0205). The first cut ran the summing-node track beside C_S3's
 in the channel and gave C_S3 17.6 fF (5.9 %), so the summing node now runs as the channel's top track with vss
 below it.
 
@@ -618,7 +803,40 @@ int1's drift and the held plate. These two terms are as large as the leakage of 
 0.44 V across it at 125 °C, and they move with int1's level, so the figure does not stand until int1 stays in
 range.
 
-## Whole circuit on the extracted front end (set aside)
+**Both benches on the extracted front end.** With the layout of commit 3de0205 and the present amplifier, the
+offset and leakage benches were run on the extraction without mismatch (`signoff sim signoff/lector_rail.toml
+offset --corner typical,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim signoff/lector_rail.toml leakage
+--corner fast_hot`):
+
+| Run (extracted front end) | Residual | State 1, state 2 | Gain | int1 peak |
+|---|---|---|---|---|
+| offset, typical | no figure | | | 0.237 V (fails) |
+| offset, slow_cold | 73.3 µV (limit 25 µV) | +662, −515 µV | 66.2 dB | 0.183 V |
+| offset, fast_hot | no figure | | | 0.295 V (fails) |
+| leakage, fast_hot | no figure | | | 0.285 V (fails) |
+
+Against the schematic runs above, each state's offset at slow_cold grew by about a fifth, where the old layout's
+extraction had raised the per-state offset of the conversions about threefold. The rest is still the amplifier's
+own offset in each state (design review R26).
+
+With the amplifier's level shift (commit dad3e45, extracted front end, the other blocks as schematics) the same
+runs read 2.2, 13.1 and 3.3 µV at typical, slow_cold and fast_hot, with int1 within 0.104 V. `make extract` on
+commit dad3e45 then ran the offset row at its ten seeds at each corner and both leakage rows:
+
+| `make extract`, commit dad3e45 | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| offset, worst of 10 seeds (limit 25 µV) | 6.3 µV | 18.1 µV | 27.6 µV (seed 3, missed) |
+| seeds over 25 µV | 0 | 0 | 2 (27.6 and 25.9 µV) |
+| int1's offset in each chop state | −85.7 to +79.6 µV | −192.5 to +164.4 µV | −463.3 to +449.1 µV |
+| amplifier gain | 56.8 to 57.4 dB | 59.2 to 59.9 dB | 46.7 to 48.6 dB |
+| leakage, whole input path (limit 0.05 %) | | | 2.643 % |
+| leakage, drawn block alone (limit 0.05 %) | | | 2.633 % |
+
+The offset row misses only at fast_hot, where the amplifier's gain is about 47 dB against the 60 dB of the plan
+and each chop state carries about 0.4 mV against 0.3 mV. Both leakage rows read about −247 µV from int1's drift
+in slot 3 (see the leakage row of the drawn block alone above).
+
+## Whole circuit on the extracted front end
 
 Two candidates were converted with `signoff sim signoff/lector_rail.toml convert --corner
 typical,slow_cold,fast_hot --at shunt_amps=-36.0,36.0` on scratch worktrees. The first was the front end
@@ -649,6 +867,23 @@ by 29 fF, and hold to the replica gate nref by 2.0 fF. By estimate only (not run
 between the auto-zero output and vmid moves the floating PMOS gate, about 3 pF, by about 1 mV, which is the
 size of the rise. The next layout step is to route int1's output away from the PMOS gate, or shield it, and to
 convert again. Until then the whole circuit keeps the schematic front end with its wire loads.
+
+Since commit a3fe9c9 the whole circuit takes the front end from its layout again, with the stored gates in the
+quiet channel (design review R27, R28). No conversion has been run on that layout yet. The ordering bench ran
+on it at typical (`signoff sim signoff/lector_rail.toml ordering --corner typical`, extracted front end):
+
+| ordering, typical, margin in ps | Commit 3de0205 | Commit dad3e45 |
+|---|---|---|
+| phi1: summing-node switch opens before the plates | −267.2 | −475.0 |
+| phi1: output switch closes after the plates | 385.4 | 371.9 |
+| phi2: int2 samples before the plates | −16.8 | −16.8 |
+| phi2: strobe before the plates | −75.7 | −75.5 |
+| phi2: DEM moves after the plates | 131.6 | 131.2 |
+
+The plates still open before the summing-node switch and before int2's sample and the strobe, as on the
+schematic (110 to 171, 15 to 17 and 75 to 82 ps), so the order of design review R14 is not made yet. With the
+new amplifier the summing-node switch is a transmission gate of twelve units on hold and holdb, and its first
+margin fell by a further 208 ps. The fix lies in the drivers.
 
 **Core unit current of 1.5 µA (design review R23, on the branch).** The low diode's time constant is its 1/gm
 against C_S2 and C_S4, so each PMOS unit of lr_core was widened from 2 to 3.75 µm. The arrays grew from eight
