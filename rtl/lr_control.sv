@@ -45,14 +45,16 @@ module lr_control (
 
     // slots from both edges
     // A two-bit Gray count, one bit on each clock edge, so that every slot decode sees exactly one
-    // input change at each edge and cannot glitch.
+    // input change at each edge and cannot glitch. Both bits wait in slot 2 until the synchronised release,
+    // which comes on a rising edge, so the next edge is a falling one and the slots run forward. Counting
+    // from the raw release ran them backwards when reset was released while the clock was high.
     logic rise_bit, fall_bit;
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) rise_bit <= 1'b0;
-        else        rise_bit <= ~rise_bit;
+        if (!rst_n)   rise_bit <= 1'b0;
+        else if (run) rise_bit <= ~rise_bit;
     always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) fall_bit <= 1'b0;
-        else        fall_bit <= ~fall_bit;
+        if (!rst_n)   fall_bit <= 1'b1;
+        else if (run) fall_bit <= ~fall_bit;
 
     wire slot0 = run & ~fall_bit &  rise_bit;
     wire slot1 = run &  fall_bit &  rise_bit;
@@ -68,7 +70,7 @@ module lr_control (
     wire         cycle_end = slot3 & begun;
 
     // first cycle after reset
-    // Release can fall in any slot, so cycles count only once a whole slot 0 has passed.
+    // The logic leaves reset in slot 2, so cycles count only once a whole slot 0 has passed.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n)     begun <= 1'b0;
         else if (slot0) begun <= 1'b1;
@@ -147,9 +149,11 @@ module lr_control (
     assign dem_to_a = dem_swap ? ~single : single;
 
     // shared phases
-    assign phi1      = slot0;
-    assign phi2      = slot2;
-    assign int_reset = slot0 & (cycle == 10'd0);
+    // The integrators stay in auto-zero and reset while the logic is held, and phi2 waits for the first
+    // slot 0, because a phi2 in a partial first cycle would integrate onto the unreset int1.
+    assign phi1      = slot0 | ~run;
+    assign phi2      = slot2 & begun;
+    assign int_reset = (slot0 & (cycle == 10'd0)) | ~run;
     assign sum_reset = slot0 | slot1;
     assign sum_v2    = slot1;
     assign cmp_clk   = slot3;

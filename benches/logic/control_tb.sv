@@ -99,6 +99,7 @@ module control_tb;
         for (int unit = 0; unit < 9; unit++)
             if (single[unit]) visited[2 * unit + dem_swap] = 1'b1;
     end
+    always @(negedge rst_n) last_to_a = 'x;
     always @(posedge phi1) if (rst_n && !$isunknown(last_to_a)) begin
         if ({dem_to_a, dem_swap} != {last_to_a, last_swap}) begin
             dem_steps++;
@@ -111,12 +112,48 @@ module control_tb;
     integer reset_cycles = 0;
     always @(posedge phi1) if (int_reset) reset_cycles++;
 
+    // phase order from reset release
+    // The first phase after release must be phi1, and then phi1, phi2 and the strobe follow each other in
+    // that order. A phi2 before it would integrate onto the unreset int1.
+    logic awaiting_phi1 = 1'b0;
+    string last_phase = "";
+    always @(posedge rst_n) begin
+        awaiting_phi1 = 1'b1;
+        last_phase = "";
+    end
+    always @(posedge phi1) if (rst_n) begin
+        if (!awaiting_phi1 && last_phase != "strobe") fail($sformatf("phi1 after %s at %0t", last_phase, $time));
+        awaiting_phi1 = 1'b0;
+        last_phase = "phi1";
+    end
+    always @(posedge phi2) begin
+        if (!rst_n || awaiting_phi1) fail($sformatf("phi2 before the first phi1 after reset at %0t", $time));
+        else if (last_phase != "phi1") fail($sformatf("phi2 after %s at %0t", last_phase, $time));
+        last_phase = "phi2";
+    end
+    always @(posedge cmp_clk) if (rst_n && !awaiting_phi1) begin
+        if (last_phase != "phi2") fail($sformatf("strobe after %s at %0t", last_phase, $time));
+        last_phase = "strobe";
+    end
+
+    // reset, then release at release_ns after a rising clock edge and run ten cycles
+    task automatic restart(input integer release_ns);
+        @(posedge clk) #100 rst_n = 1'b0;
+        #1000;
+        if (phi1 !== 1'b1 || int_reset !== 1'b1)
+            fail("the integrators are not held in auto-zero and reset while the logic is held");
+        @(posedge clk) #(release_ns) rst_n = 1'b1;
+        #40000;
+    endtask
+
+    integer release_points [4] = '{250, 750, 1250, 1750};
+
     real mean_i, mean_t, first, second, reference_i, reference_t, shifted;
     real inputs [7] = '{-13.0e-3, -9.36e-3, -1.0e-3, 0.0, 1.3e-3, 9.36e-3, 13.0e-3};
 
     initial begin
-        $display("releasing reset");
-        #5000 rst_n = 1'b1;
+        $display("releasing reset at four points of the clock period");
+        foreach (release_points[index]) restart(release_points[index]);
 
         // conversion accuracy over the input range
         foreach (inputs[index]) begin
