@@ -1,10 +1,10 @@
 lector-rail residual input offset of the front end
-* The input is shorted through the taps. After eight warm-up cycles in the second chop state, int1 integrates
-* 64 cycles in each chop state from reset, with the reference packets in the pattern + - - +. The parameters
-* are for the known-answer runs only: test_uv puts a source in the sense_p line, chop_uv one that takes
-* -chop_uv in the first chop state and +chop_uv in the second (it cancels after chopping and can hold int1 in
-* its range), and load_squares hangs a kit resistor of that many squares from int1 to vmid, which lowers the
-* amplifier's gain.
+* The input is shorted through the taps. After a lead-in of eight cycles in the second chop state with the
+* reference packets + - - +, from which the post fits the amplifier's gain, int1 is reset and integrates 64
+* cycles in each chop state without reference packets. The parameters are for the known-answer runs only:
+* test_uv puts a source in the sense_p line, chop_uv one that takes -chop_uv in the first chop state and
+* +chop_uv in the second (it cancels after chopping and can hold int1 in its range), and load_squares hangs a
+* kit resistor of that many squares from int1 to vmid, which lowers the amplifier's gain.
 
 .param test_uv=0
 .param chop_uv=0
@@ -47,7 +47,7 @@ Asequence [d_clock d_reset]
 Aout [d_phi1 d_phi2 d_int_reset d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_gnd]
 + [phi1 phi2 int_reset sel_p sel_n sel_da sel_db sel_ea sel_gnd] to_drivers
 .model to_drivers dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-Aseen [d_phi1 d_decision d_chop] [seen_phi1 seen_decision seen_chop] to_record
+Aseen [d_phi1 d_sel_db d_chop] [seen_phi1 seen_high seen_chop] to_record
 .model to_record dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * drivers, the cells of lr_drivers that the front end and its load use
@@ -96,9 +96,10 @@ XRload int1 vmid 0 rhigh w=0.5u l={0.5u*load_squares}
 * loop's charges are picocoulombs.
 .options method=gear xtrtol=7 chgtol=1e-13
 .control
-save v(seen_phi1) v(seen_decision) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
+save v(seen_phi1) v(seen_high) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
 tran 50n 564.5u 0 1u uic
-linearize v(seen_phi1) v(seen_decision) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
-wrdata offset.txt v(seen_phi1) v(seen_decision) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
+rusage all
+linearize v(seen_phi1) v(seen_high) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
+wrdata offset.txt v(seen_phi1) v(seen_high) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
 .endc
 .end

@@ -12,8 +12,8 @@ UNIT_F = 300e-15
 CINT1_F = 6e-12
 CSUM_F = (CS1_UNITS + CS2_UNITS + CS3_UNITS) * UNIT_F
 LINEAR_V = 0.2
-PATTERN = (1, 0, 0, 1)
-COLUMNS = ("phi1", "decision", "chop", "int1", "vmid", "sum")
+LEAD_CYCLES = 4
+COLUMNS = ("phi1", "high", "chop", "int1", "vmid", "sum")
 CLOSED_LOOP_COLUMNS = ("phi1", "bs_i", "chop", "vbe_lo", "vbe_hi", "vmid", "int1_i")
 
 # read points in each cycle: after phi1 with int1 on its output, and held after phi2
@@ -65,22 +65,6 @@ def fit_gain(steps, sum_steps, states):
     return -1 / slope
 
 
-def pattern_drift(steps, decisions, leak):
-    """What the leak leaves of the reference packets at the end of a state, from int1's move in each cycle.
-
-    The pattern + - - + cancels to second order in the leak, which is still 2 uV at the input for a leak of
-    1.5% a cycle, so the packets' own leak-weighted sum is taken off the drift before it is divided.
-    """
-    steps = np.asarray(steps, dtype=float)
-    decisions = np.asarray(decisions)
-    plus, minus = steps[decisions == 1], steps[decisions == 0]
-    if plus.size == 0 or minus.size == 0:
-        raise ValueError("a state needs packets of both signs")
-    half_swing = (plus.mean() - minus.mean()) / 2
-    weights = (1 - leak) ** np.arange(steps.size - 1, -1, -1)
-    return float(np.dot(weights, np.where(decisions == 1, half_swing, -half_swing)))
-
-
 def state_offsets(drifts, gain, cycles):
     """Input-referred offset of each chop state and what chopping leaves of them, in volts.
 
@@ -103,50 +87,72 @@ def state_cycles(time, phi1, vdd, cycles):
     return starts
 
 
+def lead_cycles(starts, first):
+    """Starts of the regular cycles just before `first`, the lead-in with reference packets."""
+    lead = []
+    following = first
+    for start in np.asarray(starts)[::-1]:
+        if abs(following - start - 4 * SLOT) > 0.25 * SLOT:
+            break
+        lead.append(start)
+        following = start
+    return np.array(lead[::-1])
+
+
 def analyse(time, signals, vdd, cycles=64):
-    """Figures of the offset bench: two chop states of `cycles` each, int1 reset at the start of each."""
-    # the warm-up cycles come first
+    """Figures of the offset bench: two chop states of `cycles` each without reference packets, int1 reset
+    at the start of each, after a lead-in with packets from which the gain is fitted."""
+    all_starts = cycle_starts(time, signals["phi1"], vdd)
     starts = state_cycles(time, signals["phi1"], vdd, cycles)
+    lead = lead_cycles(all_starts[all_starts < starts[0] - 0.5 * SLOT], starts[0])
+    if lead.size < LEAD_CYCLES:
+        raise ValueError(f"the run holds {lead.size} lead-in cycles before the chop states, the gain fit needs "
+                         f"{LEAD_CYCLES}")
 
     def at(name, offsets):
         return np.interp(offsets, time, signals[name])
 
-    # chop state and pattern of every cycle
-    middle = starts + 0.5 * SLOT
-    chop = at("chop", middle) > vdd / 2
+    # chop state of every cycle
+    chop = at("chop", starts + 0.5 * SLOT) > vdd / 2
     if np.any(chop[:cycles]) or not np.all(chop[cycles:]):
         raise ValueError("the chop state does not change once, after the first half of the cycles")
-    decisions = (at("decision", middle) > vdd / 2).astype(int)
-    expected = np.resize(PATTERN, cycles)
-    for state in range(2):
-        if np.any(decisions[state * cycles:(state + 1) * cycles] != expected):
-            raise ValueError(f"the reference packets of chop state {state + 1} do not follow + - - +")
+
+    # reference packets in the lead-in only
+    inside = (time >= starts[0]) & (time <= starts[-1] + 4 * SLOT)
+    if np.any(signals["high"][inside] > vdd / 2):
+        raise ValueError("a chop state holds a reference packet")
+    lead_inside = (time >= lead[0]) & (time < starts[0])
+    if not np.any(signals["high"][lead_inside] > vdd / 2):
+        raise ValueError("the lead-in holds no reference packet, so the gain cannot be fitted")
 
     # linear range at every read
-    before, after = starts + BEFORE_SLOTS * SLOT, starts + AFTER_SLOTS * SLOT
+    every = np.concatenate([lead, starts])
+    before, after = every + BEFORE_SLOTS * SLOT, every + AFTER_SLOTS * SLOT
     v1_before, v1_after = at("int1", before), at("int1", after)
     excursion = np.maximum(np.abs(v1_before - at("vmid", before)), np.abs(v1_after - at("vmid", after)))
-    state_excursion = [float(excursion[:cycles].max()), float(excursion[cycles:].max())]
-    worst = max(state_excursion)
+    worst = float(excursion.max())
     if worst > LINEAR_V:
         raise ValueError(f"int1 left its linear range: {worst:.3f} V from vmid")
 
-    # gain in place, then each state's drift through the leak
-    gain = fit_gain(v1_after - v1_before, at("sum", after) - at("sum", before), chop)
+    # gain from the lead-in's packets
+    count = lead.size
+    sum_steps = at("sum", after) - at("sum", before)
+    gain = fit_gain(v1_after[:count] - v1_before[:count], sum_steps[:count], np.zeros(count))
     leak = leak_per_cycle(gain)
-    drifts = []
-    for state in range(2):
-        window = slice(state * cycles, (state + 1) * cycles)
-        packets = pattern_drift(v1_after[window] - v1_before[window], decisions[window], leak)
-        drifts.append(v1_after[window][-1] - v1_before[window][0] - packets)
+
+    # each state's drift from its reset, referred to the input through the leak
+    v1_before, v1_after = v1_before[count:], v1_after[count:]
+    drifts = [v1_after[(state + 1) * cycles - 1] - v1_before[state * cycles] for state in range(2)]
     (state1, state2), left = state_offsets(drifts, gain, cycles)
     return {
         "residual_uv": abs(left) * 1e6,
         "residual_signed_uv": left * 1e6,
         "state1_uv": state1 * 1e6,
         "state2_uv": state2 * 1e6,
+        "drift1_mv": drifts[0] * 1e3,
+        "drift2_mv": drifts[1] * 1e3,
         "gain_db": 20 * np.log10(gain),
-        "leak": leak_per_cycle(gain),
+        "leak": leak,
         "int1_excursion_v": worst,
     }
 

@@ -14,30 +14,41 @@ SLOT = 1e-6
 
 
 def bench_record(input_v=0.0, int1_offset_v=0.0, gain=1200.0, level=VMID + 1e-3, reset_step=1e-3, gate_drift=20e-6,
-                 pattern=offset.PATTERN, step=0.05e-6, start=17.013e-6):
+                 lead_pattern=(1, 0, 0, 1), lead=8, state_packets=False, step=0.05e-6, start=17.013e-6,
+                 held_until=10e-6):
     """Waveforms of the offset bench for an integrator with leak, in the deck's column order.
 
+    A lead-in of `lead` cycles in the second chop state takes reference packets in lead_pattern (none if it is
+    empty), then each chop state runs CYCLES cycles from reset, with packets only if state_packets is set.
     input_v is a source in the sense line, int1_offset_v an offset of int1 referred to C_S1, level the output
     that the leak pulls int1 towards, and gate_drift the summing node's drift in each cycle. A level away from
-    int1's start adds the same leak to both states in int1's sense.
+    int1's start adds the same leak to both states in int1's sense. held_until adds the phi1 that the
+    sequence holds from the start of the run while it is in reset.
     """
     leak = offset.leak_per_cycle(gain)
-    cycles = 2 * CYCLES
+    cycles = lead + 2 * CYCLES
     time = np.arange(0, start + 4 * SLOT * (cycles + 1), step)
     slot = np.floor((time - start) / SLOT).astype(int)
     cycle = np.where(slot >= 0, slot // 4, -1)
     inside = (cycle >= 0) & (cycle < cycles)
 
     # int1 before and after each phi2
-    decisions = np.resize(pattern, cycles)
+    state = np.arange(cycles) - lead
+    sign = np.where((state >= 0) & (state < CYCLES), 1, -1)
+    if lead_pattern:
+        decisions = np.concatenate([np.resize(lead_pattern, lead), np.resize(lead_pattern, 2 * CYCLES)])
+    else:
+        decisions = np.full(cycles, -1)
+    packets = (decisions >= 0) & ((state < 0) | state_packets)
     before, after = np.empty(cycles), np.empty(cycles)
     v1 = VMID
     for index in range(cycles):
-        sign = 1 if index < CYCLES else -1
-        if index % CYCLES == 0:
+        if index == 0 or (state[index] >= 0 and state[index] % CYCLES == 0):
             v1 = VMID + reset_step
         before[index] = v1
-        packet = sign * (C_S1 * input_v - (2 * decisions[index] - 1) * Q_REF) + C_S1 * int1_offset_v
+        packet = sign[index] * C_S1 * input_v + C_S1 * int1_offset_v
+        if packets[index]:
+            packet -= sign[index] * (2 * decisions[index] - 1) * Q_REF
         v1 = level + (1 - leak) * (v1 - level) + packet / offset.CINT1_F
         after[index] = v1
 
@@ -49,11 +60,14 @@ def bench_record(input_v=0.0, int1_offset_v=0.0, gain=1200.0, level=VMID + 1e-3,
     int1[early] = before[cycle[early]]
     summing = 0.3 + (level - int1) / gain + np.where(late, gate_drift, 0.0)
 
+    # C_S2 reaches the high diode in one phase of each cycle with a packet
     phi1 = np.where(inside & (slot % 4 == 0), VDD, 0.0)
-    decision = np.zeros_like(time)
-    decision[inside] = decisions[cycle[inside]] * VDD
-    chop = np.where(inside & (cycle >= CYCLES), VDD, 0.0)
-    columns = [phi1, decision, chop, int1, np.full_like(time, VMID), summing]
+    if held_until is not None:
+        phi1[(time > 0.05e-6) & (time < held_until)] = VDD
+    high = np.zeros_like(time)
+    high[inside & (slot % 4 == 2)] = np.where(packets[cycle[inside & (slot % 4 == 2)]], VDD, 0.0)
+    chop = np.where(inside & (sign[np.clip(cycle, 0, cycles - 1)] < 0), VDD, 0.0)
+    columns = [phi1, high, chop, int1, np.full_like(time, VMID), summing]
     table = np.empty((time.size, 2 * len(columns)))
     for index, column in enumerate(columns):
         table[:, 2 * index] = time
@@ -125,14 +139,38 @@ def test_excursion_is_the_worse_state_in_both_orders(tmp_path):
     assert first["int1_excursion_v"] > 0.09
 
 
+def test_drift_is_read_without_packets(tmp_path):
+    # 100 uV at the input moves int1 by C_S1 / C_int1 x 100 uV = 0.28 mV a cycle, 17.9 mV over 64 cycles.
+    result = figures(tmp_path, bench_record(input_v=100e-6, gain=1e6))
+    assert result["drift1_mv"] == pytest.approx(17.92, rel=1e-3)
+    assert result["drift2_mv"] == pytest.approx(-result["drift1_mv"], rel=1e-3)
+
+
 def test_leaving_the_linear_range_fails(tmp_path):
     with pytest.raises(ValueError, match="linear range"):
         figures(tmp_path, bench_record(int1_offset_v=2e-3))
 
 
-def test_wrong_pattern_fails(tmp_path):
-    with pytest.raises(ValueError, match="follow"):
-        figures(tmp_path, bench_record(pattern=(1, 0, 1, 0)))
+def test_packets_in_a_chop_state_fail(tmp_path):
+    with pytest.raises(ValueError, match="reference packet"):
+        figures(tmp_path, bench_record(state_packets=True))
+
+
+def test_lead_in_without_packets_fails(tmp_path):
+    with pytest.raises(ValueError, match="gain"):
+        figures(tmp_path, bench_record(lead_pattern=()))
+
+
+def test_short_lead_in_fails(tmp_path):
+    with pytest.raises(ValueError, match="lead-in"):
+        figures(tmp_path, bench_record(lead=2))
+
+
+def test_chop_states_in_the_wrong_order_fail(tmp_path):
+    table = bench_record()
+    table[:, 5] = np.where(table[:, 5] > VDD / 2, 0.0, VDD) * (table[:, 0] > 49.1e-6)
+    with pytest.raises(ValueError, match="chop state"):
+        figures(tmp_path, table)
 
 
 def test_missing_cycles_fail(tmp_path):

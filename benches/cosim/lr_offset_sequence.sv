@@ -4,7 +4,7 @@
 
 module lr_offset_sequence #(
     parameter int  STATE_CYCLES = 64,
-    parameter int  WARMUP_CYCLES = 8,
+    parameter int  LEAD_CYCLES = 8,
     parameter bit  LOOP = 1'b0,
     parameter real RATIO = 0.0
 ) (
@@ -22,14 +22,14 @@ module lr_offset_sequence #(
         else        reset_sync <= {reset_sync[0], 1'b1};
     wire run = reset_sync[1];
 
-    // slots from both edges, the Gray count of lr_control
+    // slots from both edges, the Gray count of lr_control, waiting in slot 2 until release
     logic rise_bit, fall_bit;
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) rise_bit <= 1'b0;
-        else        rise_bit <= ~rise_bit;
+        if (!rst_n)   rise_bit <= 1'b0;
+        else if (run) rise_bit <= ~rise_bit;
     always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) fall_bit <= 1'b0;
-        else        fall_bit <= ~fall_bit;
+        if (!rst_n)   fall_bit <= 1'b1;
+        else if (run) fall_bit <= ~fall_bit;
 
     wire slot0 = run & ~fall_bit &  rise_bit;
     wire slot2 = run &  fall_bit & ~rise_bit;
@@ -42,14 +42,13 @@ module lr_offset_sequence #(
         else if (slot0) begun <= 1'b1;
     wire cycle_end = slot3 & begun;
 
-    // stages: warm-up in the second chop state, then the first and the second chop state
-    // The warm-up leaves int1 and the levels as the end of a chopped half would, so that neither measured
-    // state starts from the power-up transient. No phase runs before the warm-up, because a stray phi2 on
-    // the unreset integrator rails it.
+    // stages: lead-in in the second chop state, then the first and the second chop state
+    // The lead-in leaves int1 and the levels as the end of a chopped half would, so that neither measured
+    // state starts from the power-up transient.
     logic [1:0] stage;
     logic [9:0] cycle;
     logic       started;
-    wire [9:0]  last_cycle = (stage == 2'd0) ? WARMUP_CYCLES - 1 : STATE_CYCLES - 1;
+    wire [9:0]  last_cycle = (stage == 2'd0) ? LEAD_CYCLES - 1 : STATE_CYCLES - 1;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             started <= 1'b0;
@@ -91,24 +90,28 @@ module lr_offset_sequence #(
         end
 
     // logical decision of each cycle
-    // Without LOOP the pattern is + - - + in every group of four cycles.
+    // Without LOOP the lead-in takes the pattern + - - +, which returns int1 to its start every four cycles
+    // and gives the offset bench the steps for its gain fit, and the chop states take no reference packet.
     wire decision = LOOP ? loop_bit : ~(cycle[1] ^ cycle[0]);
+    wire packets  = LOOP | (stage == 2'd0);
 
     // phases
-    wire phi1      = slot0 & started & ~done;
+    // The integrators stay in auto-zero and reset while the sequence is held, as in lr_control.
+    wire phi1      = (slot0 & started & ~done) | ~run;
     wire phi2      = slot2 & started & ~done;
-    wire int_reset = phi1 & (cycle == '0);
+    wire int_reset = (phi1 & (cycle == '0)) | ~run;
 
     // current modulator packets, one DEM state with diode A low, decoded as in lr_control
+    // Without a packet C_S2 samples the low diode and C_S3 vss in both phases.
     wire pos_ref = decision ^ half;
-    wire c2_low  = (phi1 &  pos_ref) | (phi2 & ~pos_ref);
-    wire c2_high = (phi2 &  pos_ref) | (phi1 & ~pos_ref);
+    wire c2_low  = packets ? (phi1 &  pos_ref) | (phi2 & ~pos_ref) : phi1 | phi2;
+    wire c2_high = packets ? (phi2 &  pos_ref) | (phi1 & ~pos_ref) : 1'b0;
     wire sel_p   = (phi1 & ~half) | (phi2 &  half);
     wire sel_n   = (phi2 & ~half) | (phi1 &  half);
 
     // report each stage
     always @(posedge int_reset)
-        $display("stage %0d (chop %0d) starts at %0d ns", stage, half, $time);
+        if (run) $display("stage %0d (chop %0d) starts at %0d ns", stage, half, $time);
 
     // d_cosim lists vector bits from the most significant down
     assign out_bits = {phi1, phi2, int_reset, sel_p, sel_n, c2_low, c2_high, c2_high, c2_low, decision, half};
