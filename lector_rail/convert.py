@@ -120,6 +120,14 @@ def analyse(time, signals, vdd, amps, temp, cycles):
             error = at(f"diode_{diode}", grid + offset * SLOT) - settled
             settling[f"diode_{diode}_{phase}_uv"] = 1e6 * float(np.max(np.abs(error)))
 
+    # int1's start in each half, late in slot 1 of the half's first cycle, just before its first phi2
+    # Each read needs a sample of its own nearby, because a gap in the record would be bridged silently.
+    first_phi2 = starts[[0, cycles]] + 1.9 * SLOT
+    gaps = [np.min(np.abs(time - read)) for read in first_phi2]
+    if max(gaps) > 0.1 * SLOT:
+        raise ValueError(f"the record has no sample within {max(gaps) * 1e9:.0f} ns of int1's start in a half")
+    start_first, start_second = at("int1_i", first_phi2) - at("vmid", first_phi2)
+
     # held integrator outputs in slot 3
     holds = starts + 3.5 * SLOT
     middle = at("vmid", holds)
@@ -152,6 +160,9 @@ def analyse(time, signals, vdd, amps, temp, cycles):
         "dvbe_mv": 1e3 * dvbe,
         "vref_mv": 1e3 * (dvbe + vbe * CS3_UNITS / CS2_UNITS),
         "shunt_mv": 1e3 * v_shunt,
+        "int1_start_first_mv": 1e3 * start_first,
+        "int1_start_second_mv": 1e3 * start_second,
+        "int1_start_difference_mv": 1e3 * (start_first - start_second),
         "int1_swing_v": swings["int1_i"],
         "int2_swing_v": swings["int2_i"],
         "int1_t_swing_v": swings["int1_t"],

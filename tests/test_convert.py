@@ -185,6 +185,53 @@ def test_swing_is_the_larger_side(tmp_path):
         assert figures["int2_swing_v"] == pytest.approx(0.06)
 
 
+def start_levels(first, second):
+    """int1 at first and second volts from vmid over slots 1 and 2 of each half's first cycle, and far off
+    at the end of every other phi2."""
+    def int1(time):
+        phase = np.mod(time - 10.013e-6, 4e-6)
+        cycle = np.floor((time - 10.013e-6) / 4e-6)
+        early = (phase > 1e-6) & (phase < 2.5e-6)
+        return np.where(early & (cycle == 0), first,
+                        np.where(early & (cycle == CYCLES), second, np.where(phase > 3e-6, 0.1, 0.0)))
+    return int1
+
+
+def test_int1_start_is_read_in_each_half(tmp_path):
+    table = record([1, 0] * 8, [0, 1] * 8, int1=start_levels(3e-3, -2e-3))
+    figures = convert.analyse(*convert.read_samples(write(tmp_path, table)), VDD, 36, 27, CYCLES)
+    assert figures["int1_start_first_mv"] == pytest.approx(3.0, abs=1e-9)
+    assert figures["int1_start_second_mv"] == pytest.approx(-2.0, abs=1e-9)
+    assert figures["int1_start_difference_mv"] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_int1_start_difference_keeps_its_order(tmp_path):
+    table = record([1, 0] * 8, [0, 1] * 8, int1=start_levels(-2e-3, 3e-3))
+    figures = convert.analyse(*convert.read_samples(write(tmp_path, table)), VDD, 36, 27, CYCLES)
+    assert figures["int1_start_first_mv"] == pytest.approx(-2.0, abs=1e-9)
+    assert figures["int1_start_second_mv"] == pytest.approx(3.0, abs=1e-9)
+    assert figures["int1_start_difference_mv"] == pytest.approx(-5.0, abs=1e-9)
+
+
+def test_int1_start_is_against_vmid(tmp_path):
+    table = record([1, 0] * 8, [0, 1] * 8, int1=start_levels(1e-3, 1e-3))
+    table[:, 2 * 7 + 1] += 0.02
+    table[:, 2 * 8 + 1] += 0.02
+    figures = convert.analyse(*convert.read_samples(write(tmp_path, table)), VDD, 36, 27, CYCLES)
+    assert figures["int1_start_first_mv"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["int1_start_difference_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_missing_int1_start_fails(tmp_path):
+    # the samples around the second half's first phi2 are missing from the record
+    table = record([1, 0] * 8, [0, 1] * 8, int1=start_levels(3e-3, -2e-3))
+    time = table[:, 0]
+    second_start = 10.013e-6 + 4e-6 * CYCLES
+    table = table[(time < second_start + 1.5e-6) | (time > second_start + 2.3e-6)]
+    with pytest.raises(ValueError, match="int1's start"):
+        convert.analyse(*convert.read_samples(write(tmp_path, table)), VDD, 36, 27, CYCLES)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         convert.read_samples(str(tmp_path / "absent.txt"))
