@@ -81,6 +81,14 @@ def pair_margins(time, waves, vdd):
         if strobe is not None:
             record("phi2_strobe_before_plates", min(plates) - strobe)
 
+        # int1's output switch opens after int2's sampling switch and the strobe, before the bottom plates
+        # It is searched up to a cycle later, so that a switch that stays closed reads as the whole wait.
+        output_opens = first_in(crossings(time, waves["closed"], level, -1), start, start + 4e-6)
+        if output_opens is not None:
+            sampled = phi2_end if strobe is None else max(phi2_end, strobe)
+            record("phi2_sample_before_output", output_opens - sampled)
+            record("phi2_output_before_plates", min(plates) - output_opens)
+
         # DEM after every phi2 switch has opened
         moves = [first_in(crossings(time, waves[name], level, 0), start, start + WINDOW) for name in DEM]
         moves = [value for value in moves if value is not None]
@@ -99,7 +107,8 @@ def main(argv=None):
     time, waves = read_drivers(args.waves)
     margins = pair_margins(time, waves, args.vdd)
     expected = ("phi1_hold_before_plates", "phi1_plates_before_output", "phi2_sample_before_plates",
-                "phi2_strobe_before_plates", "phi2_plates_before_dem")
+                "phi2_strobe_before_plates", "phi2_sample_before_output", "phi2_output_before_plates",
+                "phi2_plates_before_dem")
     missing = [pair for pair in expected if pair not in margins]
     if missing:
         raise ValueError(f"no edges found for {', '.join(missing)}")
