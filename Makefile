@@ -22,7 +22,7 @@ build/cosim/lr_offset_sequence.vvp: benches/cosim/lr_offset_sequence.sv
 # second-order loop pattern at -36 A, fast_hot
 build/cosim/lr_leakage_sequence.vvp: benches/cosim/lr_offset_sequence.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -Plr_offset_sequence.LOOP=1 -Plr_offset_sequence.RATIO=-0.6973 -o $@ $<
+	iverilog -g2012 -Wall -Plr_offset_sequence.LOOP=1 -Plr_offset_sequence.RATIO=-0.6973 -Plr_offset_sequence.PRE_CYCLES=0 -o $@ $<
 
 # drawn front end
 PYTHON_EXE ?= $(PYTHON)

@@ -1,7 +1,8 @@
 lector-rail residual input offset of the front end
-* The input is shorted through the taps. After a lead-in of eight cycles in the second chop state with the
-* reference packets + - - +, from which the post fits the amplifier's gain, int1 is reset and integrates 64
-* cycles in each chop state without reference packets. The parameters are for the known-answer runs only:
+* The input is shorted through the taps. A lead-in of eight cycles with the reference packets + - - +, from
+* which the post fits the amplifier's gain, is followed by three chop states of 64 cycles from reset without
+* reference packets: one in the second chop state, so that both measured states follow a state like the other's,
+* then the first and the second, which are measured. The parameters are for the known-answer runs only:
 * test_uv puts a source in the sense_p line, chop_uv one that takes -chop_uv in the first chop state and
 * +chop_uv in the second (it cancels after chopping and can hold int1 in its range), and load_squares hangs a
 * kit resistor of that many squares from int1 to vmid, which lowers the amplifier's gain.
@@ -97,7 +98,7 @@ XRload int1 vmid 0 rhigh w=0.5u l={0.5u*load_squares}
 .options method=gear xtrtol=7 chgtol=1e-13
 .control
 save v(seen_phi1) v(seen_high) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
-tran 50n 564.5u 0 1u uic
+tran 50n 820.5u 0 1u uic
 rusage all
 linearize v(seen_phi1) v(seen_high) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
 wrdata offset.txt v(seen_phi1) v(seen_high) v(seen_chop) v(int1) v(vmid) v(xfe.sum)

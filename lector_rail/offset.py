@@ -87,47 +87,53 @@ def state_cycles(time, phi1, vdd, cycles):
     return starts
 
 
-def lead_cycles(starts, first):
-    """Starts of the regular cycles just before `first`, the lead-in with reference packets."""
-    lead = []
-    following = first
-    for start in np.asarray(starts)[::-1]:
-        if abs(following - start - 4 * SLOT) > 0.25 * SLOT:
-            break
-        lead.append(start)
-        following = start
-    return np.array(lead[::-1])
+def regular_cycles(starts):
+    """The last run of starts that lie one modulator cycle apart."""
+    starts = np.asarray(starts)
+    if starts.size == 0:
+        return starts
+    first = starts.size - 1
+    while first > 0 and abs(starts[first] - starts[first - 1] - 4 * SLOT) <= 0.25 * SLOT:
+        first -= 1
+    return starts[first:]
 
 
 def analyse(time, signals, vdd, cycles=64):
-    """Figures of the offset bench: two chop states of `cycles` each without reference packets, int1 reset
-    at the start of each, after a lead-in with packets from which the gain is fitted."""
-    all_starts = cycle_starts(time, signals["phi1"], vdd)
-    starts = state_cycles(time, signals["phi1"], vdd, cycles)
-    lead = lead_cycles(all_starts[all_starts < starts[0] - 0.5 * SLOT], starts[0])
-    if lead.size < LEAD_CYCLES:
-        raise ValueError(f"the run holds {lead.size} lead-in cycles before the chop states, the gain fit needs "
-                         f"{LEAD_CYCLES}")
+    """Figures of the offset bench.
+
+    A lead-in with reference packets, from which the gain is fitted, comes before three chop states of
+    `cycles` each without packets, int1 reset at the start of each: one in the second chop state ahead, then
+    the first and the second, which are measured.
+    """
+    run = regular_cycles(cycle_starts(time, signals["phi1"], vdd))
+    needed = 3 * cycles + LEAD_CYCLES
+    if run.size < needed:
+        raise ValueError(f"the run holds {run.size} regular cycles at its end, the bench needs {needed}")
+    lead, ahead, starts = run[:-3 * cycles], run[-3 * cycles:-2 * cycles], run[-2 * cycles:]
 
     def at(name, offsets):
         return np.interp(offsets, time, signals[name])
 
+    def packet_in(cycle_starts):
+        """Whether C_S2 reaches the high diode within each cycle."""
+        return np.array([np.any(signals["high"][(time >= start) & (time < start + 4 * SLOT)] > vdd / 2)
+                         for start in cycle_starts])
+
     # chop state of every cycle
     chop = at("chop", starts + 0.5 * SLOT) > vdd / 2
     if np.any(chop[:cycles]) or not np.all(chop[cycles:]):
-        raise ValueError("the chop state does not change once, after the first half of the cycles")
+        raise ValueError("the chop state does not change once, after the first half of the measured cycles")
+    if not np.all(at("chop", ahead + 0.5 * SLOT) > vdd / 2):
+        raise ValueError("the first measured chop state does not follow a whole state in the second chop state")
 
     # reference packets in the lead-in only
-    inside = (time >= starts[0]) & (time <= starts[-1] + 4 * SLOT)
-    if np.any(signals["high"][inside] > vdd / 2):
+    if np.any(packet_in(np.concatenate([ahead, starts]))):
         raise ValueError("a chop state holds a reference packet")
-    lead_inside = (time >= lead[0]) & (time < starts[0])
-    if not np.any(signals["high"][lead_inside] > vdd / 2):
-        raise ValueError("the lead-in holds no reference packet, so the gain cannot be fitted")
+    if not np.all(packet_in(lead)):
+        raise ValueError("a lead-in cycle holds no reference packet, so the gain cannot be fitted")
 
     # linear range at every read
-    every = np.concatenate([lead, starts])
-    before, after = every + BEFORE_SLOTS * SLOT, every + AFTER_SLOTS * SLOT
+    before, after = run + BEFORE_SLOTS * SLOT, run + AFTER_SLOTS * SLOT
     v1_before, v1_after = at("int1", before), at("int1", after)
     excursion = np.maximum(np.abs(v1_before - at("vmid", before)), np.abs(v1_after - at("vmid", after)))
     worst = float(excursion.max())
@@ -136,12 +142,12 @@ def analyse(time, signals, vdd, cycles=64):
 
     # gain from the lead-in's packets
     count = lead.size
-    sum_steps = at("sum", after) - at("sum", before)
-    gain = fit_gain(v1_after[:count] - v1_before[:count], sum_steps[:count], np.zeros(count))
+    sum_steps = at("sum", after[:count]) - at("sum", before[:count])
+    gain = fit_gain(v1_after[:count] - v1_before[:count], sum_steps, np.zeros(count))
     leak = leak_per_cycle(gain)
 
-    # each state's drift from its reset, referred to the input through the leak
-    v1_before, v1_after = v1_before[count:], v1_after[count:]
+    # each measured state's drift from its reset, referred to the input through the leak
+    v1_before, v1_after = v1_before[-2 * cycles:], v1_after[-2 * cycles:]
     drifts = [v1_after[(state + 1) * cycles - 1] - v1_before[state * cycles] for state in range(2)]
     (state1, state2), left = state_offsets(drifts, gain, cycles)
     return {

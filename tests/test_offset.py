@@ -14,19 +14,22 @@ SLOT = 1e-6
 
 
 def bench_record(input_v=0.0, int1_offset_v=0.0, gain=1200.0, level=VMID + 1e-3, reset_step=1e-3, gate_drift=20e-6,
-                 lead_pattern=(1, 0, 0, 1), lead=8, state_packets=False, step=0.05e-6, start=17.013e-6,
-                 held_until=10e-6):
+                 lead_pattern=(1, 0, 0, 1), lead=8, ahead=True, state_packets=False, kick=0.0, step=0.05e-6,
+                 start=17.013e-6, held_until=10e-6):
     """Waveforms of the offset bench for an integrator with leak, in the deck's column order.
 
     A lead-in of `lead` cycles in the second chop state takes reference packets in lead_pattern (none if it is
-    empty), then each chop state runs CYCLES cycles from reset, with packets only if state_packets is set.
-    input_v is a source in the sense line, int1_offset_v an offset of int1 referred to C_S1, level the output
-    that the leak pulls int1 towards, and gate_drift the summing node's drift in each cycle. A level away from
-    int1's start adds the same leak to both states in int1's sense. held_until adds the phi1 that the
-    sequence holds from the start of the run while it is in reset.
+    empty). Then each chop state runs CYCLES cycles from reset, with packets only if state_packets is set: one
+    in the second chop state ahead (unless ahead is cleared), then the first and the second. input_v is a
+    source in the sense line, int1_offset_v an offset of int1 referred to C_S1, level the output that the leak
+    pulls int1 towards, and gate_drift the summing node's drift in each cycle. A level away from int1's start
+    adds the same leak to both states in int1's sense. kick adds that share of int1's excursion at the end of a
+    state to the next, spread over its first cycles as the shared levels recover from the reset's kick.
+    held_until adds the phi1 that the sequence holds from the start of the run while it is in reset.
     """
     leak = offset.leak_per_cycle(gain)
-    cycles = lead + 2 * CYCLES
+    states = 3 if ahead else 2
+    cycles = lead + states * CYCLES
     time = np.arange(0, start + 4 * SLOT * (cycles + 1), step)
     slot = np.floor((time - start) / SLOT).astype(int)
     cycle = np.where(slot >= 0, slot // 4, -1)
@@ -34,22 +37,26 @@ def bench_record(input_v=0.0, int1_offset_v=0.0, gain=1200.0, level=VMID + 1e-3,
 
     # int1 before and after each phi2
     state = np.arange(cycles) - lead
-    sign = np.where((state >= 0) & (state < CYCLES), 1, -1)
+    first = CYCLES if ahead else 0
+    sign = np.where((state >= first) & (state < first + CYCLES), 1, -1)
     if lead_pattern:
-        decisions = np.concatenate([np.resize(lead_pattern, lead), np.resize(lead_pattern, 2 * CYCLES)])
+        decisions = np.resize(lead_pattern, cycles)
     else:
         decisions = np.full(cycles, -1)
     packets = (decisions >= 0) & ((state < 0) | state_packets)
     before, after = np.empty(cycles), np.empty(cycles)
     v1 = VMID
+    carried = 0.0
     for index in range(cycles):
         if index == 0 or (state[index] >= 0 and state[index] % CYCLES == 0):
+            carried = kick * (v1 - VMID) if state[index] > 0 else 0.0
             v1 = VMID + reset_step
         before[index] = v1
         packet = sign[index] * C_S1 * input_v + C_S1 * int1_offset_v
         if packets[index]:
             packet -= sign[index] * (2 * decisions[index] - 1) * Q_REF
-        v1 = level + (1 - leak) * (v1 - level) + packet / offset.CINT1_F
+        recovery = carried * 0.2 * 0.8 ** (state[index] % CYCLES) if state[index] >= 0 else 0.0
+        v1 = level + (1 - leak) * (v1 - level) + packet / offset.CINT1_F + recovery
         after[index] = v1
 
     # slots 0 and 1 hold the value before phi2, slots 2 and 3 the value after
@@ -151,6 +158,18 @@ def test_leaving_the_linear_range_fails(tmp_path):
         figures(tmp_path, bench_record(int1_offset_v=2e-3))
 
 
+def test_reset_kick_cancels_with_the_state_ahead(tmp_path):
+    # Without the state ahead, the first measured state would follow the lead-in and the second the first,
+    # and this kick alone would read -6.5 uV.
+    result = figures(tmp_path, bench_record(int1_offset_v=300e-6, kick=0.05))
+    assert result["residual_signed_uv"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_missing_state_ahead_fails(tmp_path):
+    with pytest.raises(ValueError, match="regular cycles|whole state"):
+        figures(tmp_path, bench_record(ahead=False))
+
+
 def test_packets_in_a_chop_state_fail(tmp_path):
     with pytest.raises(ValueError, match="reference packet"):
         figures(tmp_path, bench_record(state_packets=True))
@@ -162,7 +181,7 @@ def test_lead_in_without_packets_fails(tmp_path):
 
 
 def test_short_lead_in_fails(tmp_path):
-    with pytest.raises(ValueError, match="lead-in"):
+    with pytest.raises(ValueError, match="regular cycles"):
         figures(tmp_path, bench_record(lead=2))
 
 
@@ -175,7 +194,7 @@ def test_chop_states_in_the_wrong_order_fail(tmp_path):
 
 def test_missing_cycles_fail(tmp_path):
     table = bench_record()
-    with pytest.raises(ValueError, match="phi1 pulses"):
+    with pytest.raises(ValueError, match="regular cycles"):
         figures(tmp_path, table[: table.shape[0] // 2])
 
 

@@ -5,6 +5,7 @@
 module lr_offset_sequence #(
     parameter int  STATE_CYCLES = 64,
     parameter int  LEAD_CYCLES = 8,
+    parameter int  PRE_CYCLES = 64,
     parameter bit  LOOP = 1'b0,
     parameter real RATIO = 0.0
 ) (
@@ -42,30 +43,34 @@ module lr_offset_sequence #(
         else if (slot0) begun <= 1'b1;
     wire cycle_end = slot3 & begun;
 
-    // stages: lead-in in the second chop state, then the first and the second chop state
-    // The lead-in leaves int1 and the levels as the end of a chopped half would, so that neither measured
-    // state starts from the power-up transient.
-    logic [1:0] stage;
+    // stages: lead-in and a state ahead in the second chop state, then the first and the second chop state
+    // The lead-in leaves int1 and the levels as the end of a chopped half would, so that no measured state
+    // starts from the power-up transient. The state ahead, skipped when PRE_CYCLES is 0, gives the first
+    // measured state the same history as the second: each reset then pulls C_int1's plate from a like
+    // excursion, and the kick that the shared levels take from it is alike in both.
+    localparam logic [2:0] LEAD = 3'd0, AHEAD = 3'd1, FIRST = 3'd2, SECOND = 3'd3, DONE = 3'd4;
+    logic [2:0] stage;
     logic [9:0] cycle;
     logic       started;
-    wire [9:0]  last_cycle = (stage == 2'd0) ? LEAD_CYCLES - 1 : STATE_CYCLES - 1;
+    wire [9:0]  last_cycle = (stage == LEAD) ? LEAD_CYCLES - 1 : (stage == AHEAD) ? PRE_CYCLES - 1 : STATE_CYCLES - 1;
+    wire [2:0]  next_stage = (stage == LEAD && PRE_CYCLES == 0) ? FIRST : stage + 3'd1;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             started <= 1'b0;
-            stage   <= 2'd0;
+            stage   <= LEAD;
             cycle   <= '0;
         end else if (cycle_end && !started) begin
             started <= 1'b1;
-        end else if (cycle_end && stage != 2'd3) begin
+        end else if (cycle_end && stage != DONE) begin
             if (cycle == last_cycle) begin
                 cycle <= '0;
-                stage <= stage + 2'd1;
+                stage <= next_stage;
             end else begin
                 cycle <= cycle + 10'd1;
             end
         end
-    wire half = (stage != 2'd1);
-    wire done = (stage == 2'd3);
+    wire half = (stage != FIRST);
+    wire done = (stage == DONE);
 
     // decisions of an ideal second-order loop at RATIO
     // The structure of lector_rail.modulator: int1 takes u - d, int2 takes int1's new value, the adder weighs
@@ -93,7 +98,7 @@ module lr_offset_sequence #(
     // Without LOOP the lead-in takes the pattern + - - +, which returns int1 to its start every four cycles
     // and gives the offset bench the steps for its gain fit, and the chop states take no reference packet.
     wire decision = LOOP ? loop_bit : ~(cycle[1] ^ cycle[0]);
-    wire packets  = LOOP | (stage == 2'd0);
+    wire packets  = LOOP | (stage == LEAD);
 
     // phases
     // The integrators stay in auto-zero and reset while the sequence is held, as in lr_control.
