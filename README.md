@@ -40,13 +40,19 @@ as −46 and +131 µV at typical (+36 A and −36 A), +164 and +239 µV at slow_
 | Control logic: unknown outputs after reset, bench failures | 0 | 0, 0 | | | logic |
 
 The row function_typical (mu_I at typical, ±36 A) is met. The offset and leakage benches on lr_frontend came
-after that run. They were run on the same circuits with `signoff sim signoff/lector_rail.toml BENCH --corner C`
-(schematic): the offset bench read 56.0 µV at slow_cold without mismatch. With the supply ramp in 50 pieces, the
-`.ci/run` of commit cfee0df read 45 to 73 µV over all ten seeds there (limit 25 µV), and at typical and
-fast_hot, like the leakage bench at fast_hot, it stopped because int1 left its linear range. The ordering bench (commit c72d652, schematic) reads the bottom plates opening 110 to 171 ps before the summing-node
-switches at the end of phi1, and 15 to 17 ps before int2's sampling switch and 75 to 82 ps before the
-comparator's strobe at the end of phi2. int1's output switch closes 453 to 579 ps after the last plate opens, and
-the DEM selects move 295 to 303 ps after it.
+after that run. The `.ci/run` of commit cfee0df read 45 to 73 µV of offset over all ten seeds at slow_cold
+(limit 25 µV) with the offset bench of that commit, which added reference packets to hold int1 in range, and at
+typical and fast_hot, like the leakage bench at fast_hot, it stopped because int1 left its linear range. The
+offset bench now takes the specification's measurement without reference packets (design notes). Run with
+`signoff sim signoff/lector_rail.toml offset --corner C --samples 0` on the same circuits (schematic, no
+mismatch), it reads −7.9 µV at typical, −2.5 µV at slow_cold and −8.4 µV at fast_hot, with int1 within 0.18 V
+of vmid. Its known-answer runs miss two of their four checks (design notes). The ordering bench (commit c72d652,
+schematic) reads the bottom plates opening 110 to 171 ps before the summing-node switches at the end of phi1,
+and 15 to 17 ps before int2's sampling switch and 75 to 82 ps before the comparator's strobe at the end of phi2.
+int1's output switch closes 453 to 579 ps after the last plate opens, and the DEM selects move 295 to 303 ps
+after it. At the end of phi2 the output switch opens only when the next phi1 begins, about 1 µs after the phi2
+plates (design review R37, `signoff sim signoff/lector_rail.toml ordering --corner C` at typical, slow_cold and
+fast_hot with the logic of commit a22dabb).
 
 The drawn front end is judged in `signoff/lr_frontend.toml`. Its DRC is clean. Its LVS matched once the
 schematic's estimated wire loads were taken out (commit d860524), but the whole circuit on the extracted front end
@@ -95,6 +101,11 @@ slot 2, and the adder compares 2 (v1 − vmid) − (v2 − vmid) against vmid at
 is two halves of `length` cycles, and the integrators are reset at the start of each half. In the second half
 every packet into int1 is negated and the decision is inverted before it is applied, so the halves add and
 int1's residual offset cancels.
+
+While rst_n is low, and until its release has passed the logic's synchroniser, phi1 and the integrator reset are
+held, so every integrator sits in auto-zero and reset. The logic then leaves reset with a slot 2 without phi2
+and a slot 3, and the first cycle of the first half begins with the next slot 0, whatever the phase of the
+release against the clock.
 
 mu_i is the sum over both halves of (2 bs_i − 1) weighted by M − n in cycle n of a half of M cycles, and mu_t
 the same sum of bs_t. Divide by M (M + 1) to get the bitstream means:
@@ -148,7 +159,8 @@ the whole circuit, every analog block as transistors, with `lr_control` co-simul
 behind a wrapper with one input and one output vector. Its post script (`lector_rail/convert.py`) reads the
 sampled waveforms and prints the ramp-weighted mu_I and mu_T against their ideal values from the run's own
 settled V_BE and dV_BE and the drawn capacitor units, each half's mean, int1's offset in each chop state and
-the chopped residual (both referred to the input), and the peak swings of the integrators.
+the chopped residual (both referred to the input), int1's level against vmid just before the first phi2 of each
+half and the first half's level less the second's, and the peak swings of the integrators.
 
 The whole-circuit decks set ngspice's chgtol to 1e-16 C. At its default the truncation error test could not see
 the charges of the latches and kit cells, and every conversion at typical and slow_cold stopped with a timestep

@@ -216,6 +216,30 @@ error is estimated below 1e-3 of the reference packet in the cycles that step DE
 DEM select would cost 72 MOS, and the selects could instead be latched while the enable is high. Neither is
 built (design review R14, open for this pair).
 
+**int1's output switch at the end of phi2 (design review R37, open).** The ordering bench also times int1's
+output switch against the end of phi2. `phi2_sample_before_output_ps` runs from the later of int2's sampling
+switch opening and the comparator's strobe to the output switch opening, and `phi2_output_before_plates_ps`
+from there to the first phi2 bottom plate opening. In lr_phases the output switch follows the auto-zero phase
+alone, so it stays closed through slot 3 and opens only when the next phi1 begins. Both margins are therefore
+about a whole slot, and the second is negative, so the hv switches' charge at the end of phi2 is still
+integrated.
+
+| Margin (ps), schematic | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| phi2: samples before the output switch opens | +1000021 | +1000034 | +1000007 |
+| phi2: output switch opens before the first plate | −1000097 | −1000111 | −1000089 |
+| phi2: int2 and adder sampling switch before the first plate | −14.9 | −14.7 | −13.6 |
+| phi2: comparator strobe before the first plate | −75.4 | −76.1 | −81.7 |
+
+These come from `signoff sim signoff/lector_rail.toml ordering --corner C` on the committed circuits with the
+logic of commit a22dabb (schematic). The plates open before int2's sampling switch and the strobe because
+every select and phase reaches its switches through two cells from the same logic edge. An output switch that
+opens after the samples therefore opens after the plates, whatever one or two cells are added in lr_phases.
+Opening it from the strobe through a three-input NOR in place of nor2_2 would, by estimate (not run), leave it
+about one gate delay after the plates. Ordering the pair by construction needs the phi2 plates held back behind
+the samples, with a cell on each of the twelve selects or an enable that gates them all (the set-aside branch,
+28 MOS more in lr_top). That restructures the drivers, so it is not done here.
+
 **Start-up stop with the extracted front end.** With lr_frontend extracted, the convert and ordering decks at
 slow_cold stopped with a timestep too small at 1.82 µs of the supply ramp (vdd 0.42 V), before the diodes
 carried current. The schematic front end passed the same start. On the quiet ramp before it, ngspice had
@@ -242,8 +266,20 @@ ramp weighting counts these first cycles most, and mu_I erred by 0.038 to 0.051 
 in that run, which was `signoff sim signoff/lector_rail.toml convert` at both corners on a scratch copy of the
 branch before this fix, with the helper's first summing-node switch and the schematic front end. On the branch, phi2 and the second packet window wait for the first slot 0, and the
 logic holds every integrator in auto-zero and reset while it is itself held in reset, so int1 starts at vmid.
-The logic of this commit still makes the stray phi2. Its conversions in the `.ci/run` of commit 977606f met
-mu_I, and the fix waits for the next change of the logic, because any change re-rolls the decisions of a run.
+The logic on the main line kept the stray phi2 after the branch was set aside, and its conversions in the
+`.ci/run` of commit 977606f met mu_I.
+
+The fix is now in `rtl/lr_control.sv` without the rest of the branch: phi1 and the integrator reset are held
+while the logic is in reset, and phi2 waits for the first whole slot 0. Bringing it back showed a second fault
+of the slot count. Both of its bits toggled from the raw release, so a release while the clock was high gave a
+falling edge first and the slots ran backwards (slot 0, 3, 2, 1), with the strobe right after phi1 and no
+cycle ever counted. The benches release reset while the clock is low, so no run met it. Both bits now wait in
+slot 2 until the synchronised release, which comes on a rising edge, and the logic always leaves reset with a
+slot 2 without phi2, a slot 3, and then the first slot 0 with the reset of the first half. The logic bench
+(`make logic`) releases reset at 250, 750, 1250 and 1750 ns after a rising edge and fails on a phi2 before the
+first phi1, on any phase out of the order phi1, phi2, strobe, and on a phi1 or integrator reset that is not
+held while the logic is in reset. With the logic of the main line it reported 60 failures, four of them a phi2
+before the first phi1, and with this logic it reports none. No conversion has been run with it.
 
 **Gain bench read settling, not gain (design review R16).** The ramp bench read vmid − 0.2 V only 0.25 µs after
 the 1.7 µA ramp reversed, while the loop still settled, and read every level with the ramp current through the
@@ -499,60 +535,93 @@ below it.
 
 ## Front-end offset and leakage benches
 
-**Offset bench (design review R19, R21).** `benches/offset.sp` runs lr_frontend with lr_bias, lr_core held in
-DEM state 0 (diode A low), the cells of lr_drivers that the front end uses, and int2's sampling capacitor with
+**Offset bench (design review R19, R21, R29).** `benches/offset.sp` runs lr_frontend with lr_bias, lr_core held
+in DEM state 0 (diode A low), the cells of lr_drivers that the front end uses, and int2's sampling capacitor with
 its two switches as the load. Its far plate sits on vsum, where int2's auto-zero holds it in φ1. The sequence
 comes from `benches/cosim/lr_offset_sequence.sv` through d_cosim. It counts slots as lr_control does and decodes
-the selects with lr_control's equations, so the second chop state inverts every packet into int1. After eight
-warm-up cycles in the second chop state, int1 is reset and integrates 64 cycles in each chop state with the
-reference packets + − − +. `lector_rail/offset.py` then does the following:
+the selects with lr_control's equations, so the second chop state inverts every packet into int1. The bench
+takes the specification's measurement. With the input shorted through the taps, int1 is reset at the start of
+each chop state and integrates 64 cycles without reference packets: C_S2 samples the low diode and C_S3 vss
+in both phases, so their switches still open and close as in a conversion. The run is as follows:
 
-1. It fails if int1 leaves vmid ± 0.2 V after any φ1 or φ2, or if the pattern or chop state is wrong.
-2. It fits the amplifier gain A from the summing node's move against int1's move within each cycle.
-3. It takes the pattern's own leak-weighted residue off each state's drift, divides by Σ(1 − l)^k, and refers the
-   result to the input through C_int1/C_S1.
+| Stage | Cycles | Chop state | Reference packets | Use |
+|---|---|---|---|---|
+| lead-in | 8 | second | + − − + | gain fit, and it keeps the power-up transient out of the states |
+| state ahead | 64 | second | none | gives the first measured state the history of the second |
+| first state | 64 | first | none | measured |
+| second state | 64 | second | none | measured |
 
-The deck has 161 MOS, 18 npn13G2 and 76 cap_cmim. The core alone is a third of its CPU time, which a diagnostic
-copy with the diodes replaced by sources showed (not kept). At ngspice's default chgtol the kit cells' few
-femtocoulombs held the step near each edge for about 50 time points. A 60 µs copy of the typical run took
-52 CPU-s at reltol 1e-4 and 16.5 CPU-s at the default reltol, and 7.7 CPU-s with chgtol = 0.1 pC as well. The
-bench keeps the default reltol with that chgtol, and a whole run takes 1.1 to 1.8 CPU-min. The warm-up is needed
-because a stray φ2 on the unreset integrator railed int1 before the first state, and the first state then
-started from the power-up transient.
+`lector_rail/offset.py` then does the following:
+
+1. It fails if int1 leaves vmid ± 0.2 V at any read, if a chop state holds a reference packet (the deck records
+   C_S2's select of the high diode), if a lead-in cycle holds none, or if the states are not in the order above.
+2. It fits the amplifier gain A from the summing node's move against int1's move within each lead-in cycle,
+   where the packets move int1 by about ±53 mV.
+3. It divides each measured state's drift from its reset by Σ(1 − l)^k over the 64 cycles, with
+   l = C_sum/(C_int1 A), refers it to the input through C_int1/C_S1, and prints the chopped half-difference
+   of the two states as the residual.
+
+A positive input raises int1 in the first state and lowers it in the second, so an offset of int1 itself drifts
+int1 the same way in both states and cancels. The state ahead is needed because the reset kicks the shared
+levels (below) by an amount that follows int1's excursion at the end of the state before. Without it the first
+state followed the lead-in, which returns int1 to its start, and the second followed the first, 110 mV up at
+typical. The second state's first cycles then took 7.5 mV more than the first's, and the residual read −22.7 µV
+at typical, +10.0 µV at slow_cold and −36.3 µV at fast_hot. A chop source of 800 µV, which sent int1 down
+instead of up, turned the typical reading into +19.8 µV.
+
+Before that, the bench added the reference packets + − − + in both chop states and took their leak-weighted
+residue off each drift, because int1 left its range without them. Its known-answer runs without a source read
+39.6 and 63.1 µV at the two gains, and at slow_cold its states read +537 and −425 µV (design review R29).
+
+The deck has 161 MOS, 18 npn13G2 and 76 cap_cmim. At ngspice's default chgtol the kit cells' few femtocoulombs
+held the step near each edge for about 50 time points, so the deck keeps the default reltol with chgtol =
+0.1 pC. The core alone is a third of its CPU time, which a diagnostic copy with the diodes replaced by sources
+showed (not kept). The deck prints ngspice's `rusage all` after the transient.
+
+| Run (`signoff sim signoff/lector_rail.toml offset --corner C --samples 0`, schematic, no mismatch) | Residual | State 1, state 2 | Drift 1, drift 2 | Gain | int1 peak | ngspice time |
+|---|---|---|---|---|---|---|
+| typical | −7.9 µV | +711, −727 µV | 117.9, 120.6 mV | 62.6 dB | 0.141 V | 63 s |
+| slow_cold | −2.5 µV | +415, −420 µV | 70.7, 71.6 mV | 66.5 dB | 0.108 V | 62 s |
+| fast_hot | −8.4 µV | +961, −978 µV | 156.7, 159.5 mV | 60.8 dB | 0.174 V | 89 s |
+
+The ngspice times are the elapsed times of `rusage all` with three or four other runs on the machine's 8 cores.
+Each state's offset of 0.4 to 1.0 mV is the unsettled summing node of design review R15 and the auto-zero level
+of R26, which move int1 by 1.1 to 2.5 mV a cycle. int1 now stays within 0.18 V over 64 cycles at every corner,
+but fast_hot keeps only 26 mV of its range.
 
 **Leak of int1.** The design review takes l = (1 + C_sum/C_int1)/A. With the summing node returned to vsum in
 every φ1 and C_int1's plate floating, int1 keeps 1 + 1/A of its state through φ1 and
 1 − (1 + C_sum/C_int1)/A through φ2. That leaves l = C_sum/(C_int1 A), about 3.35/A, and (1 + C_sum/C_int1)/A is
-the gain error of each packet. The bench uses C_sum/(C_int1 A) because of the known-answer runs below.
+the gain error of each packet. The bench uses C_sum/(C_int1 A), which read a 50 µV source as 50.2 µV at 45.6 dB
+in the packet bench's known-answer run, against 57.3 µV with the larger leak.
 
-| Known-answer run, typical, schematic, int1 held in range by a chop source | Gain | 50 µV source reads |
-|---|---|---|
-| nominal (chop source 800 µV) | 62.2 dB | 48.3 µV (49.4 µV with the larger leak) |
-| 500 squares of rhigh from int1 to vmid (chop source 1480 µV) | 45.6 dB | 50.2 µV (57.3 µV with the larger leak) |
+**Known-answer runs.** `make offset-known` runs the bench at typical four times, with and without a 50 µV
+source in the sense line, at the amplifier's own gain and with 500 squares of rhigh from int1 to vmid. At the
+lower gain int1 leaves its range (0.235 V) unless a chop source holds it, and a chop source of the same size is
+then given to both gains. You run them with `make offset-known OFFSET_CHOP_UV=800 OFFSET_LOADED_CHOP_UV=800`:
 
-Without a source the same runs read 39.6 µV and 63.1 µV, so the check that both gains read within 2 µV of each
-other fails. The load changes the front end's own offset in each state (about 0.8 mV without the load and
-1.5 mV with it), and the residual depends on int1's path. At the nominal gain it read −7.3 µV where int1 rose
-0.15 V in each state and 39.6 µV where a chop source held int1 within 80 mV. You run these cases with
-`make offset-known OFFSET_CHOP_UV=800 OFFSET_LOADED_CHOP_UV=1480`.
+| Known-answer run, typical, schematic, chop source 800 µV | Gain | No source | 50 µV source reads |
+|---|---|---|---|
+| nominal | 62.4 dB | +4.6 µV | 46.4 µV (missed, 5% allowed) |
+| 500 squares of rhigh from int1 to vmid | 45.6 dB | +1.0 µV | 49.5 µV |
+
+The two runs without a source differ by 3.7 µV, against 2 µV, so two of the four checks miss. At the nominal
+gain the source moves int1 by 96% of C_S1/C_int1 × 50 µV in each φ2, and about an eighth of that comes back in
+the φ1 that follows. That is the input's own charge left on the summing node when φ1 ends, which R15's slow
+summing-node level would give (inferred, not isolated), so the front end's gain to the input, and not the
+bench's scale, is likely short. The source also reads 45.6 µV in the first state and 47.3 µV in the second,
+and this 3.5% difference between the states turns any charge that follows the chop state into a residual. It
+is why the 800 µV chop source moved the nominal residual from −7.9 µV to +4.6 µV, while at 45.6 dB both states
+read the source within 1%.
 
 **Reset kicks vmid and vsum (open).** The reset pulls C_int1's plate to vmid while the summing node sits on
 vsum, so int1's whole excursion at the end of a state flows into vmid and vsum (2.4 pF each). In the first
-typical run vmid jumped by 0.26 V and vsum fell by 34 mV, and neither recovered within the slot. int1 started
-the first state 51 mV from vmid. The auto-zero stored the low vsum, and its recovery added 22.5 mV to int1 in
-the first four cycles. A conversion meets the same kick at the start of every half.
-
-| Run (`signoff sim signoff/lector_rail.toml offset`, schematic) | Residual | State 1, state 2 | Gain | int1 peak | CPU |
-|---|---|---|---|---|---|
-| typical, no mismatch | −7.3 µV | +799, −814 µV | 63.0 dB | 0.213 V (fails) | 1.5 min |
-| typical, seed 1 | −2.1 µV | +786, −790 µV | 63.1 dB | 0.209 V (fails) | 1.6 min |
-| typical, seed 2 | −7.8 µV | +781, −796 µV | 62.9 dB | 0.208 V (fails) | 1.6 min |
-| slow_cold, no mismatch | 56.0 µV (limit 25 µV) | +537, −425 µV | 66.7 dB | 0.160 V | 1.3 min |
-| fast_hot, no mismatch | −28.9 µV | +1081, −1139 µV | 61.7 dB | 0.258 V (fails) | 1.8 min |
-
-Where int1 left its range the bench printed no figure, and the residuals in the table were read from the same
-records with the range check turned off, so they only show the size of the terms. Each state's offset of
-0.4 to 1.1 mV is the unsettled summing node of design review R15, which moves int1 about 2 mV a cycle.
+typical run of the packet bench vmid jumped by 0.26 V and vsum fell by 34 mV, and neither recovered within the
+slot. int1 started the first state 51 mV from vmid. The auto-zero stored the low vsum, and its recovery added
+22.5 mV to int1 in the first four cycles. A conversion meets the same kick at the start of every half. In the
+typical run of the present bench, after states that end about 120 mV up, int1 starts each measured state 18 to
+21 mV from vmid, and the φ1 that follows moves it by 5.6 to 6.4 mV in the first cycle and by about 1.3 mV a
+cycle later on.
 
 **Leakage bench (design review R20).** `benches/leakage.sp` is the offset bench at −36 A through the shunt and
 its taps, with the reference packets of an ideal second-order loop at mu = −0.6973 in both chop states, from
