@@ -4,7 +4,8 @@
 
 module lr_offset_sequence #(
     parameter int  STATE_CYCLES = 64,
-    parameter int  WARMUP_CYCLES = 8,
+    parameter int  LEAD_CYCLES = 8,
+    parameter int  PRE_CYCLES = 64,
     parameter bit  LOOP = 1'b0,
     parameter real RATIO = 0.0
 ) (
@@ -22,14 +23,14 @@ module lr_offset_sequence #(
         else        reset_sync <= {reset_sync[0], 1'b1};
     wire run = reset_sync[1];
 
-    // slots from both edges, the Gray count of lr_control
+    // slots from both edges, the Gray count of lr_control, waiting in slot 2 until release
     logic rise_bit, fall_bit;
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) rise_bit <= 1'b0;
-        else        rise_bit <= ~rise_bit;
+        if (!rst_n)   rise_bit <= 1'b0;
+        else if (run) rise_bit <= ~rise_bit;
     always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) fall_bit <= 1'b0;
-        else        fall_bit <= ~fall_bit;
+        if (!rst_n)   fall_bit <= 1'b1;
+        else if (run) fall_bit <= ~fall_bit;
 
     wire slot0 = run & ~fall_bit &  rise_bit;
     wire slot2 = run &  fall_bit & ~rise_bit;
@@ -42,31 +43,34 @@ module lr_offset_sequence #(
         else if (slot0) begun <= 1'b1;
     wire cycle_end = slot3 & begun;
 
-    // stages: warm-up in the second chop state, then the first and the second chop state
-    // The warm-up leaves int1 and the levels as the end of a chopped half would, so that neither measured
-    // state starts from the power-up transient. No phase runs before the warm-up, because a stray phi2 on
-    // the unreset integrator rails it.
-    logic [1:0] stage;
+    // stages: lead-in and a state ahead in the second chop state, then the first and the second chop state
+    // The lead-in leaves int1 and the levels as the end of a chopped half would, so that no measured state
+    // starts from the power-up transient. The state ahead, skipped when PRE_CYCLES is 0, gives the first
+    // measured state the same history as the second: each reset then pulls C_int1's plate from a like
+    // excursion, and the kick that the shared levels take from it is alike in both.
+    localparam logic [2:0] LEAD = 3'd0, AHEAD = 3'd1, FIRST = 3'd2, SECOND = 3'd3, DONE = 3'd4;
+    logic [2:0] stage;
     logic [9:0] cycle;
     logic       started;
-    wire [9:0]  last_cycle = (stage == 2'd0) ? WARMUP_CYCLES - 1 : STATE_CYCLES - 1;
+    wire [9:0]  last_cycle = (stage == LEAD) ? LEAD_CYCLES - 1 : (stage == AHEAD) ? PRE_CYCLES - 1 : STATE_CYCLES - 1;
+    wire [2:0]  next_stage = (stage == LEAD && PRE_CYCLES == 0) ? FIRST : stage + 3'd1;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             started <= 1'b0;
-            stage   <= 2'd0;
+            stage   <= LEAD;
             cycle   <= '0;
         end else if (cycle_end && !started) begin
             started <= 1'b1;
-        end else if (cycle_end && stage != 2'd3) begin
+        end else if (cycle_end && stage != DONE) begin
             if (cycle == last_cycle) begin
                 cycle <= '0;
-                stage <= stage + 2'd1;
+                stage <= next_stage;
             end else begin
                 cycle <= cycle + 10'd1;
             end
         end
-    wire half = (stage != 2'd1);
-    wire done = (stage == 2'd3);
+    wire half = (stage != FIRST);
+    wire done = (stage == DONE);
 
     // decisions of an ideal second-order loop at RATIO
     // The structure of lector_rail.modulator: int1 takes u - d, int2 takes int1's new value, the adder weighs
@@ -91,24 +95,28 @@ module lr_offset_sequence #(
         end
 
     // logical decision of each cycle
-    // Without LOOP the pattern is + - - + in every group of four cycles.
+    // Without LOOP the lead-in takes the pattern + - - +, which returns int1 to its start every four cycles
+    // and gives the offset bench the steps for its gain fit, and the chop states take no reference packet.
     wire decision = LOOP ? loop_bit : ~(cycle[1] ^ cycle[0]);
+    wire packets  = LOOP | (stage == LEAD);
 
     // phases
-    wire phi1      = slot0 & started & ~done;
+    // The integrators stay in auto-zero and reset while the sequence is held, as in lr_control.
+    wire phi1      = (slot0 & started & ~done) | ~run;
     wire phi2      = slot2 & started & ~done;
-    wire int_reset = phi1 & (cycle == '0);
+    wire int_reset = (phi1 & (cycle == '0)) | ~run;
 
     // current modulator packets, one DEM state with diode A low, decoded as in lr_control
+    // Without a packet C_S2 samples the low diode and C_S3 vss in both phases.
     wire pos_ref = decision ^ half;
-    wire c2_low  = (phi1 &  pos_ref) | (phi2 & ~pos_ref);
-    wire c2_high = (phi2 &  pos_ref) | (phi1 & ~pos_ref);
+    wire c2_low  = packets ? (phi1 &  pos_ref) | (phi2 & ~pos_ref) : phi1 | phi2;
+    wire c2_high = packets ? (phi2 &  pos_ref) | (phi1 & ~pos_ref) : 1'b0;
     wire sel_p   = (phi1 & ~half) | (phi2 &  half);
     wire sel_n   = (phi2 & ~half) | (phi1 &  half);
 
     // report each stage
     always @(posedge int_reset)
-        $display("stage %0d (chop %0d) starts at %0d ns", stage, half, $time);
+        if (run) $display("stage %0d (chop %0d) starts at %0d ns", stage, half, $time);
 
     // d_cosim lists vector bits from the most significant down
     assign out_bits = {phi1, phi2, int_reset, sel_p, sel_n, c2_low, c2_high, c2_high, c2_low, decision, half};
