@@ -7,16 +7,26 @@ lector-rail conversion at the shunt current shunt_amps
 .param t_stop=1070u
 
 * supply through its package resistance
-* The ramp is given in 50 steps, so that the time step stays small while the circuit powers up: with one
-* straight ramp, steps of 0.4 us were taken there, and the step after them failed at slow_cold.
+* The ramp is given in 100 steps, so that the time step stays under 50 ns while the circuit powers up: with one
+* straight ramp, and then with 50 steps, the slow_cold run stopped with a timestep too small at 1.8 to 2.0 us.
 Vsupply supply 0 pwl(
-+ 0.0u {vdd*0.00} 0.1u {vdd*0.02} 0.2u {vdd*0.04} 0.3u {vdd*0.06} 0.4u {vdd*0.08} 0.5u {vdd*0.10} 0.6u {vdd*0.12} 0.7u {vdd*0.14}
-+ 0.8u {vdd*0.16} 0.9u {vdd*0.18} 1.0u {vdd*0.20} 1.1u {vdd*0.22} 1.2u {vdd*0.24} 1.3u {vdd*0.26} 1.4u {vdd*0.28} 1.5u {vdd*0.30}
-+ 1.6u {vdd*0.32} 1.7u {vdd*0.34} 1.8u {vdd*0.36} 1.9u {vdd*0.38} 2.0u {vdd*0.40} 2.1u {vdd*0.42} 2.2u {vdd*0.44} 2.3u {vdd*0.46}
-+ 2.4u {vdd*0.48} 2.5u {vdd*0.50} 2.6u {vdd*0.52} 2.7u {vdd*0.54} 2.8u {vdd*0.56} 2.9u {vdd*0.58} 3.0u {vdd*0.60} 3.1u {vdd*0.62}
-+ 3.2u {vdd*0.64} 3.3u {vdd*0.66} 3.4u {vdd*0.68} 3.5u {vdd*0.70} 3.6u {vdd*0.72} 3.7u {vdd*0.74} 3.8u {vdd*0.76} 3.9u {vdd*0.78}
-+ 4.0u {vdd*0.80} 4.1u {vdd*0.82} 4.2u {vdd*0.84} 4.3u {vdd*0.86} 4.4u {vdd*0.88} 4.5u {vdd*0.90} 4.6u {vdd*0.92} 4.7u {vdd*0.94}
-+ 4.8u {vdd*0.96} 4.9u {vdd*0.98} 5.0u {vdd*1.00})
++ 0.00u {vdd*0.00} 0.05u {vdd*0.01} 0.10u {vdd*0.02} 0.15u {vdd*0.03} 0.20u {vdd*0.04} 0.25u {vdd*0.05}
++ 0.30u {vdd*0.06} 0.35u {vdd*0.07} 0.40u {vdd*0.08} 0.45u {vdd*0.09} 0.50u {vdd*0.10} 0.55u {vdd*0.11}
++ 0.60u {vdd*0.12} 0.65u {vdd*0.13} 0.70u {vdd*0.14} 0.75u {vdd*0.15} 0.80u {vdd*0.16} 0.85u {vdd*0.17}
++ 0.90u {vdd*0.18} 0.95u {vdd*0.19} 1.00u {vdd*0.20} 1.05u {vdd*0.21} 1.10u {vdd*0.22} 1.15u {vdd*0.23}
++ 1.20u {vdd*0.24} 1.25u {vdd*0.25} 1.30u {vdd*0.26} 1.35u {vdd*0.27} 1.40u {vdd*0.28} 1.45u {vdd*0.29}
++ 1.50u {vdd*0.30} 1.55u {vdd*0.31} 1.60u {vdd*0.32} 1.65u {vdd*0.33} 1.70u {vdd*0.34} 1.75u {vdd*0.35}
++ 1.80u {vdd*0.36} 1.85u {vdd*0.37} 1.90u {vdd*0.38} 1.95u {vdd*0.39} 2.00u {vdd*0.40} 2.05u {vdd*0.41}
++ 2.10u {vdd*0.42} 2.15u {vdd*0.43} 2.20u {vdd*0.44} 2.25u {vdd*0.45} 2.30u {vdd*0.46} 2.35u {vdd*0.47}
++ 2.40u {vdd*0.48} 2.45u {vdd*0.49} 2.50u {vdd*0.50} 2.55u {vdd*0.51} 2.60u {vdd*0.52} 2.65u {vdd*0.53}
++ 2.70u {vdd*0.54} 2.75u {vdd*0.55} 2.80u {vdd*0.56} 2.85u {vdd*0.57} 2.90u {vdd*0.58} 2.95u {vdd*0.59}
++ 3.00u {vdd*0.60} 3.05u {vdd*0.61} 3.10u {vdd*0.62} 3.15u {vdd*0.63} 3.20u {vdd*0.64} 3.25u {vdd*0.65}
++ 3.30u {vdd*0.66} 3.35u {vdd*0.67} 3.40u {vdd*0.68} 3.45u {vdd*0.69} 3.50u {vdd*0.70} 3.55u {vdd*0.71}
++ 3.60u {vdd*0.72} 3.65u {vdd*0.73} 3.70u {vdd*0.74} 3.75u {vdd*0.75} 3.80u {vdd*0.76} 3.85u {vdd*0.77}
++ 3.90u {vdd*0.78} 3.95u {vdd*0.79} 4.00u {vdd*0.80} 4.05u {vdd*0.81} 4.10u {vdd*0.82} 4.15u {vdd*0.83}
++ 4.20u {vdd*0.84} 4.25u {vdd*0.85} 4.30u {vdd*0.86} 4.35u {vdd*0.87} 4.40u {vdd*0.88} 4.45u {vdd*0.89}
++ 4.50u {vdd*0.90} 4.55u {vdd*0.91} 4.60u {vdd*0.92} 4.65u {vdd*0.93} 4.70u {vdd*0.94} 4.75u {vdd*0.95}
++ 4.80u {vdd*0.96} 4.85u {vdd*0.97} 4.90u {vdd*0.98} 4.95u {vdd*0.99} 5.00u {vdd*1.00})
 Rsupply supply vdd 0.5
 
 * shunt in the ground return with its Kelvin taps
