@@ -83,8 +83,9 @@ out, so pgate sits 0.19 V (27 °C) above out. The summing node joins out through
 own summing node at the auto-zero level in phi1, and XCP bridges the shift. vmid is a replica of the same path at
 nb = 2 in lr_bias (XMRB to XCRM), and int1 is reset by joining C_int's plates (XSRESET now goes to in), so no
 charge passes through vmid or vsum. Half-size dummies sit on pgate and ngate. Every figure below is from the
-schematic at commit d1422a2 and from `signoff sim build/crossings.toml BENCH --corner C -j 2`, where
-build/crossings.toml is the scratch configuration of the crossings page (X1 to X4), with `--out` set per run.
+schematic circuits of commit d1422a2 (the two stability benches as of commit 98f3514) and from
+`signoff sim build/crossings.toml BENCH --corner C -j 2`, where build/crossings.toml is the scratch
+configuration of the crossings page (X1 to X4), with `--out` set per run.
 
 The shift is the bias resistor's PTAT drop times a fixed ratio, so that process cancels. XR1 carries
 I_b = n V_T ln 8 / R1 (0.4 µA, 69 mV across 172.5 kΩ at 27 °C), I_s = I_b / 2 per nb, and XRS is 1890 µm / nb
@@ -156,10 +157,10 @@ other's level shift and gave 10 to 32°.
 | autozero: nb = 2 pgate, last 100 ns (≤ 0.1 mV) | 0.03 | 0.05 | 0.07 | 0.03 | 0.09 | 0.09 | 0.07 |
 | amp_gain: int1 at L − 0.2 / L / L + 0.2 V (≥ 60 dB) | 59.3 / 59.9 / 59.9 (missed) | 61.6 / 62.0 / 62.3 | 56.6 / 56.9 / 54.2 (missed) | 60.8 / 61.2 / 61.7 | 56.1 / 56.4 / 54.1 (missed) | 57.1 / 57.3 / 55.0 (missed) | 55.1 / 56.0 / 56.3 (missed) |
 | amp_gain: int2 at L − 0.25 / L / L + 0.25 V (≥ 50 dB) | 58.9 / 59.9 / 59.2 | 61.1 / 62.1 / 62.2 | 55.1 / 55.6 / 51.1 | 60.3 / 61.4 / 61.6 | 54.7 / 55.4 / 50.7 | 55.8 / 56.3 / 51.7 | 51.7 / 55.2 / 55.2 |
-| stability: worst phi2 phase margin (≥ 60°) | 76.6 | 75.6 | 74.9 | 75.1 | 75.4 | 75.3 | 75.5 |
-| stability: int1 phi2 phase margin, crossing | 99.1°, 1.54 MHz | 98.8°, 1.29 MHz | 99.9°, 1.78 MHz | 99.3°, 1.43 MHz | 99.0°, 1.62 MHz | 99.2°, 1.66 MHz | 98.7°, 1.45 MHz |
-| stability_phi1: int1 phase margin, crossing (≥ 60°) | 91.0°, 0.54 MHz | 95.5°, 0.47 MHz | 92.1°, 0.64 MHz | 95.5°, 0.60 MHz | 93.8°, 0.52 MHz | 93.8°, 0.53 MHz | 93.0°, 0.49 MHz |
-| stability_phi1: nb = 2 phase margin, crossing (≥ 60°) | 93.7°, 2.43 MHz | 91.9°, 1.95 MHz | 94.4°, 2.94 MHz | 89.4°, 2.42 MHz | 96.5°, 2.37 MHz | 96.5°, 2.44 MHz | 96.0°, 2.19 MHz |
+| stability: worst phi2 phase margin (≥ 60°) | 76.4 | 75.4 | 74.7 | 74.8 | 75.2 | 75.1 | 75.3 |
+| stability: int1 phi2 phase margin, crossing | 99.1°, 1.55 MHz | 98.8°, 1.29 MHz | 99.9°, 1.78 MHz | 99.3°, 1.44 MHz | 99.0°, 1.62 MHz | 99.2°, 1.66 MHz | 98.7°, 1.45 MHz |
+| stability_phi1: int1 phase margin, crossing (≥ 60°) | 91.0°, 0.54 MHz | 95.5°, 0.48 MHz | 92.1°, 0.64 MHz | 95.5°, 0.60 MHz | 93.8°, 0.52 MHz | 93.8°, 0.53 MHz | 93.0°, 0.50 MHz |
+| stability_phi1: nb = 2 phase margin, crossing (≥ 60°) | 93.9°, 2.47 MHz | 92.1°, 1.98 MHz | 94.6°, 2.99 MHz | 89.6°, 2.45 MHz | 96.7°, 2.41 MHz | 96.7°, 2.48 MHz | 96.2°, 2.22 MHz |
 | settling: int1 error 1 µs after 0.67 pC (≤ 1e-3) | 4.3e-4 | 8.1e-4 | 2.7e-3 (missed) | 5.3e-4 | 2.5e-3 (missed) | 2.5e-3 (missed) | 2.5e-3 (missed) |
 
 The amp_gain figures are the smallest of the two integrators' readings at each end. The gain reached at
@@ -168,7 +169,7 @@ below 60 dB as before (55.5 to 59.0 dB at X2 to X4 in the crossings page).
 
 **Summing-node settling in phi1 (open).** The summing node and pgate still move 0.3 to 0.9 mV in the last
 100 ns of phi1. The node carries about 26 pF, and in phi1 only the PMOS input drives it, so the loop crosses at
-0.47 to 0.64 MHz, a time constant near 0.3 µs against about 36 mV of kick at the start of phi1. The drift is the
+0.48 to 0.64 MHz, a time constant near 0.3 µs against about 36 mV of kick at the start of phi1. The drift is the
 amplifier's imbalance at the moment it is stored, estimated as C × dV/dt / g_m ≈ 0.5 mV at the input, so it
 enters int1 as charge and not only as a level. The budget needs a crossing near 1.1 MHz, about twice int1's current.
 
