@@ -182,6 +182,16 @@ change it (2.55e-3). The schematic before this change read 9.3e-4 at fast_hot.
 slow_cold and X1 they differ by 1.24 and 1.34 mV, because the summing node is still settling when the reset
 phi1 ends and the two resets start from different kicks.
 
+**Offset and leakage benches on these circuits.** The offset and leakage benches were run as committed,
+with `make cosim` first, on the schematic front end: `signoff sim signoff/lector_rail.toml offset --corner
+typical --samples 2 -j 2` and `signoff sim signoff/lector_rail.toml leakage --corner fast_hot`. The offset
+bench read a residual of 1.9 and 6.3 µV over two seeds (limit 25 µV), with −27 to −42 µV in the first chop state
+and +29 to +31 µV in the second, and int1 moved 59 to 61 mV. Before this change it left int1's range at typical.
+The leakage bench read 2.81 % (limit 0.05 %), almost all of it the summing-node term (−266 µV). With XSIN two
+units wide it read 2.80 % and the same term, so the wide switch is not its cause. The same bench on the
+circuits before this change stopped because int1 left its range (0.236 V from vmid). Both benches still model
+int2's input capacitor with its far plate on vsum, which int2's summing node no longer sits at.
+
 **Supply current.** Not measured, because the convert bench was not run. The bias bench reads 5.42 µA for
 lr_bias at typical (3.57 µA before) and the amplifiers draw about 3.6 µA more, so the converter should draw
 about 32.5 µA at typical against 27.0 µA.
