@@ -187,6 +187,10 @@ with `make cosim` first, on the schematic front end: `signoff sim signoff/lector
 typical --samples 2 -j 2` and `signoff sim signoff/lector_rail.toml leakage --corner fast_hot`. The offset
 bench read a residual of 1.9 and 6.3 µV over two seeds (limit 25 µV), with −27 to −42 µV in the first chop state
 and +29 to +31 µV in the second, and int1 moved 59 to 61 mV. Before this change it left int1's range at typical.
+The same bench with `--corner slow_cold,fast_hot --samples 2 -j 2` read 6.2 to 9.5 µV at slow_cold (states −113
+to −104 and +92 to +93 µV) and 3.1 to 13.6 µV at fast_hot, where the states read −330 to −322 and +303 to
++316 µV, just over the 0.3 mV budget of each state. These runs use the schematic front end, while the row is
+judged on the extracted one.
 The leakage bench read 2.81 % (limit 0.05 %), almost all of it the summing-node term (−266 µV). With XSIN two
 units wide it read 2.80 % and the same term, so the wide switch is not its cause. The same bench on the
 circuits before this change stopped because int1 left its range (0.236 V from vmid). Both benches still model
