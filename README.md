@@ -20,14 +20,15 @@ against the same reference, so that the shunt's temperature can be removed in ca
 
 ## Results
 
-Every figure in the first two tables is from the schematic front end with its estimated wire loads and the
-amplifier before its level shift, because no conversion has been run since the front end is taken from its layout
-(commit a3fe9c9) and the amplifier changed (commit 996461f). Each comes from one
-`signoff run` of `signoff/lector_rail.toml` on a clean clone (the run of `.ci/run` on commit 977606f), unless the
-row names another run. The circuits and the convert deck have changed only in comments since that run, and the
-`.ci/run` of commit cfee0df read the same figures. That run's convert post also printed int1's offset in each chop
-state, referred to the input, as 440 µV at typical and slow_cold and 732 µV at fast_hot, and the chopped residual
-as −46 and +131 µV at typical (+36 A and −36 A), +164 and +239 µV at slow_cold, and −42 and −133 µV at fast_hot.
+The figures of the first table, of the ordering bench and of the convert table below are from the schematic front
+end with its estimated wire loads and the amplifier before its level shift, because no conversion has been run
+since the front end is taken from its layout (commit a3fe9c9) and the amplifier changed (commit 996461f). Each
+comes from one `signoff run` of `signoff/lector_rail.toml` on a clean clone (the run of `.ci/run` on commit
+977606f), unless the row names another run. Up to commit cfee0df the circuits and the convert deck changed only in
+comments, and the `.ci/run` of that commit read the same figures. That run's convert post also printed int1's
+offset in each chop state, referred to the input, as 440 µV at typical and slow_cold and 732 µV at fast_hot, and
+the chopped residual as −46 and +131 µV at typical (+36 A and −36 A), +164 and +239 µV at slow_cold, and −42 and
+−133 µV at fast_hot.
 
 | Row of the specification | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -50,25 +51,22 @@ switches at the end of phi1, and 15 to 17 ps before int2's sampling switch and 7
 comparator's strobe at the end of phi2. int1's output switch closes 453 to 579 ps after the last plate opens, and
 the DEM selects move 295 to 303 ps after it.
 
-The drawn front end is judged in `signoff/lr_frontend.toml`. On commit dad3e45 its DRC is clean, its LVS
+The drawn front end is judged in `signoff/lr_frontend.toml`. On commit 555e276 its DRC is clean, its LVS
 matches and its planted layout fault is caught by LVS, and every bench that holds lr_frontend simulates its
-extracted netlist. Its leakage row runs `benches/frontend_leakage.sp` on the extracted block alone and reads
-2.633 % against 0.05 %. `make extract` prints the couplings into int1's stored gates and summing node (design
-notes), all within their budgets, and reruns the offset and leakage rows on the extraction. Without mismatch
-(`signoff sim signoff/lector_rail.toml offset --corner typical,slow_cold,fast_hot --samples 0`, extracted front
-end, commit dad3e45) the offset bench read:
+extracted netlist. `make extract` prints the couplings into int1's stored gates and summing node (design notes),
+all within their budgets, and reruns the offset and leakage rows on the extraction (the other blocks as
+schematics). On commit 555e276 it read:
 
-| offset, extracted, no mismatch | typical | slow_cold | fast_hot |
+| `make extract`, extracted front end | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| residual offset (limit 25 µV) | 2.2 µV | 13.1 µV | 3.3 µV |
-| int1's offset in each chop state | −65.5, +61.0 µV | −181.4, +155.2 µV | −423.9, +417.3 µV |
-| amplifier gain | 57.1 dB | 59.6 dB | 47.5 dB |
-| int1's peak excursion | 0.064 V | 0.081 V | 0.104 V |
+| offset, worst of 10 seeds (limit 25 µV) | 8.8 µV | 7.2 µV | 11.2 µV |
+| int1's offset in each chop state | up to 454 µV | up to 388 µV | up to 829 µV |
+| amplifier gain | 59.0 to 59.6 dB | 61.0 to 61.6 dB | 57.6 to 59.0 dB |
+| leakage of the whole input path (limit 0.05 %) | | | 2.536 % (missed) |
 
-At the row's ten seeds (`make extract` on the same commit) the worst seeds read 6.3, 18.1 and 27.6 µV, so the row
-misses at fast_hot, where two of ten seeds read over 25 µV and the gain is about 47 dB. The leakage bench of the
-whole input path read 2.643 % at fast_hot (`signoff sim signoff/lector_rail.toml leakage --corner fast_hot`). The short benches at four crossing corners are in
-`doc/crossings.md`.
+The leakage row of `signoff/lr_frontend.toml`, which runs `benches/frontend_leakage.sp` on the drawn block alone,
+gives no figure, because int1 leaves its range (0.248 V from vmid). The short benches at four crossing corners are
+in `doc/crossings.md`.
 
 | convert (schematic, same run) | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |
 |---|---|---|---|---|---|---|

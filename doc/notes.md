@@ -788,6 +788,23 @@ The offset row misses only at fast_hot, where the amplifier's gain is about 47 d
 and each chop state carries about 0.4 mV against 0.3 mV. Both leakage rows read about −247 µV from int1's drift
 in slot 3 (see the leakage row of the drawn block alone above).
 
+After the shift current was routed into the output in both phases and the shift shorted in phi2 (commit 555e276),
+`make extract` read the following, on the extracted front end with the other blocks as schematics:
+
+| `make extract`, commit 555e276 | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| offset, worst of 10 seeds (limit 25 µV) | 8.8 µV | 7.2 µV | 11.2 µV |
+| int1's offset in each chop state | −451.9 to +454.1 µV | −387.6 to +386.9 µV | −822.2 to +828.9 µV |
+| amplifier gain | 59.0 to 59.6 dB | 61.0 to 61.6 dB | 57.6 to 59.0 dB |
+| int1's peak excursion | 0.127 V | 0.123 V | 0.182 V |
+| leakage, whole input path (limit 0.05 %) | | | 2.536 % |
+| leakage, drawn block alone | | | no figure: int1 left its range (0.248 V) |
+
+The offset row is met at all 30 seeds, although each chop state now carries 0.4 to 0.8 mV against the 0.3 mV of
+the plan, so int1 swings up to 0.18 V in the 64 cycles of a state. The leakage of the whole input path still reads
+−243 µV from int1's drift in slot 3. The deck of the drawn block alone holds vsum and vmid at ideal levels that
+reach nothing in the front end any more, and int1 leaves its range there.
+
 ## Whole circuit on the extracted front end
 
 Two candidates were converted with `signoff sim signoff/lector_rail.toml convert --corner
