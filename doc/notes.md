@@ -841,18 +841,18 @@ Since commit a3fe9c9 the whole circuit takes the front end from its layout again
 quiet channel (design review R27, R28). No conversion has been run on that layout yet. The ordering bench ran
 on it at typical (`signoff sim signoff/lector_rail.toml ordering --corner typical`, extracted front end):
 
-| ordering, typical, margin in ps | Commit 3de0205 | Commit dad3e45 |
-|---|---|---|
-| phi1: summing-node switch opens before the plates | −267.2 | −475.0 |
-| phi1: output switch closes after the plates | 385.4 | 371.9 |
-| phi2: int2 samples before the plates | −16.8 | −16.8 |
-| phi2: strobe before the plates | −75.7 | −75.5 |
-| phi2: DEM moves after the plates | 131.6 | 131.2 |
+| ordering, typical, margin in ps | Commit 3de0205 | Commit dad3e45 | Commit 555e276 |
+|---|---|---|---|
+| phi1: summing-node switch opens before the plates | −267.2 | −475.0 | −520.0 |
+| phi1: output switch closes after the plates | 385.4 | 371.9 | 377.9 |
+| phi2: int2 samples before the plates | −16.8 | −16.8 | −16.9 |
+| phi2: strobe before the plates | −75.7 | −75.5 | −75.6 |
+| phi2: DEM moves after the plates | 131.6 | 131.2 | 124.6 |
 
 The plates still open before the summing-node switch and before int2's sample and the strobe, as on the
 schematic (110 to 171, 15 to 17 and 75 to 82 ps), so the order of design review R14 is not made yet. With the
-new amplifier the summing-node switch is a transmission gate of twelve units on hold and holdb, and its first
-margin fell by a further 208 ps. The fix lies in the drivers.
+new amplifier the summing-node switch is a transmission gate of twelve units on hold and holdb, and with the
+shift short XSB on the same lines the first margin fell by a further 253 ps. The fix lies in the drivers.
 
 **Core unit current of 1.5 µA (design review R23, on the branch).** The low diode's time constant is its 1/gm
 against C_S2 and C_S4, so each PMOS unit of lr_core was widened from 2 to 3.75 µm. The arrays grew from eight
