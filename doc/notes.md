@@ -802,7 +802,9 @@ After the shift current was routed into the output in both phases and the shift 
 
 The offset row is met at all 30 seeds, although each chop state now carries 0.4 to 0.8 mV against the 0.3 mV of
 the plan, so int1 swings up to 0.18 V in the 64 cycles of a state. The leakage of the whole input path still reads
-−243 µV from int1's drift in slot 3. The deck of the drawn block alone holds vsum and vmid at ideal levels that
+−243 µV from int1's drift in slot 3. The same bench on the front end's schematic (`signoff sim
+signoff/lector_rail.toml leakage --corner fast_hot --schematic`, which has no wire loads any more) read 2.823 %,
+with −267 µV from that drift, so the miss does not come from the layout. The deck of the drawn block alone holds vsum and vmid at ideal levels that
 reach nothing in the front end any more, and int1 leaves its range there.
 
 ## Whole circuit on the extracted front end
