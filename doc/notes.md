@@ -920,6 +920,25 @@ The offset row misses only at fast_hot, where the amplifier's gain is about 47 d
 and each chop state carries about 0.4 mV against 0.3 mV. Both leakage rows read about −247 µV from int1's drift
 in slot 3 (see the leakage row of the drawn block alone above).
 
+After the shift current was routed into the output in both phases and the shift shorted in phi2 (commit 555e276),
+`make extract` read the following, on the extracted front end with the other blocks as schematics:
+
+| `make extract`, commit 555e276 | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| offset, worst of 10 seeds (limit 25 µV) | 8.8 µV | 7.2 µV | 11.2 µV |
+| int1's offset in each chop state | −451.9 to +454.1 µV | −387.6 to +386.9 µV | −822.2 to +828.9 µV |
+| amplifier gain | 59.0 to 59.6 dB | 61.0 to 61.6 dB | 57.6 to 59.0 dB |
+| int1's peak excursion | 0.127 V | 0.123 V | 0.182 V |
+| leakage, whole input path (limit 0.05 %) | | | 2.536 % |
+| leakage, drawn block alone | | | no figure: int1 left its range (0.248 V) |
+
+The offset row is met at all 30 seeds, although each chop state now carries 0.4 to 0.8 mV against the 0.3 mV of
+the plan, so int1 swings up to 0.18 V in the 64 cycles of a state. The leakage of the whole input path still reads
+−243 µV from int1's drift in slot 3. The same bench on the front end's schematic (`signoff sim
+signoff/lector_rail.toml leakage --corner fast_hot --schematic`, which has no wire loads any more) read 2.823 %,
+with −267 µV from that drift, so the miss does not come from the layout. The deck of the drawn block alone holds vsum and vmid at ideal levels that
+reach nothing in the front end any more, and int1 leaves its range there.
+
 ## Whole circuit on the extracted front end
 
 Two candidates were converted with `signoff sim signoff/lector_rail.toml convert --corner
@@ -956,18 +975,18 @@ Since commit a3fe9c9 the whole circuit takes the front end from its layout again
 quiet channel (design review R27, R28). No conversion has been run on that layout yet. The ordering bench ran
 on it at typical (`signoff sim signoff/lector_rail.toml ordering --corner typical`, extracted front end):
 
-| ordering, typical, margin in ps | Commit 3de0205 | Commit dad3e45 |
-|---|---|---|
-| phi1: summing-node switch opens before the plates | −267.2 | −475.0 |
-| phi1: output switch closes after the plates | 385.4 | 371.9 |
-| phi2: int2 samples before the plates | −16.8 | −16.8 |
-| phi2: strobe before the plates | −75.7 | −75.5 |
-| phi2: DEM moves after the plates | 131.6 | 131.2 |
+| ordering, typical, margin in ps | Commit 3de0205 | Commit dad3e45 | Commit 555e276 |
+|---|---|---|---|
+| phi1: summing-node switch opens before the plates | −267.2 | −475.0 | −520.0 |
+| phi1: output switch closes after the plates | 385.4 | 371.9 | 377.9 |
+| phi2: int2 samples before the plates | −16.8 | −16.8 | −16.9 |
+| phi2: strobe before the plates | −75.7 | −75.5 | −75.6 |
+| phi2: DEM moves after the plates | 131.6 | 131.2 | 124.6 |
 
 The plates still open before the summing-node switch and before int2's sample and the strobe, as on the
 schematic (110 to 171, 15 to 17 and 75 to 82 ps), so the order of design review R14 is not made yet. With the
-new amplifier the summing-node switch is a transmission gate of twelve units on hold and holdb, and its first
-margin fell by a further 208 ps. The fix lies in the drivers.
+new amplifier the summing-node switch is a transmission gate of twelve units on hold and holdb, and with the
+shift short XSB on the same lines the first margin fell by a further 253 ps. The fix lies in the drivers.
 
 **Core unit current of 1.5 µA (design review R23, on the branch).** The low diode's time constant is its 1/gm
 against C_S2 and C_S4, so each PMOS unit of lr_core was widened from 2 to 3.75 µm. The arrays grew from eight
