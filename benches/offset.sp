@@ -92,10 +92,11 @@ Xin2v1 bottom2 int1 phi2_d phi2b_d vdd 0 lr_tgate
 XRload int1 vmid 0 rhigh w=0.5u l={0.5u*load_squares}
 .endif
 
-* The XSPICE bridges would otherwise cut trtol to 1. chgtol is 0.1 pC because at its default the kit cells'
+* The XSPICE bridges would otherwise cut trtol to 1. chgtol is 50 fC because at its default the kit cells'
 * femtocoulombs held the step near each edge for about 50 points; this bench has no latch to resolve, and the
-* loop's charges are picocoulombs.
-.options method=gear xtrtol=7 chgtol=1e-13
+* loop's charges are picocoulombs. At 0.1 pC one fast_hot seed stopped with a timestep too small 1 ns after
+* the reset that starts the first measured state.
+.options method=gear xtrtol=7 chgtol=5e-14
 .control
 save v(seen_phi1) v(seen_high) v(seen_chop) v(int1) v(vmid) v(xfe.sum)
 tran 50n 820.5u 0 1u uic
