@@ -114,10 +114,10 @@ def analyse(time, signals, vdd, cycles=64):
     def at(name, offsets):
         return np.interp(offsets, time, signals[name])
 
-    def packet_in(cycle_starts):
-        """Whether C_S2 reaches the high diode within each cycle."""
+    def packet_in(firsts):
+        """Whether C_S2 reaches the high diode within each cycle that starts at firsts."""
         return np.array([np.any(signals["high"][(time >= start) & (time < start + 4 * SLOT)] > vdd / 2)
-                         for start in cycle_starts])
+                         for start in firsts])
 
     # chop state of every cycle
     chop = at("chop", starts + 0.5 * SLOT) > vdd / 2

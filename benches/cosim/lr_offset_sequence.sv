@@ -44,10 +44,9 @@ module lr_offset_sequence #(
     wire cycle_end = slot3 & begun;
 
     // stages: lead-in and a state ahead in the second chop state, then the first and the second chop state
-    // The lead-in leaves int1 and the levels as the end of a chopped half would, so that no measured state
-    // starts from the power-up transient. The state ahead, skipped when PRE_CYCLES is 0, gives the first
-    // measured state the same history as the second: each reset then pulls C_int1's plate from a like
-    // excursion, and the kick that the shared levels take from it is alike in both.
+    // The lead-in keeps the power-up transient out of the chop states. The state ahead, skipped when
+    // PRE_CYCLES is 0, gives the first measured state the same history as the second: each reset then pulls
+    // C_int1's plate from a like excursion, and the kick that the shared levels take from it is alike in both.
     localparam logic [2:0] LEAD = 3'd0, AHEAD = 3'd1, FIRST = 3'd2, SECOND = 3'd3, DONE = 3'd4;
     logic [2:0] stage;
     logic [9:0] cycle;
