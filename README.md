@@ -44,9 +44,10 @@ after that run. The `.ci/run` of commit cfee0df read 45 to 73 µV of offset over
 (limit 25 µV) with the offset bench of that commit, which added reference packets to hold int1 in range, and at
 typical and fast_hot, like the leakage bench at fast_hot, it stopped because int1 left its linear range. The
 offset bench now takes the specification's measurement without reference packets (design notes). Run with
-`signoff sim signoff/lector_rail.toml offset --corner C --samples 0` on the same circuits (schematic, no
-mismatch), it reads −7.9 µV at typical, −2.5 µV at slow_cold and −8.4 µV at fast_hot, with int1 within 0.18 V
-of vmid. Its known-answer runs miss two of their four checks (design notes). The ordering bench (commit c72d652,
+`signoff sim signoff/lector_rail.toml offset --corner typical,slow_cold,fast_hot --samples 10 -j 2` on the same
+circuits (schematic), it reads −8.7 to −6.2 µV at typical, −6.7 to +0.8 µV at slow_cold and −35.2 to +4.8 µV at
+fast_hot over ten seeds, so the row is missed at fast_hot (seed 3), with int1 within 0.191 V of vmid. Its
+known-answer runs miss two of their four checks (design notes). The ordering bench (commit c72d652,
 schematic) reads the bottom plates opening 110 to 171 ps before the summing-node switches at the end of phi1,
 and 15 to 17 ps before int2's sampling switch and 75 to 82 ps before the comparator's strobe at the end of phi2.
 int1's output switch closes 453 to 579 ps after the last plate opens, and the DEM selects move 295 to 303 ps

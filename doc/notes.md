@@ -574,45 +574,83 @@ residue off each drift, because int1 left its range without them. Its known-answ
 39.6 and 63.1 µV at the two gains, and at slow_cold its states read +537 and −425 µV (design review R29).
 
 The deck has 161 MOS, 18 npn13G2 and 76 cap_cmim. At ngspice's default chgtol the kit cells' few femtocoulombs
-held the step near each edge for about 50 time points, so the deck keeps the default reltol with chgtol =
-0.1 pC. The core alone is a third of its CPU time, which a diagnostic copy with the diodes replaced by sources
-showed (not kept). The deck prints ngspice's `rusage all` after the transient.
+held the step near each edge for about 50 time points, so the deck keeps the default reltol with a loose chgtol.
+The core alone is a third of its CPU time, which a diagnostic copy with the diodes replaced by sources showed
+(not kept). The deck prints ngspice's `rusage all` after the transient.
 
-| Run (`signoff sim signoff/lector_rail.toml offset --corner C --samples 0`, schematic, no mismatch) | Residual | State 1, state 2 | Drift 1, drift 2 | Gain | int1 peak | ngspice time |
+**Timestep too small at fast_hot (chgtol).** With chgtol = 0.1 pC, as the packet bench had it, seed 9 at
+fast_hot stopped at 309.006 µs, 1 ns after the reset that starts the first measured state, naming the first
+npn13G2 of array A, as in design review R12. Copies of that run (the assembled deck run by hand with the kit's
+OSDI models, schematic) passed the point and finished with chgtol = 50 fC (119 s), 30 fC (144 s) and 10 fC
+(174 s). At typical without mismatch, in two copies run side by side, 10 fC took 155 s and 56500 time points
+against 59 s and 23700 at 0.1 pC, so the deck takes 50 fC. The tighter tolerance moved single seeds by up to
+4 µV (slow_cold seed 10 from −2.6 to −6.7 µV, seed 3 from −2.6 to +0.8 µV), so the bench resolves a residual
+only to a few microvolts.
+
+| Run (`signoff sim signoff/lector_rail.toml offset --corner typical,slow_cold,fast_hot --samples 10 -j 2`, schematic, 10 seeds) | Residual | State 1 | State 2 | Gain | int1 peak | ngspice time |
 |---|---|---|---|---|---|---|
-| typical | −7.9 µV | +711, −727 µV | 117.9, 120.6 mV | 62.6 dB | 0.141 V | 63 s |
-| slow_cold | −2.5 µV | +415, −420 µV | 70.7, 71.6 mV | 66.5 dB | 0.108 V | 62 s |
-| fast_hot | −8.4 µV | +961, −978 µV | 156.7, 159.5 mV | 60.8 dB | 0.174 V | 89 s |
+| typical | −8.7 to −6.2 µV | +680 to +729 µV | −746 to −696 µV | 61.7 to 62.5 dB | 0.134 to 0.145 V | 92 to 104 s |
+| slow_cold | −6.7 to +0.8 µV | +371 to +399 µV | −406 to −377 µV | 65.9 to 67.1 dB | 0.102 to 0.114 V | 88 to 92 s |
+| fast_hot | −35.2 to +4.8 µV (missed at seed 3, limit 25 µV) | +895 to +1070 µV | −1079 to −966 µV | 59.8 to 61.1 dB | 0.171 to 0.191 V | 108 to 121 s |
 
-The ngspice times are the elapsed times of `rusage all` with three or four other runs on the machine's 8 cores.
-Each state's offset of 0.4 to 1.0 mV is the unsettled summing node of design review R15 and the auto-zero level
-of R26, which move int1 by 1.1 to 2.5 mV a cycle. int1 now stays within 0.18 V over 64 cycles at every corner,
-but fast_hot keeps only 26 mV of its range.
+The ngspice times are the elapsed times of `rusage all`, two of these runs at a time with three to five other
+runs on the machine's 8 cores, so fast_hot stands at the design review's 2 CPU-minutes. Without mismatch and at
+chgtol = 0.1 pC the bench read −7.9 µV at typical, −2.5 µV at slow_cold and −8.4 µV at fast_hot. Each state's
+offset of 0.4 to 1.1 mV is the unsettled summing node of design review R15 and the auto-zero level of R26,
+which move int1 by 1.0 to 2.7 mV a cycle. int1 stays within 0.2 V over 64 cycles at every corner, but at
+fast_hot only 9 mV is left for the worst seed. Seed 3 there reads +895 µV in the first state and −966 µV in
+the second, and its residual of −35.2 µV is the difference of two states each about 26 times larger, so the
+row waits for the smaller per-state offset of design review R26 (see the az-level runs below).
 
 **Leak of int1.** The design review takes l = (1 + C_sum/C_int1)/A. With the summing node returned to vsum in
 every φ1 and C_int1's plate floating, int1 keeps 1 + 1/A of its state through φ1 and
 1 − (1 + C_sum/C_int1)/A through φ2. That leaves l = C_sum/(C_int1 A), about 3.35/A, and (1 + C_sum/C_int1)/A is
 the gain error of each packet. The bench uses C_sum/(C_int1 A), which read a 50 µV source as 50.2 µV at 45.6 dB
-in the packet bench's known-answer run, against 57.3 µV with the larger leak.
+in the packet bench's known-answer run, against 57.3 µV with the larger leak. In the typical run of the present
+bench the step of each cycle falls by 0.22 to 0.23 % a cycle over cycles 10 to 63, against 0.25 % from the
+formula and the fitted gain.
 
 **Known-answer runs.** `make offset-known` runs the bench at typical four times, with and without a 50 µV
 source in the sense line, at the amplifier's own gain and with 500 squares of rhigh from int1 to vmid. At the
 lower gain int1 leaves its range (0.235 V) unless a chop source holds it, and a chop source of the same size is
 then given to both gains. You run them with `make offset-known OFFSET_CHOP_UV=800 OFFSET_LOADED_CHOP_UV=800`:
 
-| Known-answer run, typical, schematic, chop source 800 µV | Gain | No source | 50 µV source reads |
+| Known-answer run, typical, schematic, chop source 800 µV, chgtol 50 fC | Gain | No source | 50 µV source reads |
 |---|---|---|---|
-| nominal | 62.4 dB | +4.6 µV | 46.4 µV (missed, 5% allowed) |
-| 500 squares of rhigh from int1 to vmid | 45.6 dB | +1.0 µV | 49.5 µV |
+| nominal | 62.1 dB | +5.8 µV | 46.7 µV (missed, 5% allowed) |
+| 500 squares of rhigh from int1 to vmid | 45.6 dB | +1.4 µV | 50.1 µV |
 
-The two runs without a source differ by 3.7 µV, against 2 µV, so two of the four checks miss. At the nominal
+The two runs without a source differ by 4.4 µV, against 2 µV, so two of the four checks miss. At chgtol =
+0.1 pC the same runs read +4.6 and +1.0 µV without a source and 46.4 and 49.5 µV for the source. At the nominal
 gain the source moves int1 by 96% of C_S1/C_int1 × 50 µV in each φ2, and about an eighth of that comes back in
-the φ1 that follows. That is the input's own charge left on the summing node when φ1 ends, which R15's slow
-summing-node level would give (inferred, not isolated), so the front end's gain to the input, and not the
-bench's scale, is likely short. The source also reads 45.6 µV in the first state and 47.3 µV in the second,
-and this 3.5% difference between the states turns any charge that follows the chop state into a residual. It
-is why the 800 µV chop source moved the nominal residual from −7.9 µV to +4.6 µV, while at 45.6 dB both states
-read the source within 1%.
+the φ1 that follows (the 0.1 pC runs). That is the input's own charge left on the summing node when φ1 ends,
+which R15's slow summing-node level would give (inferred, not isolated), so the front end's gain to the input,
+and not the bench's scale, is likely short. At 0.1 pC the source read 45.6 µV in the first state and 47.3 µV
+in the second, but at 50 fC it reads 46.7 and 46.8 µV, so that difference was numerical. The residual without a
+source still follows the chop source at the nominal gain: +5.8 µV with 800 µV, which sends int1 36 mV down in
+each state, against −6.2 to −8.7 µV over the ten seeds without one, where int1 rises about 118 mV. How the
+residual depends on int1's path was not isolated.
+
+**Offset bench with the auto-zero level at vmid (branch az-level, not merged here).** The bench was also run on
+a scratch clone of this branch at commit fca7dc2 (chgtol 0.1 pC) with the circuits of branch az-level, commit
+d3136d6 (`git checkout az-level -- spice/`), with `--samples 0` (schematic, no mismatch):
+
+| az-level, commit d3136d6 | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Residual | −0.31 µV | −0.05 µV | −0.78 µV |
+| State 1, state 2 | +43.3, −43.9 µV | +9.8, −9.9 µV | −335.1, +333.5 µV |
+| Gain from the lead-in | 57.9 dB | 60.8 dB | 45.6 dB |
+| int1 peak (the lead-in's packets) | 0.053 V | 0.055 V | 0.058 V |
+| ngspice time | 67 s | 62 s | 104 s |
+
+Its known-answer runs need no chop source (`make offset-known`). Without a source both gains read −0.31 µV
+(57.9 and 43.6 dB), and the 50 µV source reads 52.7 µV at 57.9 dB (missed, 5% allowed) and 51.2 µV at 43.6 dB.
+On those circuits the leak l = C_sum/(C_int1 A) overstates what the states' own drift shows: over cycles 10
+to 63 the step in each cycle falls by 0.23 to 0.24 % a cycle at typical against the formula's 0.43 %, by
+0.16 % against 0.31 % at slow_cold and by 1.32 % against 1.76 % at fast_hot. The formula assumes that the
+summing node returns to vsum in every φ1, while az-level holds it with the amplifier itself, so the leak of
+int1 needs deriving again for that circuit before the bench's scale is right there. The fast_hot gain of 45.6 dB
+is below the design review's 60 dB.
 
 **Reset kicks vmid and vsum (open).** The reset pulls C_int1's plate to vmid while the summing node sits on
 vsum, so int1's whole excursion at the end of a state flows into vmid and vsum (2.4 pF each). In the first
@@ -637,7 +675,8 @@ The fast_hot run (schematic, 2.2 CPU-min) printed no figure, because int1 reache
 the range check off, it gives 0.10 % (9.6 µV), made of −4.0 µV from the input path and −264 µV and +278 µV from
 int1's drift and the held plate. These two terms are as large as the leakage of an off output switch with
 0.44 V across it at 125 °C, and they move with int1's level, so the figure does not stand until int1 stays in
-range.
+range. With the sequencer that holds int1 in auto-zero and reset until release, as lr_control now does, the
+same run stopped at 0.238 V (`signoff sim signoff/lector_rail.toml leakage --corner fast_hot`, schematic).
 
 ## Whole circuit on the extracted front end (set aside)
 
