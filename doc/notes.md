@@ -652,6 +652,22 @@ summing node returns to vsum in every φ1, while az-level holds it with the ampl
 int1 needs deriving again for that circuit before the bench's scale is right there. The fast_hot gain of 45.6 dB
 is below the design review's 60 dB.
 
+The same was then done with the later circuits of az-level (commit 88484e8) and the deck of this branch at
+chgtol 50 fC (commit b27b2bc):
+
+| az-level, commit 88484e8 | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Residual | +0.03 µV | −0.10 µV | −0.92 µV |
+| State 1, state 2 | −23.3, +23.4 µV | −19.0, +18.8 µV | −498.4, +496.5 µV |
+| Gain from the lead-in | 61.1 dB | 63.3 dB | 59.6 dB |
+| int1 peak (the lead-in's packets) | 0.053 V | 0.065 V | 0.079 V |
+| ngspice time | 99 s | 95 s | 124 s |
+
+Its known-answer runs (`make offset-known`, no chop source) read +0.03 and −0.01 µV without a source at 61.1
+and 45.4 dB, within 0.04 µV of each other, and the 50 µV source as 54.6 and 54.4 µV, both missed. The source
+reads 60.8 µV in the first state and 48.4 µV in the second, so on these circuits the input's charge depends on
+the chop state by about a quarter. Neither cause was isolated.
+
 **Reset kicks vmid and vsum (open).** The reset pulls C_int1's plate to vmid while the summing node sits on
 vsum, so int1's whole excursion at the end of a state flows into vmid and vsum (2.4 pF each). In the first
 typical run of the packet bench vmid jumped by 0.26 V and vsum fell by 34 mV, and neither recovered within the
