@@ -822,6 +822,16 @@ signoff/lector_rail.toml leakage --corner fast_hot --schematic`, which has no wi
 with −267 µV from that drift, so the miss does not come from the layout. The deck of the drawn block alone holds vsum and vmid at ideal levels that
 reach nothing in the front end any more, and int1 leaves its range there.
 
+**The extraction adds int1 offset in each chop state (open).** At typical without mismatch on commit 555e276 the
+offset bench read −422 and +432 µV in the two chop states on the extraction, and −24 and +18 µV on the front
+end's schematic, which holds no wire loads (`signoff sim signoff/lector_rail.toml offset --corner typical
+--samples 0`, with and without `--schematic`). Chopping removes it (4.9 and 3.2 µV of residual), but it is
+about 0.4 mV of int1 offset that the layout brings. A scratch copy of the schematic with only the extracted
+wiring of hold and holdb (72 and 84 fF to vss) read −16 and +8 µV, so slower auto-zero edges are not the cause.
+The couplings of the table above, taken one by one, account for far less: the clocks' net charge onto the
+summing node is about 0.2 fC a cycle (12 µV), and the 0.034 fF from hold to nref, which XSN samples as it opens,
+is the largest term found by estimate. The cause was not found in this session.
+
 ## Whole circuit on the extracted front end
 
 Two candidates were converted with `signoff sim signoff/lector_rail.toml convert --corner
