@@ -830,7 +830,9 @@ about 0.4 mV of int1 offset that the layout brings. A scratch copy of the schema
 wiring of hold and holdb (72 and 84 fF to vss) read −16 and +8 µV, so slower auto-zero edges are not the cause.
 The couplings of the table above, taken one by one, account for far less: the clocks' net charge onto the
 summing node is about 0.2 fC a cycle (12 µV), and the 0.034 fF from hold to nref, which XSN samples as it opens,
-is the largest term found by estimate. The cause was not found in this session.
+is the largest term found by estimate. Two more scratch copies of the schematic, one with 34 aF from hold to nref
+and one with 0.4 fF from shift to pgate, read −24 and +18 µV and −8 and +2 µV, so neither coupling is the cause
+either. The cause was not found.
 
 ## Whole circuit on the extracted front end
 
