@@ -33,6 +33,15 @@ Ltap_p tap_pl sense_p 1n
 Rtap_n 0 tap_n 50m
 Ltap_n tap_n sense_n 1n
 
+* bond pads
+* Each tap lands on a pad of 150 fF whose return through the substrate is about 100 Ohm. Without the pad the
+* wire's 1 nH rang near 50 GHz against the few femtofarads of the pin at every switch edge, which took a third
+* of the run's time points.
+Cpad_p sense_p sub_p 150f
+Rsub_p sub_p 0 100
+Cpad_n sense_n sub_n 150f
+Rsub_n sub_n 0 100
+
 * 500 kHz clock and reset from the board
 Vclock clock_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
 Rclock clock_src clock 50
