@@ -1,13 +1,11 @@
 """dvbe bench: DEM-averaged dV_BE of a seeded core against the same core without mismatch"""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lector_rail import dvbe  # noqa: E402
+from lector_rail import command_bench, dvbe  # noqa: E402
 
 # at 27 C a started core gives about 55 mV; far outside means the bias sat at zero
 DVBE_RANGE = (0.040, 0.070)
@@ -21,33 +19,7 @@ xcore vdd 0 vbp {dem_nodes} diode_a diode_b lr_core
 
 
 def fail(message):
-    print(f"dvbe: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail(f"not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
-
-def spiceinit(header):
-    """ngspice start-up file for the run folder, with the kit's OSDI models next to its .lib files."""
-    for line in header.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".lib":
-            osdi = Path(words[1]).parent.parent / "osdi"
-            break
-    else:
-        fail("the header has no .lib line to find the kit from")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        if not (osdi / model).is_file():
-            fail(f"no {osdi / model}")
-        lines.append(f"osdi {osdi / model}")
-    return "\n".join(lines) + "\n"
+    command_bench.fail("dvbe", message)
 
 
 def deck(title, header_path, netlist_path, vdd):
@@ -76,15 +48,9 @@ def simulate(folder, name, text):
     path.write_text(text)
     log = folder / f"{name}.log"
     print(f"dvbe: running {name}", file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail(f"ngspice {name} exited with {result.returncode}, see {log}")
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
-    if errors:
-        fail(f"ngspice {name}: {errors[0]}, see {log}")
+    stdout = command_bench.run("dvbe", folder, path, log)
     try:
-        values = dvbe.parse_states(result.stdout)
+        values = dvbe.parse_states(stdout)
     except ValueError as error:
         fail(f"{name}: {error}, see {log}")
     for key, value in values.items():
@@ -94,13 +60,13 @@ def simulate(folder, name, text):
 
 
 def main():
-    env = environment()
+    env = command_bench.environment("dvbe")
     folder = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     vdd = float(env["SIGNOFF_VDD"])
 
     # run folder set-up
-    (folder / ".spiceinit").write_text(spiceinit(header))
+    (folder / ".spiceinit").write_text(command_bench.spiceinit("dvbe", header))
     try:
         plain = dvbe.nominal_header(header)
     except ValueError as error:

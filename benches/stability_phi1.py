@@ -1,13 +1,11 @@
 """stability_phi1 bench: the auto-zero loop of lr_amp in phi1, opened at the PMOS input gate"""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lector_rail import stability  # noqa: E402
+from lector_rail import command_bench, stability  # noqa: E402
 
 # int1 of the current modulator with its sampling capacitors and next stage, and a small integrator with the
 # lightest loads, which gives the highest loop bandwidth
@@ -79,33 +77,7 @@ echo "{name}_loop_gain_1khz_db = $&dc_{name}"
 
 
 def fail(message):
-    print(f"stability_phi1: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail(f"not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
-
-def spiceinit(header):
-    """ngspice start-up file for the run folder, with the kit's OSDI models next to its .lib files."""
-    for line in header.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".lib":
-            osdi = Path(words[1]).parent.parent / "osdi"
-            break
-    else:
-        fail("the header has no .lib line to find the kit from")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        if not (osdi / model).is_file():
-            fail(f"no {osdi / model}")
-        lines.append(f"osdi {osdi / model}")
-    return "\n".join(lines) + "\n"
+    command_bench.fail("stability_phi1", message)
 
 
 def deck(header_path, netlist_path, open_path):
@@ -127,12 +99,12 @@ def deck(header_path, netlist_path, open_path):
 
 
 def main():
-    env = environment()
+    env = command_bench.environment("stability_phi1")
     folder = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"]).read_text()
 
     # run folder and the opened amplifier
-    (folder / ".spiceinit").write_text(spiceinit(header))
+    (folder / ".spiceinit").write_text(command_bench.spiceinit("stability_phi1", header))
     try:
         opened = stability.open_loop(Path(env["SIGNOFF_NETLIST"]).read_text())
     except ValueError as error:
@@ -144,19 +116,13 @@ def main():
     path = folder / "phi1.sp"
     path.write_text(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], open_path))
     print("stability_phi1: running the ac analysis", file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = folder / "phi1.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}, see {log}")
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
-    if errors:
-        fail(f"ngspice: {errors[0]}, see {log}")
+    stdout = command_bench.run("stability_phi1", folder, path, log)
 
     # figures
     names = [f"{name}_{figure}" for name, _ in LOOPS for figure in ("phase_margin_deg", "ugf_mhz", "loop_gain_1khz_db")]
     try:
-        values = stability.figures(result.stdout, names)
+        values = stability.figures(stdout, names)
     except ValueError as error:
         fail(f"{error}, see {log}")
     for name in names:
