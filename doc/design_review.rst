@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before design work by reviewers who had only the specification and the plan.
 Each finding below was shown with a failing case, and the plan was changed before the circuits were drawn.
 Later findings from a second reading of the plan are added at the end, then the findings of the review of the
-first whole circuit (R12 to R24). V1 is a case found on the first circuit before that review. The state column
+first whole circuit (R12 to R24) and of the drawn front end (R25 to R39). V1 is a case found on the first circuit before that review. The state column
 says what has been run on the circuits so far, and nothing more.
 
 .. list-table::
@@ -184,3 +184,93 @@ says what has been run on the circuits so far, and nothing more.
      - R14 and R15.
      - The convert bench prints each half's mean and the sum against the ideal.
      - In part: mu_I within 0.0127 at every corner, with halves 0.05 to 0.08 apart. mu_T misses at fast_hot, -36 A (0.0169).
+   * - R25
+     - CI cannot land on a machine of 2 cores: 367 to 480 CPU-min, one conversion 46 to 82 CPU-min.
+     - blocker
+     - The model row reads the convert bench. Bond pads on the taps damp the 1 nH ring that took a third of the time points, and the DEM selects are delayed by an RC after a buffer instead of kit delay cells (36 fewer MOS). Bench minutes follow the measured times.
+     - README lists every bench's CPU minutes and the whole run's CPU and wall time.
+     - @R25
+   * - R26
+     - The auto-zero output level sits 0.29 to 0.45 V from vmid, which leaves int1 0.4 to 1.1 mV of offset in each chop state.
+     - serious
+     - A PTAT rppd level shift in the auto-zero diode path, the amplifier holding its own summing node in phi1, vmid from a replica of that path in lr_bias, half-size dummies on the stored gates.
+     - autozero prints the level against vmid; offset prints each chop state.
+     - @R26
+   * - R27
+     - The drawn front end is judged as a schematic.
+     - serious
+     - The wire loads are gone from lr_frontend and lr_integrator (the undrawn integrators keep theirs at their parents), and lr_frontend has its layout key, so convert, offset, leakage and ordering simulate its extraction.
+     - DRC and LVS of the front end in CI.
+     - @R27
+   * - R28
+     - The layout couples int1's output to the PMOS input gate by 7.1 fF.
+     - serious
+     - The stored gates run in their own channel below the devices between vss shields; clocks and the output rise to the channel above.
+     - make extract prints each coupling against its budget and fails over it.
+     - Met on the extraction: 0.005 to 0.072 fF from the output and at most 0.054 fF from any clock (design notes).
+   * - R29
+     - The offset bench measures around its own packets.
+     - moderate
+     - No reference packets in the measured chop states, a lead-in with packets for the gain fit, and a state ahead of the two measured ones.
+     - Known-answer runs at two gains.
+     - @R29
+   * - R30
+     - int1's reset kicks the shared levels.
+     - moderate
+     - The reset joins C_int's plates, so its charge stays local.
+     - convert prints int1's level at the first phi2 of each half.
+     - @R30
+   * - R31
+     - The logic makes a stray phi2 before the first slot 0.
+     - moderate
+     - phi1 and the integrator reset are held while the logic is held, and the slots start from slot 2 at the synchronised release.
+     - The logic bench releases reset at four points of the clock and fails on a phi2 before the first phi1.
+     - Met: make logic reads 0 unknown outputs and 0 failures; the committed logic before the fix gave 60 failures there.
+   * - R32
+     - A fixed level shift leaves no room at slow_cold.
+     - serious
+     - The shift is 2.78 n V_T ln 8 from a copy of the PTAT current, 0.149, 0.192 and 0.254 V at -40, 27 and 125 C.
+     - amp_gain over the level at every corner and crossing.
+     - @R32
+   * - R33
+     - The level shift adds a pole to the auto-zero loop.
+     - serious
+     - The amplifier holds its own summing node in phi1, so XCP bridges the shift.
+     - stability_phi1 bench, loop broken at the PMOS gate with its real loads.
+     - @R33
+   * - R34
+     - Chop-steered lines couple unequally into the stored gates.
+     - serious
+     - The chop-steered tracks run as adjacent pairs outside the stored gates' shields.
+     - make extract prints each pair's difference.
+     - Met on the extraction: at most 0.002 fF to a stored gate and 0.005 fF to the summing node.
+   * - R35
+     - The settings alone cannot bring CI within 200 CPU-min.
+     - blocker
+     - Each lever measured with rusage on the slow_cold +36 A deck (design notes).
+     - README states every bench's CPU and the whole run's.
+     - @R35
+   * - R36
+     - Joining C_int1's plates starts int1 at the summing node's level.
+     - moderate
+     - int1's start follows the auto-zero level, which sits at vmid.
+     - convert prints int1's start in each half and their difference.
+     - @R36
+   * - R37
+     - The hv switch's charge at the end of phi2 is integrated every cycle.
+     - moderate
+     - Not built: int1's output switch follows the auto-zero phase, so it opens only when the next phi1 begins. Ordering it needs every select gated (about 28 MOS).
+     - ordering prints the pair's margin.
+     - Open: the output switch opens about 1 us after the phi2 plates at typical, slow_cold and fast_hot.
+   * - R38
+     - The rule for keeping a looser setting is coarser than the rows' margins.
+     - moderate
+     - A setting is kept only where every mu of the six conversions moves by 0.0005 or less.
+     - The six conversions at both settings.
+     - Followed: reltol = 2e-3 and chgtol = 1e-15 were not run over six conversions, so neither is kept.
+   * - R39
+     - ADC_T's reading follows ADC_I's input.
+     - serious
+     - R23's fix first (not built).
+     - convert at 0 A beside +-36 A at every corner.
+     - @R39
