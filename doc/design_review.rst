@@ -189,19 +189,19 @@ says what has been run on the circuits so far, and nothing more.
      - blocker
      - The model row reads the convert bench. Bond pads on the taps damp the 1 nH ring that took a third of the time points, and the DEM selects are delayed by an RC after a buffer instead of kit delay cells (36 fewer MOS). Bench minutes follow the measured times.
      - README lists every bench's CPU minutes and the whole run's CPU and wall time.
-     - @R25
+     - In part: a slow_cold conversion takes about 18 CPU-min against 25 to 30 before, with mu_I within 0.0003 of the earlier run (design notes). The budget of 12 is not met (pending).
    * - R26
      - The auto-zero output level sits 0.29 to 0.45 V from vmid, which leaves int1 0.4 to 1.1 mV of offset in each chop state.
      - serious
      - A PTAT rppd level shift in the auto-zero diode path, the amplifier holding its own summing node in phi1, vmid from a replica of that path in lr_bias, half-size dummies on the stored gates.
      - autozero prints the level against vmid; offset prints each chop state.
-     - @R26
+     - In part: the level sits within 3.5 mV of vmid at every corner and crossing (schematic). int1 still carries up to 0.45 mV in each chop state at typical and 0.8 to 1.1 mV at fast_hot on the extraction, against 0.3 mV.
    * - R27
      - The drawn front end is judged as a schematic.
      - serious
      - The wire loads are gone from lr_frontend and lr_integrator (the undrawn integrators keep theirs at their parents), and lr_frontend has its layout key, so convert, offset, leakage and ordering simulate its extraction.
      - DRC and LVS of the front end in CI.
-     - @R27
+     - Met: DRC clean, LVS matched and the layout fault caught in signoff/lr_frontend.toml.
    * - R28
      - The layout couples int1's output to the PMOS input gate by 7.1 fF.
      - serious
@@ -213,13 +213,13 @@ says what has been run on the circuits so far, and nothing more.
      - moderate
      - No reference packets in the measured chop states, a lead-in with packets for the gain fit, and a state ahead of the two measured ones.
      - Known-answer runs at two gains.
-     - @R29
+     - Built. The 50 uV known answer reads 54.6 uV (missed), and the runs with no source agree within 2 uV at two gains (design notes).
    * - R30
      - int1's reset kicks the shared levels.
      - moderate
      - The reset joins C_int's plates, so its charge stays local.
      - convert prints int1's level at the first phi2 of each half.
-     - @R30
+     - Built: int1 starts both halves within 2 to 5 mV of vmid (convert, extracted front end).
    * - R31
      - The logic makes a stray phi2 before the first slot 0.
      - moderate
@@ -231,13 +231,13 @@ says what has been run on the circuits so far, and nothing more.
      - serious
      - The shift is 2.78 n V_T ln 8 from a copy of the PTAT current, 0.149, 0.192 and 0.254 V at -40, 27 and 125 C.
      - amp_gain over the level at every corner and crossing.
-     - @R32
+     - In part: int1 keeps at least 42 mV of headroom over level +-0.2 V everywhere; int2 runs out by up to 8 mV at the hot corners (design notes).
    * - R33
      - The level shift adds a pole to the auto-zero loop.
      - serious
      - The amplifier holds its own summing node in phi1, so XCP bridges the shift.
      - stability_phi1 bench, loop broken at the PMOS gate with its real loads.
-     - @R33
+     - Met: 91 to 96 degrees of phase margin in phi1 at every corner and crossing (schematic). pgate still settles only to 0.29 to 0.65 mV after a 0.2 V step, against 0.1 mV.
    * - R34
      - Chop-steered lines couple unequally into the stored gates.
      - serious
@@ -249,13 +249,13 @@ says what has been run on the circuits so far, and nothing more.
      - blocker
      - Each lever measured with rusage on the slow_cold +36 A deck (design notes).
      - README states every bench's CPU and the whole run's.
-     - @R35
+     - Open: cpu_budget is pending.
    * - R36
      - Joining C_int1's plates starts int1 at the summing node's level.
      - moderate
      - int1's start follows the auto-zero level, which sits at vmid.
      - convert prints int1's start in each half and their difference.
-     - @R36
+     - In part: the two starts differ by 0.06 to 1.7 mV in the conversions (extracted front end), against 1 mV.
    * - R37
      - The hv switch's charge at the end of phi2 is integrated every cycle.
      - moderate
@@ -273,4 +273,4 @@ says what has been run on the circuits so far, and nothing more.
      - serious
      - R23's fix first (not built).
      - convert at 0 A beside +-36 A at every corner.
-     - @R39
+     - Open: mu_T errs by 0.0021 to 0.036 and by up to 0.0083 between +36 and -36 A (convert, extracted front end). The 0 A runs were not made.
