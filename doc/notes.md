@@ -1079,3 +1079,52 @@ and 0.0169. The spread of 0.0032 misses the 0.002 of the review, and every error
 ±36 A runs are those of the `.ci/run` of commit cfee0df. The 0 A run is `signoff sim signoff/lector_rail.toml
 convert --corner fast_hot --at shunt_amps=0` on commit 55c8686 (schematic, about 50 CPU-minutes), which also read
 mu_I within 0.0047 and the same 732 µV of int1 offset in each chop state.
+
+**Conversions with the auto-zero level at vmid.** The merged circuits (auto-zero level at vmid, extracted front
+end, bond pads and the DEM RC) were converted with `signoff sim signoff/lector_rail.toml convert --corner C
+--at shunt_amps=-36,36` before the last `.ci/run`, two or four runs at a time. The typical and fast_hot runs
+are from commit c90429b, the slow_cold runs from commit 966ec7d with the 100-piece ramp below.
+
+| convert, extracted front end | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |
+|---|---|---|---|---|---|---|
+| mu_I error | 0.0065 | 0.0072 | 0.0022 | 0.0029 | 0.0066 | 0.0071 |
+| mu_I of the first and second half | 0.469, 0.516 | −0.516, −0.469 | 0.344, 0.391 | −0.391, −0.344 | 0.641, 0.734 | −0.734, −0.625 |
+| chopped residual, at the input | −121 µV | 135 µV | −41 µV | 54 µV | −124 µV | 133 µV |
+| mu_T error | 0.0117 | 0.0188 | 0.0104 | 0.0021 | 0.0280 | 0.0361 |
+| mu_T of the first and second half | 0.539, 0.531 | 0.547, 0.539 | 0.414, 0.406 | 0.406, 0.398 | 0.742, 0.734 | 0.742, 0.742 |
+| int1 at the first phi2 of each half, from vmid | 1.8, 2.1 mV | 1.8, 2.4 mV | 2.4, 4.0 mV | 2.4, 4.1 mV | 4.7, 4.9 mV | 4.6, 4.7 mV |
+| supply current | 31.7 µA | 31.7 µA | 20.4 µA | 20.4 µA | 53.9 µA | 53.9 µA |
+
+mu_I met at every corner, and nearer its ideal than before at slow_cold (0.0022 and 0.0029 against 0.0087 and
+0.0127). mu_T got worse. The temperature modulator's halves read alike, so the error is not int1's offset but a
+ratio of its two packets: at fast_hot the V_BE packet counts about 15 % less against the ΔV_BE packet than the
+diodes give, at typical about 4.5 %, and at slow_cold about 1 %. The error rises with temperature. One suspect
+is leakage across C_int of the temperature modulator's int1 (1 pF) through the reset switches, which are now
+four units wide and join the plates, but no run separated it (design review R39, open).
+
+**Start-up stop at slow_cold with the new bias.** With the merged circuits both slow_cold conversions stopped
+with a timestep too small at 1.955 µs of the 50-piece supply ramp, naming the first npn13G2 of array A. Copies
+of the failing deck, 6 µs long: a maximum step of 20 ns or 50 ns passed, 100 ns stopped at the same point,
+gmin = 1e-11 and rshunt = 1e10 passed, chgtol = 1e-15 stopped. The convert deck now gives the ramp in 100 pieces
+of 50 ns, which holds the step under 50 ns during the ramp only. A 60 µs copy then passed, and so did both
+whole slow_cold conversions above.
+
+## Rows still missed
+
+Each row below stays in `signoff/pending` with its figure from the last `.ci/run` (README). These are the
+attempts recorded above, in the order they were made.
+
+| Row | Attempt | Figure | Cause found |
+|---|---|---|---|
+| mu_t | core units of 1.5 µA (branch unit-current) | 0.0199 at fast_hot | the low diode's time constant is not the main diode error |
+| mu_t | held selects and amplifier-held summing nodes (branch held-select-ordering) | 0.0186 at fast_hot | int1's offset in each state doubled |
+| mu_t | auto-zero level at vmid, extracted front end (this commit) | 0.0361 at fast_hot | a ratio error of the temperature modulator that grows with temperature, not isolated |
+| offset | summing node held by the amplifier (branch held-select-ordering) | offset about doubled in each state | not isolated |
+| offset | stiff ideal level on the drawn block alone | 2.4 mV in each state | the auto-zero level 0.44 V from vmid |
+| offset | auto-zero level at vmid, extracted front end (this commit) | 29.7 µV at fast_hot | 0.9 to 1.1 mV still in each state at fast_hot, and the chopped remainder follows the taps' impedance (11.2 µV without the bond pads) |
+| leakage | the chop sequence applied (design review R20) | 1.99 % | terms that follow int1's level |
+| leakage | the amplifier's own summing-node switch (branch) | 2.07 % | the same terms, plus 8 µV from the switch |
+| leakage | auto-zero level at vmid, extracted front end (this commit) | 2.54 % | the summing-node term (−266 µV), which follows int1's level |
+| cpu_budget | one device for each switch, one phase block, diode arrays in 8 instances | 1.25 CPU-s/µs before chgtol, 4.3 after | the time points at each clock edge |
+| cpu_budget | reltol = 2e-3 or chgtol = 1e-15 | about ×0.65 | not kept under design review R38 |
+| cpu_budget | bond pads on the taps and an RC on the DEM selects (this commit) | about 18 CPU-min a conversion | about 120 time points at each clock edge remain, at 344 MOS each |
