@@ -1083,7 +1083,7 @@ mu_I within 0.0047 and the same 732 µV of int1 offset in each chop state.
 **Conversions with the auto-zero level at vmid.** The merged circuits (auto-zero level at vmid, extracted front
 end, bond pads and the DEM RC) were converted with `signoff sim signoff/lector_rail.toml convert --corner C
 --at shunt_amps=-36,36` before the last `.ci/run`, two or four runs at a time. The typical and fast_hot runs
-are from commit c90429b, the slow_cold runs from commit 966ec7d with the 100-piece ramp below.
+are from commit c90429b, the slow_cold runs from commit d41ca49 with the 100-piece ramp below.
 
 | convert, extracted front end | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |
 |---|---|---|---|---|---|---|
