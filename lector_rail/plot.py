@@ -15,7 +15,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("samples", help="wrdata file of the convert bench")
     parser.add_argument("picture", help="PNG to write")
-    parser.add_argument("--title", default="Conversion at +36 A, typical corner (schematic)")
+    parser.add_argument("--title", default="Conversion at +36 A, typical corner (front end extracted, other blocks schematic)")
     args = parser.parse_args(argv)
 
     print(f"plotting {args.samples}")

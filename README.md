@@ -9,91 +9,72 @@ against the same reference, so that the shunt's temperature can be removed in ca
 (IEEE Journal of Solid-State Circuits, 2017), Sections III and IV.
 
 ```
- sense_p ─┐  lr_frontend                                                   lr_control (SystemVerilog)
+ sense_p ─┐  lr_frontend (drawn)                                           lr_control (SystemVerilog)
  sense_n ─┴─ hv switches ─ C_S1 ─┐                                         clk 500 kHz, rst_n, length
            diode A or B ─ C_S2 ─┼─ int1 ─ lr_backend: int2 ─ adder ─ lr_comparator ─ bs_i ─┐
        diode A, B or vss ─ C_S3 ─┘                                                          ├─ ramp-weighted sums
- lr_bias ─ vbp vbn vsum vmid ─ lr_core (2 x 8 x 5 npn13G2, 9 PMOS units, DEM) ─ diode_a, diode_b │
+ lr_bias ─ vbp vbn vmid ─ lr_core (2 x 8 x 5 npn13G2, 9 PMOS units, DEM) ─ diode_a, diode_b      │
            diode A or B ─ C_S4, C_S5 ─ int1 ─ lr_backend: int2 ─ adder ─ comparator ─ bs_t ─┘
      phases, DEM and swap in the selects, chop, reset ◄── lr_control ── lr_drivers, lr_phases (kit cells)
 ```
 
 ## Results
 
-The figures of the first table, of the ordering bench and of the convert table below are from the schematic front
-end with its estimated wire loads and the amplifier before its level shift, because no conversion has been run
-since the front end is taken from its layout (commit a3fe9c9) and the amplifier changed (commit 996461f). Each
-comes from one `signoff run` of `signoff/lector_rail.toml` on a clean clone (the run of `.ci/run` on commit
-977606f), unless the row names another run. Up to commit cfee0df the circuits and the convert deck changed only in
-comments, and the `.ci/run` of that commit read the same figures. That run's convert post also printed int1's
-offset in each chop state, referred to the input, as 440 µV at typical and slow_cold and 732 µV at fast_hot, and
-the chopped residual as −46 and +131 µV at typical (+36 A and −36 A), +164 and +239 µV at slow_cold, and −42 and
-−133 µV at fast_hot.
+Every figure in this table comes from the `.ci/run` of commit 9872165 on a clean clone with an empty HOME. The
+front end (lr_frontend) is simulated from its extracted layout (capacitance only), and every other block from its
+schematic, all as transistors.
 
 | Row of the specification | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| mu_I against its ideal, +36 A / −36 A | 0.015 | 0.0025 / 0.0070 | 0.0087 / 0.0127 | 0.0022 / 0.0071 | convert |
-| mu_T against its ideal, +36 A / −36 A | 0.015 | 0.0034 / 0.0073 | 0.0024 / 0.0071 | 0.0137 / 0.0169 (missed) | convert |
-| Supply current while converting at 1.2 V, 27 °C | 40 µA | 27.0 µA | | | convert |
-| V_Ref drift, −40 to 125 °C | ±0.75 % | 0.28 % | 0.39 % | 0.22 % | vref |
-| DEM-averaged dV_BE error, worst of 20 seeds | 0.1 % | 0.0027 % | | | dvbe |
-| Bias settling after a 1 µs supply ramp | 100 µs | 3.8 µs | 6.1 µs | 1.9 µs | startup |
-| Integrator phase margin, worst loop | ≥ 60° | 74.4° | 73.8° | 73.2° | stability |
-| Leakage error at −36 A | 0.05 % | | | 1.99 % (missed, the bench before its rewrite) | leakage |
-| Control logic: unknown outputs after reset, bench failures | 0 | 0, 0 | | | logic |
+| mu_I against its ideal over 256 cycles, +36 A / −36 A | 0.015 | 0.0066 / 0.0072 | 0.0022 / 0.0029 | 0.0064 / 0.0071 | convert |
+| mu_T against its ideal over 256 cycles, +36 A / −36 A | 0.015 | 0.0117 / 0.0188 (missed) | 0.0104 / 0.0021 | 0.0280 / 0.0361 (missed) | convert |
+| Supply current while converting at 1.2 V, 27 °C | 40 µA | 31.7 µA | | | convert |
+| V_Ref drift, −40 to 125 °C, untrimmed | ±0.75 % | 0.28 % | 0.39 % | 0.22 % | vref |
+| DEM-averaged dV_BE error, worst of 20 seeds, 27 °C | 0.1 % | 0.0025 % | | | dvbe |
+| Residual input offset, worst of 10 seeds | 25 µV | 11.0 µV | 6.6 µV | 29.7 µV (missed) | offset |
+| Switch leakage error at −36 A, 125 °C | 0.05 % | | | 2.54 % (missed) | leakage |
+| Bias settling after a 1 µs supply ramp | 100 µs | 5.1 µs | 7.5 µs | 2.9 µs | startup |
+| Integrator phase margin, worst loop | ≥ 60° | 76.4° | 75.4° | 74.7° | stability |
+| Control logic: bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic |
 
-The row function_typical (mu_I at typical, ±36 A) is met. The offset and leakage benches on lr_frontend came
-after that run. The `.ci/run` of commit cfee0df read 45 to 73 µV of offset over all ten seeds at slow_cold
-(limit 25 µV) with the offset bench of that commit, which added reference packets to hold int1 in range, and at
-typical and fast_hot, like the leakage bench at fast_hot, it stopped because int1 left its linear range. The
-offset bench now takes the specification's measurement without reference packets (design notes). Run with
-`signoff sim signoff/lector_rail.toml offset --corner typical,slow_cold,fast_hot --samples 10 -j 2` on the same
-circuits (schematic), it reads −8.7 to −6.2 µV at typical, −6.7 to +0.8 µV at slow_cold and −35.2 to +4.8 µV at
-fast_hot over ten seeds, so the row is missed at fast_hot (seed 3), with int1 within 0.191 V of vmid. Its
-known-answer runs miss two of their four checks (design notes). The ordering bench (commit c72d652,
-schematic) reads the bottom plates opening 110 to 171 ps before the summing-node switches at the end of phi1,
-and 15 to 17 ps before int2's sampling switch and 75 to 82 ps before the comparator's strobe at the end of phi2.
-int1's output switch closes 453 to 579 ps after the last plate opens, and the DEM selects move 295 to 303 ps
-after it. At the end of phi2 the output switch opens only when the next phi1 begins, about 1 µs after the phi2
-plates (design review R37, `signoff sim signoff/lector_rail.toml ordering --corner C` at typical, slow_cold and
-fast_hot with the logic of commit a22dabb).
+The model's agreement with the transistors, the gain error after calibration and the control logic's OpenROAD
+flow have no figure yet. They are listed with every other open item in `signoff/pending`, which CI prints.
 
-The drawn front end is judged in `signoff/lr_frontend.toml`. On commit 555e276 its DRC is clean, its LVS
-matches and its planted layout fault is caught by LVS, and every bench that holds lr_frontend simulates its
-extracted netlist. `make extract` prints the couplings into int1's stored gates and summing node (design notes),
-all within their budgets, and reruns the offset and leakage rows on the extraction (the other blocks as
-schematics). On commit 555e276 it read:
+The convert bench also prints what lies behind mu_I and mu_T (same run):
 
-| `make extract`, extracted front end | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| offset, worst of 10 seeds (limit 25 µV) | 8.8 µV | 7.2 µV | 11.2 µV |
-| int1's offset in each chop state | up to 454 µV | up to 388 µV | up to 829 µV |
-| amplifier gain | 59.0 to 59.6 dB | 61.0 to 61.6 dB | 57.6 to 59.0 dB |
-| leakage of the whole input path (limit 0.05 %) | | | 2.536 % (missed) |
-
-The leakage row of `signoff/lr_frontend.toml`, which runs `benches/frontend_leakage.sp` on the drawn block alone,
-gives no figure, because int1 leaves its range (0.248 V from vmid). The short benches at four crossing corners are
-in `doc/crossings.md`.
-
-| convert (schematic, same run) | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |
+| convert | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |
 |---|---|---|---|---|---|---|
-| mu_I, ideal | 0.4964, 0.4988 | −0.4919, −0.4988 | 0.3772, 0.3685 | −0.3557, −0.3685 | 0.6880, 0.6902 | −0.6973, −0.6902 |
-| mu_I of the first and second half | 0.516, 0.469 | −0.469, −0.516 | 0.391, 0.344 | −0.344, −0.391 | 0.734, 0.656 | −0.656, −0.734 |
-| mu_T, ideal | 0.5202, 0.5236 | 0.5309, 0.5236 | 0.4044, 0.4020 | 0.4090, 0.4020 | 0.7209, 0.7072 | 0.7241, 0.7072 |
+| mu_I, ideal | 0.4922, 0.4988 | −0.4916, −0.4988 | 0.3663, 0.3685 | −0.3656, −0.3685 | 0.6839, 0.6902 | −0.6831, −0.6902 |
+| mu_I of the first and second half | 0.469, 0.516 | −0.516, −0.469 | 0.344, 0.391 | −0.391, −0.344 | 0.641, 0.734 | −0.734, −0.625 |
+| chopped residual of int1, at the input | −124 µV | 135 µV | −41 µV | 54 µV | −119 µV | 133 µV |
+| mu_T, ideal | 0.5352, 0.5236 | 0.5424, 0.5236 | 0.4124, 0.4020 | 0.4041, 0.4020 | 0.7352, 0.7072 | 0.7433, 0.7072 |
 | V_BE (low diode), dV_BE, V_Ref | 0.501 V, 55.0 mV, 105.1 mV | same | 0.628 V, 42.2 mV, 105.1 mV | same | 0.307 V, 74.2 mV, 105.0 mV | same |
-| peak int1 and int2 swing about vmid | 0.132 V, 0.142 V | 0.160 V, 0.145 V | 0.152 V, 0.209 V | 0.146 V, 0.208 V | 0.117 V, 0.122 V | 0.127 V, 0.122 V |
-| worst diode error 60 ns before phi1 and phi2 end | 1.0 mV, 1.4 mV | 1.0 mV, 1.1 mV | 0.7 mV, 1.6 mV | 1.4 mV, 1.7 mV | 1.4 mV, 0.4 mV | 0.4 mV, 0.4 mV |
-| supply current | 27.0 µA | 27.0 µA | 17.4 µA | 17.4 µA | 46.4 µA | 46.4 µA |
+| int1 at the first phi2 of each half, from vmid | 1.8, 2.1 mV | 1.8, 2.4 mV | 2.4, 4.0 mV | 2.4, 4.1 mV | 4.7, 4.9 mV | 4.6, 4.7 mV |
+| peak int1 and int2 swing about vmid | 0.128 V, 0.223 V | 0.129 V, 0.221 V | 0.144 V, 0.222 V | 0.144 V, 0.222 V | 0.138 V, 0.167 V | 0.139 V, 0.168 V |
+| worst diode error 60 ns before phi1 and phi2 end | 1.1, 0.5 mV | 1.1, 0.6 mV | 3.0, 3.7 mV | 1.6, 3.1 mV | 1.9, 0.5 mV | 2.0, 0.5 mV |
+| supply current | 31.7 µA | 31.7 µA | 20.4 µA | 20.4 µA | 53.9 µA | 53.9 µA |
 
-The halves of mu_I differ by 0.05 to 0.08, which is int1's offset in each chop state, and chopping removes most
-of it from the sum. The diode errors are far above the 30 µV budget of the design review, so the reference
-still moves within each sampling slot. The diode figures were read again from the run's records with the
-settling read of `lector_rail/convert.py` as committed after that run, because the first read fell past the DEM
-step in cycles whose start was sampled late. `doc/convert_typical.png` shows the bitstreams and integrator outputs
-of the typical +36 A run.
+The halves of mu_I differ by 0.05 to 0.11, which is int1's offset in each chop state (0.44 mV at typical and
+slow_cold, 0.9 to 1.0 mV at fast_hot, against the 0.3 mV that the design aims at), and chopping removes most of it
+from the sum. The temperature modulator's halves agree within 0.008, so its error is a ratio of its two packets,
+which grows with temperature. The diodes are still far from the 30 µV that a sampled reference needs at the end
+of each phase.
 
-The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending` with their best
-figure and cause.
+`doc/convert_typical.png` shows the bitstreams and the integrator outputs of the typical +36 A conversion of
+that run, made from its record with `python3 -m lector_rail.plot` (`make tran` makes it again).
+
+The drawn front end is judged on its own in `signoff/lr_frontend.toml` by the same run: its DRC is clean, its
+LVS matches (109 devices, 28 ports), and the planted layout fault (one C_S1 unit on C_S2's bottom-plate track)
+is caught by LVS. Its own leakage row, which runs the block alone with ideal levels and diodes, gives no figure,
+because int1 leaves its linear range there (0.248 V from vmid). `make extract` reads the couplings into int1's
+stored gates and summing node from the same layout (commit 555e276, extracted):
+
+| Coupling (fF) | Extracted | Budget |
+|---|---|---|
+| int1's output to pgate, ngate, nref | 0.005, 0.027, 0.072 | 0.5 |
+| worst clock to pgate, ngate, nref | 0.054, 0.027, 0.034 | 0.1 |
+| worst difference of a chop-steered pair to a stored gate | 0.002 | 0.02 |
+| worst difference of a chop-steered pair to the summing node | 0.005 | 0.07 |
 
 ## Using the IP
 
@@ -138,8 +119,8 @@ so vsum (about 0.3 V) is passed through the port lists but no longer used by the
 brings out the two diodes, and the reference switches of both modulators sample them directly, so they carry
 no DC current and act as the Kelvin taps. The single unit feeds diode A, which is then the low diode, and the
 control logic folds the DEM swap into the reference selects. `lr_drivers` buffers every logic output, makes
-each complement once, and delays the DEM selects with kit delay cells, so that the unit currents move only
-after the reference switches have opened. `lr_phases` makes the auto-zero and output-switch phases that all
+each complement once, and delays the DEM selects through an RC of about 1 ns after a buffer, so that the unit
+currents move only after the reference switches have opened. `lr_phases` makes the auto-zero and output-switch phases that all
 four integrators share.
 
 `lr_frontend` is drawn by `layout/frontend.py` (`make layout`, which writes `build/gds/lr_frontend.gds` and
@@ -174,38 +155,40 @@ that everything that failed is on the pending list.
 
 The benches are plain ngspice decks in `benches/`, listed in `signoff/lector_rail.toml`. The convert bench runs
 the whole circuit, every analog block as transistors, with `lr_control` co-simulated in Icarus through d_cosim
-behind a wrapper with one input and one output vector. Its post script (`lector_rail/convert.py`) reads the
-sampled waveforms and prints the ramp-weighted mu_I and mu_T against their ideal values from the run's own
-settled V_BE and dV_BE and the drawn capacitor units, each half's mean, int1's offset in each chop state and
-the chopped residual (both referred to the input), int1's level against vmid just before the first phi2 of each
-half and the first half's level less the second's, and the peak swings of the integrators.
+behind a wrapper with one input and one output vector. Each Kelvin tap reaches its pin through a bond wire of
+50 mΩ and 1 nH and lands on a pad of 150 fF with a 100 Ω substrate return. Its post script
+(`lector_rail/convert.py`) reads the sampled waveforms and prints the ramp-weighted mu_I and mu_T against their
+ideal values from the run's own settled V_BE and dV_BE and the drawn capacitor units, each half's mean, int1's
+offset in each chop state and the chopped residual (both referred to the input), int1's level against vmid just
+before the first phi2 of each half, the peak swings of the integrators and each diode's settling error.
+
+The offset bench runs lr_frontend with lr_bias, the core in one DEM state, the drivers it uses and int2's
+sampling capacitor. After a lead-in with reference packets, which fits the amplifier's gain, int1 is reset and
+integrates 64 cycles in each chop state with the input shorted through the taps and no reference packets. The
+post refers each state's drift to the input through int1's leak and prints their chopped half-difference. It
+fails if int1 leaves vmid ± 0.2 V.
 
 The whole-circuit decks set ngspice's chgtol to 1e-16 C. At its default the truncation error test could not see
-the charges of the latches and kit cells, and every conversion at typical and slow_cold stopped with a timestep
-too small (see the design notes).
+the charges of the latches and kit cells, and conversions stopped with a timestep too small (see the design
+notes). They ramp the supply in 100 pieces, which keeps the step short while the circuit powers up.
 
-CPU time of the last `.ci/run` (commit cfee0df, a clean clone with an empty HOME, on a machine with 8 cores, and
-with one more conversion running beside it for its last 17 minutes): 56.4 minutes of wall time and 367
-CPU-minutes. Each run of ngspice has one thread, so the time from its deck to its last file in the run folder is
-about its CPU time:
+The `.ci/run` named above took 29.1 minutes of wall time and 217.5 CPU-minutes on a machine with 8 cores, with
+nothing else running. Each run of ngspice has one thread, so the time from its deck to its last file in the run
+folder is about its CPU time:
 
-| Bench (signoff/lector_rail.toml) | Runs | Minutes in all | Longest run |
+| Bench | Runs | CPU-minutes in all | Longest run |
 |---|---|---|---|
-| convert | 6 | 309.7 | 54.0 |
-| offset | 30 | 49.9 | 2.5 |
-| stability | 3 | 5.4 | 1.9 |
-| leakage | 1 | 2.1 | 2.1 |
-| dvbe | 20 | 0.8 | under 0.1 |
-| startup, vref, logic | 10 | 0.3 | under 0.1 |
+| convert | 6 | 139.7 | 25.5 |
+| offset | 30 | 70.7 | 3.2 |
+| stability | 3 | 3.6 | 1.2 |
+| leakage | 1 | 1.6 | 1.6 |
+| leakage of `signoff/lr_frontend.toml` | 1 | 1.4 | 1.4 |
+| dvbe | 20 | 0.6 | under 0.1 |
+| startup, vref, logic | 10 | 0.2 | under 0.1 |
 
-The front end's configuration took about 2.2 more minutes (its leakage run 2.0). The planted faults took 8 s.
-The convert bench's `minutes` is 125, which counts wall time, so a conversion that shares its core with another
-can time out. This is far above the design review's budget of 12 CPU-minutes for one lr_top conversion,
-2 for one offset run and 200 CPU-minutes for the whole CI, so the CI does not fit a machine of 2 cores yet.
-
-The whole CI also runs `signoff run signoff/lr_frontend.toml`, the drawn front end's DRC, LVS, extraction and
-leakage row. The settings tried to cut the conversion's CPU time are in the design notes. The convert deck keeps
-the settings of the run above, because none of the faster ones was run at every corner on this circuit.
-
-Not built yet, and listed as pending: the real-number model's parameters from block simulations, the
-calibration and the OpenROAD flow.
+The planted faults took 10 s, and DRC, LVS and extraction of the front end 9 s. The design's budgets are
+12 CPU-minutes for one conversion, 2 for one offset run and 200 for the whole run, so that CI also fits a
+machine of 2 cores. They are not met yet, and `cpu_budget` stands in the pending list. The bias,
+autozero, amp_gain, settling, stability_phi1, comparator, vbe_settle and ordering benches bind no row, so
+`signoff run` leaves them out. You run them with `signoff sim`, and the design notes record their figures at the
+corners and crossings.
