@@ -112,16 +112,16 @@ The reference sits near 105 mV with V_BE near 0.50 V at 27 °C, where the npn13G
 order drift. V_BE falls to 0.31 V at 125 °C, below the card's stated range of 0.65 to 0.96 V, so every figure
 that rests on V_BE relies on the model outside its stated range.
 
-The block interfaces are the subcircuits in `spice/`. `lr_bias` makes vbp and vbn (0.8 µA per unit at 27 °C)
-and vmid, the integrator output centre, from a replica of the amplifiers' auto-zero path (the bias bench
-on the schematic of commit d1422a2 reads 0.58 V at slow_cold, 0.66 V at typical and 0.74 V at fast_hot). Each
-amplifier holds its own summing node at that level in auto-zero, so vsum (about 0.3 V) is passed through the port lists but no longer used by the integrators. `lr_core`
-brings out the two diodes, and the reference switches of both modulators sample them directly, so they carry
-no DC current and act as the Kelvin taps. The single unit feeds diode A, which is then the low diode, and the
-control logic folds the DEM swap into the reference selects. `lr_drivers` buffers every logic output, makes
-each complement once, and delays the DEM selects through an RC of about 1 ns after a buffer, so that the unit
-currents move only after the reference switches have opened. `lr_phases` makes the auto-zero and output-switch phases that all
-four integrators share.
+The block interfaces are the subcircuits in `spice/`. `lr_bias` makes vbp and vbn (0.8 µA per unit at 27 °C) and
+vmid, the integrator output centre, from a replica of the amplifiers' auto-zero path (the bias bench on the
+schematic of commit d1422a2 reads 0.58 V at slow_cold, 0.66 V at typical and 0.74 V at fast_hot). Each amplifier
+holds its own summing node at that level in auto-zero, so vsum (about 0.3 V) is passed through the port lists but
+no longer used by the integrators. `lr_core` brings out the two diodes, and the reference switches of both
+modulators sample them directly, so they carry no DC current and act as the Kelvin taps. The single unit feeds
+diode A, which is then the low diode, and the control logic folds the DEM swap into the reference selects.
+`lr_drivers` buffers every logic output, makes each complement once, and delays the DEM selects through an RC of
+about 1 ns after a buffer, so that the unit currents move only after the reference switches have opened.
+`lr_phases` makes the auto-zero and output-switch phases that all four integrators share.
 
 `lr_frontend` is drawn by `layout/frontend.py` (`make layout`, which writes `build/gds/lr_frontend.gds` and
 `doc/frontend_layout.png`). C_S1 to C_S3 form one common-centroid array of 67 units of 300 fF in an 11 × 11
