@@ -1098,9 +1098,12 @@ are from commit c90429b, the slow_cold runs from commit d41ca49 with the 100-pie
 mu_I met at every corner, and nearer its ideal than before at slow_cold (0.0022 and 0.0029 against 0.0087 and
 0.0127). mu_T got worse. The temperature modulator's halves read alike, so the error is not int1's offset but a
 ratio of its two packets: at fast_hot the V_BE packet counts about 15 % less against the ΔV_BE packet than the
-diodes give, at typical about 4.5 %, and at slow_cold about 1 %. The error rises with temperature. One suspect
-is leakage across C_int of the temperature modulator's int1 (1 pF) through the reset switches, which are now
-four units wide and join the plates, but no run separated it (design review R39, open).
+diodes give, at typical about 4.5 %, and at slow_cold about 1 %. The error rises with temperature. Two suspects
+are inferred from the netlists and were not run apart. Both place an off switch across C_int of the temperature
+modulator's int1 (1 pF), so its leakage follows int1's state and acts as a leak of the integrator rather than as
+an offset that chopping removes: the summing-node switch, which now joins the summing node to the amplifier's
+output instead of to the fixed vsum, and the reset switches, which now join the plates and are four units wide.
+Neither explains the 4.5 % at 27 °C, where the kit's off-state leakage is far smaller (design review R39, open).
 
 **Start-up stop at slow_cold with the new bias.** With the merged circuits both slow_cold conversions stopped
 with a timestep too small at 1.955 µs of the 50-piece supply ramp, naming the first npn13G2 of array A. Copies
