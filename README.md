@@ -170,7 +170,7 @@ fails if int1 leaves vmid ± 0.2 V.
 
 The whole-circuit decks set ngspice's chgtol to 1e-16 C. At its default the truncation error test could not see
 the charges of the latches and kit cells, and conversions stopped with a timestep too small (see the design
-notes). They ramp the supply in 100 pieces, which keeps the step short while the circuit powers up.
+notes). The convert deck ramps the supply in 200 pieces, which keeps the step short while the circuit powers up.
 
 The `.ci/run` named above took 29.1 minutes of wall time and 217.5 CPU-minutes on a machine with 8 cores, with
 nothing else running. Each run of ngspice has one thread, so the time from its deck to its last file in the run

@@ -1110,7 +1110,9 @@ with a timestep too small at 1.955 µs of the 50-piece supply ramp, naming the f
 of the failing deck, 6 µs long: a maximum step of 20 ns or 50 ns passed, 100 ns stopped at the same point,
 gmin = 1e-11 and rshunt = 1e10 passed, chgtol = 1e-15 stopped. The convert deck now gives the ramp in 100 pieces
 of 50 ns, which holds the step under 50 ns during the ramp only. A 60 µs copy then passed, and so did both
-whole slow_cold conversions above.
+whole slow_cold conversions above. The slow_cold conversion at 0 A then stopped the same way at 1.977 µs. On
+copies of its deck, 6 µs long, a maximum step of 20 ns or 25 ns and gmin = 1e-11 passed. The ramp is now given in
+200 pieces of 25 ns, and 6 µs copies of the decks at the three corners and at −36, 0 and +36 A all passed with it.
 
 ## Rows still missed
 
