@@ -189,7 +189,7 @@ says what has been run on the circuits so far, and nothing more.
      - blocker
      - The model row reads the convert bench. Bond pads on the taps damp the 1 nH ring that took a third of the time points, and the DEM selects are delayed by an RC after a buffer instead of kit delay cells (36 fewer MOS). Bench minutes follow the measured times.
      - README lists every bench's CPU minutes and the whole run's CPU and wall time.
-     - In part: 23 to 25 CPU-min a conversion and 217.5 CPU-min for the whole .ci/run on 8 cores (README), against 46 to 82 and 367 to 480 before. The budgets of 12 and 200 are not met (pending).
+     - In part: 21 to 31 CPU-min a conversion and 217.5 to 256.1 CPU-min for the whole .ci/run on 8 cores in two runs of the same circuits, against 46 to 82 and 367 to 480 before. The budgets of 12 and 200 are not met (pending).
    * - R26
      - The auto-zero output level sits 0.29 to 0.45 V from vmid, which leaves int1 0.4 to 1.1 mV of offset in each chop state.
      - serious

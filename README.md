@@ -20,14 +20,14 @@ against the same reference, so that the shunt's temperature can be removed in ca
 
 ## Results
 
-Every figure in this table comes from the `.ci/run` of commit 9872165 on a clean clone with an empty HOME. The
+Every figure in this table comes from the `.ci/run` of commit ab634d6 on a clean clone with an empty HOME. The
 front end (lr_frontend) is simulated from its extracted layout (capacitance only), and every other block from its
 schematic, all as transistors.
 
 | Row of the specification | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| mu_I against its ideal over 256 cycles, +36 A / −36 A | 0.015 | 0.0066 / 0.0072 | 0.0022 / 0.0029 | 0.0064 / 0.0071 | convert |
-| mu_T against its ideal over 256 cycles, +36 A / −36 A | 0.015 | 0.0117 / 0.0188 (missed) | 0.0104 / 0.0021 | 0.0280 / 0.0361 (missed) | convert |
+| mu_I against its ideal over 256 cycles, +36 A / −36 A | 0.015 | 0.0065 / 0.0072 | 0.0022 / 0.0029 | 0.0064 / 0.0071 | convert |
+| mu_T against its ideal over 256 cycles, +36 A / −36 A | 0.015 | 0.0117 / 0.0188 (missed) | 0.0102 / 0.0022 | 0.0280 / 0.0361 (missed) | convert |
 | Supply current while converting at 1.2 V, 27 °C | 40 µA | 31.7 µA | | | convert |
 | V_Ref drift, −40 to 125 °C, untrimmed | ±0.75 % | 0.28 % | 0.39 % | 0.22 % | vref |
 | DEM-averaged dV_BE error, worst of 20 seeds, 27 °C | 0.1 % | 0.0025 % | | | dvbe |
@@ -44,18 +44,18 @@ The convert bench also prints what lies behind mu_I and mu_T (same run):
 
 | convert | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |
 |---|---|---|---|---|---|---|
-| mu_I, ideal | 0.4922, 0.4988 | −0.4916, −0.4988 | 0.3663, 0.3685 | −0.3656, −0.3685 | 0.6839, 0.6902 | −0.6831, −0.6902 |
-| mu_I of the first and second half | 0.469, 0.516 | −0.516, −0.469 | 0.344, 0.391 | −0.391, −0.344 | 0.641, 0.734 | −0.734, −0.625 |
-| chopped residual of int1, at the input | −124 µV | 135 µV | −41 µV | 54 µV | −119 µV | 133 µV |
-| mu_T, ideal | 0.5352, 0.5236 | 0.5424, 0.5236 | 0.4124, 0.4020 | 0.4041, 0.4020 | 0.7352, 0.7072 | 0.7433, 0.7072 |
+| mu_I, ideal | 0.4924, 0.4988 | −0.4916, −0.4988 | 0.3663, 0.3685 | −0.3656, −0.3685 | 0.6839, 0.6902 | −0.6831, −0.6902 |
+| mu_I of the first and second half | 0.469, 0.516 | −0.516, −0.469 | 0.344, 0.391 | −0.391, −0.344 | 0.641, 0.734 | −0.734, −0.641 |
+| chopped residual of int1, at the input | −121 µV | 135 µV | −41 µV | 54 µV | −119 µV | 133 µV |
+| mu_T, ideal | 0.5352, 0.5236 | 0.5424, 0.5236 | 0.4122, 0.4020 | 0.4042, 0.4020 | 0.7352, 0.7072 | 0.7433, 0.7072 |
 | V_BE (low diode), dV_BE, V_Ref | 0.501 V, 55.0 mV, 105.1 mV | same | 0.628 V, 42.2 mV, 105.1 mV | same | 0.307 V, 74.2 mV, 105.0 mV | same |
-| int1 at the first phi2 of each half, from vmid | 1.8, 2.1 mV | 1.8, 2.4 mV | 2.4, 4.0 mV | 2.4, 4.1 mV | 4.7, 4.9 mV | 4.6, 4.7 mV |
-| peak int1 and int2 swing about vmid | 0.128 V, 0.223 V | 0.129 V, 0.221 V | 0.144 V, 0.222 V | 0.144 V, 0.222 V | 0.138 V, 0.167 V | 0.139 V, 0.168 V |
-| worst diode error 60 ns before phi1 and phi2 end | 1.1, 0.5 mV | 1.1, 0.6 mV | 3.0, 3.7 mV | 1.6, 3.1 mV | 1.9, 0.5 mV | 2.0, 0.5 mV |
+| int1 at the first phi2 of each half, from vmid | 1.8, 2.1 mV | 1.8, 2.4 mV | 2.4, 4.0 mV | 2.4, 4.0 mV | 4.7, 4.9 mV | 4.6, 4.7 mV |
+| peak int1 and int2 swing about vmid | 0.128 V, 0.223 V | 0.129 V, 0.220 V | 0.144 V, 0.222 V | 0.144 V, 0.228 V | 0.138 V, 0.172 V | 0.139 V, 0.171 V |
+| worst diode error 60 ns before phi1 and phi2 end | 1.1, 0.5 mV | 1.1, 0.6 mV | 3.0, 3.9 mV | 1.6, 3.1 mV | 1.9, 0.5 mV | 2.0, 0.5 mV |
 | supply current | 31.7 µA | 31.7 µA | 20.4 µA | 20.4 µA | 53.9 µA | 53.9 µA |
 
-The halves of mu_I differ by 0.05 to 0.11, which is int1's offset in each chop state (0.44 mV at typical and
-slow_cold, 0.9 to 1.0 mV at fast_hot, against the 0.3 mV that the design aims at), and chopping removes most of it
+The halves of mu_I differ by 0.05 to 0.09, which is int1's offset in each chop state (0.44 mV at typical and
+slow_cold, 0.88 mV at fast_hot, against the 0.3 mV that the design aims at), and chopping removes most of it
 from the sum. The temperature modulator's halves agree within 0.008, so its error is a ratio of its two packets,
 which grows with temperature. The diodes are still far from the 30 µV that a sampled reference needs at the end
 of each phase.
@@ -172,21 +172,21 @@ The whole-circuit decks set ngspice's chgtol to 1e-16 C. At its default the trun
 the charges of the latches and kit cells, and conversions stopped with a timestep too small (see the design
 notes). The convert deck ramps the supply in 200 pieces, which keeps the step short while the circuit powers up.
 
-The `.ci/run` named above took 29.1 minutes of wall time and 217.5 CPU-minutes on a machine with 8 cores, with
+The `.ci/run` named above took 34.0 minutes of wall time and 256.1 CPU-minutes on a machine with 8 cores, with
 nothing else running. Each run of ngspice has one thread, so the time from its deck to its last file in the run
 folder is about its CPU time:
 
 | Bench | Runs | CPU-minutes in all | Longest run |
 |---|---|---|---|
-| convert | 6 | 139.7 | 25.5 |
-| offset | 30 | 70.7 | 3.2 |
-| stability | 3 | 3.6 | 1.2 |
+| convert | 6 | 168.9 | 31.0 |
+| offset | 30 | 79.3 | 3.4 |
+| stability | 3 | 3.4 | 1.2 |
 | leakage | 1 | 1.6 | 1.6 |
 | leakage of `signoff/lr_frontend.toml` | 1 | 1.4 | 1.4 |
-| dvbe | 20 | 0.6 | under 0.1 |
-| startup, vref, logic | 10 | 0.2 | under 0.1 |
+| dvbe | 20 | 0.8 | under 0.1 |
+| startup, vref, logic | 10 | 0.3 | under 0.1 |
 
-The planted faults took 10 s, and DRC, LVS and extraction of the front end 9 s. The design's budgets are
+The planted faults took 9 s, and DRC, LVS and extraction of the front end 9 s. The design's budgets are
 12 CPU-minutes for one conversion, 2 for one offset run and 200 for the whole run, so that CI also fits a
 machine of 2 cores. They are not met yet, and `cpu_budget` stands in the pending list. The bias,
 autozero, amp_gain, settling, stability_phi1, comparator, vbe_settle and ordering benches bind no row, so
