@@ -273,4 +273,4 @@ says what has been run on the circuits so far, and nothing more.
      - serious
      - R23's fix first (not built).
      - convert at 0 A beside +-36 A at every corner.
-     - Open: mu_T errs by 0.0021 to 0.036 and by up to 0.0083 between +36 and -36 A (convert, extracted front end). The 0 A runs were not made.
+     - Open: mu_T errs by 0.0022 to 0.036 and moves by 0.0072 to 0.0081 across -36, 0 and +36 A at the three corners (convert, extracted front end), against 0.002.

@@ -60,6 +60,11 @@ from the sum. The temperature modulator's halves agree within 0.008, so its erro
 which grows with temperature. The diodes are still far from the 30 µV that a sampled reference needs at the end
 of each phase.
 
+At 0 A the same circuits read mu_T = 0.5385 at typical, 0.4089 at slow_cold and 0.7392 at fast_hot, so mu_T
+moves by 0.0072 to 0.0081 across −36, 0 and +36 A, against the 0.002 that the calibration needs. mu_I reads
+0.0004, 0.0006 and 0.0005 there, which is 6.8, 11.4 and 9.1 µV at the input (`signoff sim signoff/lector_rail.toml
+convert --corner typical,slow_cold,fast_hot --at shunt_amps=0` on commit 3b9c2e8, front end extracted).
+
 `doc/convert_typical.png` shows the bitstreams and the integrator outputs of the typical +36 A conversion of
 that run, made from its record with `python3 -m lector_rail.plot` (`make tran` makes it again).
 

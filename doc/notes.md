@@ -1111,6 +1111,19 @@ an offset that chopping removes: the summing-node switch, which now joins the su
 output instead of to the fixed vsum, and the reset switches, which now join the plates and are four units wide.
 Neither explains the 4.5 % at 27 °C, where the kit's off-state leakage is far smaller (design review R39, open).
 
+**mu_T at 0 A (design review R17, R39).** `signoff sim signoff/lector_rail.toml convert --corner
+typical,slow_cold,fast_hot --at shunt_amps=0` on commit 3b9c2e8 (front end extracted) read:
+
+| 0 A | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| mu_T, ideal | 0.5385, 0.5236 | 0.4089, 0.4020 | 0.7392, 0.7072 |
+| mu_T at +36 A, 0 A, −36 A (last `.ci/run`) | 0.5352, 0.5385, 0.5424 | 0.4122, 0.4089, 0.4042 | 0.7352, 0.7392, 0.7433 |
+| spread across the three currents | 0.0072 | 0.0080 | 0.0081 |
+| mu_I, and the same at the input | 0.00036, 6.8 µV | 0.00061, 11.4 µV | 0.00048, 9.1 µV |
+
+mu_T moves monotonically with the current at every corner, four times the 0.002 that the calibration needs. At
+0 A the current modulator's own offset after chopping is 7 to 11 µV.
+
 **Start-up stop at slow_cold with the new bias.** With the merged circuits both slow_cold conversions stopped
 with a timestep too small at 1.955 µs of the 50-piece supply ramp, naming the first npn13G2 of array A. Copies
 of the failing deck, 6 µs long: a maximum step of 20 ns or 50 ns passed, 100 ns stopped at the same point,
