@@ -1152,3 +1152,18 @@ attempts recorded above, in the order they were made.
 | cpu_budget | one device for each switch, one phase block, diode arrays in 8 instances | 1.25 CPU-s/µs before chgtol, 4.3 after | the time points at each clock edge |
 | cpu_budget | reltol = 2e-3 or chgtol = 1e-15 | about ×0.65 | not kept under design review R38 |
 | cpu_budget | bond pads on the taps and an RC on the DEM selects (this commit) | about 18 CPU-min a conversion | about 120 time points at each clock edge remain, at 344 MOS each |
+
+## Open finds
+
+These were found while building the present circuits, in files that the change did not touch, and are not yet
+mended:
+
+- The offset and leakage benches and `benches/frontend_leakage.sp` still model int2's input capacitor with its
+  far plate on vsum. With each amplifier holding its own summing node, int2's summing node no longer sits there.
+- `benches/frontend_leakage.sp` still sets vmid and vsum from sources at the old levels. vsum reaches no device
+  of the drawn block any more, and vmid only the parts outside int1.
+- The dvbe bench checks that a started core gives 40 to 70 mV of dV_BE, a range for 27 °C. At slow_cold and
+  fast_hot it fails on that check, on the committed circuits and on those before them. The dvbe row runs at the
+  typical corner only, so sign-off is not affected.
+- The design review's R37 pair stays unordered. int1's output switch opens about 1 µs after the φ2 plates, when
+  the next φ1 begins.
