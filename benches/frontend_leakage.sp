@@ -49,9 +49,8 @@ Rtap_n 0 tap_n 50m
 Ltap_n tap_n sense_n 1n
 
 * bond pads
-* Each tap lands on a pad of 150 fF whose return through the substrate is about 100 Ohm. Without the pad the
-* wire's 1 nH rang near 50 GHz against the few femtofarads of the pin at every switch edge, which took a third
-* of the run's time points.
+* Each tap lands on a pad of 150 fF whose return through the substrate is about 100 Ohm, as in the convert
+* bench, so that every bench sees the same input network.
 Cpad_p sense_p sub_p 150f
 Rsub_p sub_p 0 100
 Cpad_n sense_n sub_n 150f

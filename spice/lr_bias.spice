@@ -41,20 +41,32 @@ XMN4 vsum vsum vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 
 * vmid level
 * a replica of the amplifiers' auto-zero output path at nb = 2, so that vmid tracks their auto-zero level
+* Each device copies its twin in lr_amp at nb = 2, including its m, so that the replica keeps the amplifiers'
+* current densities. One mismatch draw then stands for both copies, which overstates the replica's spread.
 * NMOS input and its cascode at the amplifiers' density
+* XMPB's 1.25 units
 XMRB mref vbp vdd vdd sg13_lv_pmos w=2.5u l=4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* XMNB, the diode whose V_GS the amplifiers sample
 XMRD mref mref vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* XMN
 XMRN msource mref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* XMNC
 XMRNC vmid mncasc msource vss sg13_lv_nmos w=12u l=3u ng=1 m=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* XMPBN and XMNBC, the NMOS cascode's bias
 XMRBN mncasc vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRBNC mncasc mncasc vss vss sg13_lv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * PMOS input as a diode through its cascode and the level shift
+* XMP
 XMRP mdrain mgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* XMPC
 XMRPC vmid mpcasc mdrain vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* XMNBP and XMPBC, the PMOS cascode's bias
 XMRBP mpcasc vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRBPC mpcasc mpcasc vdd vdd sg13_lv_pmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * shift current and resistor of an nb = 2 amplifier
+* XMPS
 XMRS mgate vbp vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* XRS at nb = 2
 XRM mgate vmid vss rppd w=0.5u l=117.5u b=7
 * bridges the shift as XCP does in the amplifier, because the shift's pole otherwise sits at the loop's crossing
 XCRM mgate vmid cap_cmim w=22.4u l=22.4u

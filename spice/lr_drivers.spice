@@ -56,6 +56,7 @@ Xd_t5_gnd t5_gnd_d t5_gnd vdd vss sg13g2_buf_1
 * Each select reaches the core through an RC of about 1 ns after its buffer, so that the unit currents move
 * only after every reference switch has opened at the end of phi2, at every corner. The kit delay cells did the
 * same with 72 MOS evaluated at every time point of a conversion.
+* buf_1, because each drives only its RC
 Xd_to_a0 to_a0_b to_a0 vdd vss sg13g2_buf_1
 * 77 squares of rppd, 20 kOhm
 XR_to_a0 to_a0_b to_a0_d vss rppd w=0.5u l=38.5u

@@ -36,28 +36,16 @@ def test_other_cells_are_left_out():
     assert "XN a en b" not in stability.open_loop(NETLIST)
 
 
-def test_missing_amplifier_fails():
-    print("checking a netlist without lr_amp")
+@pytest.mark.parametrize("broken, case", [
+    (NETLIST.replace("lr_amp", "lr_other"), "a netlist without lr_amp"),
+    (NETLIST.replace("XMP psource", "XMQ psource"), "an amplifier without its input device"),
+    (NETLIST.replace("XMP psource pgate", "XMP psource ngate"), "an input device whose gate is not pgate"),
+    (NETLIST.replace(".ends lr_amp\n", ""), "an amplifier without .ends"),
+])
+def test_broken_netlist_fails(broken, case):
+    print(f"checking {case}")
     with pytest.raises(ValueError):
-        stability.open_loop(NETLIST.replace("lr_amp", "lr_other"))
-
-
-def test_missing_input_fails():
-    print("checking an amplifier without its input device")
-    with pytest.raises(ValueError):
-        stability.open_loop(NETLIST.replace("XMP psource", "XMQ psource"))
-
-
-def test_input_on_another_gate_fails():
-    print("checking an input device whose gate is not pgate")
-    with pytest.raises(ValueError):
-        stability.open_loop(NETLIST.replace("XMP psource pgate", "XMP psource ngate"))
-
-
-def test_unterminated_amplifier_fails():
-    print("checking an amplifier without .ends")
-    with pytest.raises(ValueError):
-        stability.open_loop(NETLIST.replace(".ends lr_amp\n", ""))
+        stability.open_loop(broken)
 
 
 def test_figures_are_read_in_both_orders():
