@@ -74,15 +74,15 @@ Vlength length 0 0
 Ain [clock reset_n length cmp_i cmp_t] [d_clock d_reset d_length d_cmp_i d_cmp_t] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
 Acontrol [d_clock d_reset d_length d_cmp_i d_cmp_t]
-+ [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
++ [d_phi1 d_phi2 d_az d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
 +  d_t4_a d_t4_b d_t5_a d_t5_b d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8 d_dem_swap
 +  d_bs_i d_bs_t d_chop d_valid] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lr_control.vvp"]
 
 * logic outputs onto the analog core's drivers
-Aout [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
+Aout [d_phi1 d_phi2 d_az d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
 +  d_t4_a d_t4_b d_t5_a d_t5_b d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8]
-+ [phi1 phi2 int_reset sum_reset sum_v2 cmp_clk sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd
++ [phi1 phi2 az int_reset sum_reset sum_v2 cmp_clk sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd
 +  t4_a t4_b t5_a t5_b t5_gnd to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8] to_core
 .model to_core dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
@@ -96,7 +96,7 @@ Aseen [d_phi1 d_bs_i d_bs_t d_chop d_dem_swap] [seen_phi1 seen_bs_i seen_bs_t se
 .include spice/lr_adc_t.spice
 .include spice/lr_drivers.spice
 .include spice/lr_top.spice
-Xtop vdd 0 sense_p sense_n phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
+Xtop vdd 0 sense_p sense_n phi1 phi2 az int_reset sum_reset sum_v2 cmp_clk
 + sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd t4_a t4_b t5_a t5_b t5_gnd
 + to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 cmp_i cmp_t diode_a diode_b vmid int1_i int2_i int1_t int2_t lr_top
 

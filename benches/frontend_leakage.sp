@@ -66,10 +66,10 @@ Rreset reset_src reset_n 50
 Ain [clock reset_n] [d_clock d_reset] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
 Asequence [d_clock d_reset]
-+ [d_phi1 d_phi2 d_int_reset d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_gnd d_decision d_chop] sequence
++ [d_phi1 d_phi2 d_az d_int_reset d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_gnd d_decision d_chop] sequence
 .model sequence d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lr_leakage_sequence.vvp"]
-Aout [d_phi1 d_phi2 d_int_reset d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_gnd]
-+ [phi1 phi2 int_reset sel_p sel_n sel_da sel_db sel_ea sel_gnd] to_drivers
+Aout [d_phi1 d_phi2 d_az d_int_reset d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_gnd]
++ [phi1 phi2 az int_reset sel_p sel_n sel_da sel_db sel_ea sel_gnd] to_drivers
 .model to_drivers dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 Aseen [d_phi1 d_decision d_chop] [seen_phi1 seen_decision seen_chop] to_record
 .model to_record dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
@@ -92,12 +92,13 @@ Xd_sel_ea sel_ea_d sel_eab_d vdd 0 sg13g2_inv_2
 Xd_sel_gnd sel_gnd_d sel_gnd vdd 0 sg13g2_buf_1
 
 * integrator phases, the kit cells of lr_phases
-* They keep the product's edge order: auto-zero opens on phi1's fall, and the output switch closes only
-* after the delayed copy has fallen too.
-Xdelay phi1_late phi1_d vdd 0 sg13g2_dlygate4sd3_1
-Xnand holdb_d phi1_d phi1_late vdd 0 sg13g2_nand2_2
+* They keep the product's edge order: auto-zero spans slots 3 and 0 and opens on az's fall, and the output
+* switch closes only after the delayed copy has fallen too, and opens on az's rise at the end of phi2.
+Xd_az az_d az vdd 0 sg13g2_buf_1
+Xdelay az_late az_d vdd 0 sg13g2_dlygate4sd3_1
+Xnand holdb_d az_d az_late vdd 0 sg13g2_nand2_2
 Xhold hold_d holdb_d vdd 0 sg13g2_inv_4
-Xnor closed_d phi1_d phi1_late vdd 0 sg13g2_nor2_2
+Xnor closed_d az_d az_late vdd 0 sg13g2_nor2_2
 Xopen open_d closed_d vdd 0 sg13g2_inv_4
 
 * front end

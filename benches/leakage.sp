@@ -47,10 +47,10 @@ Rreset reset_src reset_n 50
 Ain [clock reset_n] [d_clock d_reset] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
 Asequence [d_clock d_reset]
-+ [d_phi1 d_phi2 d_int_reset d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_gnd d_decision d_chop] sequence
++ [d_phi1 d_phi2 d_az d_int_reset d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_gnd d_decision d_chop] sequence
 .model sequence d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lr_leakage_sequence.vvp"]
-Aout [d_phi1 d_phi2 d_int_reset d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_gnd]
-+ [phi1 phi2 int_reset sel_p sel_n sel_da sel_db sel_ea sel_gnd] to_drivers
+Aout [d_phi1 d_phi2 d_az d_int_reset d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_gnd]
++ [phi1 phi2 az int_reset sel_p sel_n sel_da sel_db sel_ea sel_gnd] to_drivers
 .model to_drivers dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 Aseen [d_phi1 d_decision d_chop] [seen_phi1 seen_decision seen_chop] to_record
 .model to_record dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
@@ -62,7 +62,8 @@ Xc_phi2 phi2b_d phi2 vdd 0 sg13g2_inv_2
 Xd_phi2 phi2_d phi2b_d vdd 0 sg13g2_inv_4
 Xc_rst rstb_d int_reset vdd 0 sg13g2_inv_2
 Xd_rst rst_d rstb_d vdd 0 sg13g2_inv_4
-Xphases vdd 0 phi1_d hold_d holdb_d closed_d open_d lr_phases
+Xd_az az_d az vdd 0 sg13g2_buf_1
+Xphases vdd 0 az_d hold_d holdb_d closed_d open_d lr_phases
 Xd_sel_p sel_p_d sel_p vdd 0 sg13g2_buf_4
 Xd_sel_n sel_n_d sel_n vdd 0 sg13g2_buf_4
 Xc_sel_da sel_dab_d sel_da vdd 0 sg13g2_inv_1

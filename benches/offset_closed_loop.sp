@@ -38,15 +38,15 @@ Vlength length 0 0
 Ain [clock reset_n length cmp_i] [d_clock d_reset d_length d_cmp_i] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
 Acontrol [d_clock d_reset d_length d_cmp_i d_chop]
-+ [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
++ [d_phi1 d_phi2 d_az d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
 +  d_t4_a d_t4_b d_t5_a d_t5_b d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8 d_dem_swap
 +  d_bs_i d_bs_t d_chop d_valid] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lr_control.vvp"]
 
 * logic outputs onto the drivers
-Aout [d_phi1 d_phi2 d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
+Aout [d_phi1 d_phi2 d_az d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
 +  d_t4_a d_t4_b d_t5_a d_t5_b d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8]
-+ [phi1 phi2 int_reset sum_reset sum_v2 cmp_clk sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd
++ [phi1 phi2 az int_reset sum_reset sum_v2 cmp_clk sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd
 +  t4_a t4_b t5_a t5_b t5_gnd to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8] to_core
 .model to_core dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
@@ -61,7 +61,7 @@ Aseen [d_phi1 d_bs_i d_chop d_dem_swap] [seen_phi1 seen_bs_i seen_chop seen_swap
 XCdecap vdd 0 cap_cmim w=115.5u l=115.5u
 Xbias vdd 0 vbp vbn vsum vmid lr_bias
 Xcore vdd 0 vbp to_a0_d to_a1_d to_a2_d to_a3_d to_a4_d to_a5_d to_a6_d to_a7_d to_a8_d diode_a diode_b lr_core
-Xdrive vdd 0 phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
+Xdrive vdd 0 phi1 phi2 az int_reset sum_reset sum_v2 cmp_clk
 + sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd t4_a t4_b t5_a t5_b t5_gnd
 + to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8
 + phi1_d phi1b_d phi2_d phi2b_d hold_d holdb_d closed_d open_d rst_d rstb_d

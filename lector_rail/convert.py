@@ -128,8 +128,8 @@ def analyse(time, signals, vdd, amps, temp, cycles):
         raise ValueError(f"the record has no sample within {max(gaps) * 1e9:.0f} ns of int1's start in a half")
     start_first, start_second = at("int1_i", first_phi2) - at("vmid", first_phi2)
 
-    # held integrator outputs in slot 3
-    holds = starts + 3.5 * SLOT
+    # integrator outputs late in phi2, before the output switches open and the amplifiers auto-zero
+    holds = starts + 2.9 * SLOT
     middle = at("vmid", holds)
     swings = {name: float(np.max(np.abs(at(name, holds) - middle))) for name in ("int1_i", "int2_i", "int1_t", "int2_t")}
 

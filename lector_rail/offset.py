@@ -16,9 +16,10 @@ LEAD_CYCLES = 4
 COLUMNS = ("phi1", "high", "chop", "int1", "vmid", "sum")
 CLOSED_LOOP_COLUMNS = ("phi1", "bs_i", "chop", "vbe_lo", "vbe_hi", "vmid", "int1_i")
 
-# read points in each cycle: after phi1 with int1 on its output, and held after phi2
+# read points in each cycle: after phi1 with int1 on its output, and late in phi2, before the output switch
+# opens at the end of phi2 and the amplifier auto-zeroes through slot 3
 BEFORE_SLOTS = 1.8
-AFTER_SLOTS = 3.5
+AFTER_SLOTS = 2.9
 
 
 def leak_per_cycle(gain):
@@ -191,7 +192,7 @@ def analyse_closed_loop(time, signals, vdd, cycles, window):
     def at(name, offsets):
         return np.interp(offsets, time, signals[name])
 
-    holds = starts[:2 * cycles] + 3.5 * SLOT
+    holds = starts[:2 * cycles] + AFTER_SLOTS * SLOT
     excursion = np.max(np.abs(at("int1_i", holds) - at("vmid", holds)))
     if excursion > LINEAR_V:
         raise ValueError(f"int1 left its linear range: {excursion:.3f} V from vmid")
@@ -208,7 +209,7 @@ def analyse_closed_loop(time, signals, vdd, cycles, window):
         low, high = at("vbe_lo", quiet), at("vbe_hi", quiet)
         references = UNIT_F * (CS2_UNITS * (high - low) + CS3_UNITS * low)
         before = at("int1_i", starts[first] + 1.8 * SLOT)
-        after = at("int1_i", starts[cycle_range[-1]] + 3.5 * SLOT)
+        after = at("int1_i", starts[cycle_range[-1]] + AFTER_SLOTS * SLOT)
         charges.append(state_charge(after - before, decisions, references, sign))
 
     (state1, state2), left = residual(charges)

@@ -10,6 +10,7 @@ module lr_control (
     input  logic        cmp_t,
     output logic        phi1,
     output logic        phi2,
+    output logic        az,
     output logic        int_reset,
     output logic        sum_reset,
     output logic        sum_v2,
@@ -153,6 +154,10 @@ module lr_control (
     // slot 0, because a phi2 in a partial first cycle would integrate onto the unreset int1.
     assign phi1      = slot0 | ~run;
     assign phi2      = slot2 & begun;
+    // Each amplifier auto-zeroes in slots 3 and 0, so int1's output switch is open from the end of phi2 to
+    // the end of phi1, while the next cycle's plates move and the floating bottom plates drift
+    // (design review R37). Slots 3 and 0 are those with fall_bit clear, so az is one flop and cannot glitch.
+    assign az        = ~fall_bit | ~run;
     assign int_reset = (slot0 & (cycle == 10'd0)) | ~run;
     assign sum_reset = slot0 | slot1;
     assign sum_v2    = slot1;

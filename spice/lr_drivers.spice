@@ -1,5 +1,5 @@
 * lr_drivers switch-gate drivers from the control logic
-.subckt lr_drivers vdd vss phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
+.subckt lr_drivers vdd vss phi1 phi2 az int_reset sum_reset sum_v2 cmp_clk
 + sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd t4_a t4_b t5_a t5_b t5_gnd
 + to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8
 + phi1_d phi1b_d phi2_d phi2b_d hold_d holdb_d closed_d open_d rst_d rstb_d
@@ -24,7 +24,10 @@ Xd_sumv2 sum_v2_d sum_v2b_d vdd vss sg13g2_inv_4
 Xd_cmp cmp_clk_d cmp_clk vdd vss sg13g2_buf_4
 
 * integrator phases, shared by all four integrators
-Xphases vdd vss phi1_d hold_d holdb_d closed_d open_d lr_phases
+* az spans slots 3 and 0, so the output switches open at the end of phi2, before the next cycle's plates move
+* (design review R37); buf_1, because it drives only the three gate inputs of lr_phases
+Xd_az az_d az vdd vss sg13g2_buf_1
+Xphases vdd vss az_d hold_d holdb_d closed_d open_d lr_phases
 
 * current modulator packets
 * sel_p and sel_n drive the hv input switch gates, hence buf_4; each reference select drives one gate pair of

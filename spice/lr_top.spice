@@ -1,5 +1,5 @@
 * lr_top analog core of lector-rail
-.subckt lr_top vdd vss sense_p sense_n phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
+.subckt lr_top vdd vss sense_p sense_n phi1 phi2 az int_reset sum_reset sum_v2 cmp_clk
 + sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd t4_a t4_b t5_a t5_b t5_gnd
 + to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8 cmp_i cmp_t diode_a diode_b vmid int1_i int2_i int1_t int2_t
 
@@ -13,7 +13,7 @@ Xbias vdd vss vbp vbn vsum vmid lr_bias
 Xcore vdd vss vbp to_a0_d to_a1_d to_a2_d to_a3_d to_a4_d to_a5_d to_a6_d to_a7_d to_a8_d diode_a diode_b lr_core
 
 * drivers
-Xdrive vdd vss phi1 phi2 int_reset sum_reset sum_v2 cmp_clk
+Xdrive vdd vss phi1 phi2 az int_reset sum_reset sum_v2 cmp_clk
 + sel_p sel_n sel_da sel_db sel_ea sel_eb sel_gnd t4_a t4_b t5_a t5_b t5_gnd
 + to_a0 to_a1 to_a2 to_a3 to_a4 to_a5 to_a6 to_a7 to_a8
 + phi1_d phi1b_d phi2_d phi2b_d hold_d holdb_d closed_d open_d rst_d rstb_d

@@ -174,11 +174,11 @@ def test_negative_current_error_keeps_sign(tmp_path):
 
 
 def test_swing_is_the_larger_side(tmp_path):
-    # int1 peaks at +0.12 V once and -0.08 V once, checked in both orders
+    # int1 peaks late in phi2 at +0.12 V once and -0.08 V once, checked in both orders
     for first, second in ((0.12, -0.08), (-0.08, 0.12)):
         def int1(time):
-            return np.where((time > 10e-6 + 3e-6) & (time < 10e-6 + 4e-6), first,
-                            np.where((time > 10e-6 + 31e-6) & (time < 10e-6 + 32e-6), second, 0.0))
+            return np.where((time > 10e-6 + 2.5e-6) & (time < 10e-6 + 3e-6), first,
+                            np.where((time > 10e-6 + 30.5e-6) & (time < 10e-6 + 31e-6), second, 0.0))
         table = record([1, 0] * 8, [0, 1] * 8, int1=int1)
         figures = convert.analyse(*convert.read_samples(write(tmp_path, table)), VDD, 36, 27, CYCLES)
         assert figures["int1_swing_v"] == pytest.approx(0.12)

@@ -4,10 +4,10 @@
 
 module lr_control_cosim (
     input  wire [4:0]  in_bits,
-    output wire [31:0] out_bits
+    output wire [32:0] out_bits
 );
 
-    wire        phi1, phi2, int_reset, sum_reset, sum_v2, cmp_clk;
+    wire        phi1, phi2, az, int_reset, sum_reset, sum_v2, cmp_clk;
     wire        sel_p, sel_n, sel_da, sel_db, sel_ea, sel_eb, sel_gnd;
     wire        t4_a, t4_b, t5_a, t5_b, t5_gnd, dem_swap, bs_i, bs_t, chop, valid;
     wire [8:0]  dem_to_a;
@@ -16,7 +16,7 @@ module lr_control_cosim (
 
     lr_control control (
         .clk(in_bits[4]), .rst_n(in_bits[3]), .length(in_bits[2]), .cmp_i(in_bits[1]), .cmp_t(in_bits[0]),
-        .phi1(phi1), .phi2(phi2), .int_reset(int_reset), .sum_reset(sum_reset), .sum_v2(sum_v2),
+        .phi1(phi1), .phi2(phi2), .az(az), .int_reset(int_reset), .sum_reset(sum_reset), .sum_v2(sum_v2),
         .cmp_clk(cmp_clk), .sel_p(sel_p), .sel_n(sel_n), .sel_da(sel_da), .sel_db(sel_db),
         .sel_ea(sel_ea), .sel_eb(sel_eb), .sel_gnd(sel_gnd), .t4_a(t4_a), .t4_b(t4_b), .t5_a(t5_a), .t5_b(t5_b),
         .t5_gnd(t5_gnd),
@@ -31,8 +31,8 @@ module lr_control_cosim (
         $display("conversion at %0t ns: mu_i = %0d mu_t = %0d", $time, mu_i, mu_t);
 
     // d_cosim lists vector bits from the most significant down, so the first net of the
-    // bench's lists is bit 4 of in_bits and bit 31 of out_bits
-    assign out_bits = {phi1, phi2, int_reset, sum_reset, sum_v2, cmp_clk,
+    // bench's lists is bit 4 of in_bits and bit 32 of out_bits
+    assign out_bits = {phi1, phi2, az, int_reset, sum_reset, sum_v2, cmp_clk,
                        sel_p, sel_n, sel_da, sel_db, sel_ea, sel_eb, sel_gnd,
                        t4_a, t4_b, t5_a, t5_b, t5_gnd,
                        dem_to_a[0], dem_to_a[1], dem_to_a[2], dem_to_a[3], dem_to_a[4],

@@ -10,7 +10,7 @@ module lr_offset_sequence #(
     parameter real RATIO = 0.0
 ) (
     input  wire [1:0]  in_bits,
-    output wire [10:0] out_bits
+    output wire [11:0] out_bits
 );
 
     wire clk   = in_bits[1];
@@ -103,6 +103,8 @@ module lr_offset_sequence #(
     // The integrators stay in auto-zero and reset while the sequence is held, as in lr_control.
     wire phi1      = (slot0 & started & ~done) | ~run;
     wire phi2      = slot2 & started & ~done;
+    // the amplifier's auto-zero window of lr_control: slots 3 and 0
+    wire az        = ((slot3 | slot0) & started & ~done) | ~run;
     wire int_reset = (phi1 & (cycle == '0)) | ~run;
 
     // current modulator packets, one DEM state with diode A low, decoded as in lr_control
@@ -118,6 +120,6 @@ module lr_offset_sequence #(
         if (run) $display("stage %0d (chop %0d) starts at %0d ns", stage, half, $time);
 
     // d_cosim lists vector bits from the most significant down
-    assign out_bits = {phi1, phi2, int_reset, sel_p, sel_n, c2_low, c2_high, c2_high, c2_low, decision, half};
+    assign out_bits = {phi1, phi2, az, int_reset, sel_p, sel_n, c2_low, c2_high, c2_high, c2_low, decision, half};
 
 endmodule

@@ -12,7 +12,7 @@ module control_tb;
     logic rst_n = 1'b0;
     logic length = 1'b0;
 
-    wire phi1, phi2, int_reset, sum_reset, sum_v2, cmp_clk;
+    wire phi1, phi2, az, int_reset, sum_reset, sum_v2, cmp_clk;
     wire sel_p, sel_n, sel_da, sel_db, sel_ea, sel_eb, sel_gnd;
     wire t4_a, t4_b, t5_a, t5_b, t5_gnd, dem_swap, bs_i, bs_t, chop, valid;
     wire [8:0] dem_to_a;
@@ -136,11 +136,27 @@ module control_tb;
         last_phase = "strobe";
     end
 
+    // auto-zero window (design review R37)
+    // Each amplifier auto-zeroes through phi1 and the slot before it, and never while phi2 integrates, so
+    // int1's output switch is open from the end of phi2 until phi1 has ended.
+    integer az_phi1 = 0, az_strobe = 0;
+    always @(posedge phi2) if (az !== 1'b0) fail($sformatf("auto-zero while phi2 starts at %0t", $time));
+    always @(negedge phi2) #1 if (az !== 1'b1) fail($sformatf("no auto-zero after phi2 at %0t", $time));
+    always @(posedge phi1) #1 if (rst_n) begin
+        if (az !== 1'b1) fail($sformatf("phi1 without auto-zero at %0t", $time));
+        az_phi1++;
+    end
+    always @(posedge cmp_clk) #1 if (rst_n) begin
+        if (az !== 1'b1) fail($sformatf("strobe slot without auto-zero at %0t", $time));
+        az_strobe++;
+    end
+    always @(negedge phi1) #1 if (rst_n && az !== 1'b0) fail($sformatf("auto-zero past phi1 at %0t", $time));
+
     // reset, then release at release_ns after a rising clock edge and run ten cycles
     task automatic restart(input integer release_ns);
         @(posedge clk) #100 rst_n = 1'b0;
         #1000;
-        if (phi1 !== 1'b1 || int_reset !== 1'b1)
+        if (phi1 !== 1'b1 || int_reset !== 1'b1 || az !== 1'b1)
             fail("the integrators are not held in auto-zero and reset while the logic is held");
         @(posedge clk) #(release_ns) rst_n = 1'b1;
         #40000;
@@ -197,6 +213,7 @@ module control_tb;
         $display("DEM stepped %0d times and visited %0d states", dem_steps, $countones(visited));
         if ($countones(visited) != 18) fail("DEM did not visit all 18 states");
         if (reset_cycles < 2) fail("integrators were not reset at the halves");
+        if (az_phi1 == 0 || az_strobe == 0) fail("the auto-zero window was never checked");
 
         $display("failures = %0d", failures);
         $finish;

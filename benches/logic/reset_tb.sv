@@ -10,7 +10,7 @@ module reset_tb;
     logic cmp_i = 1'b0;
     logic cmp_t = 1'b0;
 
-    wire phi1, phi2, int_reset, sum_reset, sum_v2, cmp_clk;
+    wire phi1, phi2, az, int_reset, sum_reset, sum_v2, cmp_clk;
     wire sel_p, sel_n, sel_da, sel_db, sel_ea, sel_eb, sel_gnd;
     wire t4_a, t4_b, t5_a, t5_b, t5_gnd, dem_swap, bs_i, bs_t, chop, valid;
     wire [8:0] dem_to_a;
@@ -22,7 +22,8 @@ module reset_tb;
     // 500 kHz clock
     always #1000 clk = ~clk;
 
-    wire [77:0] outputs = {phi1, phi2, int_reset, sum_reset, sum_v2, cmp_clk, sel_p, sel_n, sel_da,
+    // every output bit, 81 in all; the vector's width and the loop below follow the concatenation
+    wire [80:0] outputs = {phi1, phi2, az, int_reset, sum_reset, sum_v2, cmp_clk, sel_p, sel_n, sel_da,
                            sel_db, sel_ea, sel_eb, sel_gnd, t4_a, t4_b, t5_a, t5_b, t5_gnd, dem_to_a, dem_swap,
                            bs_i, bs_t, chop, valid, mu_i, mu_t};
 
@@ -32,7 +33,7 @@ module reset_tb;
     // count unknown output bits at both edges
     task automatic check(input string when);
         integer bit_index;
-        for (bit_index = 0; bit_index < 76; bit_index++)
+        for (bit_index = 0; bit_index < $bits(outputs); bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
                 unknown_bits++;
                 if (unknown_bits <= 10)
