@@ -76,7 +76,7 @@ Ain [clock reset_n length cmp_i cmp_t] [d_clock d_reset d_length d_cmp_i d_cmp_t
 Acontrol [d_clock d_reset d_length d_cmp_i d_cmp_t]
 + [d_phi1 d_phi2 d_az d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
 +  d_t4_a d_t4_b d_t5_a d_t5_b d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8 d_dem_swap
-+  d_bs_i d_bs_t d_chop d_valid] control
++  d_bs_i d_bs_t d_chop] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lr_control.vvp"]
 
 * logic outputs onto the analog core's drivers

@@ -7,16 +7,44 @@ lector-rail edge ordering of the switch drivers
 .param t_stop=40u
 
 * supply through its package resistance
-* The ramp is given in 50 steps, so that the time step stays small while the circuit powers up: with one
-* straight ramp, steps of 0.4 us were taken there, and the step after them failed at slow_cold.
+* The ramp is given in 200 steps, as in the convert bench, so that the time step stays under 25 ns while the
+* circuit powers up: there, with steps of 100 ns and then 50 ns, slow_cold runs stopped with a timestep too
+* small at 1.8 to 2.0 us.
 Vsupply supply 0 pwl(
-+ 0.0u {vdd*0.00} 0.1u {vdd*0.02} 0.2u {vdd*0.04} 0.3u {vdd*0.06} 0.4u {vdd*0.08} 0.5u {vdd*0.10} 0.6u {vdd*0.12} 0.7u {vdd*0.14}
-+ 0.8u {vdd*0.16} 0.9u {vdd*0.18} 1.0u {vdd*0.20} 1.1u {vdd*0.22} 1.2u {vdd*0.24} 1.3u {vdd*0.26} 1.4u {vdd*0.28} 1.5u {vdd*0.30}
-+ 1.6u {vdd*0.32} 1.7u {vdd*0.34} 1.8u {vdd*0.36} 1.9u {vdd*0.38} 2.0u {vdd*0.40} 2.1u {vdd*0.42} 2.2u {vdd*0.44} 2.3u {vdd*0.46}
-+ 2.4u {vdd*0.48} 2.5u {vdd*0.50} 2.6u {vdd*0.52} 2.7u {vdd*0.54} 2.8u {vdd*0.56} 2.9u {vdd*0.58} 3.0u {vdd*0.60} 3.1u {vdd*0.62}
-+ 3.2u {vdd*0.64} 3.3u {vdd*0.66} 3.4u {vdd*0.68} 3.5u {vdd*0.70} 3.6u {vdd*0.72} 3.7u {vdd*0.74} 3.8u {vdd*0.76} 3.9u {vdd*0.78}
-+ 4.0u {vdd*0.80} 4.1u {vdd*0.82} 4.2u {vdd*0.84} 4.3u {vdd*0.86} 4.4u {vdd*0.88} 4.5u {vdd*0.90} 4.6u {vdd*0.92} 4.7u {vdd*0.94}
-+ 4.8u {vdd*0.96} 4.9u {vdd*0.98} 5.0u {vdd*1.00})
++ 0.000u {vdd*0.000} 0.025u {vdd*0.005} 0.050u {vdd*0.010} 0.075u {vdd*0.015} 0.100u {vdd*0.020} 0.125u {vdd*0.025}
++ 0.150u {vdd*0.030} 0.175u {vdd*0.035} 0.200u {vdd*0.040} 0.225u {vdd*0.045} 0.250u {vdd*0.050} 0.275u {vdd*0.055}
++ 0.300u {vdd*0.060} 0.325u {vdd*0.065} 0.350u {vdd*0.070} 0.375u {vdd*0.075} 0.400u {vdd*0.080} 0.425u {vdd*0.085}
++ 0.450u {vdd*0.090} 0.475u {vdd*0.095} 0.500u {vdd*0.100} 0.525u {vdd*0.105} 0.550u {vdd*0.110} 0.575u {vdd*0.115}
++ 0.600u {vdd*0.120} 0.625u {vdd*0.125} 0.650u {vdd*0.130} 0.675u {vdd*0.135} 0.700u {vdd*0.140} 0.725u {vdd*0.145}
++ 0.750u {vdd*0.150} 0.775u {vdd*0.155} 0.800u {vdd*0.160} 0.825u {vdd*0.165} 0.850u {vdd*0.170} 0.875u {vdd*0.175}
++ 0.900u {vdd*0.180} 0.925u {vdd*0.185} 0.950u {vdd*0.190} 0.975u {vdd*0.195} 1.000u {vdd*0.200} 1.025u {vdd*0.205}
++ 1.050u {vdd*0.210} 1.075u {vdd*0.215} 1.100u {vdd*0.220} 1.125u {vdd*0.225} 1.150u {vdd*0.230} 1.175u {vdd*0.235}
++ 1.200u {vdd*0.240} 1.225u {vdd*0.245} 1.250u {vdd*0.250} 1.275u {vdd*0.255} 1.300u {vdd*0.260} 1.325u {vdd*0.265}
++ 1.350u {vdd*0.270} 1.375u {vdd*0.275} 1.400u {vdd*0.280} 1.425u {vdd*0.285} 1.450u {vdd*0.290} 1.475u {vdd*0.295}
++ 1.500u {vdd*0.300} 1.525u {vdd*0.305} 1.550u {vdd*0.310} 1.575u {vdd*0.315} 1.600u {vdd*0.320} 1.625u {vdd*0.325}
++ 1.650u {vdd*0.330} 1.675u {vdd*0.335} 1.700u {vdd*0.340} 1.725u {vdd*0.345} 1.750u {vdd*0.350} 1.775u {vdd*0.355}
++ 1.800u {vdd*0.360} 1.825u {vdd*0.365} 1.850u {vdd*0.370} 1.875u {vdd*0.375} 1.900u {vdd*0.380} 1.925u {vdd*0.385}
++ 1.950u {vdd*0.390} 1.975u {vdd*0.395} 2.000u {vdd*0.400} 2.025u {vdd*0.405} 2.050u {vdd*0.410} 2.075u {vdd*0.415}
++ 2.100u {vdd*0.420} 2.125u {vdd*0.425} 2.150u {vdd*0.430} 2.175u {vdd*0.435} 2.200u {vdd*0.440} 2.225u {vdd*0.445}
++ 2.250u {vdd*0.450} 2.275u {vdd*0.455} 2.300u {vdd*0.460} 2.325u {vdd*0.465} 2.350u {vdd*0.470} 2.375u {vdd*0.475}
++ 2.400u {vdd*0.480} 2.425u {vdd*0.485} 2.450u {vdd*0.490} 2.475u {vdd*0.495} 2.500u {vdd*0.500} 2.525u {vdd*0.505}
++ 2.550u {vdd*0.510} 2.575u {vdd*0.515} 2.600u {vdd*0.520} 2.625u {vdd*0.525} 2.650u {vdd*0.530} 2.675u {vdd*0.535}
++ 2.700u {vdd*0.540} 2.725u {vdd*0.545} 2.750u {vdd*0.550} 2.775u {vdd*0.555} 2.800u {vdd*0.560} 2.825u {vdd*0.565}
++ 2.850u {vdd*0.570} 2.875u {vdd*0.575} 2.900u {vdd*0.580} 2.925u {vdd*0.585} 2.950u {vdd*0.590} 2.975u {vdd*0.595}
++ 3.000u {vdd*0.600} 3.025u {vdd*0.605} 3.050u {vdd*0.610} 3.075u {vdd*0.615} 3.100u {vdd*0.620} 3.125u {vdd*0.625}
++ 3.150u {vdd*0.630} 3.175u {vdd*0.635} 3.200u {vdd*0.640} 3.225u {vdd*0.645} 3.250u {vdd*0.650} 3.275u {vdd*0.655}
++ 3.300u {vdd*0.660} 3.325u {vdd*0.665} 3.350u {vdd*0.670} 3.375u {vdd*0.675} 3.400u {vdd*0.680} 3.425u {vdd*0.685}
++ 3.450u {vdd*0.690} 3.475u {vdd*0.695} 3.500u {vdd*0.700} 3.525u {vdd*0.705} 3.550u {vdd*0.710} 3.575u {vdd*0.715}
++ 3.600u {vdd*0.720} 3.625u {vdd*0.725} 3.650u {vdd*0.730} 3.675u {vdd*0.735} 3.700u {vdd*0.740} 3.725u {vdd*0.745}
++ 3.750u {vdd*0.750} 3.775u {vdd*0.755} 3.800u {vdd*0.760} 3.825u {vdd*0.765} 3.850u {vdd*0.770} 3.875u {vdd*0.775}
++ 3.900u {vdd*0.780} 3.925u {vdd*0.785} 3.950u {vdd*0.790} 3.975u {vdd*0.795} 4.000u {vdd*0.800} 4.025u {vdd*0.805}
++ 4.050u {vdd*0.810} 4.075u {vdd*0.815} 4.100u {vdd*0.820} 4.125u {vdd*0.825} 4.150u {vdd*0.830} 4.175u {vdd*0.835}
++ 4.200u {vdd*0.840} 4.225u {vdd*0.845} 4.250u {vdd*0.850} 4.275u {vdd*0.855} 4.300u {vdd*0.860} 4.325u {vdd*0.865}
++ 4.350u {vdd*0.870} 4.375u {vdd*0.875} 4.400u {vdd*0.880} 4.425u {vdd*0.885} 4.450u {vdd*0.890} 4.475u {vdd*0.895}
++ 4.500u {vdd*0.900} 4.525u {vdd*0.905} 4.550u {vdd*0.910} 4.575u {vdd*0.915} 4.600u {vdd*0.920} 4.625u {vdd*0.925}
++ 4.650u {vdd*0.930} 4.675u {vdd*0.935} 4.700u {vdd*0.940} 4.725u {vdd*0.945} 4.750u {vdd*0.950} 4.775u {vdd*0.955}
++ 4.800u {vdd*0.960} 4.825u {vdd*0.965} 4.850u {vdd*0.970} 4.875u {vdd*0.975} 4.900u {vdd*0.980} 4.925u {vdd*0.985}
++ 4.950u {vdd*0.990} 4.975u {vdd*0.995} 5.000u {vdd*1.000})
 Rsupply supply vdd 0.5
 
 * shunt in the ground return with its Kelvin taps
@@ -49,7 +77,7 @@ Ain [clock reset_n length cmp_i cmp_t] [d_clock d_reset d_length d_cmp_i d_cmp_t
 Acontrol [d_clock d_reset d_length d_cmp_i d_cmp_t]
 + [d_phi1 d_phi2 d_az d_int_reset d_sum_reset d_sum_v2 d_cmp_clk d_sel_p d_sel_n d_sel_da d_sel_db d_sel_ea d_sel_eb d_sel_gnd
 +  d_t4_a d_t4_b d_t5_a d_t5_b d_t5_gnd d_to_a0 d_to_a1 d_to_a2 d_to_a3 d_to_a4 d_to_a5 d_to_a6 d_to_a7 d_to_a8 d_dem_swap
-+  d_bs_i d_bs_t d_chop d_valid] control
++  d_bs_i d_bs_t d_chop] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lr_control.vvp"]
 
 * logic outputs onto the analog core's drivers

@@ -4,7 +4,7 @@
 
 module lr_control_cosim (
     input  wire [4:0]  in_bits,
-    output wire [32:0] out_bits
+    output wire [31:0] out_bits
 );
 
     wire        phi1, phi2, az, int_reset, sum_reset, sum_v2, cmp_clk;
@@ -31,12 +31,14 @@ module lr_control_cosim (
         $display("conversion at %0t ns: mu_i = %0d mu_t = %0d", $time, mu_i, mu_t);
 
     // d_cosim lists vector bits from the most significant down, so the first net of the
-    // bench's lists is bit 4 of in_bits and bit 32 of out_bits
+    // bench's lists is bit 4 of in_bits and bit 31 of out_bits
+    // Keep to 32 outputs: with 33, ngspice took minutes for the first microsecond, so valid is left out.
+    // The conversion's own report above still follows it.
     assign out_bits = {phi1, phi2, az, int_reset, sum_reset, sum_v2, cmp_clk,
                        sel_p, sel_n, sel_da, sel_db, sel_ea, sel_eb, sel_gnd,
                        t4_a, t4_b, t5_a, t5_b, t5_gnd,
                        dem_to_a[0], dem_to_a[1], dem_to_a[2], dem_to_a[3], dem_to_a[4],
                        dem_to_a[5], dem_to_a[6], dem_to_a[7], dem_to_a[8], dem_swap,
-                       bs_i, bs_t, chop, valid};
+                       bs_i, bs_t, chop};
 
 endmodule
