@@ -15,7 +15,7 @@ lector-rail switch leakage of the drawn front end alone at -36 A
 .param vsg_bp=0.49333
 .param v_bn=0.31591
 .param v_sum=0.25022
-.param v_mid=0.55581
+.param v_mid=0.73404
 .param v_diode_a=0.30737
 .param r_diode_a=28.94k
 .param v_diode_b=0.38159
@@ -119,9 +119,9 @@ XPin2v1 bottom2 phi2b_d int1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 * settings of the offset bench
 .options method=gear xtrtol=7 chgtol=1e-13
 .control
-save v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n)
-tran 50n 564.5u 0 1u uic
-linearize v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n)
-wrdata leakage.txt v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n)
+save v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n) v(xfe.cs2_bot) v(xfe.cs3_bot) v(xfe.xint.reset)
+tran 50n 565.5u 0 1u uic
+linearize v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n) v(xfe.cs2_bot) v(xfe.cs3_bot) v(xfe.xint.reset)
+wrdata leakage.txt v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n) v(xfe.cs2_bot) v(xfe.cs3_bot) v(xfe.xint.reset)
 .endc
 .end

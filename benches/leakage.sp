@@ -95,9 +95,9 @@ Xin2v1 bottom2 int1 phi2_d phi2b_d vdd 0 lr_tgate
 * settings of the offset bench
 .options method=gear xtrtol=7 chgtol=1e-13
 .control
-save v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n)
-tran 50n 564.5u 0 1u uic
-linearize v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n)
-wrdata leakage.txt v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n)
+save v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n) v(xfe.cs2_bot) v(xfe.cs3_bot) v(xfe.xint.reset)
+tran 50n 565.5u 0 1u uic
+linearize v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n) v(xfe.cs2_bot) v(xfe.cs3_bot) v(xfe.xint.reset)
+wrdata leakage.txt v(seen_phi1) v(seen_chop) v(int1) v(vmid) v(xfe.sum) v(xfe.xint.plate) v(xfe.cs1_bot) v(sense_p) v(sense_n) v(xfe.cs2_bot) v(xfe.cs3_bot) v(xfe.xint.reset)
 .endc
 .end
