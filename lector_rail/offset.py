@@ -25,10 +25,11 @@ AFTER_SLOTS = 2.9
 def leak_per_cycle(gain):
     """int1's leak per cycle, C_sum / (C_int1 A).
 
-    The summing node returns to its auto-zero level in every phi1 with C_int1's plate floating, so int1 keeps 1 + 1/A of
-    its state through phi1 and 1 - (1 + C_sum / C_int1) / A through phi2, which leaves C_sum / (C_int1 A) a
-    cycle. (1 + C_sum / C_int1) / A is the gain error of each packet. A 50 uV source at 45.6 dB of gain read
-    57.3 uV with the larger leak and 50.2 uV with this one.
+    The summing node sits at its auto-zero level in slots 3 and 0 while C_int1's plate floats, and the C_S
+    sample against that level in phi1. With the output switch closed the node stands (V_az - v1) / A from it, so
+    at the end of phi2 the C_S hold C_sum (V_az - v1) / A more, taken from C_int1, and int1 loses
+    C_sum / (C_int1 A) of its state in every cycle. (1 + C_sum / C_int1) / A is the gain error of each packet.
+    A 50 uV source at 45.6 dB of gain read 57.3 uV with the larger leak and 50.2 uV with this one.
     """
     if not np.isfinite(gain) or gain <= 1:
         raise ValueError(f"an amplifier gain of {gain!r} gives no usable leak")

@@ -21,9 +21,9 @@ def bench_record(input_v=0.0, int1_offset_v=0.0, gain=1200.0, level=VMID + 1e-3,
     A lead-in of `lead` cycles in the second chop state takes reference packets in lead_pattern (none if it is
     empty). Then each chop state runs CYCLES cycles from reset, with packets only if state_packets is set: one
     in the second chop state ahead (unless ahead is cleared), then the first and the second. input_v is a
-    source in the sense line, int1_offset_v an offset of int1 referred to C_S1, level the output that the leak
-    pulls int1 towards, and gate_drift the summing node's drift in each cycle. A level away from int1's start
-    adds the same leak to both states in int1's sense. kick adds that share of int1's excursion at the end of a
+    source in the sense line, int1_offset_v an offset of int1 referred to C_S1, level the auto-zero level, towards
+    which the leak pulls int1, and gate_drift the summing node's drift in each cycle. A level away from int1's
+    start adds the same leak to both states in int1's sense. kick adds that share of int1's excursion at the end of a
     state to the next, spread over its first cycles as the shared levels recover from the reset's kick.
     held_until adds the phi1 that the sequence holds from the start of the run while it is in reset.
     """
@@ -59,13 +59,15 @@ def bench_record(input_v=0.0, int1_offset_v=0.0, gain=1200.0, level=VMID + 1e-3,
         v1 = level + (1 - leak) * (v1 - level) + packet / offset.CINT1_F + recovery
         after[index] = v1
 
-    # slots 0 and 1 hold the value before phi2, slots 2 and 3 the value after
-    int1 = np.full_like(time, VMID)
-    late = inside & (slot % 4 >= 2)
-    early = inside & (slot % 4 < 2)
+    # slot 1 holds the value before phi2 and slot 2 the value after, while in slots 3 and 0 the amplifier
+    # auto-zeroes and its output and summing node sit at the auto-zero level
+    int1 = np.full_like(time, level)
+    late = inside & (slot % 4 == 2)
+    early = inside & (slot % 4 == 1)
     int1[late] = after[cycle[late]]
     int1[early] = before[cycle[early]]
-    summing = 0.3 + (level - int1) / gain + np.where(late, gate_drift, 0.0)
+    closed = late | early
+    summing = level + np.where(closed, (level - int1) / gain, 0.0) + np.where(late, gate_drift, 0.0)
 
     # C_S2 reaches the high diode in one phase of each cycle with a packet
     phi1 = np.where(inside & (slot % 4 == 0), VDD, 0.0)
