@@ -21,7 +21,8 @@ CLOSED_WINDOWS = ((1.5, 1.9), (2.5, 2.9))
 FLOATING_WINDOWS = ((3.2, 3.9), (0.2, 0.9))
 JOIN_READS = (2.9, 3.1)
 
-# int1's output switch is closed in slots 1 and 2, and C_int1's plate floats in slots 3 and 0
+# slots over which each rate counts: the output switch is closed in slots 1 and 2, and the plate floats in
+# slots 3 and 0
 CLOSED_SLOTS = 2
 FLOATING_SLOTS = 2
 
