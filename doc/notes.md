@@ -1012,6 +1012,52 @@ is the largest term found by estimate. Two more scratch copies of the schematic,
 and one with 0.4 fF from shift to pgate, read −24 and +18 µV and −8 and +2 µV, so neither coupling is the cause
 either. The cause was not found.
 
+**Leakage bench with the auto-zero in slots 3 and 0 (design review R37).** int1's output switch is now closed
+only in slots 1 and 2, and C_int1's plate floats in slots 3 and 0 while the amplifier auto-zeroes.
+`lector_rail/leakage.py` reads each term as a rate in quiet windows, 100 ns or more from every edge, and counts it
+over the slots in which it reaches C_int1:
+
+| Term | Read in (slots) | Counted over |
+|---|---|---|
+| input path | C_S1's bottom plate against its tap at 0.9 and 2.9 | each sample |
+| summing node | C_int1's charge (plate less summing node) in 1.5 to 1.9 and 2.5 to 2.9, with each C_S's share of its bottom plate's move added back, fitted against the summing node's move | slots 1 and 2 |
+| floating plate | plate less summing node in 3.2 to 3.9 and 0.2 to 0.9, fitted against the summing node's move | slots 3 and 0 |
+| reset node | its rise in the windows of the summing node, fitted against the plate's move, times the share of its distance that the plate takes when the two join after phi2 | slots 1 and 2 |
+
+The bottom plates float in slot 1, and at fast_hot their drift moved int1 by −330 µV a slot in the first chop
+state and −770 µV in the second. That charge is no error, because phi2 drives each plate to its own value, but
+read as int1's drift it would have dominated the row. In the whole input path the summing node still moves by up
+to 5 mV in slot 1 while C_int1's charge holds, so its move is fitted (3.54 times C_int1, against 3.35 for the C_S
+alone) rather than scaled by a fixed capacitance. The reset node between XSHOLD and XSRESET floats while the
+output switch is closed, rises about 8 mV a slot at fast_hot, and rejoins the plate at the end of phi2, where the
+plate takes 0.64 to 0.68 % of its distance. Neither analysis before counted it. Across the phi2 edge the same
+node moves by −10 mV in one chop state and +20 mV in the other, which is coupling at the edge rather than
+leakage, so it is read in the quiet windows only. The decks now record C_S2's and C_S3's bottom plates and the
+reset node, and run 1 µs longer so that the last cycle has its slot 3.
+
+The deck of the drawn block alone held vmid at 0.556 V, the level before the replica of design review R26, while
+its amplifier auto-zeroes near 0.734 V, so int1 read 0.250 V from vmid while it stayed within 0.092 V of its own
+level. Its vmid is now 0.73404 V, the value that `signoff sim signoff/lector_rail.toml bias --corner fast_hot`
+prints on these circuits (schematic).
+
+| Run at fast_hot, commit 025ff9f | Error (limit 0.05 %) | Input path | Summing node | Floating plate | Reset node | int1 from vmid |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/lector_rail.toml leakage --corner fast_hot` (front end extracted, other blocks schematic) | 0.0415 % (−3.88 µV) | +0.45 µV | +0.35 µV | −3.56 µV | −1.13 µV | 0.114 V |
+| `signoff sim signoff/lr_frontend.toml leakage --corner fast_hot` (extracted block alone) | 0.0350 % (−3.28 µV) | +1.06 µV | +0.26 µV | −3.43 µV | −1.16 µV | 0.092 V |
+
+Both rows are met, with little margin. Each term is large and nearly the same in both chop states (the summing
+node −204 µV a slot on int1, the floating plate +211 and +221 µV, the reset node 7.9 and 8.3 mV), so chopping
+removes most of it and the row rests on the difference. How the plate is read moves the first run's figure: from
+phi1 alone it gives 0.0499 %, and from slot 3 alone with phi1's pull 0.033 %. Before this change the same bench
+read 2.54 %, almost all of it int1's drift in slot 3, while the output switch was still closed and the bottom
+plates floated (inferred from the slot-1 drift above, not run apart).
+
+The offset bench on the same circuits (`signoff sim signoff/lector_rail.toml offset --corner typical --samples
+0`, commit 933abd3, front end extracted, no mismatch) read a residual of 1.8 µV, with −215.5 and +219.1 µV in the
+two chop states, 66.7 dB of gain and int1 within 0.058 V of vmid. On commit 555e276 the same run read −422 and
++432 µV and 4.9 µV. With `--samples 2 -j 1` (seeds 1 and 2) it read residuals of 3.1 and 4.1 µV, −237 to
+−230 µV and +229 to +236 µV in the states, 65.5 to 69.1 dB and int1 within 0.061 V.
+
 ## Whole circuit on the extracted front end
 
 Two candidates were converted with `signoff sim signoff/lector_rail.toml convert --corner
@@ -1160,8 +1206,8 @@ mended:
 
 - The offset and leakage benches and `benches/frontend_leakage.sp` still model int2's input capacitor with its
   far plate on vsum. With each amplifier holding its own summing node, int2's summing node no longer sits there.
-- `benches/frontend_leakage.sp` still sets vmid and vsum from sources at the old levels. vsum reaches no device
-  of the drawn block any more, and vmid only the parts outside int1.
+- `benches/frontend_leakage.sp` still sets vsum from a source, although vsum reaches no device of the drawn block
+  any more.
 - The dvbe bench checks that a started core gives 40 to 70 mV of dV_BE, a range for 27 °C. At slow_cold and
   fast_hot it fails on that check, on the committed circuits and on those before them. The dvbe row runs at the
   typical corner only, so sign-off is not affected.
