@@ -1052,6 +1052,26 @@ phi1 alone it gives 0.0499 %, and from slot 3 alone with phi1's pull 0.033 %. Be
 read 2.54 %, almost all of it int1's drift in slot 3, while the output switch was still closed and the bottom
 plates floated (inferred from the slot-1 drift above, not run apart).
 
+**Planted currents on the leakage bench.** The method was checked on copies of the assembled deck of the first run
+above (front end extracted), each with one ideal current source of 20 pA added and run by hand with ngspice and
+the kit's OSDI models (not kept). The sign of each source follows the chop state, except in the last row. The
+expected figure takes C_int1 and C_S1 10 % low, as cap_cmim is at the fast_hot corner's cap setting, and the
+plate's own capacitance at 1.6 % of C_int1, from the pull that the analysis fits. "Direct" is the source's
+effect on C_int1's charge at 2.9 slots against the unplanted run, fitted cycle by cycle with a leak of int1,
+which needs no read of the terms:
+
+| Planted 20 pA | Term it should move | Expected | Analysis (term, whole figure) | Direct |
+|---|---|---|---|---|
+| into the summing node | summing node | −2.62 µV | −2.63, −2.57 µV | −2.53 µV |
+| into C_int1's plate | floating plate | +2.60 µV | +2.52, +2.51 µV | +2.26 µV |
+| into the reset node | floating plate and reset node | up to +5.2 µV | +2.49 and +1.55, +3.89 µV | +3.26 µV |
+| into the summing node in both states | none | 0 | 0.00, +0.01 µV | +0.07 µV |
+
+A leak that is equal in both states cancels, and each source moves its own term. The reset node's term is the least
+certain: part of the planted current leaves that node through its off switches, and the analysis reads 0.6 µV
+more than the direct fit. The direct fit finds a leak of int1 of 0.4 to 1.2 % a cycle, more than the amplifier's
+gain gives, so the leakage that follows int1's level acts as a leak of the integrator as well.
+
 The offset bench on the same circuits (`signoff sim signoff/lector_rail.toml offset --corner typical --samples
 0`, commit 933abd3, front end extracted, no mismatch) read a residual of 1.8 µV, with −215.5 and +219.1 µV in the
 two chop states, 66.7 dB of gain and int1 within 0.058 V of vmid. On commit 555e276 the same run read −422 and
