@@ -1046,14 +1046,14 @@ prints on these circuits (schematic).
 | `signoff sim signoff/lr_frontend.toml leakage --corner fast_hot` (extracted block alone) | 0.0350 % (−3.28 µV) | +1.06 µV | +0.26 µV | −3.43 µV | −1.16 µV | 0.092 V |
 
 Both rows are met, with little margin. Each term is large and nearly the same in both chop states (the summing
-node −204 µV a slot on int1, the floating plate +211 and +221 µV, the reset node 7.9 and 8.3 mV), so chopping
+node −204 µV a slot on int1, the floating plate +211 and +221 µV, the reset node itself 7.9 and 8.3 mV a slot), so chopping
 removes most of it and the row rests on the difference. How the plate is read moves the first run's figure: from
 phi1 alone it gives 0.0499 %, and from slot 3 alone with phi1's pull 0.033 %. Before this change the same bench
 read 2.54 %, almost all of it int1's drift in slot 3, while the output switch was still closed and the bottom
 plates floated (inferred from the slot-1 drift above, not run apart).
 
-**Planted currents on the leakage bench.** The method was checked on copies of the assembled deck of the first run
-above (front end extracted), each with one ideal current source of 20 pA added and run by hand with ngspice and
+**Planted currents on the leakage bench.** The method was checked on copies of the assembled deck of the
+`signoff/lector_rail.toml` run above (front end extracted), each with one ideal current source of 20 pA added and run by hand with ngspice and
 the kit's OSDI models (not kept). The sign of each source follows the chop state, except in the last row. The
 expected figure takes C_int1 and C_S1 10 % low, as cap_cmim is at the fast_hot corner's cap setting, and the
 plate's own capacitance at 1.6 % of C_int1, from the pull that the analysis fits. "Direct" is the source's
