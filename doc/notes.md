@@ -1044,6 +1044,7 @@ prints on these circuits (schematic).
 |---|---|---|---|---|---|---|
 | `signoff sim signoff/lector_rail.toml leakage --corner fast_hot` (front end extracted, other blocks schematic) | 0.0415 % (−3.88 µV) | +0.45 µV | +0.35 µV | −3.56 µV | −1.13 µV | 0.114 V |
 | `signoff sim signoff/lr_frontend.toml leakage --corner fast_hot` (extracted block alone) | 0.0350 % (−3.28 µV) | +1.06 µV | +0.26 µV | −3.43 µV | −1.16 µV | 0.092 V |
+| the first, with `--schematic` (front end from its schematic, without wire loads) | 0.0470 % (−4.40 µV) | +1.79 µV | −0.20 µV | −4.00 µV | −2.00 µV | 0.093 V |
 
 Both rows are met, with little margin. Each term is large and nearly the same in both chop states (the summing
 node −204 µV a slot on int1, the floating plate +211 and +221 µV, the reset node itself 7.9 and 8.3 mV a slot), so chopping
