@@ -6,11 +6,12 @@
 vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbn vsum vmid lr_bias
 
-* phases through kit inverters, 4 us cycle after a 6 us auto-zero from the operating point
-* The operating point leaves XCP far from the shift, which its resistor takes about 4 us of phi1 to settle.
-* int1 is reset in the first, second and fifth cycles.
-vphi phi start pulse(0 {vdd} 6.2u 2n 2n 0.998u 4u)
-vstart start 0 pwl(0 {vdd} 6.2u {vdd} 6.202u 0)
+* auto-zero through kit inverters, slots 3 and 0 of each 4 us cycle, after 5 us of it from the operating point
+* The operating point leaves XCP far from the shift, which its resistor takes about 4 us of auto-zero to settle.
+* phi1 is the second slot of each window (6.2 to 7.2 us, then every 4 us). int1 is reset in the first, second
+* and fifth cycles.
+vphi phi start pulse(0 {vdd} 5.2u 2n 2n 1.998u 4u)
+vstart start 0 pwl(0 {vdd} 5.2u {vdd} 5.202u 0)
 vrst rstin 0 pwl(0 {vdd} 7.2u {vdd} 7.202u 0 10.1u 0 10.102u {vdd} 11.2u {vdd} 11.202u 0 22.1u 0 22.102u {vdd} 23.2u
 + {vdd} 23.202u 0)
 xiaz azb phi vdd 0 sg13g2_inv_1
@@ -59,8 +60,8 @@ let az_level2_mv = 1000*(level2 - mid)
 echo "az_level_mv = $&az_level_mv"
 echo "az_level2_mv = $&az_level2_mv"
 
-* output step that the fourth phi1 starts from
-meas tran before find v(out) at=18.19u
+* output step that the fourth auto-zero starts from, at the end of phi2
+meas tran before find v(out) at=17.19u
 let step_mv = 1000*(before - level)
 echo "step_mv = $&step_mv"
 

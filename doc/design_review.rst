@@ -129,13 +129,13 @@ says what has been run on the circuits so far, and nothing more.
      - serious
      - Tried: each amplifier holding its own summing node in auto-zero (error 0.68 to 2.92 mV instead of 54 mV). Together with R14's change it doubled int1's offset in each chop state, and mu_I missed at -36 A, so it was set aside.
      - autozero bench at every corner and crossing; offset bench per state.
-     - Open: autozero reads 48.4 mV of error and 1.55 mV of drift in the last 100 ns at typical, and 10 to 58 mV at the crossings (commit d860524). With the level from an ideal source (the front end's leakage deck) the summing node ends phi1 within 0.02 mV, and what remains is the amplifier's own offset of about 2.4 mV in each chop state (design notes).
+     - In part: each amplifier now holds its own summing node at an auto-zero level within 2.5 mV of vmid, and az spans slots 3 and 0 (R37). The offset bench reads 0.22 to 0.28 mV at the input in each chop state (typical and fast_hot, commit c2fccff), within 0.3 mV, but the summing node still moves 0.26 to 0.59 mV in the last 100 ns of phi1, against 0.1 mV (autozero, schematic).
    * - R16
      - An amplifier gain of 42 to 46 dB makes int1 leak 2.7 % a cycle.
      - serious
      - Cascodes on both sides of lr_amp. The gain bench reads each level at rest.
      - amp_gain at every corner and crossing; a test of the ideal loop with leak.
-     - In part: int1 60.0 to 65.8 dB at typical and slow_cold, 55.5 to 59.0 dB at 125 C and its crossings; int2 at least 51.8 dB at the corners but 49.2 and 49.8 dB at ff, 125 C with wcs passives (``doc/crossings.md``). ``tests/test_modulator.py`` pins the leak's share of the error of the ideal loop: 7.3e-4 at mu = 0.69 for 60 dB, within 2e-3.
+     - In part: with the level shift of R26, int1 59.3, 61.5 and 54.2 dB at typical, slow_cold and fast_hot, and int2 58.9, 61.1 and 51.1 dB (amp_gain on commit c2fccff, schematic). Before it, int2 read 49.2 and 49.8 dB at ff, 125 C with wcs passives (``doc/crossings.md``). ``tests/test_modulator.py`` pins the leak's share of the error of the ideal loop: 7.3e-4 at mu = 0.69 for 60 dB, within 2e-3.
    * - R17
      - ADC_T reads differently with ADC_I's input through the shared vsum.
      - serious
@@ -177,7 +177,7 @@ says what has been run on the circuits so far, and nothing more.
      - moderate
      - Tried on a branch: core units of 1.5 uA with arrays of 8 x 9 devices (design notes).
      - The convert bench's diode settling figure at slow_cold and fast_hot.
-     - Open: 0.4 to 1.7 mV at every corner in the .ci/run of commit 977606f, against 30 uV. With 1.5 uA units and the extracted front end the conversions read 0.22 to 0.99 mV, so the low diode's time constant is not the main cause.
+     - Open: 0.4 to 1.7 mV at every corner in the .ci/run of commit 977606f, against 30 uV. With 1.5 uA units and the extracted front end the conversions read 0.22 to 0.99 mV, so the low diode's time constant is not the main cause. On commit c2fccff (az in slots 3 and 0) the conversions read 0.52 to 3.82 mV. At slow_cold the low diode recovers with about 250 ns from a dip of up to 90 mV when the V_BE packets' plates join it from vss. At fast_hot it drifts 0.5 to 1.3 mV away while a phase lasts and returns when the plates let go, which points at the off switches on the joined plates (inferred). The phases are not extended into the gap slots: phi1 cannot start before the decision that the logic latches at the end of slot 3, and phi2 from slot 1 needs every select held back behind the summing-node switch.
    * - R24
      - Chopping leaves a large offset in the whole loop.
      - serious
@@ -213,7 +213,7 @@ says what has been run on the circuits so far, and nothing more.
      - moderate
      - No reference packets in the measured chop states, a lead-in with packets for the gain fit, and a state ahead of the two measured ones.
      - Known-answer runs at two gains.
-     - Built. The 50 uV known answer reads 54.6 uV (missed), and the runs with no source agree within 2 uV at two gains (design notes).
+     - Built. The 50 uV known answer reads 39.6 and 40.1 uV at two gains on commit c2fccff (missed; 54.6 uV before az spanned slots 3 and 0), and the runs with no source agree within 2 uV at two gains (1.8 and 2.0 uV, design notes).
    * - R30
      - int1's reset kicks the shared levels.
      - moderate
@@ -255,13 +255,13 @@ says what has been run on the circuits so far, and nothing more.
      - moderate
      - int1's start follows the auto-zero level, which sits at vmid.
      - convert prints int1's start in each half and their difference.
-     - In part: the two starts differ by 0.06 to 1.7 mV in the conversions (extracted front end), against 1 mV.
+     - In part: the two starts differ by 0.2 to 0.4 mV at typical and fast_hot but 3.4 to 3.5 mV at slow_cold in the conversions on commit c2fccff (extracted front end), against 1 mV.
    * - R37
      - The hv switch's charge at the end of phi2 is integrated every cycle.
      - moderate
-     - Not built: int1's output switch follows the auto-zero phase, so it opens only when the next phi1 begins. Ordering it needs every select gated (about 28 MOS).
+     - The logic's az output spans slots 3 and 0, so each amplifier auto-zeroes from the end of phi2 and its output switch opens there, before the next cycle's plates move. Holding the plates back behind it would need every select gated (about 28 MOS), which is not built.
      - ordering prints the pair's margin.
-     - Open: the output switch opens about 1 us after the phi2 plates at typical, slow_cold and fast_hot.
+     - In part: the output switch now opens 141 to 199 ps after the first phi2 plate (typical, slow_cold, fast_hot), against about 1 us before. With it, mu_T meets its row at every corner (0.0066 at most, against 0.0361).
    * - R38
      - The rule for keeping a looser setting is coarser than the rows' margins.
      - moderate
@@ -273,4 +273,4 @@ says what has been run on the circuits so far, and nothing more.
      - serious
      - R23's fix first (not built).
      - convert at 0 A beside +-36 A at every corner.
-     - Open: mu_T errs by 0.0022 to 0.036 and moves by 0.0072 to 0.0081 across -36, 0 and +36 A at the three corners (convert, extracted front end), against 0.002.
+     - Open: with the output switch opening at the end of phi2 (R37), mu_T errs by 0.0009 to 0.0066, but it still moves by 0.0065 to 0.0088 between -36 and +36 A at the three corners (convert, extracted front end), against 0.002.

@@ -96,15 +96,17 @@ The analog core is `lr_top` (`spice/lr_top.spice`), driven by the conversion con
 | bs_i, bs_t | output | bitstreams, one bit per modulator cycle |
 | mu_i, mu_t, valid | output | ramp-weighted sums of the last conversion and their strobe |
 
-A modulator cycle is four slots of 1 µs, one per clock edge. The first integrators sample and auto-zero in
-slot 0, integrate in slot 2, and hold in the gaps. The second integrators integrate the first one's output in
-slot 2, and the adder compares 2 (v1 − vmid) − (v2 − vmid) against vmid at the start of slot 3. A conversion
+A modulator cycle is four slots of 1 µs, one per clock edge. The first integrators sample in slot 0 (phi1) and
+integrate in slot 2 (phi2). Every amplifier auto-zeroes in slots 3 and 0 (az), and each integrator's output
+switch is closed only in slots 1 and 2, so C_int is cut off from the end of phi2 until phi1 has ended, while the
+next cycle's bottom plates move. The second integrators integrate the first one's output in slot 2, and the
+adder compares 2 (v1 − vmid) − (v2 − vmid) against vmid at the start of slot 3. A conversion
 is two halves of `length` cycles, and the integrators are reset at the start of each half. In the second half
 every packet into int1 is negated and the decision is inverted before it is applied, so the halves add and
 int1's residual offset cancels.
 
-While rst_n is low, and until its release has passed the logic's synchroniser, phi1 and the integrator reset are
-held, so every integrator sits in auto-zero and reset. The logic then leaves reset with a slot 2 without phi2
+While rst_n is low, and until its release has passed the logic's synchroniser, phi1, az and the integrator reset
+are held, so every integrator sits in auto-zero and reset. The logic then leaves reset with a slot 2 without phi2
 and a slot 3, and the first cycle of the first half begins with the next slot 0, whatever the phase of the
 release against the clock.
 
@@ -126,7 +128,8 @@ modulators sample them directly, so they carry no DC current and act as the Kelv
 diode A, which is then the low diode, and the control logic folds the DEM swap into the reference selects.
 `lr_drivers` buffers every logic output, makes each complement once, and delays the DEM selects through an RC of
 about 1 ns after a buffer, so that the unit currents move only after the reference switches have opened.
-`lr_phases` makes the auto-zero and output-switch phases that all four integrators share.
+`lr_phases` makes the auto-zero and output-switch phases that all four integrators share from az, with a
+delayed copy so that each switch opens before the other closes.
 
 `lr_frontend` is drawn by `layout/frontend.py` (`make layout`, which writes `build/gds/lr_frontend.gds` and
 `doc/frontend_layout.png`). C_S1 to C_S3 form one common-centroid array of 67 units of 300 fF in an 11 × 11

@@ -922,6 +922,14 @@ and 45.4 dB, within 0.04 µV of each other, and the 50 µV source as 54.6 and 54
 reads 60.8 µV in the first state and 48.4 µV in the second, so on these circuits the input's charge depends on
 the chop state by about a quarter. Neither cause was isolated.
 
+With az in slots 3 and 0 (commit c2fccff, `make offset-known`, front end extracted) the runs without a source
+read 1.8 µV at 66.7 dB and 2.0 µV at 45.8 dB, and the 50 µV source reads 39.6 and 40.1 µV, still missed but now
+alike in both states (39.9 and 39.3 µV). The whole conversions read mu_I within 1.4 % of its ideal, so the
+circuit takes the input's charge within about 1.4 %, and the shortfall lies in how the bench refers int1's drift to the
+input. Read against int1's level, the carry from the end of phi2 to the next slot 1 is collinear with the time
+since the state's reset, so the leak could not be read apart from the recovery after the reset. The cause was
+not isolated.
+
 **Reset kicks vmid and vsum (open).** The reset pulls C_int1's plate to vmid while the summing node sits on
 vsum, so int1's whole excursion at the end of a state flows into vmid and vsum (2.4 pF each). In the first
 typical run of the packet bench vmid jumped by 0.26 V and vsum fell by 34 mV, and neither recovered within the
@@ -1199,6 +1207,67 @@ of 50 ns, which holds the step under 50 ns during the ramp only. A 60 µs copy t
 whole slow_cold conversions above. The slow_cold conversion at 0 A then stopped the same way at 1.977 µs. On
 copies of its deck, 6 µs long, a maximum step of 20 ns or 25 ns and gmin = 1e-11 passed. The ramp is now given in
 200 pieces of 25 ns, and 6 µs copies of the decks at the three corners and at −36, 0 and +36 A all passed with it.
+
+**The temperature modulator's ratio error: int1's output switch (design review R37, R39).** The output switch
+followed the auto-zero phase alone, so it stayed closed through slot 3 and opened only as the next phi1 began,
+at the same clock edge as the next cycle's bottom plates moved. Two scratch copies of the fast_hot −36 A deck of
+the last `.ci/run` (commit cf22b1b, front end extracted) were run for 200 µs with the logic shortened to halves
+of 24 cycles, one as committed and one with the auto-zero window widened to slots 3 and 0 (phi1 or the strobe
+through a NOR in lr_drivers, for the test only). C_int's own charge, the plate less the summing node, was read
+in every cycle of the temperature modulator and fitted as c packet + o in each half:
+
+| fast_hot, −36 A, scratch | c, first half | c, second half | o, first half | o, second half |
+|---|---|---|---|---|
+| output switch closed in slots 1 to 3 (committed) | 0.943 | 1.001 | +4.17 mV | −3.70 mV |
+| output switch closed in slots 1 and 2 | 1.006 | 1.001 | +2.89 mV | +2.59 mV |
+
+As committed, part of each step of the V_BE packet's bottom plate at the start of phi1 (about 17 %) reached
+C_int before the output switch opened, and the plates' drift in slot 3 went in too: at fast_hot their off
+switches leak nA, and C_S5's bottom plate rose 21 mV in one floating slot. Both follow the packets, so chopping
+kept them, and the V_BE packet counted 6 % short in the first half. With the output switch open from the end of
+phi2, each packet counts in full in both halves, and what is left is a charge of about 2.7 mV a cycle on the
+1 pF C_int that does not change sign with the chop state, so the halves differ and their sum is right. The
+logic now has an output az (slots 3 and 0), and lr_phases takes it in place of phi1.
+
+`signoff sim signoff/lector_rail.toml convert --corner typical,slow_cold,fast_hot --at shunt_amps=-36,36` on
+commit c2fccff (front end extracted, other blocks schematic):
+
+| convert, az in slots 3 and 0 | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |
+|---|---|---|---|---|---|---|
+| mu_I error | 0.0054 | 0.0051 | 0.0012 | 0.0016 | 0.0095 | 0.0095 |
+| mu_T error | 0.0051 | 0.0016 | 0.0066 | 0.0022 | 0.0056 | 0.0009 |
+| mu_T of the first and second half | 0.523, 0.508 | 0.531, 0.516 | 0.422, 0.398 | 0.406, 0.391 | 0.727, 0.672 | 0.734, 0.680 |
+| int1 offset in each chop state, at the input | −293 µV | −293 µV | −147 µV | −147 µV | −586 µV | −586 µV |
+| int1's start in the two halves, from vmid | 0.91, 1.28 mV | 0.92, 1.09 mV | 1.36, −2.04 mV | 1.37, −2.14 mV | 3.40, 3.76 mV | 3.38, 3.63 mV |
+| worst diode error 60 ns before phi1 and phi2 end | 0.82, 0.61 mV | 0.82, 0.59 mV | 2.59, 3.82 mV | 1.12, 2.51 mV | 1.27, 0.55 mV | 1.37, 0.52 mV |
+| supply current | 31.8 µA | 31.8 µA | 20.5 µA | 20.5 µA | 54.1 µA | 54.1 µA |
+
+mu_T is now met at every corner (0.0066 at most, against 0.0361). The halves of both modulators now differ,
+as chopping intends. int1's offset in each chop state, read from the halves of mu_I in steps of 0.15 mV, is
+0.29, 0.15 and 0.59 mV at typical, slow_cold and fast_hot, against 0.44, 0.44 and 0.88 mV in the last
+`.ci/run`. mu_I still meets
+its row, but its error at fast_hot rose from 0.0071 to 0.0095, and it is a gain error, the same at +36 and
+−36 A: mu_I reads 1.4 % low at fast_hot, 1.1 % at typical and 0.4 % at slow_cold. The reference packet of the
+current modulator is 10 dV_BE + V_BE, so the 1.3 mV by which the diodes stand off their settled value at the end
+of phi1 at fast_hot (×10 through C_S2) is the size of it. The carry that the old switch timing added to each
+packet had hidden part of it. mu_T still moves by 0.0065 to 0.0088 between +36 and −36 A (design review R39),
+and int1's two starts at slow_cold now differ by 3.4 to 3.5 mV, against 1 mV (design review R36).
+
+The ordering bench on the same commit (`signoff sim signoff/lector_rail.toml ordering --corner
+typical,slow_cold,fast_hot`) reads the output switch opening 59 to 122 ps after the samples and the strobe,
+and 141 to 199 ps after the first phi2 plate, against about 1 µs after it before. The plates still open first,
+because they and az reach their switches through two cells from the same logic edge.
+
+**Co-simulated logic with 33 outputs.** With az added as a 33rd output of the co-simulated control, the whole
+circuit took more than 2.5 CPU-minutes for its first 1.5 µs, against about 2 s with 32 outputs, and a
+conversion would not have finished. The cause inside ngspice's d_cosim was not looked for. The co-simulation
+wrapper now leaves out valid, which no deck uses, and keeps to 32 outputs.
+
+**The auto-zero bench on the wider window.** The autozero deck now holds az for two slots of every cycle, as the
+logic does (`signoff sim signoff/lector_rail.toml autozero --corner typical,slow_cold,fast_hot`, schematic, commit
+c2fccff). The level stays within 2.5 mV of vmid, but the summing node and pgate still move 0.26 to 0.59 mV and
+0.18 to 0.39 mV in the last 100 ns of phi1, against 0.1 mV, so the extra slot shortens the tail only a little.
+int1's two starts differ by 0.70, 2.19 and 0.39 mV at typical, slow_cold and fast_hot.
 
 ## Rows still missed
 
