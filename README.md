@@ -20,19 +20,19 @@ against the same reference, so that the shunt's temperature can be removed in ca
 
 ## Results
 
-Every figure in this table comes from the `.ci/run` of commit ab634d6 on a clean clone with an empty HOME. The
+Every figure in this table comes from the `.ci/run` of commit 50fcb8b on a clean clone with an empty HOME. The
 front end (lr_frontend) is simulated from its extracted layout (capacitance only), and every other block from its
 schematic, all as transistors.
 
 | Row of the specification | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| mu_I against its ideal over 256 cycles, +36 A / −36 A | 0.015 | 0.0065 / 0.0072 | 0.0022 / 0.0029 | 0.0064 / 0.0071 | convert |
-| mu_T against its ideal over 256 cycles, +36 A / −36 A | 0.015 | 0.0117 / 0.0188 (missed) | 0.0102 / 0.0022 | 0.0280 / 0.0361 (missed) | convert |
-| Supply current while converting at 1.2 V, 27 °C | 40 µA | 31.7 µA | | | convert |
+| mu_I against its ideal over 256 cycles, +36 A / −36 A | 0.015 | 0.0054 / 0.0051 | 0.0012 / 0.0016 | 0.0095 / 0.0095 | convert |
+| mu_T against its ideal over 256 cycles, +36 A / −36 A | 0.015 | 0.0051 / 0.0016 | 0.0066 / 0.0022 | 0.0056 / 0.0009 | convert |
+| Supply current while converting at 1.2 V, 27 °C | 40 µA | 31.8 µA | | | convert |
 | V_Ref drift, −40 to 125 °C, untrimmed | ±0.75 % | 0.28 % | 0.39 % | 0.22 % | vref |
 | DEM-averaged dV_BE error, worst of 20 seeds, 27 °C | 0.1 % | 0.0025 % | | | dvbe |
-| Residual input offset, worst of 10 seeds | 25 µV | 11.0 µV | 6.6 µV | 29.7 µV (missed) | offset |
-| Switch leakage error at −36 A, 125 °C | 0.05 % | | | 2.54 % (missed) | leakage |
+| Residual input offset, worst of 10 seeds | 25 µV | 8.6 µV | 2.8 µV | 2.6 µV | offset |
+| Switch leakage error at −36 A, 125 °C | 0.05 % | | | 0.041 % | leakage |
 | Bias settling after a 1 µs supply ramp | 100 µs | 5.1 µs | 7.5 µs | 2.9 µs | startup |
 | Integrator phase margin, worst loop | ≥ 60° | 76.4° | 75.4° | 74.7° | stability |
 | Control logic: bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic |
@@ -44,34 +44,34 @@ The convert bench also prints what lies behind mu_I and mu_T (same run):
 
 | convert | typical +36 A | typical −36 A | slow_cold +36 A | slow_cold −36 A | fast_hot +36 A | fast_hot −36 A |
 |---|---|---|---|---|---|---|
-| mu_I, ideal | 0.4924, 0.4988 | −0.4916, −0.4988 | 0.3663, 0.3685 | −0.3656, −0.3685 | 0.6839, 0.6902 | −0.6831, −0.6902 |
-| mu_I of the first and second half | 0.469, 0.516 | −0.516, −0.469 | 0.344, 0.391 | −0.391, −0.344 | 0.641, 0.734 | −0.734, −0.641 |
-| chopped residual of int1, at the input | −121 µV | 135 µV | −41 µV | 54 µV | −119 µV | 133 µV |
-| mu_T, ideal | 0.5352, 0.5236 | 0.5424, 0.5236 | 0.4122, 0.4020 | 0.4042, 0.4020 | 0.7352, 0.7072 | 0.7433, 0.7072 |
+| mu_I, ideal | 0.4935, 0.4988 | −0.4937, −0.4988 | 0.3672, 0.3684 | −0.3669, −0.3684 | 0.6807, 0.6902 | −0.6807, −0.6902 |
+| mu_I of the first and second half | 0.484, 0.516 | −0.516, −0.484 | 0.359, 0.375 | −0.375, −0.359 | 0.656, 0.719 | −0.719, −0.656 |
+| mu_T, ideal | 0.5185, 0.5236 | 0.5251, 0.5236 | 0.4086, 0.4019 | 0.3998, 0.4019 | 0.7016, 0.7071 | 0.7080, 0.7071 |
+| mu_T of the first and second half | 0.523, 0.508 | 0.531, 0.516 | 0.422, 0.398 | 0.406, 0.391 | 0.727, 0.672 | 0.734, 0.680 |
 | V_BE (low diode), dV_BE, V_Ref | 0.501 V, 55.0 mV, 105.1 mV | same | 0.628 V, 42.2 mV, 105.1 mV | same | 0.307 V, 74.2 mV, 105.0 mV | same |
-| int1 at the first phi2 of each half, from vmid | 1.8, 2.1 mV | 1.8, 2.4 mV | 2.4, 4.0 mV | 2.4, 4.0 mV | 4.7, 4.9 mV | 4.6, 4.7 mV |
-| peak int1 and int2 swing about vmid | 0.128 V, 0.223 V | 0.129 V, 0.220 V | 0.144 V, 0.222 V | 0.144 V, 0.228 V | 0.138 V, 0.172 V | 0.139 V, 0.171 V |
-| worst diode error 60 ns before phi1 and phi2 end | 1.1, 0.5 mV | 1.1, 0.6 mV | 3.0, 3.9 mV | 1.6, 3.1 mV | 1.9, 0.5 mV | 2.0, 0.5 mV |
-| supply current | 31.7 µA | 31.7 µA | 20.4 µA | 20.4 µA | 53.9 µA | 53.9 µA |
+| int1 at the first phi2 of each half, from vmid | 0.9, 1.3 mV | 0.9, 1.1 mV | 1.4, −2.0 mV | 1.4, −2.1 mV | 3.4, 3.8 mV | 3.4, 3.6 mV |
+| peak int1 and int2 swing about vmid, late in phi2 | 0.129 V, 0.234 V | 0.129 V, 0.230 V | 0.144 V, 0.224 V | 0.112 V, 0.224 V | 0.141 V, 0.158 V | 0.141 V, 0.156 V |
+| worst diode error 60 ns before phi1 and phi2 end | 0.8, 0.6 mV | 0.8, 0.7 mV | 2.6, 3.8 mV | 1.1, 2.5 mV | 1.3, 0.5 mV | 1.4, 0.5 mV |
+| supply current | 31.8 µA | 31.8 µA | 20.5 µA | 20.5 µA | 54.1 µA | 54.1 µA |
 
-The halves of mu_I differ by 0.05 to 0.09, which is int1's offset in each chop state (0.44 mV at typical and
-slow_cold, 0.88 mV at fast_hot, against the 0.3 mV that the design aims at), and chopping removes most of it
-from the sum. The temperature modulator's halves agree within 0.008, so its error is a ratio of its two packets,
-which grows with temperature. The diodes are still far from the 30 µV that a sampled reference needs at the end
-of each phase.
+The halves of both modulators differ by int1's offset in each chop state, and chopping removes it from the sum.
+The offset bench reads that offset as 0.19 to 0.28 mV at the input. What is left of mu_I's error is a gain error
+that is alike at +36 and −36 A and grows with temperature (0.3 to 1.4 % of mu_I), about the size of the diodes'
+error at the end of each phase times C_S2. The diodes are still far from the 30 µV that a sampled reference
+needs at the end of each phase.
 
-At 0 A the same circuits read mu_T = 0.5385 at typical, 0.4089 at slow_cold and 0.7392 at fast_hot, so mu_T
-moves by 0.0072 to 0.0081 across −36, 0 and +36 A, against the 0.002 that the calibration needs. mu_I reads
-0.0004, 0.0006 and 0.0005 there, which is 6.8, 11.4 and 9.1 µV at the input (`signoff sim signoff/lector_rail.toml
-convert --corner typical,slow_cold,fast_hot --at shunt_amps=0` on commit 3b9c2e8, front end extracted).
+At 0 A the same circuits read mu_T = 0.5219 at typical, 0.4055 at slow_cold and 0.7046 at fast_hot, so mu_T
+moves by 0.0065 to 0.0088 across −36, 0 and +36 A, against the 0.002 that the calibration needs. mu_I reads 0,
+0.0004 and 0.0002 there, which is 0, 6.8 and 4.5 µV at the input (`signoff sim signoff/lector_rail.toml
+convert --corner typical,slow_cold,fast_hot --at shunt_amps=0` on commit c2fccff, front end extracted).
 
 `doc/convert_typical.png` shows the bitstreams and the integrator outputs of the typical +36 A conversion of
-that run, made from its record with `python3 -m lector_rail.plot` (`make tran` makes it again).
+the `.ci/run` above, made from its record with `python3 -m lector_rail.plot` (`make tran` makes it again).
 
 The drawn front end is judged on its own in `signoff/lr_frontend.toml` by the same run: its DRC is clean, its
 LVS matches (109 devices, 28 ports), and the planted layout fault (one C_S1 unit on C_S2's bottom-plate track)
-is caught by LVS. Its own leakage row, which runs the block alone with ideal levels and diodes, gives no figure,
-because int1 leaves its linear range there (0.248 V from vmid). `make extract` reads the couplings into int1's
+is caught by LVS. Its own leakage row, which runs the block alone with ideal levels and diodes, reads 0.035 %
+(limit 0.05 %), and that configuration ends in SIGNOFF PASS. `make extract` reads the couplings into int1's
 stored gates and summing node from the same layout (commit 555e276, extracted):
 
 | Coupling (fF) | Extracted | Budget |
@@ -180,21 +180,21 @@ The whole-circuit decks set ngspice's chgtol to 1e-16 C. At its default the trun
 the charges of the latches and kit cells, and conversions stopped with a timestep too small (see the design
 notes). The convert deck ramps the supply in 200 pieces, which keeps the step short while the circuit powers up.
 
-The `.ci/run` named above took 34.0 minutes of wall time and 256.1 CPU-minutes on a machine with 8 cores, with
+The `.ci/run` named above took 35.0 minutes of wall time and 262.2 CPU-minutes on a machine with 8 cores, with
 nothing else running. Each run of ngspice has one thread, so the time from its deck to its last file in the run
 folder is about its CPU time:
 
 | Bench | Runs | CPU-minutes in all | Longest run |
 |---|---|---|---|
-| convert | 6 | 168.9 | 31.0 |
-| offset | 30 | 79.3 | 3.4 |
-| stability | 3 | 3.4 | 1.2 |
-| leakage | 1 | 1.6 | 1.6 |
-| leakage of `signoff/lr_frontend.toml` | 1 | 1.4 | 1.4 |
+| convert | 6 | 169.3 | 32.2 |
+| offset | 30 | 83.9 | 3.3 |
+| stability | 3 | 3.7 | 1.3 |
+| leakage | 1 | 2.0 | 2.0 |
+| leakage of `signoff/lr_frontend.toml` | 1 | 1.7 | 1.7 |
 | dvbe | 20 | 0.8 | under 0.1 |
-| startup, vref, logic | 10 | 0.3 | under 0.1 |
+| startup, vref, logic | 10 | 0.2 | under 0.1 |
 
-The planted faults took 9 s, and DRC, LVS and extraction of the front end 9 s. The design's budgets are
+The planted faults took 10 s, and DRC, LVS and extraction of the front end 8 s. The design's budgets are
 12 CPU-minutes for one conversion, 2 for one offset run and 200 for the whole run, so that CI also fits a
 machine of 2 cores. They are not met yet, and `cpu_budget` stands in the pending list. The bias,
 autozero, amp_gain, settling, stability_phi1, comparator, vbe_settle and ordering benches bind no row, so

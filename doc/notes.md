@@ -1253,6 +1253,22 @@ of phi1 at fast_hot (×10 through C_S2) is the size of it. The carry that the ol
 packet had hidden part of it. mu_T still moves by 0.0065 to 0.0088 between +36 and −36 A (design review R39),
 and int1's two starts at slow_cold now differ by 3.4 to 3.5 mV, against 1 mV (design review R36).
 
+At 0 A (`signoff sim signoff/lector_rail.toml convert --corner typical,slow_cold,fast_hot --at shunt_amps=0`,
+same commit) mu_T reads as below, so it still moves monotonically with the current, by about the same amount as
+before the change, while its error against the diodes fell:
+
+| mu_T, az in slots 3 and 0 | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| ideal, from the run's own V_BE and dV_BE | 0.5236 | 0.4019 | 0.7071 |
+| at +36 A, 0 A, −36 A | 0.5185, 0.5219, 0.5251 | 0.4086, 0.4055, 0.3998 | 0.7016, 0.7046, 0.7080 |
+| spread across the three currents (against 0.002) | 0.0067 | 0.0088 | 0.0065 |
+| mu_I at 0 A, at the input | 0 µV | 6.8 µV | 4.5 µV |
+
+The offset bench on commit 50fcb8b (`signoff sim signoff/lector_rail.toml offset --corner
+typical,slow_cold,fast_hot --samples 10`, front end extracted) reads at most 8.6 µV at typical, 2.8 µV at
+slow_cold and 2.6 µV at fast_hot, with 0.19 to 0.28 mV at the input in each chop state and 58.9 to 69.1 dB of
+gain. Before the change it read 11.0, 6.6 and 29.7 µV.
+
 The ordering bench on the same commit (`signoff sim signoff/lector_rail.toml ordering --corner
 typical,slow_cold,fast_hot`) reads the output switch opening 59 to 122 ps after the samples and the strobe,
 and 141 to 199 ps after the first phi2 plate, against about 1 µs after it before. The plates still open first,
@@ -1269,25 +1285,29 @@ c2fccff). The level stays within 2.5 mV of vmid, but the summing node and pgate 
 0.18 to 0.39 mV in the last 100 ns of phi1, against 0.1 mV, so the extra slot shortens the tail only a little.
 int1's two starts differ by 0.70, 2.19 and 0.39 mV at typical, slow_cold and fast_hot.
 
-## Rows still missed
+## Attempts at missed rows
 
-Each row below stays in `signoff/pending` with its figure from the last `.ci/run` (README). These are the
-attempts recorded above, in the order they were made.
+These are the attempts recorded above, in the order they were made. A row still missed stays in
+`signoff/pending` with its figure from the last `.ci/run` (README). mu_t, offset and leakage are met since the
+output switch opens at the end of phi2, and only cpu_budget is still pending.
 
 | Row | Attempt | Figure | Cause found |
 |---|---|---|---|
 | mu_t | core units of 1.5 µA (branch unit-current) | 0.0199 at fast_hot | the low diode's time constant is not the main diode error |
 | mu_t | held selects and amplifier-held summing nodes (branch held-select-ordering) | 0.0186 at fast_hot | int1's offset in each state doubled |
-| mu_t | auto-zero level at vmid, extracted front end (this commit) | 0.0361 at fast_hot | a ratio error of the temperature modulator that grows with temperature, not isolated |
+| mu_t | auto-zero level at vmid, extracted front end | 0.0361 at fast_hot | a ratio error of the temperature modulator that grows with temperature, not isolated |
+| mu_t | output switch open from the end of phi2, az in slots 3 and 0 | 0.0066 at slow_cold, met | the bottom plates' steps and drift had reached C_int before the switch opened |
 | offset | summing node held by the amplifier (branch held-select-ordering) | offset about doubled in each state | not isolated |
 | offset | stiff ideal level on the drawn block alone | 2.4 mV in each state | the auto-zero level 0.44 V from vmid |
-| offset | auto-zero level at vmid, extracted front end (this commit) | 29.7 µV at fast_hot | 0.9 to 1.1 mV still in each state at fast_hot, and the chopped remainder follows the taps' impedance (11.2 µV without the bond pads) |
+| offset | auto-zero level at vmid, extracted front end | 29.7 µV at fast_hot | 0.9 to 1.1 mV still in each state at fast_hot, and the chopped remainder follows the taps' impedance (11.2 µV without the bond pads) |
+| offset | output switch open from the end of phi2, az in slots 3 and 0 | 8.6 µV at typical, met | 0.19 to 0.28 mV in each state |
 | leakage | the chop sequence applied (design review R20) | 1.99 % | terms that follow int1's level |
 | leakage | the amplifier's own summing-node switch (branch) | 2.07 % | the same terms, plus 8 µV from the switch |
-| leakage | auto-zero level at vmid, extracted front end (this commit) | 2.54 % | the summing-node term (−266 µV), which follows int1's level |
+| leakage | auto-zero level at vmid, extracted front end | 2.54 % | the summing-node term (−266 µV), which follows int1's level |
+| leakage | output switch open from the end of phi2, and the analysis counting each term over its own slots | 0.0415 %, met | int1's drift in slot 3 is gone, and the floating plate's term is left |
 | cpu_budget | one device for each switch, one phase block, diode arrays in 8 instances | 1.25 CPU-s/µs before chgtol, 4.3 after | the time points at each clock edge |
 | cpu_budget | reltol = 2e-3 or chgtol = 1e-15 | about ×0.65 | not kept under design review R38 |
-| cpu_budget | bond pads on the taps and an RC on the DEM selects (this commit) | about 18 CPU-min a conversion | about 120 time points at each clock edge remain, at 344 MOS each |
+| cpu_budget | bond pads on the taps and an RC on the DEM selects | about 18 CPU-min a conversion | about 120 time points at each clock edge remain, at 344 MOS each |
 
 ## Open finds
 
@@ -1301,5 +1321,5 @@ mended:
 - The dvbe bench checks that a started core gives 40 to 70 mV of dV_BE, a range for 27 °C. At slow_cold and
   fast_hot it fails on that check, on the committed circuits and on those before them. The dvbe row runs at the
   typical corner only, so sign-off is not affected.
-- The design review's R37 pair stays unordered. int1's output switch opens about 1 µs after the φ2 plates, when
-  the next φ1 begins.
+- The design review's R37 pair is still not ordered by construction. int1's output switch now opens at the end
+  of φ2, but 141 to 199 ps after the first φ2 plate.
