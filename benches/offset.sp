@@ -35,8 +35,7 @@ Ltap_n tap_n sense_n 1n
 
 * bond pads
 * Each tap lands on a pad of 150 fF whose return through the substrate is about 100 Ohm, as in the convert
-* bench. The chopped residual depends on it: without the pads it read 2.4 uV at fast_hot without mismatch, and
-* 13.8 uV with them.
+* bench. The chopped residual depends on this network, so every offset figure holds for it only.
 Cpad_p sense_p sub_p 150f
 Rsub_p sub_p 0 100
 Cpad_n sense_n sub_n 150f

@@ -129,13 +129,13 @@ says what has been run on the circuits so far, and nothing more.
      - serious
      - Tried: each amplifier holding its own summing node in auto-zero (error 0.68 to 2.92 mV instead of 54 mV). Together with R14's change it doubled int1's offset in each chop state, and mu_I missed at -36 A, so it was set aside.
      - autozero bench at every corner and crossing; offset bench per state.
-     - In part: each amplifier now holds its own summing node at an auto-zero level within 2.5 mV of vmid, and az spans slots 3 and 0 (R37). The offset bench reads 0.22 to 0.28 mV at the input in each chop state (typical and fast_hot, commit c2fccff), within 0.3 mV, but the summing node still moves 0.26 to 0.59 mV in the last 100 ns of phi1, against 0.1 mV (autozero, schematic).
+     - In part: each amplifier now holds its own summing node at an auto-zero level within 2.5 mV of vmid, and az spans slots 3 and 0 (R37). The offset bench reads 0.19 to 0.28 mV at the input in each chop state at every corner (the .ci/run of commit 50fcb8b), within 0.3 mV, but the summing node still moves 0.26 to 0.59 mV in the last 100 ns of phi1, against 0.1 mV (autozero, schematic).
    * - R16
      - An amplifier gain of 42 to 46 dB makes int1 leak 2.7 % a cycle.
      - serious
      - Cascodes on both sides of lr_amp. The gain bench reads each level at rest.
      - amp_gain at every corner and crossing; a test of the ideal loop with leak.
-     - In part: with the level shift of R26, int1 59.3, 61.5 and 54.2 dB at typical, slow_cold and fast_hot, and int2 58.9, 61.1 and 51.1 dB (amp_gain on commit c2fccff, schematic). Before it, int2 read 49.2 and 49.8 dB at ff, 125 C with wcs passives (``doc/crossings.md``). ``tests/test_modulator.py`` pins the leak's share of the error of the ideal loop: 7.3e-4 at mu = 0.69 for 60 dB, within 2e-3.
+     - In part: with the level shift of R26, int1 59.3, 61.5 and 54.2 dB at typical, slow_cold and fast_hot, and int2 58.9, 61.1 and 51.1 dB (amp_gain on commit 50fcb8b, schematic). Before it, int2 read 49.2 and 49.8 dB at ff, 125 C with wcs passives (``doc/crossings.md``). ``tests/test_modulator.py`` pins the leak's share of the error of the ideal loop: 7.3e-4 at mu = 0.69 for 60 dB, within 2e-3.
    * - R17
      - ADC_T reads differently with ADC_I's input through the shared vsum.
      - serious
@@ -213,7 +213,7 @@ says what has been run on the circuits so far, and nothing more.
      - moderate
      - No reference packets in the measured chop states, a lead-in with packets for the gain fit, and a state ahead of the two measured ones.
      - Known-answer runs at two gains.
-     - Built. The 50 uV known answer reads 39.6 and 40.1 uV at two gains on commit c2fccff (missed; 54.6 uV before az spanned slots 3 and 0), and the runs with no source agree within 2 uV at two gains (1.8 and 2.0 uV, design notes).
+     - Built. The 50 uV known answer reads 39.6 and 40.1 uV at two gains on commit 50fcb8b (missed; 54.6 uV before az spanned slots 3 and 0), and the runs with no source agree within 2 uV at two gains (1.8 and 2.0 uV, design notes).
    * - R30
      - int1's reset kicks the shared levels.
      - moderate

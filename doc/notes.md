@@ -339,7 +339,7 @@ error is estimated below 1e-3 of the reference packet in the cycles that step DE
 DEM select would cost 72 MOS, and the selects could instead be latched while the enable is high. Neither is
 built (design review R14, open for this pair).
 
-**int1's output switch at the end of phi2 (design review R37, open).** The ordering bench also times int1's
+**int1's output switch at the end of phi2 (design review R37), before az.** The ordering bench also times int1's
 output switch against the end of phi2. `phi2_sample_before_output_ps` runs from the later of int2's sampling
 switch opening and the comparator's strobe to the output switch opening, and `phi2_output_before_plates_ps`
 from there to the first phi2 bottom plate opening. In lr_phases the output switch follows the auto-zero phase
@@ -922,7 +922,7 @@ and 45.4 dB, within 0.04 µV of each other, and the 50 µV source as 54.6 and 54
 reads 60.8 µV in the first state and 48.4 µV in the second, so on these circuits the input's charge depends on
 the chop state by about a quarter. Neither cause was isolated.
 
-With az in slots 3 and 0 (commit c2fccff, `make offset-known`, front end extracted) the runs without a source
+With az in slots 3 and 0 (commit 50fcb8b, `make offset-known`, front end extracted) the runs without a source
 read 1.8 µV at 66.7 dB and 2.0 µV at 45.8 dB, and the 50 µV source reads 39.6 and 40.1 µV, still missed but now
 alike in both states (39.9 and 39.3 µV). The whole conversions read mu_I within 1.4 % of its ideal, so the
 circuit takes the input's charge within about 1.4 %, and the shortfall lies in how the bench refers int1's drift to the
@@ -1211,7 +1211,7 @@ copies of its deck, 6 µs long, a maximum step of 20 ns or 25 ns and gmin = 1e-1
 **The temperature modulator's ratio error: int1's output switch (design review R37, R39).** The output switch
 followed the auto-zero phase alone, so it stayed closed through slot 3 and opened only as the next phi1 began,
 at the same clock edge as the next cycle's bottom plates moved. Two scratch copies of the fast_hot −36 A deck of
-the last `.ci/run` (commit cf22b1b, front end extracted) were run for 200 µs with the logic shortened to halves
+the `.ci/run` of commit cf22b1b (front end extracted) were run for 232 µs with the logic shortened to halves
 of 24 cycles, one as committed and one with the auto-zero window widened to slots 3 and 0 (phi1 or the strobe
 through a NOR in lr_drivers, for the test only). C_int's own charge, the plate less the summing node, was read
 in every cycle of the temperature modulator and fitted as c packet + o in each half:
@@ -1244,8 +1244,8 @@ commit c2fccff (front end extracted, other blocks schematic):
 
 mu_T is now met at every corner (0.0066 at most, against 0.0361). The halves of both modulators now differ,
 as chopping intends. int1's offset in each chop state, read from the halves of mu_I in steps of 0.15 mV, is
-0.29, 0.15 and 0.59 mV at typical, slow_cold and fast_hot, against 0.44, 0.44 and 0.88 mV in the last
-`.ci/run`. mu_I still meets
+0.29, 0.15 and 0.59 mV at typical, slow_cold and fast_hot, against 0.44, 0.44 and 0.88 mV in the `.ci/run`
+of commit cf22b1b. mu_I still meets
 its row, but its error at fast_hot rose from 0.0071 to 0.0095, and it is a gain error, the same at +36 and
 −36 A: mu_I reads 1.4 % low at fast_hot, 1.1 % at typical and 0.4 % at slow_cold. The reference packet of the
 current modulator is 10 dV_BE + V_BE, so the 1.3 mV by which the diodes stand off their settled value at the end
@@ -1264,10 +1264,10 @@ before the change, while its error against the diodes fell:
 | spread across the three currents (against 0.002) | 0.0067 | 0.0088 | 0.0065 |
 | mu_I at 0 A, at the input | 0 µV | 6.8 µV | 4.5 µV |
 
-The offset bench on commit 50fcb8b (`signoff sim signoff/lector_rail.toml offset --corner
-typical,slow_cold,fast_hot --samples 10`, front end extracted) reads at most 8.6 µV at typical, 2.8 µV at
-slow_cold and 2.6 µV at fast_hot, with 0.19 to 0.28 mV at the input in each chop state and 58.9 to 69.1 dB of
-gain. Before the change it read 11.0, 6.6 and 29.7 µV.
+The offset bench in the `.ci/run` of commit 50fcb8b (10 seeds at each corner, front end extracted) reads at
+most 8.6 µV at typical, 2.8 µV at slow_cold and 2.6 µV at fast_hot, with 0.19 to 0.28 mV at the input in each
+chop state and 58.9 to 69.1 dB of gain. In the `.ci/run` of commit ab634d6, before the change, it read 11.0,
+6.6 and 29.7 µV.
 
 The ordering bench on the same commit (`signoff sim signoff/lector_rail.toml ordering --corner
 typical,slow_cold,fast_hot`) reads the output switch opening 59 to 122 ps after the samples and the strobe,
@@ -1275,13 +1275,13 @@ and 141 to 199 ps after the first phi2 plate, against about 1 µs after it befor
 because they and az reach their switches through two cells from the same logic edge.
 
 **Co-simulated logic with 33 outputs.** With az added as a 33rd output of the co-simulated control, the whole
-circuit took more than 2.5 CPU-minutes for its first 1.5 µs, against about 2 s with 32 outputs, and a
-conversion would not have finished. The cause inside ngspice's d_cosim was not looked for. The co-simulation
+circuit took more than 2.5 CPU-minutes for its first 1.5 µs, and a conversion would not have finished. With
+32 outputs its first 8 µs took 10.9 s (a copy of the typical +36 A convert deck of commit c2fccff). The cause inside ngspice's d_cosim was not looked for. The co-simulation
 wrapper now leaves out valid, which no deck uses, and keeps to 32 outputs.
 
 **The auto-zero bench on the wider window.** The autozero deck now holds az for two slots of every cycle, as the
 logic does (`signoff sim signoff/lector_rail.toml autozero --corner typical,slow_cold,fast_hot`, schematic, commit
-c2fccff). The level stays within 2.5 mV of vmid, but the summing node and pgate still move 0.26 to 0.59 mV and
+50fcb8b). The level stays within 2.5 mV of vmid, but the summing node and pgate still move 0.26 to 0.59 mV and
 0.18 to 0.39 mV in the last 100 ns of phi1, against 0.1 mV, so the extra slot shortens the tail only a little.
 int1's two starts differ by 0.70, 2.19 and 0.39 mV at typical, slow_cold and fast_hot.
 
@@ -1289,7 +1289,8 @@ int1's two starts differ by 0.70, 2.19 and 0.39 mV at typical, slow_cold and fas
 
 These are the attempts recorded above, in the order they were made. A row still missed stays in
 `signoff/pending` with its figure from the last `.ci/run` (README). mu_t, offset and leakage are met since the
-output switch opens at the end of phi2, and only cpu_budget is still pending.
+output switch opens at the end of phi2, and of these rows only cpu_budget is still pending. The design budgets
+that are still missed stand in the pending list under keys of their own.
 
 | Row | Attempt | Figure | Cause found |
 |---|---|---|---|
