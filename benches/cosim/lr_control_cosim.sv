@@ -30,6 +30,13 @@ module lr_control_cosim (
     always @(posedge valid)
         $display("conversion at %0t ns: mu_i = %0d mu_t = %0d", $time, mu_i, mu_t);
 
+    // count cycles for the bench's progress report
+    integer cycles_done = 0;
+    always @(posedge phi2) begin
+        cycles_done = cycles_done + 1;
+        if (cycles_done % 16 == 0) $display("cycle %0d", cycles_done);
+    end
+
     // d_cosim lists vector bits from the most significant down, so the first net of the
     // bench's lists is bit 4 of in_bits and bit 31 of out_bits
     // Keep to 32 outputs: with 33, ngspice took minutes for the first microsecond, so valid is left out.

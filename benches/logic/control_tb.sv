@@ -29,7 +29,7 @@ module control_tb;
 
     lr_model #(.THERMAL_V(THERMAL_V), .VBE_UNIT(VBE)) model (
         .phi1, .phi2, .int_reset, .sum_v2, .cmp_clk, .sel_p, .sel_n, .sel_da, .sel_db, .sel_ea, .sel_eb,
-        .sel_gnd, .t4_a, .t4_b, .t5_a, .t5_b, .t5_gnd, .dem_to_a, .dem_swap, .v_shunt, .int1_offset_i, .int1_offset_t,
+        .sel_gnd, .t4_a, .t4_b, .t5_a, .t5_b, .t5_gnd, .dem_to_a, .dem_swap, .bs_i, .bs_t, .chop, .v_shunt, .int1_offset_i, .int1_offset_t,
         .cmp_i, .cmp_t, .vbe_lo, .vbe_hi, .int1_i, .int1_t
     );
 
