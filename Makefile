@@ -77,9 +77,10 @@ signoff: cosim build/gds/lr_frontend.gds
 	signoff run signoff/lr_frontend.toml || status=1; \
 	exit $$status
 
-# one conversion at the typical corner, with its plot
+# one conversion at the typical corner, with its progress every minute or so and its plot
 tran: cosim
-	signoff sim $(CONFIG) convert --corner typical --at shunt_amps=36
+	$(PYTHON) -m lector_rail.watch 'build/signoff/lector_rail.sim.convert/spec/convert/*/progress.txt' -- \
+		signoff sim $(CONFIG) convert --corner typical --at shunt_amps=36
 	$(PYTHON) -m lector_rail.plot build/signoff/lector_rail.sim.convert/spec/convert/typical_shunt_amps_36.0/convert.txt doc/convert_typical.png
 
 # offset of the front end at the typical corner, two seeds

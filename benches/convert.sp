@@ -1,8 +1,8 @@
 lector-rail conversion at the shunt current shunt_amps
 * Runs one conversion (two halves of 128 cycles) of the whole analog core, with the
-* conversion control co-simulated in Icarus behind a bridge wrapper.
+* conversion control co-simulated in Icarus behind a bridge wrapper. benches/convert.py puts the run's header
+* (models, corner, vdd and shunt_amps) and cells in front of it.
 
-.param shunt_amps=36
 .param t_reset=20u
 .param t_stop=1070u
 

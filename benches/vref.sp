@@ -29,5 +29,7 @@ let vbe_27_v = v(vbe_lo)[67]
 let dvbe_27_mv = (v(vbe_hi)[67] - v(vbe_lo)[67]) * 1000
 let temp_c = "temp-sweep"[67]
 print temp_c vref_mv drift_pct drift_hi_pct drift_lo_pct vbe_min_v vbe_max_v vbe_27_v dvbe_27_mv
+* the curve for the datasheet
+wrdata vref.txt vref
 .endc
 .end
