@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/lector_rail.toml
 COSIM := build/cosim/lr_control.vvp build/cosim/lr_offset_sequence.vvp build/cosim/lr_leakage_sequence.vvp
 
-.PHONY: all cosim layout extract mc test pytest signoff tran offset offset-known offset-closed-loop leakage logic logic-reset logic-bench clean
+.PHONY: all cosim layout extract mc test pytest signoff tran offset offset-known offset-closed-loop leakage blocks logic logic-reset logic-bench clean
 
 all: cosim
 
@@ -98,6 +98,14 @@ offset-known: cosim
 offset-closed-loop: cosim
 	printf 'include = "signoff/lector_rail.toml"\n\n[[bench]]\nname = "offset_closed_loop"\ndeck = "benches/offset_closed_loop.sp"\npost = "python3 -m lector_rail.offset --closed-loop --cycles 128 $$SIGNOFF_DIR/offset.txt"\nminutes = 90\n' > build/offset_closed_loop.toml
 	signoff sim build/offset_closed_loop.toml offset_closed_loop --corner typical --samples 0
+
+# block simulations that give the model its parameters, at one corner
+# The front end is extracted, so the layout is drawn first. The parameter file is blocks.txt in the run folder.
+BLOCKS_CORNER ?= typical
+BLOCKS_CELLS := "lr_tgate", "lr_bias", "lr_core", "lr_amp", "lr_phases", "lr_integrator", "lr_comparator", "lr_frontend"
+blocks: build/gds/lr_frontend.gds
+	printf 'include = "signoff/lector_rail.toml"\n\n[[bench]]\nname = "blocks"\ncell = [%s]\ncommand = "python3 -m lector_rail.blocks"\nminutes = 10\n' '$(BLOCKS_CELLS)' > build/blocks.toml
+	signoff sim build/blocks.toml blocks --corner $(BLOCKS_CORNER)
 
 # switch leakage at -36 A, fast_hot
 leakage: cosim
