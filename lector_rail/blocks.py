@@ -261,7 +261,7 @@ def core_states(folder, header_path, netlist_path, vdd, temps, tag="dc"):
     lines += ["vsupply vdd 0 {vdd}", "xbias vdd 0 vbp vbn vsum vmid lr_bias",
               f"xcore vdd 0 vbp {dem_nodes} diode_a diode_b lr_core"]
     lines += [f"vdem{unit} to_a{unit} 0 dc 0" for unit in range(UNITS)]
-    lines += [".control", "set noaskquit"]
+    lines += [".option reltol=1e-6 vntol=1e-9", ".control", "set noaskquit"]
     names = []
     for index, temp in enumerate(temps):
         lines.append(f"option temp={temp:g}")
@@ -469,6 +469,467 @@ def amplifier_gains(folder, header_path, netlist_path, cells, capacitance, loads
     return params
 
 
+# diode settling
+
+def element_nodes(words):
+    kind = words[0][0].lower()
+    if kind in "crdl":
+        return words[1:3]
+    if kind == "m":
+        return words[1:5]
+    if kind == "x":
+        return instance_parts(words)[0]
+    raise BlockError(f"element of unknown kind: {' '.join(words)}")
+
+
+def reference_cell(cells, name, nets):
+    """A copy of a cell that keeps only what touches the given nets, with its other inner nets as ports."""
+    cell = cells[name]
+    body, ports = [], list(cell.ports)
+    for words in cell.lines:
+        if words[0].startswith("."):
+            continue
+        nodes = element_nodes(words)
+        if not set(nodes) & set(nets):
+            continue
+        body.append(" ".join(words))
+        for node in nodes:
+            if node not in ports and node not in nets and node != "0":
+                ports.append(node)
+    if not body:
+        raise BlockError(f"{name} holds nothing on {', '.join(nets)}")
+    ports += [net for net in nets if net not in ports]
+    text = "\n".join([" ".join([".subckt", f"ref_{name}"] + ports + cell.params)] + body + [f".ends ref_{name}", ""])
+    return text, ports
+
+
+def kit_cell(header_path, name):
+    """A kit standard cell's transistor netlist, for a cell that the bench's own netlist does not hold."""
+    for line in Path(header_path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".lib":
+            library = Path(words[1]).parents[3] / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+            break
+    else:
+        raise BlockError("the header has no .lib line to find the kit from")
+    if not library.is_file():
+        raise BlockError(f"no {library}")
+    text = library.read_text()
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BlockError(f"{library} has no {name}")
+    return match.group(0)
+
+
+# selects of lr_control, by name, for one phase of one cycle
+SELECTS = ("sel_da", "sel_db", "sel_ea", "sel_eb", "sel_gnd", "t4_a", "t4_b", "t5_a", "t5_b", "t5_gnd")
+COMPLEMENTED = ("sel_da", "sel_db", "sel_ea", "sel_eb", "t4_a", "t4_b", "t5_a", "t5_b")
+
+
+def decode(phase, pos_ref, bit_t, half, state):
+    """Reference selects in phi1 (phase 1) or phi2 (phase 2), as rtl/lr_control.sv decodes them."""
+    phi1, phi2 = phase == 1, phase == 2
+    low_is_a = state % 2 == 0
+    c2_low = (phi1 and pos_ref) or (phi2 and not pos_ref)
+    c2_high = (phi2 and pos_ref) or (phi1 and not pos_ref)
+    first_hi = (phi1 and not half) or (phi2 and half)
+    second_hi = (phi2 and not half) or (phi1 and half)
+    c4_high = not bit_t and first_hi
+    c4_low = bit_t or (not bit_t and second_hi)
+    c5_low = bit_t and second_hi
+    levels = {
+        "sel_da": c2_low if low_is_a else c2_high,
+        "sel_db": c2_high if low_is_a else c2_low,
+        "sel_ea": c2_high and low_is_a,
+        "sel_eb": c2_high and not low_is_a,
+        "sel_gnd": c2_low,
+        "t4_a": c4_low if low_is_a else c4_high,
+        "t4_b": c4_high if low_is_a else c4_low,
+        "t5_a": c5_low and low_is_a,
+        "t5_b": c5_low and not low_is_a,
+        "t5_gnd": (not bit_t) or first_hi,
+    }
+    return {name: int(bool(value)) for name, value in levels.items()}
+
+
+def settle_inputs(temp):
+    """Shunt voltages of the settling runs at -36, 0 and +36 A, with the copper's TC at that temperature."""
+    scale = 1 + COPPER_TC * (temp - 27.0)
+    return [-SHUNT_FULL_SCALE * scale, 0.0, SHUNT_FULL_SCALE * scale]
+
+
+SETTLE_CYCLES = 8
+
+
+def settle_schedule(ratios_i, ratio_t, cycles=SETTLE_CYCLES, first_state=0):
+    """Cycles of the settling run: for each input two chopped halves of the ideal loop's bits.
+
+    Each cycle is a dict with its input index, half, applied pos_ref and bit_t, and its DEM state. DEM steps
+    after every cycle with bit_t = 0, and the pointer runs on from one input to the next.
+    """
+    schedule, state = [], first_state
+    for index, ratio in enumerate(ratios_i):
+        bits_i, _, _ = modulator.simulate(ratio, cycles=cycles)
+        bits_t, _, _ = modulator.simulate(ratio_t, cycles=cycles)
+        for number, (bit_i, bit_t) in enumerate(zip(bits_i, bits_t)):
+            half = int(number >= cycles)
+            schedule.append({"input": index, "half": half, "pos_ref": int(bit_i) ^ half, "bit_t": int(bit_t),
+                             "state": state, "first": number == 0})
+            if not bit_t:
+                state = (state + 1) % STATES
+    return schedule
+
+
+EDGE = 1e-9
+LEAD = 4e-6
+
+
+def select_waves(schedule, vdd):
+    """PWL points of every select and DEM line; each level changes over 1 ns from the slot's start."""
+    points = {name: [(0.0, 0)] for name in SELECTS}
+    points.update({f"to_a{unit}": [(0.0, unit_selects(schedule[0]["state"])[unit])] for unit in range(UNITS)})
+
+    def move(name, at, level):
+        if points[name][-1][1] != level:
+            points[name] += [(at, points[name][-1][1]), (at + EDGE, level)]
+
+    for number, cycle in enumerate(schedule):
+        start = LEAD + 4 * SLOT * number
+        for phase, offset in ((1, 0), (2, 2)):
+            levels = decode(phase, cycle["pos_ref"], cycle["bit_t"], cycle["half"], cycle["state"])
+            for name, level in levels.items():
+                move(name, start + offset * SLOT, level)
+            for name in levels:
+                move(name, start + (offset + 1) * SLOT, 0)
+        # DEM steps at the end of phi2
+        following = schedule[number + 1]["state"] if number + 1 < len(schedule) else cycle["state"]
+        for unit, level in enumerate(unit_selects(following)):
+            move(f"to_a{unit}", start + 3 * SLOT, level)
+    waves = {}
+    for name, pairs in points.items():
+        waves[name] = " ".join(f"{at:.10g} {vdd * level:g}" for at, level in pairs)
+    return waves
+
+
+def settle_deck(header_path, netlist_path, cells, vdd, temp, schedule):
+    front, front_ports = reference_cell(cells, "lr_frontend", ["cs2_bot", "cs3_bot"])
+    adc_t, adc_t_ports = reference_cell(cells, "lr_adc_t", ["bottom4", "bottom5"])
+    lines = deck_head("diode settling", header_path, netlist_path) + [front, adc_t]
+    lines += ["vsupply vdd 0 {vdd}", "vground vss 0 0", "xbias vdd vss vbp vbn vsum vmid lr_bias",
+              "xcore vdd vss vbp " + " ".join(f"to_a{unit}_d" for unit in range(UNITS)) + " diode_a diode_b lr_core",
+              "* top plates at the auto-zero level", "etop top 0 vmid 0 1"]
+
+    # DEM selects through the drivers' own buffer and RC
+    wanted = {f"{prefix}_to_a{unit}" for unit in range(UNITS) for prefix in ("xd", "xr", "xc")}
+    found = [" ".join(words) for words in cells["lr_drivers"].lines if words[0].lower() in wanted]
+    if len(found) != len(wanted):
+        raise BlockError(f"lr_drivers holds {len(found)} of the {len(wanted)} DEM select devices")
+    lines += found
+    if "sg13g2_buf_1" not in cells:
+        lines.append(kit_cell(header_path, "sg13g2_buf_1"))
+
+    # reference selects
+    waves = select_waves(schedule, vdd)
+    for name, wave in waves.items():
+        lines.append(f"v{name} {name} 0 pwl({wave})")
+        if name in COMPLEMENTED:
+            lines.append(f"e{name}b {name}b 0 vdd {name} 1")
+    fixed = {"vdd": "vdd", "vss": "vss", "vbp": "vbp", "vbn": "vbn", "vsum": "vsum", "vmid": "vmid",
+             "diode_a": "diode_a", "diode_b": "diode_b", "sense_p": "vss", "sense_n": "vss", "cs1_bot": "vss"}
+    fixed.update({name: name for name in SELECTS})
+    fixed.update({f"{name}b": f"{name}b" for name in COMPLEMENTED if name.startswith("sel")})
+    fixed.update({"t4_ab": "t4_ab", "t4_bb": "t4_bb", "t5_ab": "t5_ab", "t5_bb": "t5_bb"})
+    for name in ("sel_p", "sel_n", "hold", "holdb", "closed", "open", "rst", "rstb", "phi1", "phi1b", "phi2",
+                 "phi2b", "sum_reset", "sum_resetb", "sum_v2", "sum_v2b", "cmp_clk"):
+        fixed[name] = "vss"
+    fixed.update({"cs2_bot": "bottom2", "cs3_bot": "bottom3", "bottom4": "bottom4", "bottom5": "bottom5"})
+    lines.append("xrefi " + " ".join(fixed.get(port, "top") for port in front_ports) + " ref_lr_frontend")
+    lines.append("xreft " + " ".join(fixed.get(port, "top") for port in adc_t_ports) + " ref_lr_adc_t")
+
+    # end of each phase, at the edge's start
+    stop = LEAD + 4 * SLOT * len(schedule)
+    names = []
+    # The errors are tens of microvolts on a 0.5 V node: at reltol = 1e-4 they moved by up to 100 uV with the
+    # time step, and 1e-6 agrees with 1e-7 within 2 uV at typical.
+    lines += [".option method=gear reltol=1e-6 vntol=1e-9", ".control", "set noaskquit", f"option temp={temp:g}",
+              "save v(diode_a) v(diode_b)", f"tran 20n {stop:.10g} 0 100n"]
+    for number in range(len(schedule)):
+        start = LEAD + 4 * SLOT * number
+        for phase, end in (("phi1", 1), ("phi2", 3)):
+            for diode in ("a", "b"):
+                name = f"end_{diode}_{phase}_{number}"
+                lines.append(f"meas tran {name} find v(diode_{diode}) at={start + end * SLOT:.10g}")
+                names.append(name)
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def settling_errors(schedule, reads, settled, inputs):
+    """Mean error of each role at the end of each phase, per applied pos_ref, bit_t and input.
+
+    reads[(diode, phase)] holds one voltage per cycle; settled[state] is (diode A, diode B) settled in that
+    state. The first cycle of each input is left out, because it follows another input's pattern. A category
+    without cycles takes the mean of its role and phase over both pos_ref values, and is listed.
+    """
+    errors, fallbacks = {}, []
+    for role in ("lo", "hi"):
+        for phase in ("phi1", "phi2"):
+            samples = {}
+            for number, cycle in enumerate(schedule):
+                if cycle["first"]:
+                    continue
+                state = cycle["state"]
+                a_low = state % 2 == 0
+                diode = "a" if (role == "lo") == a_low else "b"
+                error = reads[(diode, phase)][number] - settled[state][0 if diode == "a" else 1]
+                key = (cycle["pos_ref"], cycle["bit_t"], cycle["input"])
+                samples.setdefault(key, []).append(error)
+            for index in range(inputs):
+                for bit_t in (0, 1):
+                    pooled = samples.get((0, bit_t, index), []) + samples.get((1, bit_t, index), [])
+                    for pos_ref in (0, 1):
+                        values = samples.get((pos_ref, bit_t, index))
+                        if not values:
+                            if not pooled:
+                                raise BlockError(f"no cycle with bit_t = {bit_t} at input {index}")
+                            values = pooled
+                            fallbacks.append(f"{role}_{phase}_{pos_ref}{bit_t}_{index}")
+                        errors[(role, phase, pos_ref, bit_t, index)] = float(np.mean(values))
+    return errors, fallbacks
+
+
+def diode_settling(folder, header_path, netlist_path, cells, vdd, temps, settled_states, capacitance, notes):
+    """Settling parameters at each settle temperature; settled_states[k] gives (A, B) per DEM state."""
+    params = {"settle_temps": len(temps)}
+    for index, temp in enumerate(temps):
+        params[f"settle_temp_{index}"] = temp
+    inputs = settle_inputs(temps[0])
+    params["settle_inputs"] = len(inputs)
+    for index, value in enumerate(inputs):
+        params[f"settle_input_{index}"] = value
+    for index, temp in enumerate(temps):
+        settled = settled_states[index]
+        lows = [min(pair) for pair in settled]
+        highs = [max(pair) for pair in settled]
+        vbe, dvbe = float(np.mean(lows)), float(np.mean(highs) - np.mean(lows))
+        reference = dvbe + vbe * capacitance["cs3"] / capacitance["cs2"]
+        ratios_i = [capacitance["cs1"] / capacitance["cs2"] * value / reference for value in inputs]
+        mu_t = capacitance["cs4"] * dvbe / (capacitance["cs4"] * dvbe + capacitance["cs5"] * vbe)
+        schedule = settle_schedule(ratios_i, 2 * mu_t - 1)
+        text, names = settle_deck(header_path, netlist_path, cells, vdd, temp, schedule)
+        values = read_values(run_deck(folder, f"settle_{index}", text), names)
+        reads = {(diode, phase): [values[f"end_{diode}_{phase}_{number}"] for number in range(len(schedule))]
+                 for diode in ("a", "b") for phase in ("phi1", "phi2")}
+        errors, fallbacks = settling_errors(schedule, reads, settled, len(inputs))
+        for (role, phase, pos_ref, bit_t, number), value in errors.items():
+            params[f"settle_{role}_{phase}_{pos_ref}{bit_t}_{index}_{number}"] = value
+        if fallbacks:
+            notes.append(f"at {temp:g} C these categories had no cycle and take the mean over pos_ref: "
+                         + ", ".join(fallbacks))
+        worst = {}
+        for (role, phase, *_), value in errors.items():
+            worst[(role, phase)] = max(worst.get((role, phase), 0.0), abs(value))
+        notes.append(f"at {temp:g} C the largest category means are lo {worst[('lo', 'phi1')] * 1e3:.3f} / "
+                     f"{worst[('lo', 'phi2')] * 1e3:.3f} mV and hi {worst[('hi', 'phi1')] * 1e3:.3f} / "
+                     f"{worst[('hi', 'phi2')] * 1e3:.3f} mV at the end of phi1 / phi2, "
+                     f"over {len(schedule)} cycles")
+    return params
+
+
+# input switch leakage
+
+def leakage(folder, header_path, netlist_path, cells, vdd, temp, core):
+    """Equivalent input voltage per cycle of the off switches' currents, through the switch that is on.
+
+    While a bottom plate floats between the phases, its leak enters C_int and the next phase drives the plate
+    back, so that charge cancels within the cycle. What stays is the drop that the off switch's current leaves
+    across the on switch at the end of each phase. ADC_I is taken at -36 A, ADC_T with C_S4 between the
+    diodes of DEM state 0.
+    """
+    front, front_ports = reference_cell(cells, "lr_frontend", ["cs1_bot"])
+    adc_t, adc_t_ports = reference_cell(cells, "lr_adc_t", ["bottom4"])
+    low, high = core
+    shunt = settle_inputs(temp)[0]
+    lines = deck_head("input switch leakage", header_path, netlist_path) + [front, adc_t]
+    lines += ["vsupply vdd 0 {vdd}", "vground vss 0 0", f"vtap_p sense_p 0 {shunt:.9g}", "vtap_n sense_n 0 0",
+              f"vlow diode_a 0 {low:.9g}", f"vhigh diode_b 0 {high:.9g}", f"vtop top 0 {vdd / 2:g}",
+              "vsel_p sel_p 0 0", "vsel_n sel_n 0 0",
+              "vt4_a t4_a 0 0", "vt4_ab t4_ab 0 0", "vt4_b t4_b 0 0", "vt4_bb t4_bb 0 0"]
+    fixed = {"vdd": "vdd", "vss": "vss", "sense_p": "sense_p", "sense_n": "sense_n", "sel_p": "sel_p",
+             "sel_n": "sel_n", "diode_a": "diode_a", "diode_b": "diode_b", "cs1_bot": "bottom1",
+             "bottom4": "bottom4", "t4_a": "t4_a", "t4_ab": "t4_ab", "t4_b": "t4_b", "t4_bb": "t4_bb"}
+    lines.append("xrefi " + " ".join(fixed.get(port, "top") for port in front_ports) + " ref_lr_frontend")
+    lines.append("xreft " + " ".join(fixed.get(port, "top") for port in adc_t_ports) + " ref_lr_adc_t")
+    # phi1 then phi2 of the first chop state: sense_p, then sense_n; C_S4 on the high diode, then the low one
+    phases = {"1": {"vsel_p": vdd, "vsel_n": 0, "vt4_b": vdd, "vt4_bb": 0, "vt4_a": 0, "vt4_ab": vdd},
+              "2": {"vsel_p": 0, "vsel_n": vdd, "vt4_b": 0, "vt4_bb": vdd, "vt4_a": vdd, "vt4_ab": 0}}
+    lines += [".option reltol=1e-6 vntol=1e-10 abstol=1e-16", ".control", "set noaskquit"]
+    names = []
+    for phase, levels in phases.items():
+        lines += [f"alter {source} dc = {level:g}" for source, level in levels.items()]
+        lines.append("op")
+        tap_i = "sense_p" if phase == "1" else "sense_n"
+        tap_t = "diode_b" if phase == "1" else "diode_a"
+        for name, expression in ((f"drop_i_{phase}", f"v(bottom1) - v({tap_i})"),
+                                 (f"drop_t_{phase}", f"v(bottom4) - v({tap_t})")):
+            lines += [f"let {name} = {expression}", f"echo \"{name} = $&{name}\""]
+            names.append(name)
+    lines += [".endc", ".end"]
+    values = read_values(run_deck(folder, "leakage", "\n".join(lines) + "\n"), names)
+    return {"leakage_i": values["drop_i_1"] - values["drop_i_2"],
+            "leakage_t": values["drop_t_1"] - values["drop_t_2"]}
+
+
+# comparator offset
+
+CMP_PERIOD = 1e-6
+
+
+def comparator_deck(header_path, netlist_path, vdd, steps):
+    """Both comparators strobed once per step; each input floats on the adder's 305 fF from 100 ns before."""
+    lines = deck_head("comparator offset", header_path, netlist_path)
+    lines += ["vsupply vdd 0 {vdd}", "xbias vdd 0 vbp vbn vsum vmid lr_bias",
+              f"vclock clock 0 pulse(0 {{vdd}} {CMP_PERIOD / 2:g} 1n 1n {CMP_PERIOD / 2 - 1e-9:g} {CMP_PERIOD:g})",
+              f"vsample sample 0 pulse(1 0 {CMP_PERIOD / 2 - 100e-9:g} 1n 1n {CMP_PERIOD / 2:g} {CMP_PERIOD:g})",
+              ".model sampler sw vt=0.5 vh=0.1 ron=100 roff=1e15"]
+    names = []
+    for which in ("i", "t"):
+        wave = []
+        for number, level in enumerate(steps[which]):
+            at = number * CMP_PERIOD
+            wave += [f"{at + 10e-9:.10g} {level:.9g}", f"{at + CMP_PERIOD:.10g} {level:.9g}"]
+        lines += [f"vstep_{which} step_{which} 0 pwl(0 {steps[which][0]:.9g} {' '.join(wave)})",
+                  f"esource_{which} source_{which} 0 vol='v(vmid) + v(step_{which})'",
+                  f"ssample_{which} source_{which} adder_{which} sample 0 sampler",
+                  f"cadder_{which} adder_{which} 0 305f",
+                  f"xcmp_{which} vdd 0 adder_{which} vmid clock out_{which} outb_{which} lr_comparator",
+                  f"xload_{which} load_{which} out_{which} vdd 0 sg13g2_inv_1",
+                  f"xloadb_{which} loadb_{which} outb_{which} vdd 0 sg13g2_inv_1"]
+    lines += [".option method=gear reltol=1e-4", ".control", "set noaskquit",
+              "save v(out_i) v(out_t)", f"tran 2n {len(steps['i']) * CMP_PERIOD:.10g} 0 50n"]
+    for which in ("i", "t"):
+        for number in range(len(steps[which])):
+            name = f"out_{which}_{number}"
+            lines.append(f"meas tran {name} find v(out_{which}) at={(number + 0.95) * CMP_PERIOD:.10g}")
+            names.append(name)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def threshold(levels, decisions):
+    """Input where a monotonic staircase's decision flips, midway between the two steps around it.
+
+    levels rise or fall by equal steps; decisions hold 0 and 1 and must change exactly once.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    changes = np.nonzero(np.diff(decisions))[0]
+    if changes.size != 1:
+        raise BlockError(f"the comparator's decision changes {changes.size} times along one staircase")
+    return float((levels[changes[0]] + levels[changes[0] + 1]) / 2)
+
+
+def staircase(centre, half_width, step):
+    count = int(round(half_width / step))
+    up = centre + step * np.arange(-count, count + 1)
+    return list(up) + list(up[::-1])
+
+
+def comparator_offsets(folder, header_path, netlist_path, vdd):
+    """Input offset of each comparator: a coarse staircase up and down, then a fine one about its flips."""
+    centres = {"i": 0.0, "t": 0.0}
+    for label, half_width, step in (("coarse", 24e-3, 4e-3), ("fine", 2e-3, 0.2e-3)):
+        steps = {which: staircase(centres[which], half_width, step) for which in centres}
+        text, names = comparator_deck(header_path, netlist_path, vdd, steps)
+        values = read_values(run_deck(folder, f"comparator_{label}", text), names)
+        for which in centres:
+            levels = steps[which]
+            decisions = [int(values[f"out_{which}_{number}"] > vdd / 2) for number in range(len(levels))]
+            half = len(levels) // 2
+            flips = [threshold(levels[:half], decisions[:half]), threshold(levels[half:], decisions[half:])]
+            centres[which] = sum(flips) / 2
+    return {"cmp_offset_i": centres["i"], "cmp_offset_t": centres["t"]}
+
+
+# noise
+
+BOLTZMANN = 1.380649e-23
+NOISE_BAND = (10e3, 1e9)
+
+
+def noise_deck(header_path, netlist_path, integrators):
+    """Each first amplifier auto-zeroed, its summing node loaded by its sampling capacitors."""
+    lines = deck_head("amplifier noise", header_path, netlist_path)
+    lines += ["vsupply vdd 0 {vdd}", "xbias vdd 0 vbp vbn vsum vmid lr_bias", "vaz az 0 {vdd}", "vazb azb 0 0",
+              "vreference reference 0 dc 0 ac 1", "rreference reference 0 1k"]
+    for name, (nb, load) in integrators.items():
+        lines += [f"xamp_{name} vdd 0 vbp vbn vsum sum_{name} sum_{name} az azb lr_amp nb={nb}",
+                  f"cload_{name} sum_{name} 0 {load:.6g}"]
+    lines += [".option sparse", ".control", "set noaskquit"]
+    names = []
+    for name in integrators:
+        lines += [f"noise v(sum_{name}) vreference dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+                  "setplot previous", f"wrdata blocks_noise_{name}.txt onoise_spectrum", "setplot next"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sampled_noise(frequency, density, interval):
+    """rms of the difference of two samples `interval` apart of a noise with this density (V/sqrt(Hz)).
+
+    Correlated double sampling weighs the power by 4 sin^2(pi f interval), which removes the low frequencies.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise BlockError("the noise spectrum is empty, unordered or negative")
+    power = density ** 2 * 4 * np.sin(np.pi * frequency * interval) ** 2
+    return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
+
+
+def read_spectrum(path):
+    if not path.is_file():
+        raise BlockError(f"no noise spectrum {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BlockError(f"{path} is garbled: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
+        raise BlockError(f"{path} is no spectrum of two columns")
+    return table[:, 0], table[:, 1]
+
+
+def noise(folder, header_path, netlist_path, cells, temp, capacitance, loads):
+    """Noise per cycle at int1's input plate, an estimate from .noise, since the devices are silent in transient.
+
+    The amplifier is read in its auto-zero loop with its sampling capacitors, and its noise at the summing node
+    is taken as the difference of two samples, at the end of phi1 and of phi2, so the phi2 loop is counted
+    like the phi1 loop. The sampling capacitors add 2 kT C of charge.
+    """
+    schematic = read_cells((ROOT / "spice" / "lr_frontend.spice").read_text())
+    front = instance_params(schematic, "lr_frontend", "xint")
+    adc_t = instance_params(cells, "lr_adc_t", "xint1")
+    sampled = {"i": capacitance["cs1"] + capacitance["cs2"] + capacitance["cs3"],
+               "t": capacitance["cs4"] + capacitance["cs5"]}
+    plate = {"i": capacitance["cs1"], "t": capacitance["cs4"]}
+    total = {"i": loads["csum1_i"], "t": loads["csum1_t"]}
+    for which in ("i", "t"):
+        stale = folder / f"blocks_noise_{which}.txt"
+        if stale.exists():
+            stale.unlink()
+    run_deck(folder, "noise", noise_deck(header_path, netlist_path, {"i": (front["nb"], total["i"]),
+                                                                     "t": (adc_t["nb"], total["t"])}))
+    kelvin = temp + 273.15
+    params = {}
+    for which in ("i", "t"):
+        frequency, density = read_spectrum(folder / f"blocks_noise_{which}.txt")
+        # the level stored at the end of phi1 against the summing node at the end of phi2, 2 us later
+        amplifier = sampled_noise(frequency, density, 2 * SLOT) * total[which] / plate[which]
+        sampling = math.sqrt(2 * BOLTZMANN * kelvin * sampled[which]) / plate[which]
+        params[f"noise_{which}"] = math.hypot(amplifier, sampling)
+    return params
+
+
 # parameter file
 
 def write_parameters(path, params, comment_lines=()):
@@ -506,7 +967,8 @@ def read_parameters(path):
 
 # all groups
 
-def simulate(folder, header_path, netlist_path, vdd, temp, dc_temps, settle_temps, seed=None):
+def simulate(folder, header_path, netlist_path, vdd, temp, dc_temps, settle_temps, seed=None, notes=None):
+    notes = [] if notes is None else notes
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(header_path).read_text()
@@ -539,6 +1001,33 @@ def simulate(folder, header_path, netlist_path, vdd, temp, dc_temps, settle_temp
     # amplifiers
     log("amplifier gains")
     params.update(amplifier_gains(folder, header_path, netlist_path, cells, capacitance, loads))
+
+    # input switches
+    log("input switch leakage")
+    at = settle_temps.index(temp) if temp in settle_temps else None
+    core_now = core_states(folder, header_path, netlist_path, vdd, [temp], tag="corner")
+    params.update(leakage(folder, header_path, netlist_path, cells, vdd, temp,
+                          diode_roles(core_now, 0, 0)))
+
+    # comparators
+    log("comparator offsets")
+    params.update(comparator_offsets(folder, header_path, netlist_path, vdd))
+
+    # noise
+    log("noise")
+    params.update(noise(folder, header_path, netlist_path, cells, temp, capacitance, loads))
+
+    # diode settling, against settled states of the same seeded core
+    log(f"diode settling at {len(settle_temps)} temperatures")
+    missing = [value for value in settle_temps if value not in dc_temps]
+    extra = core_states(folder, seeded_path, netlist_path, vdd, missing, tag="settled") if missing else {}
+    settled_states = []
+    for value in settle_temps:
+        source, index = (params, dc_temps.index(value)) if value in dc_temps else (extra, missing.index(value))
+        settled_states.append([(source[f"diode_a_{index}_{state}"], source[f"diode_b_{index}_{state}"])
+                               for state in range(STATES)])
+    params.update(diode_settling(folder, seeded_path, netlist_path, cells, vdd, settle_temps, settled_states,
+                                 capacitance, notes))
     return params
 
 
@@ -560,14 +1049,17 @@ def main(argv=None):
     dc_temps = [float(value) for value in args.dc_temps.split(",")]
     settle_temps = [float(value) for value in args.settle_temps.split(",")] if args.settle_temps else [temp]
     try:
+        notes = []
         params = simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, temp, dc_temps,
-                          settle_temps, seed=args.seed)
+                          settle_temps, seed=args.seed, notes=notes)
     except BlockError as error:
         log(str(error))
         return 1
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
     output = Path(args.output) if args.output else folder / "blocks.txt"
-    write_parameters(output, params, [f"lector-rail block parameters, {corner}, {vdd:g} V, {temp:g} C"])
+    write_parameters(output, params, [f"lector-rail block parameters, {corner}, {vdd:g} V, {temp:g} C"] + notes)
+    for line in notes:
+        log(line)
     log(f"wrote {output}")
     for name, value in params.items():
         print(f"{name} = {value:.6g}")
