@@ -207,7 +207,8 @@ def run_deck(folder, name, text):
         raise BlockError(f"ngspice {deck.name} exited with {result.returncode}, see {logfile}")
     for line in output.splitlines():
         lower = line.lower()
-        if "error" in lower or "failed" in lower or "out of interval" in lower or "timestep too small" in lower:
+        if ("error" in lower or "failed" in lower or "out of interval" in lower or "timestep too small" in lower
+                or "transient op" in lower):
             raise BlockError(f"ngspice {deck.name}: {line.strip()}, see {logfile}")
     return result.stdout
 
@@ -237,7 +238,7 @@ def read_values(text, names):
 
 
 def deck_head(title, header_path, netlist_path, upper=()):
-    lines = [f"* {title}", f".include {header_path}", f".include {netlist_path}"]
+    lines = [f"* {title}", f".include {Path(header_path).resolve()}", f".include {Path(netlist_path).resolve()}"]
     lines += [f".include {ROOT / 'spice' / name}" for name in upper]
     return lines
 
@@ -261,7 +262,8 @@ def core_states(folder, header_path, netlist_path, vdd, temps, tag="dc"):
     lines += ["vsupply vdd 0 {vdd}", "xbias vdd 0 vbp vbn vsum vmid lr_bias",
               f"xcore vdd 0 vbp {dem_nodes} diode_a diode_b lr_core"]
     lines += [f"vdem{unit} to_a{unit} 0 dc 0" for unit in range(UNITS)]
-    lines += [".option reltol=1e-6 vntol=1e-9", ".control", "set noaskquit"]
+    # reltol = 1e-6 left one slow_cold state to a transient operating point; 1e-5 agrees with it within 2 uV
+    lines += [".option reltol=1e-5 vntol=1e-8", ".control", "set noaskquit"]
     names = []
     for index, temp in enumerate(temps):
         lines.append(f"option temp={temp:g}")
@@ -272,7 +274,7 @@ def core_states(folder, header_path, netlist_path, vdd, temps, tag="dc"):
             for diode in ("a", "b"):
                 name = f"diode_{diode}_{index}_{state}"
                 lines.append(f"let {name} = v(diode_{diode})")
-                lines.append(f"echo \"{name} = $&{name}\"")
+                lines.append(f"print {name}")
                 names.append(name)
     lines += [".endc", ".end"]
     values = read_values(run_deck(folder, tag, "\n".join(lines) + "\n"), names)
@@ -558,7 +560,7 @@ def settle_inputs(temp):
     return [-SHUNT_FULL_SCALE * scale, 0.0, SHUNT_FULL_SCALE * scale]
 
 
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 6
 
 
 def settle_schedule(ratios_i, ratio_t, cycles=SETTLE_CYCLES, first_state=0):
@@ -838,7 +840,7 @@ def staircase(centre, half_width, step):
 def comparator_offsets(folder, header_path, netlist_path, vdd):
     """Input offset of each comparator: a coarse staircase up and down, then a fine one about its flips."""
     centres = {"i": 0.0, "t": 0.0}
-    for label, half_width, step in (("coarse", 24e-3, 4e-3), ("fine", 2e-3, 0.2e-3)):
+    for label, half_width, step in (("coarse", 24e-3, 6e-3), ("fine", 3.2e-3, 0.4e-3)):
         steps = {which: staircase(centres[which], half_width, step) for which in centres}
         text, names = comparator_deck(header_path, netlist_path, vdd, steps)
         values = read_values(run_deck(folder, f"comparator_{label}", text), names)
@@ -930,6 +932,143 @@ def noise(folder, header_path, netlist_path, cells, temp, capacitance, loads):
     return params
 
 
+# int1 offset in each chop state
+
+OFFSET_AHEAD = 2
+OFFSET_CYCLES = 4
+OFFSET_START = 4e-6
+DRIVERS = ("xc_phi1", "xd_phi1", "xc_phi2", "xd_phi2", "xc_rst", "xd_rst", "xd_az", "xphases", "xd_sel_p", "xd_sel_n",
+           "xc_sel_da", "xd_sel_da", "xc_sel_db", "xd_sel_db", "xc_sel_ea", "xd_sel_ea", "xd_sel_gnd",
+           "xc_t4_a", "xd_t4_a", "xc_t4_b", "xd_t4_b", "xd_t5_gnd")
+
+
+def offset_schedule():
+    """Chop state of each cycle: a short state ahead in the second chop state, then both measured states."""
+    return [1] * OFFSET_AHEAD + [0] * OFFSET_CYCLES + [1] * OFFSET_CYCLES
+
+
+def offset_waves(states, vdd):
+    """Logic levels into the drivers: held in reset, a slot 2 and a slot 3, then the cycles.
+
+    Neither modulator takes a packet: C_S2 and C_S4 sample the low diode and C_S3 and C_S5 vss in both phases,
+    and the input is shorted.
+    """
+    names = ("phi1", "phi2", "az", "int_reset", "sel_p", "sel_n", "sel_da", "sel_db", "sel_ea", "sel_gnd",
+             "t4_a", "t4_b", "t5_gnd")
+    held = {"phi1": 1, "az": 1, "int_reset": 1}
+    points = {name: [(0.0, held.get(name, 0))] for name in names}
+
+    def move(name, at, level):
+        if points[name][-1][1] != level:
+            points[name] += [(at, points[name][-1][1]), (at + EDGE, level)]
+
+    # release: a slot 2 without phi2 and a slot 3 in auto-zero
+    for name in held:
+        move(name, OFFSET_START - 2 * SLOT, 0)
+    move("az", OFFSET_START - SLOT, 1)
+    for number, half in enumerate(states):
+        start = OFFSET_START + 4 * SLOT * number
+        first = number == 0 or states[number - 1] != half
+        for phase, offset in ((1, 0), (2, 2)):
+            levels = {"phi1": int(phase == 1), "phi2": int(phase == 2), "az": int(phase == 1),
+                      "int_reset": int(phase == 1 and first),
+                      "sel_p": int((phase == 1) != bool(half)), "sel_n": int((phase == 2) != bool(half)),
+                      "sel_da": 1, "sel_gnd": 1, "t4_a": 1, "t5_gnd": 1}
+            for name in names:
+                move(name, start + offset * SLOT, levels.get(name, 0))
+            for name in names:
+                move(name, start + (offset + 1) * SLOT, int(name == "az" and phase == 2))
+        move("az", start + 4 * SLOT, 1)
+    return {name: " ".join(f"{at:.10g} {vdd * level:g}" for at, level in pairs) for name, pairs in points.items()}
+
+
+def offset_deck(header_path, netlist_path, cells, vdd, states):
+    adc_t, adc_t_ports = reference_cell(cells, "lr_adc_t", ["summing", "bottom4", "bottom5"])
+    lines = deck_head("int1 offset in each chop state", header_path, netlist_path) + [adc_t]
+    for name in ("sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_buf_1", "sg13g2_buf_4"):
+        if name not in cells:
+            lines.append(kit_cell(header_path, name))
+    lines += ["vsupply supply 0 {vdd}", "rsupply supply vdd 0.5", "vground vss 0 0",
+              "xbias vdd vss vbp vbn vsum vmid lr_bias",
+              "xcore vdd vss vbp vdd vss vss vss vss vss vss vss vss diode_a diode_b lr_core",
+              "* shorted input through the Kelvin taps and their pads",
+              "rtap_p vss tap_p 50m", "ltap_p tap_p sense_p 1n", "rtap_n vss tap_n 50m", "ltap_n tap_n sense_n 1n",
+              "cpad_p sense_p sub_p 150f", "rsub_p sub_p 0 100", "cpad_n sense_n sub_n 150f", "rsub_n sub_n 0 100"]
+
+    # drivers of lr_drivers that both first integrators use
+    found = {words[0].lower(): " ".join(words) for words in cells["lr_drivers"].lines
+             if words[0].lower() in DRIVERS}
+    if len(found) != len(DRIVERS):
+        raise BlockError(f"lr_drivers lacks {', '.join(sorted(set(DRIVERS) - set(found)))}")
+    lines += list(found.values())
+    for name, wave in offset_waves(states, vdd).items():
+        lines.append(f"v{name} {name} 0 pwl({wave})")
+
+    # front end as the netlist holds it, C_S3 held off diode B
+    lines += ["xfe vdd vss vbp vbn vsum vmid sense_p sense_n diode_a diode_b sel_p_d sel_n_d sel_da_d sel_dab_d "
+              "sel_db_d sel_dbb_d sel_ea_d sel_eab_d vss vdd sel_gnd_d hold_d holdb_d closed_d open_d rst_d rstb_d "
+              "int1_i lr_frontend"]
+    fixed = {"vdd": "vdd", "vss": "vss", "vbp": "vbp", "vbn": "vbn", "vsum": "vsum", "vmid": "vmid",
+             "diode_a": "diode_a", "diode_b": "diode_b", "t4_a": "t4_a_d", "t4_ab": "t4_ab_d", "t4_b": "t4_b_d",
+             "t4_bb": "t4_bb_d", "t5_a": "vss", "t5_ab": "vdd", "t5_b": "vss", "t5_bb": "vdd", "t5_gnd": "t5_gnd_d",
+             "hold": "hold_d", "holdb": "holdb_d", "closed": "closed_d", "open": "open_d", "rst": "rst_d",
+             "rstb": "rstb_d", "int1": "int1_t", "summing": "summing_t", "bottom4": "bottom4_t",
+             "bottom5": "bottom5_t"}
+    lines.append("xadct " + " ".join(fixed.get(port, f"t_{port}") for port in adc_t_ports) + " ref_lr_adc_t")
+
+    # next stage of each int1: int2's sampling capacitor and its switches, far plate on vsum
+    for which in ("i", "t"):
+        lines += [f"xcin2_{which} vsum bottom2_{which} cap_cmim w=8.165u l=8.165u",
+                  f"xin2mid_{which} bottom2_{which} vmid phi1_d phi1b_d vdd vss lr_tgate",
+                  f"xin2v1_{which} bottom2_{which} int1_{which} phi2_d phi2b_d vdd vss lr_tgate"]
+    lines.append("xcw1p_t int1_t vss cparasitic c=2f")
+
+    # int1 after phi1 with C_int on its output, and late in phi2
+    names = []
+    stop = OFFSET_START + 4 * SLOT * len(states)
+    # At fast_hot reltol = 1e-4 read each state within 11 uV of 1e-5, and four cycles a state within 12 uV of
+    # six, at 24 CPU-s instead of 60.
+    lines += [".option method=gear reltol=1e-4 chgtol=5e-14", ".control", "set noaskquit",
+              "save v(int1_i) v(int1_t)", f"tran 50n {stop:.10g} 0 200n"]
+    for number in range(len(states)):
+        start = OFFSET_START + 4 * SLOT * number
+        for which in ("i", "t"):
+            for label, at in (("before", 1.8), ("after", 2.9)):
+                name = f"{label}_{which}_{number}"
+                lines.append(f"meas tran {name} find v(int1_{which}) at={start + at * SLOT:.10g}")
+                names.append(name)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def state_drifts(states, before, after):
+    """Mean move of int1 within a cycle in each chop state, leaving out each state's first cycle."""
+    drifts = {}
+    for state in (0, 1):
+        moves = [after[number] - before[number] for number, half in enumerate(states)
+                 if half == state and number > 0 and states[number - 1] == state]
+        if len(moves) < 2:
+            raise BlockError(f"chop state {state} has {len(moves)} measured cycles")
+        drifts[state] = float(np.mean(moves))
+    return drifts
+
+
+def offsets(folder, header_path, netlist_path, cells, vdd, capacitance):
+    """int1's offset in each chop state referred to the input plate, from its drift without packets."""
+    states = offset_schedule()
+    text, names = offset_deck(header_path, netlist_path, cells, vdd, states)
+    values = read_values(run_deck(folder, "offset", text), names)
+    params = {}
+    for which, plate, cint in (("i", "cs1", "cint1_i"), ("t", "cs4", "cint1_t")):
+        drifts = state_drifts(states, [values[f"before_{which}_{n}"] for n in range(len(states))],
+                              [values[f"after_{which}_{n}"] for n in range(len(states))])
+        scale = capacitance[cint] / capacitance[plate]
+        # a positive input raises int1 in the first chop state and lowers it in the second
+        params[f"offset_{which}_0"] = drifts[0] * scale
+        params[f"offset_{which}_1"] = -drifts[1] * scale
+    return params
+
+
 # parameter file
 
 def write_parameters(path, params, comment_lines=()):
@@ -1016,6 +1155,10 @@ def simulate(folder, header_path, netlist_path, vdd, temp, dc_temps, settle_temp
     # noise
     log("noise")
     params.update(noise(folder, header_path, netlist_path, cells, temp, capacitance, loads))
+
+    # int1 offsets
+    log("int1 offsets")
+    params.update(offsets(folder, header_path, netlist_path, cells, vdd, capacitance))
 
     # diode settling, against settled states of the same seeded core
     log(f"diode settling at {len(settle_temps)} temperatures")
