@@ -237,10 +237,8 @@ def read_values(text, names):
     return values
 
 
-def deck_head(title, header_path, netlist_path, upper=()):
-    lines = [f"* {title}", f".include {Path(header_path).resolve()}", f".include {Path(netlist_path).resolve()}"]
-    lines += [f".include {ROOT / 'spice' / name}" for name in upper]
-    return lines
+def deck_head(title, header_path, netlist_path):
+    return [f"* {title}", f".include {Path(header_path).resolve()}", f".include {Path(netlist_path).resolve()}"]
 
 
 # DEM states
@@ -584,6 +582,8 @@ def settle_schedule(ratios_i, ratio_t, cycles=SETTLE_CYCLES, first_state=0):
 
 EDGE = 1e-9
 LEAD = 4e-6
+# the convert bench reads the diodes this long before each phase ends
+CONVERT_READ = 60e-9
 
 
 def select_waves(schedule, vdd):
@@ -659,9 +659,10 @@ def settle_deck(header_path, netlist_path, cells, vdd, temp, schedule):
         start = LEAD + 4 * SLOT * number
         for phase, end in (("phi1", 1), ("phi2", 3)):
             for diode in ("a", "b"):
-                name = f"end_{diode}_{phase}_{number}"
-                lines.append(f"meas tran {name} find v(diode_{diode}) at={start + end * SLOT:.10g}")
-                names.append(name)
+                for label, early in (("end", 0), ("early", CONVERT_READ)):
+                    name = f"{label}_{diode}_{phase}_{number}"
+                    lines.append(f"meas tran {name} find v(diode_{diode}) at={start + end * SLOT - early:.10g}")
+                    names.append(name)
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
@@ -700,6 +701,21 @@ def settling_errors(schedule, reads, settled, inputs):
     return errors, fallbacks
 
 
+def worst_single(schedule, reads, settled):
+    """Largest |error| of each role in each phase over the cycles after each input's first."""
+    worst = {}
+    for number, cycle in enumerate(schedule):
+        if cycle["first"]:
+            continue
+        a_low = cycle["state"] % 2 == 0
+        for phase in ("phi1", "phi2"):
+            for diode, column in (("a", 0), ("b", 1)):
+                role = "lo" if (diode == "a") == a_low else "hi"
+                error = abs(reads[(diode, phase)][number] - settled[cycle["state"]][column])
+                worst[(role, phase)] = max(worst.get((role, phase), 0.0), error)
+    return worst
+
+
 def diode_settling(folder, header_path, netlist_path, cells, vdd, temps, settled_states, capacitance, notes):
     """Settling parameters at each settle temperature; settled_states[k] gives (A, B) per DEM state."""
     params = {"settle_temps": len(temps)}
@@ -731,10 +747,15 @@ def diode_settling(folder, header_path, netlist_path, cells, vdd, temps, settled
         worst = {}
         for (role, phase, *_), value in errors.items():
             worst[(role, phase)] = max(worst.get((role, phase), 0.0), abs(value))
-        notes.append(f"at {temp:g} C the largest category means are lo {worst[('lo', 'phi1')] * 1e3:.3f} / "
-                     f"{worst[('lo', 'phi2')] * 1e3:.3f} mV and hi {worst[('hi', 'phi1')] * 1e3:.3f} / "
-                     f"{worst[('hi', 'phi2')] * 1e3:.3f} mV at the end of phi1 / phi2, "
-                     f"over {len(schedule)} cycles")
+        early = {(diode, phase): [values[f"early_{diode}_{phase}_{number}"] for number in range(len(schedule))]
+                 for diode in ("a", "b") for phase in ("phi1", "phi2")}
+        single = worst_single(schedule, early, settled)
+        notes.append(f"at {temp:g} C over {len(schedule)} cycles, lo / hi diode at the end of phi1 and phi2: largest "
+                     f"category mean {worst[('lo', 'phi1')] * 1e3:.3f}, {worst[('lo', 'phi2')] * 1e3:.3f} / "
+                     f"{worst[('hi', 'phi1')] * 1e3:.3f}, {worst[('hi', 'phi2')] * 1e3:.3f} mV; largest single "
+                     f"error {CONVERT_READ * 1e9:.0f} ns before the end, as the convert bench reads it, "
+                     f"{single[('lo', 'phi1')] * 1e3:.3f}, {single[('lo', 'phi2')] * 1e3:.3f} / "
+                     f"{single[('hi', 'phi1')] * 1e3:.3f}, {single[('hi', 'phi2')] * 1e3:.3f} mV")
     return params
 
 
@@ -1016,12 +1037,23 @@ def offset_deck(header_path, netlist_path, cells, vdd, states):
              "bottom5": "bottom5_t"}
     lines.append("xadct " + " ".join(fixed.get(port, f"t_{port}") for port in adc_t_ports) + " ref_lr_adc_t")
 
-    # next stage of each int1: int2's sampling capacitor and its switches, far plate on vsum
+    # next stage of each int1: int2's sampling capacitor and its switches
+    # Its far plate follows vmid, where int2's amplifier holds its own summing node in phi1 and near which its
+    # virtual ground stays in phi2.
+    lines.append("eint2 int2_sum 0 vmid 0 1")
     for which in ("i", "t"):
-        lines += [f"xcin2_{which} vsum bottom2_{which} cap_cmim w=8.165u l=8.165u",
-                  f"xin2mid_{which} bottom2_{which} vmid phi1_d phi1b_d vdd vss lr_tgate",
-                  f"xin2v1_{which} bottom2_{which} int1_{which} phi2_d phi2b_d vdd vss lr_tgate"]
-    lines.append("xcw1p_t int1_t vss cparasitic c=2f")
+        renamed = {"summing2": "int2_sum", "bottom2": f"bottom2_{which}", "int1": f"int1_{which}", "phi1": "phi1_d",
+                   "phi1b": "phi1b_d", "phi2": "phi2_d", "phi2b": "phi2b_d"}
+        for words in cells["lr_backend"].lines:
+            if words[0].lower() in ("xcin2", "xin2mid", "xin2v1"):
+                nodes, model, params = instance_parts(words)
+                lines.append(" ".join([f"{words[0]}_{which}"] + [renamed.get(node, node) for node in nodes]
+                                      + [model] + params))
+    wire = [words for words in cells["lr_adc_t"].lines if words[0].lower() == "xcw1p"]
+    if len(wire) != 1:
+        raise BlockError("lr_adc_t has no single wire load XCw1p on int1")
+    lines.append(" ".join(["xcw1p_t"] + ["int1_t" if node == "int1" else node for node in instance_parts(wire[0])[0]]
+                          + list(instance_parts(wire[0])[1:2]) + instance_parts(wire[0])[2]))
 
     # int1 after phi1 with C_int on its output, and late in phi2
     names = []
@@ -1143,7 +1175,6 @@ def simulate(folder, header_path, netlist_path, vdd, temp, dc_temps, settle_temp
 
     # input switches
     log("input switch leakage")
-    at = settle_temps.index(temp) if temp in settle_temps else None
     core_now = core_states(folder, header_path, netlist_path, vdd, [temp], tag="corner")
     params.update(leakage(folder, header_path, netlist_path, cells, vdd, temp,
                           diode_roles(core_now, 0, 0)))
@@ -1171,6 +1202,24 @@ def simulate(folder, header_path, netlist_path, vdd, temp, dc_temps, settle_temp
                                for state in range(STATES)])
     params.update(diode_settling(folder, seeded_path, netlist_path, cells, vdd, settle_temps, settled_states,
                                  capacitance, notes))
+
+    # methods, for the file's comment
+    drawn = f"seed {seed}" if seed is not None else "the header's seed"
+    notes[:0] = [
+        f"core states and settling use {drawn}, every other group the header as given",
+        "cs1 to cs5, cint1_*: capacitance between each bottom plate or C_int's far plate and the summing node, "
+        "from an AC run of the netlists' capacitors",
+        "leak = (1 + C_sum / C_int) / A, C_sum without the amplifier's own coupling capacitors, A from a step of "
+        "+-25 mV about vmid after auto-zero",
+        "offset_*: int1's drift without packets, 4 cycles in each chop state after 2 ahead, from an operating "
+        "point; ADC_T's states differ only through their history",
+        "leakage_i at -36 A and leakage_t between the diodes of DEM state 0: the off switch's DC current across "
+        "the switch that is on, first phase less second",
+        "cmp_offset_*: staircases up and down in 0.4 mV steps, the input floating on 305 fF against vmid",
+        "noise_*: an estimate from .noise, since ngspice's devices are silent in transient: each first amplifier "
+        "in its auto-zero loop, sampled twice 2 us apart, with 2 kT C of the sampling capacitors",
+        "settle_*: top plates held at vmid by an ideal source, so the summing node's own motion is not in them",
+    ]
     return params
 
 

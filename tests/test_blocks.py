@@ -270,3 +270,16 @@ def test_garbled_spectrum_fails(tmp_path):
 def test_inputs_scale_with_the_copper():
     assert blocks.settle_inputs(27) == pytest.approx([-9.36e-3, 0, 9.36e-3])
     assert blocks.settle_inputs(125)[2] == pytest.approx(9.36e-3 * (1 + 3.9e-3 * 98))
+
+
+def test_worst_single_error_takes_the_role_of_each_state():
+    schedule = blocks.settle_schedule([0.5], 0.0, cycles=4)
+    settled = [(0.5, 0.555) if state % 2 == 0 else (0.555, 0.5) for state in range(18)]
+
+    def error(role, phase, cycle):
+        return {"lo": -3e-4, "hi": 1e-5}[role] * (1 + cycle["state"] % 2)
+
+    worst = blocks.worst_single(schedule, synthetic_run(schedule, settled, error), settled)
+    swapped = any(cycle["state"] % 2 for cycle in schedule if not cycle["first"])
+    assert worst[("lo", "phi2")] == pytest.approx(6e-4 if swapped else 3e-4)
+    assert worst[("hi", "phi1")] == pytest.approx(2e-5 if swapped else 1e-5)
