@@ -165,8 +165,13 @@ module lr_control (
 
     // diode roles
     // The reference switches sample the diodes directly, so the swap is folded into their selects. The single
-    // unit feeds diode A, which is then the low diode.
-    wire low_is_a = ~dem_swap;
+    // unit feeds diode A, which is then the low diode. The selects take the role from a register that follows
+    // the swap at the rising edge that begins slot 0, where phi1 and the applied bits change too. Decoded from
+    // dem_swap itself, which steps on the edge that ends phi2, a select could pulse before phi2 had fallen.
+    logic low_is_a;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)      low_is_a <= 1'b1;
+        else if (slot3)  low_is_a <= ~dem_swap;
 
     // current modulator packets
     // pos_ref set means the reference packet lowers int1 by C_S2 dV_BE + C_S3 V_BE.

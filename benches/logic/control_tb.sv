@@ -108,6 +108,31 @@ module control_tb;
         end
     end
 
+    // reference selects on the edge that ends phi2
+    // DEM steps on this edge after the plates have sampled, so a select that follows the new diode role here
+    // would pulse its switch. Selects may only fall with phi2, even for zero time. phi2 still holds its old
+    // value when the clock edge itself is seen, because the logic updates its registers after it.
+    wire [7:0] role_selects = {sel_da, sel_db, sel_ea, sel_eb, t4_a, t4_b, t5_a, t5_b};
+    logic [7:0] last_selects;
+    time phi2_end = -1;
+    integer phi2_ends = 0;
+    always @(negedge clk) if (rst_n && phi2 === 1'b1) begin
+        phi2_end = $time;
+        phi2_ends++;
+    end
+    integer select_rises = 0;
+    always @(role_selects) begin
+        if ($time == phi2_end && (role_selects & ~last_selects) != '0) begin
+            select_rises++;
+            if (select_rises <= 5)
+                fail($sformatf("reference select %b rose on the edge that ends phi2 at %0t",
+                               role_selects & ~last_selects, $time));
+            else
+                failures++;
+        end
+        last_selects = role_selects;
+    end
+
     // integrators reset in the first cycle of each half only
     integer reset_cycles = 0;
     always @(posedge phi1) if (int_reset) reset_cycles++;
@@ -214,6 +239,8 @@ module control_tb;
         if ($countones(visited) != 18) fail("DEM did not visit all 18 states");
         if (reset_cycles < 2) fail("integrators were not reset at the halves");
         if (az_phi1 == 0 || az_strobe == 0) fail("the auto-zero window was never checked");
+        if (phi2_ends == 0) fail("the edge that ends phi2 was never checked");
+        $display("%0d reference selects rose on the %0d edges that end phi2", select_rises, phi2_ends);
 
         $display("failures = %0d", failures);
         $finish;
