@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/lector_rail.toml
 COSIM := build/cosim/lr_control.vvp build/cosim/lr_offset_sequence.vvp build/cosim/lr_leakage_sequence.vvp
 
-.PHONY: all cosim layout extract mc test pytest signoff tran offset offset-known offset-closed-loop leakage logic logic-reset logic-bench clean
+.PHONY: all cosim layout extract mc test pytest signoff tran offset offset-known offset-closed-loop leakage logic logic-reset logic-bench flow flow-picture clean
 
 all: cosim
 
@@ -63,6 +63,14 @@ logic-bench:
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -o build/logic/control_tb.vvp benches/logic/control_tb.sv model/lr_model.sv rtl/lr_control.sv
 	vvp -n build/logic/control_tb.vvp
+
+# control logic through the stock OpenROAD flow, two threads, into build/flow
+flow:
+	flow/run.sh
+
+# picture of the last routed control layout
+flow-picture:
+	$(PYTHON_EXE) flow/render.py build/flow/results/ihp-sg13g2/lr_control/base/6_final.gds doc/control_layout.png
 
 # product tests, then the whole sign-off
 test: pytest signoff
