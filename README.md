@@ -37,8 +37,9 @@ schematic, all as transistors.
 | Integrator phase margin, worst loop | ≥ 60° | 76.4° | 75.4° | 74.7° | stability |
 | Control logic: bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic |
 
-The model's agreement with the transistors, the gain error after calibration and the control logic's OpenROAD
-flow have no figure yet. They are listed with every other open item in `signoff/pending`, which CI prints.
+The model's agreement with the transistors and the gain error after calibration have no figure yet. They are
+listed with every other open item in `signoff/pending`, which CI prints. The control logic's layout rows come from
+a later run and are given below its picture.
 
 The convert bench also prints what lies behind mu_I and mu_T (same run):
 
@@ -139,11 +140,39 @@ matches, and the benches simulate its extracted netlist (`make extract`).
 
 ![lr_frontend layout](doc/frontend_layout.png)
 
+`lr_control` is placed and routed by the kit's stock OpenROAD flow (`make flow`, which runs `flow/run.sh` on two
+threads). The script empties `build/flow`, synthesises `rtl/lr_control.sv` with Yosys, places it on a die of
+197 × 197 µm, builds the clock tree, routes on Metal2 to Metal5, adds fillers and metal fill, and streams the GDS.
+The layout lands in `build/flow/results/ihp-sg13g2/lr_control/base` (`6_final.gds`, `6_final.odb`, `6_final.v`
+and the extracted `6_final.spef`), and the flow's reports and logs in `reports/` and `logs/` beside it. The script
+then times the final layout with its parasitics in OpenSTA (`build/flow/timing.log`) and prints the flow bench's
+figures. A run takes about 3.5 minutes of wall time and 4.8 CPU-minutes. The clock is the board's 500 kHz, every
+input and output is given 20 % of the period against both clock edges, each output drives the input of an
+sg13g2_inv_4 (11.2 fF), and both corners carry a derate of 5 % early and late. The block holds 121 registers
+in 1278 cells. `make flow-picture` renders `doc/control_layout.png` from the last run's GDS with `flow/render.py`
+(metal outlines, upper metal fill solid).
+
+![lr_control layout](doc/control_layout.png)
+
+| lr_control, routed and extracted | slow (1.08 V, 125 °C) | fast (1.32 V, −40 °C) | typical (1.2 V, 25 °C) |
+|---|---|---|---|
+| Routing and antenna violations | 0 | | |
+| Worst setup slack | 596.37 ns | 598.59 ns | |
+| Worst hold slack | 0.255 ns | 0.107 ns | |
+| Supply current at 500 kHz | 8.94 µA | 10.53 µA | 9.29 µA |
+
+These figures come from `signoff sim signoff/lector_rail.toml flow` on commit ceedf63, on the layout that the
+flow extracted with OpenRCX. flow_routed reads the violations and flow_slack the worst of the four slacks. The
+supply currents rest on OpenSTA's default switching activity, not on a simulated workload. The flow reports
+power at slow and fast only, so the typical figure comes from `flow/timing.tcl` on the same layout. The logic's
+current is stated apart from the converter's supply current in the results above, which the convert bench
+takes from the analog supply alone.
+
 ## Building and testing
 
-You need the tools of the machine image: ngspice 45 with d_cosim, Icarus Verilog, Python 3 and the IHP SG13G2
-kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command of this workplace, which judges
-every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+You need the tools of the machine image: ngspice 45 with d_cosim, Icarus Verilog, Python 3, the IHP SG13G2
+kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. The project also needs `signoff`, the
+sign-off command of this workplace, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
 | Command | What it does |
@@ -152,6 +181,8 @@ that everything that failed is on the pending list.
 | `make layout` | draws the front end into `build/gds/lr_frontend.gds` and renders `doc/frontend_layout.png` |
 | `make extract` | extracts the front end, prints its couplings into int1's stored gates and summing node, and reruns the offset rows (10 seeds at each corner, `JOBS=2` at once) and both leakage rows on the extraction |
 | `make tran` | one conversion at the typical corner at +36 A, and `doc/convert_typical.png` |
+| `make flow` | lr_control through the stock OpenROAD flow into `build/flow`, then its timing and figures |
+| `make flow-picture` | renders `doc/control_layout.png` from the last `make flow` |
 | `make mc` | the mismatch rows at more seeds than CI runs (dvbe at 100 seeds, offset at 30 seeds at each corner), recorded in `doc/mismatch.md`, failures too |
 | `make offset`, `make leakage` | the offset and leakage benches at one corner |
 | `make offset-known` | the known-answer runs of the offset bench (a 50 µV source, and no source at two gains) |

@@ -1285,6 +1285,43 @@ logic does (`signoff sim signoff/lector_rail.toml autozero --corner typical,slow
 0.18 to 0.39 mV in the last 100 ns of phi1, against 0.1 mV, so the extra slot shortens the tail only a little.
 int1's two starts differ by 0.70, 2.19 and 0.39 mV at typical, slow_cold and fast_hot.
 
+## Control logic (lr_control)
+
+**Reference selects pulsed at the end of phi2 (design review R14).** dem_state steps on the falling edge that
+ends slot 2, and the selects of C_S2 to C_S5 (sel_da, sel_db, sel_ea, sel_eb, t4_a, t4_b, t5_a, t5_b) decoded
+the diode role from dem_swap together with phi2. Both change on that edge, so a select that was low during phi2
+could follow the new role for the few gate delays before phi2 fell, after the plates had sampled. The logic bench
+now fails when any of these selects rises on the edge that ends phi2, even for zero time in Icarus. On the logic
+of commit 1d2513b it reported 7726 such rises on 12827 edges (`make logic` on a scratch copy). The selects now
+take the role from a register that follows dem_swap at the rising edge that begins slot 0, where phi1 and the
+applied bits change anyway, and the bench reports none. dem_to_a and dem_swap still step at the end of phi2, so
+the unit currents keep slot 3 to settle. In every slot where a select can be high, the register holds the same
+value that dem_swap has, so the outputs differ only on that edge.
+
+**The first model sampled the new diodes.** The model of commit 70eb20e read the diode voltages at the moment
+phi2 fell, and those follow dem_to_a without delay. While the selects still swapped with dem_swap, the low and
+high diodes traded places on the same edge and the error cancelled in the ideal model. With the registered role
+the selects kept the old role while the diodes already had the new one, and control_tb reported 15 failures
+(mu_i and mu_t off their bounds, DEM stepping twice as often). The model of commit 1d2513b takes the DEM state
+and the selects just after each phase begins, as the circuit holds them, and passes with either logic.
+
+**The flow dropped the derate and the input drive.** The stock flow writes its own SDC after each step, and
+OpenSTA's write_sdc leaves out set_timing_derate and set_driving_cell, so only synthesis and the floorplan
+repaired timing with the 5% derate. They now stand in `flow/lr_control_derate.tcl`, which the SDC sources and
+the flow's hooks apply again before the clock tree, global routing and the final report.
+
+**The kit's DRC deck on the control layout.** The flow's own `make drc` (KLayout with the platform's
+sg13g2_minimal deck, one thread, 8 CPU-seconds) on the GDS of commit ceedf63 found no width, space or
+enclosure violation. Its 12 findings are the global density rules of Activ, GatPoly and Metal1 to Metal5 and the
+filler coverage rules over 800 × 800 µm windows, each reported for the whole 197 µm block. These rules apply to
+the chip, where the block is one small part, so they are not counted as routing violations. The detailed router
+itself reported 0 violations and 0 antenna nets.
+
+**The flow rows cannot be picked alone.** `signoff run --only` takes groups and checks, not benches, and
+`--only spec` would run every row, the conversions too. The flow rows were judged with a scratch
+configuration under build/ that includes the locked limits and the flow bench alone, run with `--only spec`.
+Every other row then fails for want of its bench, and flow_routed and flow_slack pass.
+
 ## Attempts at missed rows
 
 These are the attempts recorded above, in the order they were made. A row still missed stays in
