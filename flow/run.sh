@@ -39,4 +39,5 @@ PROJECT_ROOT="$root" FLOW_RESULTS="$results" \
 }
 
 # figures for sign-off
-python3 "$root/flow/figures.py" "$work"
+cd "$root"
+python3 -m lector_rail.flow "$work"

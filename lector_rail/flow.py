@@ -1,4 +1,4 @@
-"""Print the flow bench's figures from the reports of one run of flow/run.sh."""
+"""Figures of the control logic's OpenROAD flow, read from one run folder of flow/run.sh."""
 
 import json
 import re
@@ -101,7 +101,7 @@ def main(work):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        sys.exit("usage: figures.py RUN_FOLDER")
+        sys.exit("usage: python3 -m lector_rail.flow RUN_FOLDER")
     try:
         main(sys.argv[1])
     except (ReportError, ValueError) as error:
