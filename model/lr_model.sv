@@ -314,9 +314,11 @@ module lr_model #(
     end
 
     // integrators
-    // int1 takes the plates' change from phi1 to phi2, its own offset in each chop state, the input switches'
-    // leakage, which follows the input's sign, and a noise sample; int2 takes int1's new output in the same
-    // slot. Each keeps 1 - leak of its state from one cycle to the next.
+    // int1 takes the plates' change from phi1 to phi2 and a noise sample. Its offset in each chop state and the
+    // input switches' leakage are referred to the input, so they enter with the input's sign: an offset that
+    // reads with opposite signs in the two states is int1's own and cancels. int1_offset_i and int1_offset_t
+    // are planted on int1 itself. int2 takes int1's new output in the same slot, and each integrator keeps
+    // 1 - leak of its state from one cycle to the next.
     real int2_i, int2_t, held_i, held_t;
     initial begin
         int1_i = VMID;
@@ -343,14 +345,14 @@ module lr_model #(
         sample_plates(1);
         input_sign = phase_chop ? -1.0 : 1.0;
 
-        charge_i = cs1 * (sampled[1] - plate[1] + int1_offset_i + offset_i[phase_chop]
-                          + input_sign * leakage_i + noise_i * gaussian())
+        charge_i = cs1 * (sampled[1] - plate[1] + int1_offset_i
+                          + input_sign * (offset_i[phase_chop] + leakage_i) + noise_i * gaussian())
                    + cs2 * (sampled[2] - plate[2]) + cs3 * (sampled[3] - plate[3]);
         int1_i = VMID + (1.0 - leak1_i) * (int1_i - VMID) + charge_i / cint1_i;
         int2_i = VMID + (1.0 - leak2_i) * (int2_i - VMID) - int2_gain_i * (int1_i - VMID);
 
-        charge_t = cs4 * (sampled[4] - plate[4] + int1_offset_t + offset_t[phase_chop]
-                          + input_sign * leakage_t + noise_t * gaussian())
+        charge_t = cs4 * (sampled[4] - plate[4] + int1_offset_t
+                          + input_sign * (offset_t[phase_chop] + leakage_t) + noise_t * gaussian())
                    + cs5 * (sampled[5] - plate[5]);
         int1_t = VMID + (1.0 - leak1_t) * (int1_t - VMID) + charge_t / cint1_t;
         int2_t = VMID + (1.0 - leak2_t) * (int2_t - VMID) - int2_gain_t * (int1_t - VMID);

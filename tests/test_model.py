@@ -47,17 +47,18 @@ def test_diodes_sampled_high_raise_the_reference():
     assert abs(result.mu_i - unshifted_i) > 3e-3
 
 
-def test_offset_equal_in_both_chop_states_cancels():
+def test_offset_of_int1_itself_cancels():
+    # referred to the input, int1's own offset reads with opposite signs in the two chop states
     parameters = model.equation_parameters()
-    parameters.update(offset_i_0=1e-3, offset_i_1=1e-3)
+    parameters.update(offset_i_0=1e-3, offset_i_1=-1e-3)
     shifted = run(parameters, 5.0).mu_i
     plain = run(model.equation_parameters(), 5.0).mu_i
     assert abs(shifted - plain) < 1e-3
 
 
-def test_offset_that_follows_the_chop_reads_as_input():
+def test_offset_equal_at_the_input_in_both_states_reads_as_input():
     parameters = model.equation_parameters()
-    parameters.update(offset_i_0=1e-3, offset_i_1=-1e-3)
+    parameters.update(offset_i_0=1e-3, offset_i_1=1e-3)
     shifted = run(parameters, 0.0).mu_i
     vbe = model.unit_vbe(TEMP)
     dvbe = model.BOLTZMANN_OVER_Q * (TEMP + 273.15) * np.log(8.0)
