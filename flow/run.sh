@@ -16,7 +16,7 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
-# synthesis to the filled layout
+# run the stock flow to the filled layout
 echo "flow: running the stock flow in $work on $cores threads"
 start=$(date +%s)
 make -f "$FLOW_HOME/Makefile" \
@@ -29,7 +29,7 @@ make -f "$FLOW_HOME/Makefile" \
 }
 echo "flow: done in $(( $(date +%s) - start )) s"
 
-# timing and power of the final layout
+# time the final layout and take its power
 results=$work/results/ihp-sg13g2/lr_control/base
 PROJECT_ROOT="$root" FLOW_RESULTS="$results" \
     openroad -no_init -exit -threads 1 "$root/flow/timing.tcl" > "$work/timing.log" 2>&1 || {
@@ -38,6 +38,6 @@ PROJECT_ROOT="$root" FLOW_RESULTS="$results" \
     exit 1
 }
 
-# figures for sign-off
+# print the figures for sign-off
 cd "$root"
 python3 -m lector_rail.flow "$work"

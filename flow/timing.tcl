@@ -3,13 +3,13 @@
 set results $::env(FLOW_RESULTS)
 set libraries $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
 
-# slow and fast for timing, typical for the supply current
+# read slow and fast for timing, typical for the supply current
 define_corners slow fast typical
 read_liberty -corner slow $libraries/sg13g2_stdcell_slow_1p08V_125C.lib
 read_liberty -corner fast $libraries/sg13g2_stdcell_fast_1p32V_m40C.lib
 read_liberty -corner typical $libraries/sg13g2_stdcell_typ_1p20V_25C.lib
 
-# final layout with its extracted parasitics
+# load the final layout with its extracted parasitics
 read_db $results/6_final.odb
 read_sdc $::env(PROJECT_ROOT)/flow/lr_control.sdc
 set_propagated_clock [all_clocks]
@@ -22,19 +22,19 @@ set untimed [string trim [sta::redirect_string_end]]
 puts $untimed
 puts "untimed_lines [expr {$untimed eq "" ? 0 : [llength [split $untimed "\n"]]}]"
 
-# worst slack in ns at each corner
+# print the worst slack in ns at each corner
 foreach corner {slow fast} {
     set scene [sta::find_scene $corner]
     puts [format "setup_slack %s %.4f" $corner [expr {1e9 * [sta::worst_slack_scene $scene max]}]]
     puts [format "hold_slack %s %.4f" $corner [expr {1e9 * [sta::worst_slack_scene $scene min]}]]
 }
 
-# worst paths for the record
+# report the worst paths for the record
 foreach corner {slow fast} {
     report_checks -scenes $corner -path_delay max -format full_clock_expanded -digits 4
     report_checks -scenes $corner -path_delay min -format full_clock_expanded -digits 4
 }
 
-# supply power at typical
+# report the supply power at typical
 puts "power typical"
 report_power -scene typical -digits 6
