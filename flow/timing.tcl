@@ -22,6 +22,18 @@ set untimed [string trim [sta::redirect_string_end]]
 puts $untimed
 puts "untimed_lines [expr {$untimed eq "" ? 0 : [llength [split $untimed "\n"]]}]"
 
+# count timing paths from the DEM state to the reference selects
+# The selects must follow the role register alone, so that DEM, which steps on the edge that ends phi2, cannot
+# reach them on that edge. An empty register list would count every path, so the five registers are checked first.
+set dem_registers [get_cells -quiet {dem_state[*]*}]
+if {[llength $dem_registers] != 5} {
+    puts "error: found [llength $dem_registers] DEM state registers, not 5"
+    exit 1
+}
+set selects [get_ports {sel_da sel_db sel_ea sel_eb t4_a t4_b t5_a t5_b}]
+set dem_paths [find_timing_paths -from $dem_registers -to $selects -group_path_count 1000 -endpoint_path_count 1000]
+puts "dem_select_paths [llength $dem_paths]"
+
 # print the worst slack in ns at each corner
 foreach corner {slow fast} {
     set scene [sta::find_scene $corner]

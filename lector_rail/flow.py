@@ -36,7 +36,7 @@ def route_violations(logs, reports):
 
 
 def timing(text):
-    """Slack by check and corner, and the typical power, from timing.log."""
+    """Slack by check and corner, paths from the DEM state to the selects, and the typical power."""
     slack = {}
     for check, corner, value in re.findall(r"^(setup|hold)_slack (\w+) (\S+)$", text, re.M):
         try:
@@ -53,10 +53,14 @@ def timing(text):
     if int(untimed.group(1)):
         raise ReportError(f"the constraints leave {untimed.group(1)} lines of untimed paths (timing.log)")
 
+    dem_paths = re.search(r"^dem_select_paths (\d+)$", text, re.M)
+    if not dem_paths:
+        raise ReportError("timing.log has no count of paths from the DEM state to the selects")
+
     power_text = text.split("power typical", 1)
     if len(power_text) != 2:
         raise ReportError("timing.log has no typical power report")
-    return slack, total_power(power_text[1], "typical power in timing.log")
+    return slack, int(dem_paths.group(1)), total_power(power_text[1], "typical power in timing.log")
 
 
 def total_power(text, where):
@@ -87,13 +91,14 @@ def main(work):
     reports = work / "reports/ihp-sg13g2/lr_control/base"
 
     violations = route_violations(logs, reports)
-    slack, typical_power = timing(read(work / "timing.log"))
+    slack, dem_paths, typical_power = timing(read(work / "timing.log"))
     corner_power = flow_power(reports)
 
     print(f"route_violations = {violations}")
     for (check, corner), value in sorted(slack.items()):
         print(f"{check}_slack_{corner}_ns = {value:.4f}")
     print(f"worst_slack_ns = {min(slack.values()):.4f}")
+    print(f"dem_select_paths = {dem_paths}")
     print(f"logic_supply_ua = {1e6 * typical_power / TYPICAL_VDD:.3f}")
     for corner, vdd in CORNER_VDD.items():
         print(f"logic_supply_{corner}_ua = {1e6 * corner_power[corner] / vdd:.3f}")

@@ -39,6 +39,7 @@ def test_known_run_reads_its_figures(run, capsys):
     assert printed["setup_slack_slow_ns"] == pytest.approx(596.3711)
     assert printed["hold_slack_fast_ns"] == pytest.approx(0.1067)
     assert printed["worst_slack_ns"] == pytest.approx(0.1067)
+    assert printed["dem_select_paths"] == 0
     assert printed["logic_supply_ua"] == pytest.approx(10.0, abs=1e-3)
     assert printed["logic_supply_slow_ua"] == pytest.approx(8.0, abs=1e-3)
     assert printed["logic_supply_fast_ua"] == pytest.approx(10.0, abs=1e-3)
@@ -69,6 +70,7 @@ def test_missing_report_fails(run, missing):
     ("hold_slack fast 0.1067", ""),
     ("untimed_lines 0", "untimed_lines 3"),
     ("untimed_lines 0", ""),
+    ("dem_select_paths 0", "dem_select_paths"),
     ("power typical", "power"),
     ("Total                7.000000e-06", "Totals               7.000000e-06"),
 ])
@@ -76,6 +78,11 @@ def test_garbled_timing_fails(run, old, new):
     edit(run / "timing.log", old, new)
     with pytest.raises(flow.ReportError):
         flow.main(run)
+
+
+def test_dem_paths_are_read(run, capsys):
+    edit(run / "timing.log", "dem_select_paths 0", "dem_select_paths 24")
+    assert figures(run, capsys)["dem_select_paths"] == 24
 
 
 def test_router_list_must_agree_with_its_count(run):
