@@ -146,7 +146,7 @@ threads). The script empties `build/flow`, synthesises `rtl/lr_control.sv` with 
 The layout lands in `build/flow/results/ihp-sg13g2/lr_control/base` (`6_final.gds`, `6_final.odb`, `6_final.v`
 and the extracted `6_final.spef`), and the flow's reports and logs in `reports/` and `logs/` beside it. The script
 then times the final layout with its parasitics in OpenSTA (`build/flow/timing.log`) and prints the flow bench's
-figures. A run takes about 3.5 minutes of wall time and 4.8 CPU-minutes. The clock is the board's 500 kHz, every
+figures. A run takes 3.5 to 4 minutes of wall time and 4.7 to 5.2 CPU-minutes. The clock is the board's 500 kHz, every
 input and output is given 20 % of the period against both clock edges, each output drives the input of an
 sg13g2_inv_4 (11.2 fF), and both corners carry a derate of 5 % early and late. The block holds 121 registers
 in 1278 cells. `make flow-picture` renders `doc/control_layout.png` from the last run's GDS with `flow/render.py`
@@ -161,12 +161,14 @@ in 1278 cells. `make flow-picture` renders `doc/control_layout.png` from the las
 | Worst hold slack | 0.255 ns | 0.107 ns | |
 | Supply current at 500 kHz | 8.94 µA | 10.53 µA | 9.29 µA |
 
-These figures come from `signoff sim signoff/lector_rail.toml flow` on commit ceedf63, on the layout that the
-flow extracted with OpenRCX. flow_routed reads the violations and flow_slack the worst of the four slacks. The
-supply currents rest on OpenSTA's default switching activity, not on a simulated workload. The flow reports
+These figures come from `signoff sim signoff/lector_rail.toml flow` on commit 0c3e57a, on the layout that the
+flow extracted with OpenRCX, and the picture from the same run. flow_routed reads the violations and flow_slack
+the worst of the four slacks. The bench also counts the timing paths from the DEM state registers to the
+reference selects in the final netlist, and finds none, so DEM cannot move a select on the edge that ends phi2.
+The supply currents rest on OpenSTA's default switching activity, not on a simulated workload. The flow reports
 power at slow and fast only, so the typical figure comes from `flow/timing.tcl` on the same layout. The logic's
-current is stated apart from the converter's supply current in the results above, which the convert bench
-takes from the analog supply alone.
+current is stated apart from the converter's supply current in the results above, which the convert bench takes
+from the analog supply alone.
 
 ## Building and testing
 

@@ -1296,7 +1296,9 @@ of commit 1d2513b it reported 7726 such rises on 12827 edges (`make logic` on a 
 take the role from a register that follows dem_swap at the rising edge that begins slot 0, where phi1 and the
 applied bits change anyway, and the bench reports none. dem_to_a and dem_swap still step at the end of phi2, so
 the unit currents keep slot 3 to settle. In every slot where a select can be high, the register holds the same
-value that dem_swap has, so the outputs differ only on that edge.
+value that dem_swap has, so the outputs differ only on that edge. The flow bench counts the timing paths from the
+DEM state registers to these eight selects in the final netlist (`dem_select_paths`). It reads 0 on this logic
+and 480 on the logic of commit 1d2513b, each through `flow/run.sh` on a copy of the project.
 
 **The first model sampled the new diodes.** The model of commit 70eb20e read the diode voltages at the moment
 phi2 fell, and those follow dem_to_a without delay. While the selects still swapped with dem_swap, the low and
