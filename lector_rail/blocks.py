@@ -1173,11 +1173,6 @@ def simulate(folder, header_path, netlist_path, vdd, temp, dc_temps, settle_temp
     log("amplifier gains")
     params.update(amplifier_gains(folder, header_path, netlist_path, cells, capacitance, loads))
 
-    # input switches
-    log("input switch leakage")
-    core_now = core_states(folder, header_path, netlist_path, vdd, [temp], tag="corner")
-    params.update(leakage(folder, header_path, netlist_path, cells, vdd, temp,
-                          diode_roles(core_now, 0, 0)))
 
     # comparators
     log("comparator offsets")
@@ -1191,15 +1186,22 @@ def simulate(folder, header_path, netlist_path, vdd, temp, dc_temps, settle_temp
     log("int1 offsets")
     params.update(offsets(folder, header_path, netlist_path, cells, vdd, capacitance))
 
+    # settled states at the corner and settle temperatures that the grid does not hold
+    missing = sorted({value for value in settle_temps + [temp] if value not in dc_temps})
+    extra = core_states(folder, seeded_path, netlist_path, vdd, missing, tag="settled") if missing else {}
+
+    def settled_at(value):
+        source, index = (params, dc_temps.index(value)) if value in dc_temps else (extra, missing.index(value))
+        return [(source[f"diode_a_{index}_{state}"], source[f"diode_b_{index}_{state}"]) for state in range(STATES)]
+
+    # input switches
+    log("input switch leakage")
+    low, high = settled_at(temp)[0]
+    params.update(leakage(folder, header_path, netlist_path, cells, vdd, temp, (low, high)))
+
     # diode settling, against settled states of the same seeded core
     log(f"diode settling at {len(settle_temps)} temperatures")
-    missing = [value for value in settle_temps if value not in dc_temps]
-    extra = core_states(folder, seeded_path, netlist_path, vdd, missing, tag="settled") if missing else {}
-    settled_states = []
-    for value in settle_temps:
-        source, index = (params, dc_temps.index(value)) if value in dc_temps else (extra, missing.index(value))
-        settled_states.append([(source[f"diode_a_{index}_{state}"], source[f"diode_b_{index}_{state}"])
-                               for state in range(STATES)])
+    settled_states = [settled_at(value) for value in settle_temps]
     params.update(diode_settling(folder, seeded_path, netlist_path, cells, vdd, settle_temps, settled_states,
                                  capacitance, notes))
 
