@@ -156,6 +156,7 @@ that everything that failed is on the pending list.
 | `make offset`, `make leakage` | the offset and leakage benches at one corner |
 | `make offset-known` | the known-answer runs of the offset bench (a 50 µV source, and no source at two gains) |
 | `make offset-closed-loop` | the closed-loop offset run of the current modulator, about 31 CPU-minutes |
+| `make blocks` | the model's block simulations at one corner (`BLOCKS_CORNER`), about 2 CPU-minutes, written to `blocks.txt` in the run folder |
 | `signoff sim signoff/lector_rail.toml BENCH --corner typical` | one bench at one corner while you work |
 | `bash .ci/run` | what CI runs: installs the Python packages and calls `make test` |
 

@@ -1285,6 +1285,114 @@ logic does (`signoff sim signoff/lector_rail.toml autozero --corner typical,slow
 0.18 to 0.39 mV in the last 100 ns of phi1, against 0.1 mV, so the extra slot shortens the tail only a little.
 int1's two starts differ by 0.70, 2.19 and 0.39 mV at typical, slow_cold and fast_hot.
 
+## Block simulations for the model
+
+`lector_rail/blocks.py` runs the block simulations that give the real-number model its parameters at one corner.
+A command bench calls `simulate(folder, header, netlist, vdd, temp, dc_temps, settle_temps, seed)` with
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and keeps the result with `write_parameters`, one "name = value" line
+each in SI units, which `read_parameters` reads back. `python3 -m lector_rail.blocks` does the same in a bench of
+its own and prints every figure. `make blocks` runs it at one corner (`BLOCKS_CORNER`, typical by default) through
+the scratch configuration `build/blocks.toml`, and the parameter file is `blocks.txt` in the run folder. Give it a
+folder of its own, because it writes `.spiceinit` there. Any ngspice error, failed measure, fallback to a transient
+operating point or unparsed value raises `BlockError`.
+
+| Group | Circuit | Method |
+|---|---|---|
+| Core states | lr_bias, lr_core, seeded | DC operating point in each of the 18 DEM states at every grid temperature |
+| Capacitors | capacitor-only copies of lr_frontend (from the netlist, so extracted where it is drawn), lr_adc_t and lr_adc_i | an AC run drives each summing node and reads the charge on every other net |
+| Amplifier gain | lr_integrator of each kind with its sampling capacitor, lr_bias, lr_phases | a step of ±25 mV about vmid after auto-zero, read after 3 µs at rest with the input's drift taken out |
+| Input switch leakage | the devices on C_S1's and C_S4's bottom plates | DC in each phase: the off switch's current across the switch that is on |
+| Comparator offset | both lr_comparator, input floating on 305 fF, lr_bias's vmid | a coarse and a fine staircase, each up and down |
+| Noise | each first lr_amp in its auto-zero loop with its sampling capacitors | .noise of the summing node, weighted for two samples 2 µs apart, and 2 kT C |
+| int1 offset | lr_frontend as the netlist holds it, ADC_T's int1 with C_S4 and C_S5, the drivers it uses, int2's input | drift without packets, 4 cycles in each chop state after 2 ahead, from an operating point |
+| Diode settling | lr_bias, lr_core, the four reference capacitors with their switches and bottom-plate parasitics | 12 cycles of the ideal loop's bits at each of three inputs, DEM rotating, top plates on a copy of vmid |
+
+The leak is (1 + C_sum/C_int)/A, where C_sum holds the sampling capacitors and the wiring on the summing node but
+not the amplifier's coupling capacitors, whose far plates are its floating gates. The settling errors are the
+sampled diode less its settled value in the same DEM state, averaged over the cycles of each applied pos_ref and
+bit_t at each input. The first cycle of each input is left out, and a category without cycles takes the mean over
+pos_ref, which the file's comment lists.
+
+Figures from `signoff sim build/blocks.toml blocks --corner C --out build/blocks_run_C` (`make blocks`) on commit
+4de2303, without mismatch, with lr_frontend extracted from the layout of that commit and every other block from its
+schematic:
+
+| Parameter | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| cs1, cs2, cs3 | 17.02, 3.041, 0.3044 pF | 18.69, 3.340, 0.3343 pF | 15.34, 2.742, 0.2745 pF |
+| cs4, cs5 | 1.013, 0.1013 pF | 1.113, 0.1113 pF | 0.9134, 0.0913 pF |
+| cint1_i, cint1_t | 6.017, 1.004 pF | 6.615, 1.104 pF | 5.419, 0.9045 pF |
+| int2_gain, adder (both modulators) | 0.2516, 2.000 | 0.2515, 2.000 | 0.2518, 2.000 |
+| gain1_i, gain1_t, gain2 | 1068, 1063, 1064 | 1385, 1414, 1406 | 782, 722, 677 |
+| leak1_i, leak1_t, leak2 | 4.13e-3, 1.99e-3, 1.19e-3 | 3.18e-3, 1.50e-3, 0.90e-3 | 5.66e-3, 2.94e-3, 1.87e-3 |
+| offset_i_0, offset_i_1 | −0.289, +0.299 mV | −0.208, +0.182 mV | −0.256, +0.269 mV |
+| offset_t_0, offset_t_1 | +0.486, −0.493 mV | +0.379, −0.425 mV | +2.07, −2.07 mV |
+| leakage_i, leakage_t | 0.07 pV, −2.6 nV | 0.03 pV, 1.1 nV | 0.18 µV, 29 nV |
+| cmp_offset (both) | 2.8 mV | 2.4 mV | 4.0 mV |
+| noise_i, noise_t (estimate from .noise) | 0.199, 0.314 mV | 0.162, 0.261 mV | 0.238, 0.382 mV |
+
+The per-state offsets of ADC_I agree with the 0.19 to 0.28 mV per state that the README gives from the offset
+bench, with the typical conversion's half means (about 0.30 mV per state) and with the offset bench at fast_hot
+on the schematic front end (−330 to −322 and +303 to +316 µV). ADC_T's come out at 0.3 to 0.7 times what the
+conversions' halves of mu_T give (0.79, 1.26 and 2.9 mV per state at typical, slow_cold and fast_hot). The
+comparator offset without mismatch comes from the unequal source impedance of its inputs: the adder node floats
+on 305 fF while vmid sits on 2.4 pF. The noise estimate is read in the auto-zero loop, which also carries the
+level shift's resistor that phi2 shorts, so it may overstate phi2.
+
+The diode settling against the convert runs (README, same corners; the convert figure is the worst of both diodes
+60 ns before each phase ends, at +36 / −36 A):
+
+| Corner | Block run: largest category mean, low diode, phi1 / phi2 | Block run: worst single read 60 ns early, low diode | High diode, worst | Convert, worst diode 60 ns early |
+|---|---|---|---|---|
+| typical | 0.090 / 0.109 mV | 0.150 / 0.156 mV | 6 µV | 0.8 / 0.6 and 0.8 / 0.7 mV |
+| slow_cold | 0.578 / 1.715 mV | 1.371 / 2.535 mV | 8 µV | 2.6 / 3.8 and 1.1 / 2.5 mV |
+| fast_hot | 0.055 / 0.059 mV | 0.059 / 0.059 mV | 9 µV | 1.3 / 0.5 and 1.4 / 0.5 mV |
+
+The block run accounts for half or more of the convert's figure at slow_cold only. At typical it gives a fifth of
+it and at fast_hot a twentieth. The block run holds the top plates at a copy of vmid, while in the converter each summing
+node still moves in the last 100 ns of phi1 (0.3 to 0.9 mV, autozero bench) and through phi2, and that motion
+reaches the diode through C_S2 and the on switch (about 32 kΩ × 3 pF × 9 V/ms ≈ 0.9 mV at typical, by hand, not
+run). The convert deck also runs at ngspice's default reltol, at which this block run's reads moved by up to
+0.16 mV (below). The block figures therefore bound the diode term from below, and the model will not carry the
+rest of the convert's gain error unless the summing nodes are added.
+
+CPU of each group on one thread (the same runs, two corners at a time beside other work, so a little high):
+
+| Group | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| core states, 8 temperatures × 18 states | 9.7 s | 12.0 s | 12.8 s |
+| settled states off the grid | 0.8 s | none | none |
+| capacitors | 0.5 s | 0.6 s | 0.4 s |
+| amplifier gain | 3.7 s | 5.5 s | 3.9 s |
+| leakage | 0.2 s | 0.2 s | 0.2 s |
+| comparator offsets | 13.0 s | 15.9 s | 14.6 s |
+| noise | 0.6 s | 1.0 s | 0.6 s |
+| int1 offsets | 27.5 s | 26.1 s | 31.9 s |
+| diode settling, one temperature | 45.3 s | 43.2 s | 41.0 s |
+| all | 101.3 s | 104.4 s | 105.4 s |
+
+**Bottom plates tied to the top plates.** The first settling deck mapped every port of the reference capacitors'
+cell that it did not name onto the top-plate node, the bottom plates too, so each diode was shorted through a
+switch to vmid and read 100 mV off. Each bottom plate now has its own node.
+
+**Settling errors follow the time step.** At reltol = 1e-4 the largest category means at typical moved from
+0.071 / 0.106 mV to 0.026 / 0.062 mV when the largest step went from 20 to 100 ns, because the truncation test
+compares charge against reltol times the charge on the sampling capacitors. Against reltol = 1e-7 over the first
+12 cycles, single reads differed by up to 103 µV at 1e-4, 43 µV at 1e-5, 1.7 µV at 1e-6 and 163 µV at the
+default 1e-3. The settling deck runs at 1e-6.
+
+**Transient operating point at slow_cold.** With reltol = 1e-6 one core state at 125 °C of the slow_cold grid
+failed gmin and source stepping and fell back to a transient operating point. At 1e-5 every state converges and
+agrees with the 1e-6 values within 2 µV, and the runs now raise on any transient operating point.
+
+**Comparator staircase with 38 000 points.** A time step of 2 ns in the tran line also capped the largest step at
+2 ns, and two staircases took 36 CPU-s. The largest step is now 50 ns.
+
+**Offset run from a supply ramp.** Started with `uic` and a 5 µs ramp, int1 still stood at 0.25 V at typical and
+0.85 V at slow_cold in the first measured cycles, and the states read −0.56 / +0.30 mV at typical and +0.81 /
++0.20 mV at slow_cold. From an operating point with auto-zero and reset held they read −0.29 / +0.30 mV and
+−0.21 / +0.18 mV. At fast_hot, reltol = 1e-4 and four cycles a state read within 12 µV of 1e-5 and six cycles.
+
 ## Attempts at missed rows
 
 These are the attempts recorded above, in the order they were made. A row still missed stays in
