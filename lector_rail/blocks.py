@@ -1,7 +1,18 @@
 """Block simulations for the real-number model
 
-CPU of each group on one thread (measured with ngspice's children's rusage, typical corner, extracted front end,
-one settle temperature and the 8-point DC grid): see the CPU table in the design notes.
+CPU of each group on one thread, one settle temperature and the 8-point DC grid, typical / slow_cold / fast_hot
+(commit 4de2303, extracted front end, children's rusage):
+
+    core states, 8 x 18 operating points     9.7 / 12.0 / 12.8 s
+    settled states off the grid              0.8 / none / none
+    capacitors                               0.5 / 0.6 / 0.4 s
+    amplifier gain                           3.7 / 5.5 / 3.9 s
+    input switch leakage                     0.2 / 0.2 / 0.2 s
+    comparator offsets                      13.0 / 15.9 / 14.6 s
+    noise                                    0.6 / 1.0 / 0.6 s
+    int1 offsets                            27.5 / 26.1 / 31.9 s
+    diode settling, 36 cycles               45.3 / 43.2 / 41.0 s
+    all                                    101.3 / 104.4 / 105.4 s
 """
 
 import argparse

@@ -1430,5 +1430,12 @@ mended:
 - The dvbe bench checks that a started core gives 40 to 70 mV of dV_BE, a range for 27 °C. At slow_cold and
   fast_hot it fails on that check, on the committed circuits and on those before them. The dvbe row runs at the
   typical corner only, so sign-off is not affected.
+- The convert deck runs at ngspice's default reltol. At that setting the block simulations' settling deck read
+  the diodes up to 0.16 mV from its converged values, so the conversions' diode settling figures (0.5 to
+  3.8 mV) hold numerical error of that order.
+- `lector_rail/blocks.py` writes the leak as (1 + C_sum/C_int)/A, as the architecture's gain budget takes it.
+  `lector_rail/offset.py` calls that the gain error of each packet and takes the share of int1's state lost per
+  cycle as C_sum/(C_int A), 1.3 times smaller for the current modulator at typical. The model must pick the one
+  that it needs.
 - The design review's R37 pair is still not ordered by construction. int1's output switch now opens at the end
   of φ2, but 141 to 199 ps after the first φ2 plate.
