@@ -727,12 +727,16 @@ def worst_single(schedule, reads, settled):
     return worst
 
 
-def diode_settling(folder, header_path, netlist_path, cells, vdd, temps, settled_states, capacitance, notes):
-    """Settling parameters at each settle temperature; settled_states[k] gives (A, B) per DEM state."""
+def diode_settling(folder, header_path, netlist_path, cells, vdd, temp, temps, settled_states, capacitance, notes):
+    """Settling parameters at each settle temperature; settled_states[k] gives (A, B) per DEM state.
+
+    The inputs are those of -36, 0 and +36 A at the corner temperature `temp`, the same at every settle
+    temperature.
+    """
     params = {"settle_temps": len(temps)}
     for index, temp in enumerate(temps):
         params[f"settle_temp_{index}"] = temp
-    inputs = settle_inputs(temps[0])
+    inputs = settle_inputs(temp)
     params["settle_inputs"] = len(inputs)
     for index, value in enumerate(inputs):
         params[f"settle_input_{index}"] = value
@@ -1150,6 +1154,13 @@ def read_parameters(path):
 # all groups
 
 def simulate(folder, header_path, netlist_path, vdd, temp, dc_temps, settle_temps, seed=None, notes=None):
+    """Runs every group in `folder` and returns the parameters in the order of the file.
+
+    temp is the corner's temperature (leakage, noise and the settling inputs), dc_temps the grid of the core
+    states and settle_temps those of the settling runs, all in deg C. seed replaces the header's mismatch seed
+    for the core states and the settling runs, and needs a header with mismatch libraries. notes, a list, gets
+    the lines for the file's comment.
+    """
     notes = [] if notes is None else notes
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1213,7 +1224,7 @@ def simulate(folder, header_path, netlist_path, vdd, temp, dc_temps, settle_temp
     # diode settling, against settled states of the same seeded core
     log(f"diode settling at {len(settle_temps)} temperatures")
     settled_states = [settled_at(value) for value in settle_temps]
-    params.update(diode_settling(folder, seeded_path, netlist_path, cells, vdd, settle_temps, settled_states,
+    params.update(diode_settling(folder, seeded_path, netlist_path, cells, vdd, temp, settle_temps, settled_states,
                                  capacitance, notes))
 
     # methods, for the file's comment
