@@ -1349,12 +1349,15 @@ The diode settling against the convert runs (README, same corners; the convert f
 | fast_hot | 0.055 / 0.059 mV | 0.059 / 0.059 mV | 9 µV | 1.3 / 0.5 and 1.4 / 0.5 mV |
 
 The block run accounts for half or more of the convert's figure at slow_cold only. At typical it gives a fifth of
-it and at fast_hot a twentieth. The block run holds the top plates at a copy of vmid, while in the converter each summing
-node still moves in the last 100 ns of phi1 (0.3 to 0.9 mV, autozero bench) and through phi2, and that motion
-reaches the diode through C_S2 and the on switch (about 32 kΩ × 3 pF × 9 V/ms ≈ 0.9 mV at typical, by hand, not
-run). The convert deck also runs at ngspice's default reltol, at which this block run's reads moved by up to
-0.16 mV (below). The block figures therefore bound the diode term from below, and the model will not carry the
-rest of the convert's gain error unless the summing nodes are added.
+it and at fast_hot a twentieth. The block run holds the top plates at a copy of vmid, while in the converter each
+summing node takes a kick of about 36 mV at the start of phi1 and still moves 0.3 to 0.9 mV in its last 100 ns
+(autozero bench), and that motion reaches the diode through C_S2 and the on switch. A copy of the typical settling
+deck of the run above, with a top plate of vmid plus 36 mV decaying with 0.3 µs through each phi1 (which moves
+0.44 mV in the last 100 ns, as the autozero bench reads at typical), moved the low diode at the end of phi1 by
+−0.69 mV on average and up to 1.38 mV, the high diode by −0.04 mV, and neither at the end of phi2 by more than
+3 µV. That is the size of the convert's figure. The convert deck also runs at ngspice's default reltol, at which
+this block run's reads moved by up to 0.16 mV (below). The block figures are therefore the diodes' own settling
+only, and the model will not carry the rest of the convert's gain error unless the summing nodes' motion is added.
 
 CPU of each group on one thread (the same runs, two corners at a time beside other work, so a little high):
 
