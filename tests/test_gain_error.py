@@ -1,0 +1,126 @@
+"""Tests of the gain-error sweep and of the batch fit"""
+
+import math
+
+import pytest
+
+from lector_rail.calibration import Coefficients
+from lector_rail.fit_polynomial import fit, measure
+from lector_rail.gain_error import calibrate, line_fit, sweep, worst
+from lector_rail.modulator import simulate
+
+COEFFICIENTS = Coefficients(temperature_gain=540.0, temperature_offset=-256.0, t0=25.0, alpha1=3.9e-3,
+                            alpha2=2.0e-6)
+
+
+class Part:
+    """A part whose shunt is an exact polynomial about 25 C, run through the ideal loop."""
+
+    def __init__(self, sensitivity=0.5 / 36.0, offset=0.0, alpha1=3.9e-3, alpha2=2.0e-6):
+        self.sensitivity, self.offset, self.alpha1, self.alpha2 = sensitivity, offset, alpha1, alpha2
+
+    def convert(self, amps, temp, cycles):
+        difference = temp - 25.0
+        mu_i = amps * self.sensitivity * (1 + self.alpha1 * difference + self.alpha2 * difference ** 2) + self.offset
+        bits_i, _, _ = simulate(mu_i, cycles=cycles)
+        bits_t, _, _ = simulate(2 * (temp + 256.0) / 540.0 - 1, cycles=cycles)
+        return bits_i, bits_t
+
+
+def row(gain, offset):
+    return {"temp": 0.0, "gain_error_pct": gain, "offset_ma": offset}
+
+
+# line fit
+
+def test_line_fit_known_answer():
+    print("checking a line of slope 1.01 and intercept 20 mA")
+    amps = [-36.0, -5.0, 0.0, 5.0, 36.0]
+    slope, intercept = line_fit(amps, [1.01 * value + 0.02 for value in amps])
+    assert slope == pytest.approx(1.01, abs=1e-12)
+    assert intercept == pytest.approx(0.02, abs=1e-12)
+
+
+@pytest.mark.parametrize("amps, readings", [([5.0, 5.0], [1.0, 2.0]), ([1.0, 2.0], [1.0]), ([1.0, 2.0], [1.0, math.nan]),
+                                            ([], [])])
+def test_line_fit_refuses_bad_input(amps, readings):
+    with pytest.raises(ValueError):
+        line_fit(amps, readings)
+
+
+# worst case
+
+def test_worst_takes_magnitudes_in_both_orders():
+    print("checking that the worst row wins whatever its place and sign")
+    rows = [row(0.2, 10.0), row(-0.5, -30.0), row(0.4, 20.0)]
+    for ordered in (rows, rows[::-1]):
+        figures = worst(ordered)
+        assert figures["gain_error_pct"] == pytest.approx(0.5)
+        assert figures["gain_error_signed_pct"] == pytest.approx(-0.5)
+        assert figures["offset_ma"] == pytest.approx(30.0)
+        assert figures["offset_signed_ma"] == pytest.approx(-30.0)
+
+
+def test_worst_gain_and_offset_come_from_their_own_rows():
+    rows = [row(0.1, -40.0), row(0.3, 5.0)]
+    for ordered in (rows, rows[::-1]):
+        figures = worst(ordered)
+        assert (figures["gain_error_pct"], figures["offset_ma"]) == (pytest.approx(0.3), pytest.approx(40.0))
+
+
+@pytest.mark.parametrize("rows", [[], [row(math.nan, 1.0)], [{"temp": 0.0, "offset_ma": 1.0}]])
+def test_worst_refuses_bad_rows(rows):
+    with pytest.raises(ValueError):
+        worst(rows)
+
+
+# sweep
+
+def test_matched_part_has_no_gain_error():
+    print("checking a part that follows the coefficients exactly")
+    part = Part(offset=0.003)
+    rows = sweep(part, calibrate(part, COEFFICIENTS), (-40.0, 25.0, 125.0), (-36.0, 0.0, 36.0))
+    figures = worst(rows)
+    assert figures["gain_error_pct"] < 0.01
+    assert figures["offset_ma"] < 2.0
+
+
+def test_mismatched_polynomial_gives_its_own_gain_error():
+    # the part's alpha1 is 1e-4 above the coefficients', so it reads 0.71 % high at 125 C and 0.86 % low at -40 C
+    print("checking a part whose alpha1 is 4.0e-3 against coefficients of 3.9e-3")
+    part = Part(alpha1=4.0e-3)
+    rows = sweep(part, calibrate(part, COEFFICIENTS), (-40.0, 125.0), (-36.0, -5.0, 0.0, 5.0, 36.0))
+    expected = {temp: 100 * ((1 + 4.0e-3 * (temp - 25) + 2e-6 * (temp - 25) ** 2)
+                             / (1 + 3.9e-3 * (temp - 25) + 2e-6 * (temp - 25) ** 2) - 1) for temp in (-40.0, 125.0)}
+    for result in rows:
+        print(f"  {result['temp']:.0f} C: {result['gain_error_pct']:+.4f} %, expected {expected[result['temp']]:+.4f} %")
+        assert result["gain_error_pct"] == pytest.approx(expected[result["temp"]], abs=0.01)
+    assert worst(rows)["gain_error_pct"] == pytest.approx(abs(expected[-40.0]), abs=0.01)
+
+
+# batch fit
+
+def test_fit_recovers_the_batch_coefficients():
+    print("checking the fit over four parts of unequal sensitivity and offset")
+    parts = [Part(sensitivity=scale * 0.5 / 36.0, offset=offset)
+             for scale, offset in ((0.97, 0.002), (1.0, -0.001), (1.02, 0.0), (1.04, 0.003))]
+    instances = [measure(part, (-40.0, 0.0, 25.0, 75.0, 125.0), (-36.0, 0.0, 36.0)) for part in parts]
+    coefficients, spread = fit(instances)
+    print(f"  {coefficients}")
+    assert coefficients.temperature_gain == pytest.approx(540.0, rel=1e-3)
+    assert coefficients.temperature_offset == pytest.approx(-256.0, abs=0.1)
+    assert coefficients.t0 == pytest.approx(25.0, abs=0.05)
+    assert coefficients.alpha1 == pytest.approx(3.9e-3, rel=1e-3)
+    assert coefficients.alpha2 == pytest.approx(2.0e-6, abs=2e-7)
+    assert max(spread) < 1e-6
+
+
+def test_fit_refuses_a_batch_without_its_calibration_temperature():
+    instances = [measure(Part(), (-40.0, 50.0, 125.0), (-36.0, 36.0)) for _ in range(2)]
+    with pytest.raises(ValueError, match="calibration temperature"):
+        fit(instances)
+
+
+def test_fit_refuses_a_single_instance():
+    with pytest.raises(ValueError, match="two instances"):
+        fit([measure(Part(), (-40.0, 25.0, 125.0), (-36.0, 36.0))])
