@@ -6,6 +6,7 @@ import pytest
 
 from lector_rail.calibration import Coefficients
 from lector_rail.fit_polynomial import fit, measure
+from lector_rail import gain_error_record
 from lector_rail.gain_error import calibrate, line_fit, sweep, worst
 from lector_rail.modulator import simulate
 
@@ -124,3 +125,47 @@ def test_fit_refuses_a_batch_without_its_calibration_temperature():
 def test_fit_refuses_a_single_instance():
     with pytest.raises(ValueError, match="two instances"):
         fit([measure(Part(), (-40.0, 25.0, 125.0), (-36.0, 36.0))])
+
+
+# record of the sweep
+
+def record(rows_by_seed):
+    return {"corner": "typical", "coefficients": repr(COEFFICIENTS), "seeds": list(rows_by_seed), "temps": [-40.0, 125.0],
+            "currents": [-36.0, 36.0], "cpu_minutes": 1.0,
+            "instances": [{"seed": seed, "conversions": 6, "rows": rows} for seed, rows in rows_by_seed.items()]}
+
+
+def sweep_row(temp, gain, offset):
+    return {"temp": temp, "gain_error_pct": gain, "offset_ma": offset}
+
+
+def test_record_takes_the_worst_seed_at_each_temperature_in_both_orders():
+    print("checking the worst seed at each temperature, whatever the order of the seeds")
+    first = [sweep_row(-40.0, 0.2, -3.0), sweep_row(125.0, -0.6, 1.0)]
+    second = [sweep_row(-40.0, -0.4, 2.0), sweep_row(125.0, 0.5, -7.0)]
+    for seeds in ({1: first, 2: second}, {2: second, 1: first}):
+        table = gain_error_record.by_temperature(record(seeds))
+        assert table == {-40.0: (pytest.approx(-0.4), pytest.approx(-3.0)), 125.0: (pytest.approx(-0.6), pytest.approx(-7.0))}
+
+
+def test_record_lists_every_miss(tmp_path):
+    print("checking that a gain error over 1 % and an offset over 50 mA are listed")
+    rows = {1: [sweep_row(-40.0, 0.2, -3.0), sweep_row(125.0, -1.2, 60.0)]}
+    text = gain_error_record.document({"typical": record(rows)}, {"fast_hot": "no record"}, "make gain-error")
+    assert "typical, seed 1, 125 °C: gain error -1.200 %" in text
+    assert "typical, seed 1, 125 °C: offset +60.00 mA" in text
+    assert "fast_hot: no record" in text
+    assert "| typical | 1 | -1.200 % | seed 1, 125 °C |" in text
+
+
+def test_record_refuses_missing_and_garbled_files(tmp_path):
+    missing, problem = gain_error_record.read_record(tmp_path / "none.json")
+    assert missing is None and "no record" in problem
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"instances": [{"rows": []}]}')
+    record_read, problem = gain_error_record.read_record(garbled)
+    assert record_read is None and "garbled" in problem
+    broken = tmp_path / "broken.json"
+    broken.write_text('{"instances": ')
+    record_read, problem = gain_error_record.read_record(broken)
+    assert record_read is None and "garbled" in problem
