@@ -126,16 +126,15 @@ mc: cosim
 		"offset, 30 seeds at each corner=$(MC)/offset=signoff sim $(CONFIG) offset --samples 30 --corner typical,slow_cold,fast_hot=residual_uv"
 
 # calibration over model instances at the typical corner, as CI runs it
-calibration:
+calibration: build/gds/lr_frontend.gds
 	signoff sim $(CONFIG) calibration --corner typical
 
 # fixed calibration coefficients from model instances at the typical corner, into lector_rail/calibration_coefficients.py
 # The block simulations need $SIGNOFF_HEADER, so the fit runs as a command bench of a scratch configuration.
-CALIBRATION_CELLS := "lr_bias", "lr_core"
-polynomial:
+polynomial: build/gds/lr_frontend.gds
 	mkdir -p build
 	printf 'include = "signoff/lector_rail.toml"\n\n[[bench]]\nname = "polynomial"\ncell = [%s]\ncommand = "python3 -m lector_rail.fit_polynomial"\nminutes = 60\n' \
-		'$(CALIBRATION_CELLS)' > build/polynomial.toml
+		'$(BLOCKS_CELLS)' > build/polynomial.toml
 	signoff sim build/polynomial.toml polynomial --corner typical
 
 # longer calibration sweep at every corner, recorded in doc/gain_error.md and doc/gain_error.png with its misses
@@ -143,11 +142,11 @@ GAIN_ERROR := build/gain_error
 GAIN_ERROR_SEEDS ?= 1,2,3,4,5,6,7,8,9,10
 GAIN_ERROR_TEMPS ?= -40,-25,-10,5,20,25,35,50,65,80,95,110,125
 GAIN_ERROR_CURRENTS ?= -36,-30,-24,-18,-12,-5,0,5,12,18,24,30,36
-gain-error:
+gain-error: build/gds/lr_frontend.gds
 	mkdir -p $(GAIN_ERROR)
 	rm -f $(GAIN_ERROR)/*.json
 	printf 'include = "signoff/lector_rail.toml"\n\n[[bench]]\nname = "gain_error_sweep"\ncell = [%s]\ncommand = "python3 benches/calibration.py --seeds=%s --temps=%s --currents=%s --record=%s/$$SIGNOFF_CORNER.json"\nminutes = 120\n' \
-		'$(CALIBRATION_CELLS)' '$(GAIN_ERROR_SEEDS)' '$(GAIN_ERROR_TEMPS)' '$(GAIN_ERROR_CURRENTS)' '$(GAIN_ERROR)' \
+		'$(BLOCKS_CELLS)' '$(GAIN_ERROR_SEEDS)' '$(GAIN_ERROR_TEMPS)' '$(GAIN_ERROR_CURRENTS)' '$(GAIN_ERROR)' \
 		> build/gain_error.toml
 	-signoff sim build/gain_error.toml gain_error_sweep --corner typical,slow_cold,fast_hot -j $(JOBS) --out $(GAIN_ERROR)/runs
 	$(PYTHON) -m lector_rail.gain_error_record doc/gain_error.md doc/gain_error.png \

@@ -45,7 +45,6 @@ def main(argv=None):
     folder = Path(env["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     vdd, temp = float(env["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    (folder / ".spiceinit").write_text(command_bench.spiceinit("calibration", Path(env["SIGNOFF_HEADER"]).read_text()))
     coefficients = stored_coefficients()
     print(f"calibration: figures from the real-number model, with block simulations at {corner}", file=sys.stderr)
     print(f"calibration: fixed coefficients {coefficients}", file=sys.stderr)

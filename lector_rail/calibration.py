@@ -49,7 +49,10 @@ class Coefficients:
 
 def stored_coefficients():
     """The fixed coefficients fitted over model instances (lector_rail/calibration_coefficients.py)."""
-    from lector_rail import calibration_coefficients as fitted
+    try:
+        from lector_rail import calibration_coefficients as fitted
+    except ImportError:
+        raise ValueError("there are no fixed coefficients yet: make polynomial writes them") from None
     return Coefficients(fitted.TEMPERATURE_GAIN, fitted.TEMPERATURE_OFFSET, fitted.T0, fitted.ALPHA1,
                         fitted.ALPHA2)
 

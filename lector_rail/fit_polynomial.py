@@ -108,7 +108,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default=str(OUTPUT))
     parser.add_argument("--command", default="make polynomial", help="the command to name in the generated file")
+    parser.add_argument("--seeds", default=",".join(map(str, SEEDS)))
+    parser.add_argument("--temps", default=",".join(f"{temp:g}" for temp in TEMPS))
+    parser.add_argument("--currents", default=",".join(f"{amps:g}" for amps in CURRENTS))
     args = parser.parse_args(argv)
+    seeds = [int(word) for word in args.seeds.split(",")]
+    temps = [float(word) for word in args.temps.split(",")]
+    currents = [float(word) for word in args.currents.split(",")]
 
     from lector_rail import command_bench, model
     from lector_rail.gain_error import model_instance
@@ -123,14 +129,20 @@ def main(argv=None):
     model.build()
 
     instances = []
-    for seed in SEEDS:
+    for seed in seeds:
         print(f"polynomial: block simulations of seed {seed}", file=sys.stderr)
-        part = model_instance(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, temp, seed)
+        try:
+            part = model_instance(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, temp, seed)
+        except (RuntimeError, ValueError, OSError) as error:
+            command_bench.fail("polynomial", f"seed {seed}: {error}")
         print(f"polynomial: model conversions of seed {seed}", file=sys.stderr)
-        instances.append(measure(part, TEMPS, CURRENTS))
+        try:
+            instances.append(measure(part, temps, currents))
+        except (RuntimeError, ValueError) as error:
+            command_bench.fail("polynomial", f"seed {seed}: {error}")
 
     coefficients, spread = fit(instances)
-    write(args.output, coefficients, spread, corner, SEEDS, TEMPS, CURRENTS, args.command)
+    write(args.output, coefficients, spread, corner, seeds, temps, currents, args.command)
     print(f"polynomial: wrote {args.output} in {time.time() - started:.0f} s", file=sys.stderr)
     for name in ("temperature_gain", "temperature_offset", "t0", "alpha1", "alpha2"):
         print(f"{name} = {getattr(coefficients, name):.6g}")

@@ -1,6 +1,7 @@
 """Gain error and offset after calibration, over temperature and current"""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,8 +11,11 @@ from lector_rail.calibration import CALIBRATION_AMPS, CALIBRATION_CYCLES, Calibr
 CALIBRATION_TEMP = 25.0
 
 # temperatures of the block simulations that the model interpolates between
-BLOCK_DC_TEMPS = (-40.0, -25.0, -10.0, 5.0, 20.0, 35.0, 50.0, 65.0, 80.0, 95.0, 110.0, 125.0)
+BLOCK_DC_TEMPS = (-40.0, -16.4, 7.1, 30.7, 54.3, 77.9, 101.4, 125.0)
 BLOCK_SETTLE_TEMPS = (-40.0, 27.0, 125.0)
+
+LIB_LINE = re.compile(r"^(\s*\.lib\s+)(\S+)(\s+)(\w+)\s*$", re.IGNORECASE)
+SEED_LINE = re.compile(r"^\s*\.options?\s+seed\s*=", re.IGNORECASE)
 
 
 def line_fit(amps, readings):
@@ -88,12 +92,52 @@ class ModelPart:
         return result.bits_i, result.bits_t
 
 
+def mismatch_header(header, seed):
+    """The corner's model header with mismatch drawn from seed.
+
+    Every library section that has a _mismatch twin in its own file is switched to it, and the seed line is
+    replaced. A header that already draws mismatch keeps its sections.
+    """
+    lines, switched, seeds = [], 0, 0
+    sections = [match.group(4).lower() for match in map(LIB_LINE.match, header.splitlines()) if match]
+    drawn = any(section.endswith("_mismatch") for section in sections)
+    for line in header.splitlines():
+        match = LIB_LINE.match(line)
+        if match and not drawn:
+            head, path, space, section = match.groups()
+            try:
+                library = Path(path).read_text(errors="replace").lower()
+            except OSError as error:
+                raise ValueError(f"the header's library {path} cannot be read: {error}") from None
+            if re.search(rf"^\s*\.lib\s+{re.escape(section.lower())}_mismatch\s*$", library, re.MULTILINE):
+                line = f"{head}{path}{space}{section}_mismatch"
+                switched += 1
+        elif SEED_LINE.match(line):
+            line = f".option seed={int(seed)}"
+            seeds += 1
+        lines.append(line)
+    if not drawn and switched == 0:
+        raise ValueError("the header selects no library section with a mismatch twin")
+    if seeds != 1:
+        raise ValueError(f"the header holds {seeds} seed lines, expected exactly one")
+    return "\n".join(lines) + "\n"
+
+
 def model_instance(folder, header_path, netlist_path, vdd, temp, seed):
-    """Block simulations of one seed at the run's corner, in a folder of their own, as a model instance."""
+    """Block simulations of one seed at the run's corner, in a folder of their own, as a model instance.
+
+    The rows that read this bench take no samples, so the corner's header has no mismatch, and each instance
+    gets a copy that draws it from its own seed.
+    """
     from lector_rail import blocks
 
     seed_folder = Path(folder) / f"seed{seed}"
     seed_folder.mkdir(parents=True, exist_ok=True)
-    parameters = blocks.simulate(seed_folder, header_path, netlist_path, vdd, temp, list(BLOCK_DC_TEMPS),
-                                 list(BLOCK_SETTLE_TEMPS), seed=seed)
+    header = seed_folder / "header_mismatch.spice"
+    header.write_text(mismatch_header(Path(header_path).read_text(), seed))
+    try:
+        parameters = blocks.simulate(seed_folder, header, netlist_path, vdd, temp, list(BLOCK_DC_TEMPS),
+                                     list(BLOCK_SETTLE_TEMPS), seed=seed)
+    except blocks.BlockError as error:
+        raise RuntimeError(f"block simulations: {error}") from None
     return ModelPart(parameters, seed, seed_folder)

@@ -7,7 +7,7 @@ import pytest
 from lector_rail.calibration import Coefficients
 from lector_rail.fit_polynomial import fit, measure
 from lector_rail import gain_error_record
-from lector_rail.gain_error import calibrate, line_fit, sweep, worst
+from lector_rail.gain_error import calibrate, line_fit, mismatch_header, sweep, worst
 from lector_rail.modulator import simulate
 
 COEFFICIENTS = Coefficients(temperature_gain=540.0, temperature_offset=-256.0, t0=25.0, alpha1=3.9e-3,
@@ -169,3 +169,38 @@ def test_record_refuses_missing_and_garbled_files(tmp_path):
     broken.write_text('{"instances": ')
     record_read, problem = gain_error_record.read_record(broken)
     assert record_read is None and "garbled" in problem
+
+
+# model instances
+
+def library(tmp_path):
+    path = tmp_path / "cornerMOS.lib"
+    path.write_text(".LIB mos_tt\n.ENDL\n.LIB mos_tt_mismatch\n.ENDL\n")
+    other = tmp_path / "cornerDIO.lib"
+    other.write_text(".LIB dio_tt\n.ENDL\n")
+    return path, other
+
+
+def test_mismatch_header_switches_each_section_with_a_twin(tmp_path):
+    print("checking that mos_tt gains its mismatch twin, dio_tt keeps its section, and the seed is replaced")
+    mos, dio = library(tmp_path)
+    header = f"* run at tt\n.lib {mos} mos_tt\n.lib {dio} dio_tt\n.option seed=1 \n.temp 27\n"
+    lines = mismatch_header(header, 7).splitlines()
+    assert lines == ["* run at tt", f".lib {mos} mos_tt_mismatch", f".lib {dio} dio_tt", ".option seed=7", ".temp 27"]
+
+
+def test_mismatch_header_keeps_a_drawn_header(tmp_path):
+    mos, _ = library(tmp_path)
+    header = f".lib {mos} mos_tt_mismatch\n.option seed=3\n"
+    assert mismatch_header(header, 4).splitlines() == [f".lib {mos} mos_tt_mismatch", ".option seed=4"]
+
+
+@pytest.mark.parametrize("body, message", [("{dio}\n.option seed=1\n", "no library section"),
+                                           ("{mos}\n", "0 seed lines"),
+                                           ("{mos}\n.option seed=1\n.option seed=2\n", "2 seed lines"),
+                                           (".lib {missing} mos_tt\n.option seed=1\n", "cannot be read")])
+def test_mismatch_header_refuses_what_it_cannot_draw(tmp_path, body, message):
+    mos, dio = library(tmp_path)
+    header = body.format(mos=f".lib {mos} mos_tt", dio=f".lib {dio} dio_tt", missing=tmp_path / "none.lib")
+    with pytest.raises(ValueError, match=message):
+        mismatch_header(header, 1)
