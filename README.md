@@ -139,6 +139,46 @@ matches, and the benches simulate its extracted netlist (`make extract`).
 
 ![lr_frontend layout](doc/frontend_layout.png)
 
+## Calibration
+
+`lector_rail/calibration.py` turns the bitstreams of a conversion into a current and a die temperature. It
+follows Section IV of the reference design's paper: each part is calibrated once near room temperature, and a
+fixed polynomial, common to every part, removes the shunt's copper TC together with what the reference and the
+temperature reading add over temperature. The temperature T is read from mu_T along a fixed line, and the current
+from mu_I:
+
+    T = a mu_T + b
+    I = G (mu_I − mu_0) / (1 + α1 (T − T0) + α2 (T − T0)²)
+
+mu_0 and G belong to the part. You take them with the logic's `length` input high, so that each point is one
+conversion of 2 × 1024 cycles:
+
+| Step | Condition | Stores |
+|---|---|---|
+| `zero_point(bits_i, bits_t)` | input shorted | mu_0, the mu_I read at 0 A |
+| `gain_point(bits_i, bits_t, amps=5.0)` | +5 A near 25 °C, after the zero point | G = 5 A (1 + α1 (T1 − T0) + α2 (T1 − T0)²) / (mu_I − mu_0), where T1 is the temperature that the point reads |
+| `read(bits_i, bits_t)` | any conversion of 2 × 128 or 2 × 1024 cycles | returns the current in A and the temperature in °C |
+
+```python
+from lector_rail.calibration import Calibration
+
+part = Calibration()
+part.zero_point(bits_i, bits_t)
+part.gain_point(bits_i, bits_t, amps=5.0)
+amps, temp = part.read(bits_i, bits_t)
+```
+
+The bits are those that the logic applied (bs_i, bs_t), one per cycle in order over both halves. A bitstream
+that is missing, holds anything but 0 and 1, or is not one whole conversion of an allowed length raises a
+ValueError that says what is wrong, and leaves mu_0 and G as they were. A part reads nothing until both points
+are taken, and taking the zero point again clears G.
+
+a, b, T0, α1 and α2 are fitted over model instances at the typical corner by `make polynomial`, which writes
+`lector_rail/calibration_coefficients.py`. Each instance is the real-number model with the block simulations of
+one mismatch seed. The fit draws one line through every instance's mu_T against die temperature, takes T0 as the
+mean temperature that the instances read at 25 °C, fits each instance's slope of mu_I against current to a
+second-order polynomial in its read temperature, normalised at T0, and averages α1 and α2 over the instances.
+
 ## Building and testing
 
 You need the tools of the machine image: ngspice 45 with d_cosim, Icarus Verilog, Python 3 and the IHP SG13G2
