@@ -134,7 +134,10 @@ def model_instance(folder, header_path, netlist_path, vdd, temp, seed):
     seed_folder = Path(folder) / f"seed{seed}"
     seed_folder.mkdir(parents=True, exist_ok=True)
     header = seed_folder / "header_mismatch.spice"
-    header.write_text(mismatch_header(Path(header_path).read_text(), seed))
+    # Allow 1000 DC iterations before gmin stepping. With mismatch drawn, the core's operating point at some
+    # seeds and temperatures needs more than the default 100, and the stepping that follows prints failures
+    # that stop the block simulations even where a later step converges.
+    header.write_text(mismatch_header(Path(header_path).read_text(), seed) + ".option itl1=1000\n")
     try:
         parameters = blocks.simulate(seed_folder, header, netlist_path, vdd, temp, list(BLOCK_DC_TEMPS),
                                      list(BLOCK_SETTLE_TEMPS), seed=seed)
