@@ -1,7 +1,18 @@
 """Block simulations for the real-number model
 
-CPU of each group on one thread (measured with ngspice's children's rusage, typical corner, extracted front end,
-one settle temperature and the 8-point DC grid): see the CPU table in the design notes.
+CPU of each group on one thread, one settle temperature and the 8-point DC grid, typical / slow_cold / fast_hot
+(commit 4de2303, extracted front end, children's rusage):
+
+    core states, 8 x 18 operating points     9.7 / 12.0 / 12.8 s
+    settled states off the grid              0.8 / none / none
+    capacitors                               0.5 / 0.6 / 0.4 s
+    amplifier gain                           3.7 / 5.5 / 3.9 s
+    input switch leakage                     0.2 / 0.2 / 0.2 s
+    comparator offsets                      13.0 / 15.9 / 14.6 s
+    noise                                    0.6 / 1.0 / 0.6 s
+    int1 offsets                            27.5 / 26.1 / 31.9 s
+    diode settling, 36 cycles               45.3 / 43.2 / 41.0 s
+    all                                    101.3 / 104.4 / 105.4 s
 """
 
 import argparse
@@ -716,12 +727,16 @@ def worst_single(schedule, reads, settled):
     return worst
 
 
-def diode_settling(folder, header_path, netlist_path, cells, vdd, temps, settled_states, capacitance, notes):
-    """Settling parameters at each settle temperature; settled_states[k] gives (A, B) per DEM state."""
+def diode_settling(folder, header_path, netlist_path, cells, vdd, temp, temps, settled_states, capacitance, notes):
+    """Settling parameters at each settle temperature; settled_states[k] gives (A, B) per DEM state.
+
+    The inputs are those of -36, 0 and +36 A at the corner temperature `temp`, the same at every settle
+    temperature.
+    """
     params = {"settle_temps": len(temps)}
     for index, temp in enumerate(temps):
         params[f"settle_temp_{index}"] = temp
-    inputs = settle_inputs(temps[0])
+    inputs = settle_inputs(temp)
     params["settle_inputs"] = len(inputs)
     for index, value in enumerate(inputs):
         params[f"settle_input_{index}"] = value
@@ -1139,6 +1154,13 @@ def read_parameters(path):
 # all groups
 
 def simulate(folder, header_path, netlist_path, vdd, temp, dc_temps, settle_temps, seed=None, notes=None):
+    """Runs every group in `folder` and returns the parameters in the order of the file.
+
+    temp is the corner's temperature (leakage, noise and the settling inputs), dc_temps the grid of the core
+    states and settle_temps those of the settling runs, all in deg C. seed replaces the header's mismatch seed
+    for the core states and the settling runs, and needs a header with mismatch libraries. notes, a list, gets
+    the lines for the file's comment.
+    """
     notes = [] if notes is None else notes
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1202,7 +1224,7 @@ def simulate(folder, header_path, netlist_path, vdd, temp, dc_temps, settle_temp
     # diode settling, against settled states of the same seeded core
     log(f"diode settling at {len(settle_temps)} temperatures")
     settled_states = [settled_at(value) for value in settle_temps]
-    params.update(diode_settling(folder, seeded_path, netlist_path, cells, vdd, settle_temps, settled_states,
+    params.update(diode_settling(folder, seeded_path, netlist_path, cells, vdd, temp, settle_temps, settled_states,
                                  capacitance, notes))
 
     # methods, for the file's comment
