@@ -15,6 +15,9 @@ is kept as it came out, failures too. Do not edit by hand.
 
 `signoff sim signoff/lector_rail.toml offset --samples 30 --corner typical,slow_cold,fast_hot`
 
+These runs come from commit 27ea6e5, which predates each amplifier's auto-zero in slots 3 and 0, so they no
+longer describe the design.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Residual input offset after CDS and chopping, before calibration, worst seed (extracted) | at most 25 |  | uV |  |  |  | not measured |
